@@ -1,0 +1,43 @@
+# EUPSA: the two commands that set up a fresh machine are `make lock` (the main job: the lock run
+# at tt, N = 30, printing its figures and writing docs/lock.png) and `make test` (the tests and
+# the sign-off). Needs ngspice, the sky130A kit in $PDK_ROOT and `signoff` on the PATH.
+SHELL := /bin/bash
+VENV := build/venv
+PY := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+NDIV ?= 30
+CORNER ?= tt_27C_1v80
+
+.PHONY: setup lock test pytest signoff behavioural tuning clean
+
+setup: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# the lock run at typical: band table, preset, whole transistor loop (about 15 to 30 minutes)
+lock: setup
+	signoff sim signoff/eupsa.toml loop --corner $(CORNER) --at ndiv=$(NDIV) --out build/lock
+	cp "$$(find build/lock -name lock.png | head -1)" docs/lock.png
+
+# pytest on the scripts, then the whole sign-off; signoff's last line must be PASS or OPEN
+test: setup pytest signoff
+pytest:
+	$(PY) -m pytest -q tests
+signoff:
+	signoff run signoff/eupsa.toml 2>&1 | tee build/signoff.log
+	@last=$$(tail -n 1 build/signoff.log); echo "last line: $$last"; \
+	case "$$last" in "SIGNOFF PASS"|"SIGNOFF OPEN") exit 0;; *) exit 1;; esac
+
+# the behavioural stand-ins' loop at tt (a fast view, not the signed-off netlist)
+behavioural: setup
+	$(PY) model/measure.py loop --ndiv $(NDIV) --view behavioural
+
+# docs/tuning.png from the osc bench's logs at the three corners
+tuning: setup
+	signoff sim signoff/eupsa.toml osc --out build/tuning
+	$(PY) model/plot_tuning.py build/tuning docs/tuning.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,359 @@
+#!/usr/bin/env python3
+"""EUPSA loop bench: band table, preset, whole transistor loop, lock figures.
+
+Run by signoff as the command bench `loop` (one corner and one N a run):
+    python3 model/measure.py loop
+It reads SIGNOFF_HEADER (models, corner, temperature, seed), SIGNOFF_NETLIST (the cells),
+SIGNOFF_DIR (its run folder), SIGNOFF_VDD and SIGNOFF_NDIV, and prints `name = value` figures.
+Outside signoff (make lock, make behavioural) it builds the same header for tt itself:
+    python3 model/measure.py loop --ndiv 30 [--view behavioural] [--plot docs/lock.png]
+
+Steps, each a fresh simulation (benches share no results and keep no cache):
+  1. band table: the oscillator with its bias, coil and both buffers, one instance a band,
+     VT = VMID: f(band). The band is the one nearest the target f = N f_ref, as the logic's
+     search picks the nearer band (DR-6).
+  2. fine curve: the chosen band at several VT: the VT preset by interpolation, K_v there.
+  3. pre-run: the whole loop with both pumps off and VT held by its initial condition: the
+     divider's edges and buffer A's zero crossings fix the reference's phase, so that REF's
+     rising edge lands within T_vco/2 of DIV's (inside the dead zone) and REF's falling (hold)
+     edge lands PHASE0 after a rising zero crossing: the initial phase error.
+  4. lock run: the same loop, the pumps enabled at T_EN, up to T_END. Figures from its
+     waveforms: sampled phase error, fabric-clock frequency, supply power.
+"""
+import argparse
+import os
+import pathlib
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+F_REF = 156.25e6            # reference, Hz
+T_REF = 1.0 / F_REF         # 6.4 ns
+VMID = 0.85                 # VT's preset centre, V
+PHASE0 = 40e-12             # initial phase error given to the lock run, s
+T_PRE = 40e-9               # pre-run length, s
+T_EN = 30e-9                # pumps enabled (the logic's hand-off stands in), s
+T_END = 1.2e-6              # lock run length (DR-11: <= 1.2 us), s
+T_FREQ = 500e-9             # the frequency row's window: the last 500 ns
+T_SETTLE = 300e-9           # lock is judged on the sampled error over the last 300 ns
+SETTLE_PS = 2.0             # loop.locked: sampled phase error settles within 2 ps
+FREQ_PPM = 20.0             # and the fabric clock is within 20 ppm
+BANDS = 16
+FINE_VT = (0.45, 0.65, 0.85, 1.05, 1.25)
+CELLS = ["bias", "vco", "coil", "cml_buf_a", "cml_buf_b", "sampler", "pulser", "sscp",
+         "div23_cml", "div23_tspc", "cml2cmos", "div4_cml", "ref_buf", "tspc_div2",
+         "pfd_dz", "fll_cp", "lpf"]
+
+
+# ---------------------------------------------------------------- waveform arithmetic
+
+def crossings(t, v, level=0.0, rising=True):
+    """Times where v crosses level (rising or falling), linearly interpolated between points."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float) - level
+    if rising:
+        idx = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((v[:-1] > 0) & (v[1:] <= 0))[0]
+    frac = v[idx] / (v[idx] - v[idx + 1])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def frequency(times):
+    """Mean frequency from successive crossing times: f = (n - 1) / (t_last - t_first)."""
+    times = np.asarray(times, float)
+    if len(times) < 2:
+        raise ValueError("fewer than two crossings: no frequency")
+    return (len(times) - 1) / (times[-1] - times[0])
+
+
+def sample_at(t, v, instants):
+    """v at each instant, linearly interpolated (the held value read after each hold edge)."""
+    return np.interp(instants, t, v)
+
+
+def choose_band(freqs, f_target):
+    """The band whose frequency at VT = VMID lies nearest the target (the nearer band, DR-6)."""
+    freqs = np.asarray(freqs, float)
+    return int(np.argmin(np.abs(freqs - f_target)))
+
+
+def preset_vt(vts, freqs, f_target):
+    """VT that gives f_target on the measured fine curve, by linear interpolation (f monotonic
+    in VT); clipped to the measured range. Also |K_v| (Hz/V) at that VT from the nearest pair."""
+    vts = np.asarray(vts, float)
+    freqs = np.asarray(freqs, float)
+    order = np.argsort(freqs)
+    vt = float(np.interp(f_target, freqs[order], vts[order]))
+    i = int(np.clip(np.searchsorted(vts, vt), 1, len(vts) - 1))
+    kv = abs((freqs[i] - freqs[i - 1]) / (vts[i] - vts[i - 1]))
+    return vt, kv
+
+
+def lock_figures(t_hold, err_ps, clk_edges, f_target_clk, t_end):
+    """Figures of the lock run.
+    err_ps: sampled phase error (ps) at each hold instant t_hold.
+    settle_ps: largest departure of err_ps from its mean over the last T_SETTLE.
+    freq_error_ppm: |f_clk - f_target| / f_target over the last T_FREQ from clk_edges.
+    locked: 1 when settle_ps <= SETTLE_PS and freq_error_ppm <= FREQ_PPM."""
+    if t_end < T_FREQ + T_EN:
+        raise ValueError("run shorter than the frequency window")
+    t_hold = np.asarray(t_hold, float)
+    err_ps = np.asarray(err_ps, float)
+    last = err_ps[t_hold >= t_end - T_SETTLE]
+    if len(last) < 10:
+        raise ValueError("too few samples in the settling window")
+    mean = float(np.mean(last))
+    settle = float(np.max(np.abs(last - mean)))
+    edges = np.asarray(clk_edges, float)
+    edges = edges[edges >= t_end - T_FREQ]
+    f_clk = frequency(edges)
+    ppm = abs(f_clk - f_target_clk) / f_target_clk * 1e6
+    locked = int(settle <= SETTLE_PS and ppm <= FREQ_PPM)
+    return {"locked": locked, "settle_ps": settle, "static_error_ps": mean,
+            "freq_error_ppm": ppm, "f_clk_mhz": f_clk / 1e6}
+
+
+def read_wrdata(path):
+    """ngspice wrdata: pairs of columns (time, value) per vector; returns time and the values."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[0] < 2:
+        raise RuntimeError(f"{path}: no waveform")
+    t = data[:, 0]
+    return t, [data[:, k] for k in range(1, data.shape[1], 2)]
+
+
+# ---------------------------------------------------------------- simulation plumbing
+
+class Run:
+    """Where and how this run simulates: header, cells, folder, corner."""
+
+    def __init__(self, ndiv, view):
+        self.ndiv = ndiv
+        self.dir = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / view / f"n{ndiv}")
+        self.dir.mkdir(parents=True, exist_ok=True)
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        self.corner = os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80")
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        else:
+            pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+            self.header = (f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+                           ".temp 27\n.param vdd=1.8\n")
+            self.cells = self._cells(view)
+        self.header += f".include {ROOT}/behavioural/xspice.inc\n"
+        # a transistor oscillator needs a nudge off its balanced operating point to start
+        self.kick = "subckt vco" not in self.cells or "quadrature integrator" not in self.cells
+        # the same ngspice settings in every deck: one thread, the kit's compatibility mode
+        (self.dir / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+
+    @staticmethod
+    def _cells(view):
+        """Netlists outside signoff: circuits/ (transistors) or behavioural/, or a mix given as
+        'mixed:cell1,cell2' (those cells from circuits/, the rest behavioural)."""
+        text = []
+        swapped = set()
+        if view.startswith("mixed:"):
+            swapped = set(view[6:].split(","))
+        for cell in CELLS:
+            src = ROOT / "circuits" if (view == "transistor" or cell in swapped) else ROOT / "behavioural"
+            text.append((src / f"{cell}.spice").read_text())
+        return "\n".join(text)
+
+    def ngspice(self, name, body):
+        """Write and run one deck; fail loudly on any ngspice error."""
+        deck = self.dir / f"{name}.sp"
+        deck.write_text(f"* EUPSA loop bench: {name}\n{self.header}\n{self.cells}\n"
+                        f".include {ROOT}/circuits/eupsa_pll.spice\n{body}\n.end\n")
+        start = time.time()
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir,
+                              capture_output=True, text=True)
+        log = proc.stdout + proc.stderr
+        (self.dir / f"{name}.log").write_text(log)
+        bad = [l for l in log.splitlines()
+               if l.lower().startswith("error") or "fatal" in l.lower() or "timestep too small" in l]
+        if proc.returncode != 0 or bad:
+            sys.stdout.write(log[-3000:])
+            raise RuntimeError(f"ngspice failed in {name}: {bad[:3]}")
+        return time.time() - start
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in reversed(range(width))]
+
+
+def osc_instance(tag, band, vt, vdd):
+    """One oscillator with its own bias, coil and both buffers (their real loads on the tank)."""
+    b3, b2, b1, b0 = (vdd * b for b in bits(band, 4))
+    return f"""
+vb{tag} b{tag}3 0 {b3}
+vc{tag} b{tag}2 0 {b2}
+vd{tag} b{tag}1 0 {b1}
+ve{tag} b{tag}0 0 {b0}
+vt{tag} vt{tag} 0 {vt}
+xbias{tag} vdd 0 vdd g1{tag} g2{tag} r1{tag} r2{tag} r3{tag} r4{tag} r5{tag} r6{tag} r7{tag} r8{tag} r9{tag} vmid{tag} s1{tag} s2{tag} s3{tag} bias
+xvco{tag} vdd 0 tp{tag} tn{tag} vt{tag} b{tag}3 b{tag}2 b{tag}1 b{tag}0 r1{tag} s1{tag} s2{tag} s3{tag} vco
+xcoil{tag} tp{tag} tn{tag} 0 coil
+xba{tag} vdd 0 tp{tag} tn{tag} ap{tag} an{tag} r2{tag} cml_buf_a
+xbb{tag} vdd 0 tp{tag} tn{tag} bp{tag} bn{tag} r3{tag} cml_buf_b
+* wire load on the buffers' outputs, and the bias outputs this deck leaves unused into diodes
+cwa{tag} ap{tag} an{tag} 30f
+cwb{tag} bp{tag} bn{tag} 30f
+"""
+
+
+def unused_bias_loads(tag):
+    out = []
+    for k, node in enumerate(["g1", "g2", "r4", "r5", "r6", "r7", "r8", "r9"]):
+        out.append(f"xdl{tag}{k} {node}{tag} {node}{tag} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1")
+    return "\n".join(out)
+
+
+def osc_frequencies(run, name, points, t_stop=14e-9, t_meas=6e-9):
+    """Frequencies of several oscillator instances (band, VT) in one transient."""
+    body = [f"vdd vdd 0 {run.vdd}"]
+    for k, (band, vt) in enumerate(points):
+        body.append(osc_instance(k, band, vt, run.vdd))
+        body.append(unused_bias_loads(k))
+    probes = " ".join(f"v(tp{k})-v(tn{k})" for k in range(len(points)))
+    body.append(f"""
+{'.ic ' + ' '.join(f'v(tp{k})=0.9 v(tn{k})=0.7' for k in range(len(points))) if run.kick else ''}
+.options method=trap
+.control
+set num_threads=1
+tran 4p {t_stop} 0 4p
+wrdata {name}.txt {probes}
+.endc
+""")
+    run.ngspice(name, "\n".join(body))
+    t, waves = read_wrdata(run.dir / f"{name}.txt")
+    freqs, amps = [], []
+    for v in waves:
+        keep = t >= t_meas
+        freqs.append(frequency(crossings(t[keep], v[keep])))
+        amps.append(0.5 * (np.max(v[keep]) - np.min(v[keep])))
+    return np.array(freqs), np.array(amps)
+
+
+def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, save_all):
+    """The whole loop: eupsa_pll with the band, N, and VT's initial condition."""
+    n = run.ndiv
+    p = bits(n - 16, 4)                   # P3 P2 P1 P0
+    vdd = run.vdd
+    en = f"PWL(0 0 {T_EN} 0 {T_EN + 100e-12} {vdd})" if pumps_on else "0"
+    gm31 = vdd if n == 31 else 0
+    lines = [f"vdd vdd 0 {vdd}",
+             f"vref refin 0 PULSE(0 {vdd} {ref_delay} 50p 50p {T_REF / 2 - 50e-12} {T_REF})"]
+    for name, val in zip(["b3", "b2", "b1", "b0"], bits(band, 4)):
+        lines.append(f"v{name} {name} 0 {vdd * val}")
+    for name, val in zip(["p3", "p2", "p1", "p0"], p):
+        lines.append(f"v{name} {name} 0 {vdd * val}")
+    lines += [f"ven en 0 {vdd}", f"vssen ssen 0 {en}", f"vfllen fllen 0 {en}",
+              f"vdzen dzen 0 {vdd}", f"vgm31 gm31 0 {gm31}", "vpreset preset 0 0", "vclr clr 0 0",
+              "xpll vdd 0 refin clk en b3 b2 b1 b0 p3 p2 p1 p0 fllen dzen ssen gm31 preset clr "
+              "outside clkl div2 eupsa_pll",
+              "* fabric clock load (the specification's 200 fF)",
+              "cload clk 0 200f",
+              f".ic v(xpll.vt)={vt0:.4f} v(xpll.xlpf.n1)={vt0:.4f}"
+             + (" v(xpll.tp)=0.9 v(xpll.tn)=0.7" if run.kick else ""),
+              ".options method=trap"]
+    vecs = ["v(xpll.vt)", "v(xpll.sp)-v(xpll.sn)", "v(xpll.rclk)", "v(clk)", "i(vdd)",
+            "v(xpll.ap)-v(xpll.an)", "v(xpll.div)", "v(outside)"]
+    lines.append(".save v(xpll.vt) v(xpll.sp) v(xpll.sn) v(xpll.rclk) v(clk) i(vdd) v(xpll.ap)"
+                 " v(xpll.an) v(xpll.div) v(outside)")
+    lines.append(f"""
+.control
+set num_threads=1
+tran 4p {t_stop} 0 4p
+wrdata wave.txt {' '.join(vecs)}
+.endc
+""")
+    return "\n".join(lines)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("what", choices=["loop"])
+    ap.add_argument("--ndiv", type=int, default=int(os.environ.get("SIGNOFF_NDIV", "30")))
+    ap.add_argument("--view", default="transistor",
+                    help="transistor, behavioural or mixed:cell1,cell2 (outside signoff only)")
+    ap.add_argument("--plot", help="write the lock plot here as well")
+    args = ap.parse_args()
+    start = time.time()
+    run = Run(args.ndiv, args.view)
+    f_target = args.ndiv * F_REF
+    print(f"# loop bench, corner {run.corner}, N {args.ndiv}, view {args.view}, folder {run.dir}")
+
+    # 1. band table at VT = VMID
+    table, amps = osc_frequencies(run, "bands", [(b, VMID) for b in range(BANDS)])
+    for b, f in enumerate(table):
+        print(f"band_{b:02d}_ghz = {f / 1e9:.5f}")
+    band = choose_band(table, f_target)
+    # 2. fine curve in that band, VT preset and K_v there
+    fine, _ = osc_frequencies(run, "fine", [(band, vt) for vt in FINE_VT])
+    vt0, kv = preset_vt(FINE_VT, fine, f_target)
+    print(f"band = {band}")
+    print(f"vt_preset_v = {vt0:.4f}")
+    print(f"kv_mhzv = {kv / 1e6:.2f}")
+
+    # 3. pre-run: pumps off; REF at a trial phase, for the buffer delay and the edges
+    trial = 10e-9
+    run.ngspice("pre", loop_deck(run, band, vt0, trial, T_PRE, False, False))
+    t, (vt, vs, ref, clk, idd, va, div, outside) = read_wrdata(run.dir / "wave.txt")
+    half = run.vdd / 2
+    ref_fall = crossings(t, ref, half, rising=False)
+    src_fall = trial + T_REF / 2 + np.arange(len(ref_fall)) * T_REF
+    buf_delay = float(np.median(ref_fall - src_fall[:len(ref_fall)]))
+    div_rise = crossings(t, div, half)
+    zc = crossings(t, va, 0.0)                      # buffer A's rising zero crossings
+    slope = float(np.median(np.interp(zc + 1e-12, t, va) - np.interp(zc - 1e-12, t, va))) / 2e-12
+    t_div = div_rise[div_rise > T_EN - 5e-9][0]     # a DIV edge near the hand-off
+    want_fall = t_div + T_REF / 2                   # REF's fall that would put its rise on DIV
+    j = np.argmin(np.abs(zc - want_fall))
+    t_hold = zc[j] + PHASE0                          # the hold edge: PHASE0 after a crossing
+    ref_delay = (t_hold - buf_delay - T_REF / 2) % T_REF
+    print(f"ref_buffer_delay_ps = {buf_delay * 1e12:.1f}")
+    print(f"initial_phase_error_ps = {PHASE0 * 1e12:.1f}")
+    print(f"initial_ref_div_ps = {(t_hold - T_REF / 2 - t_div) * 1e12:.1f}")
+
+    # 4. the lock run
+    t0 = time.time()
+    run.ngspice("lock", loop_deck(run, band, vt0, ref_delay, T_END, True, False))
+    lock_minutes = (time.time() - t0) / 60
+    t, (vt, vs, ref, clk, idd, va, div, outside) = read_wrdata(run.dir / "wave.txt")
+    holds = crossings(t, ref, half, rising=False) + 50e-12   # read after the hold has settled
+    holds = holds[holds > T_EN]
+    held = sample_at(t, vs, holds)
+    err_ps = held / slope * 1e12
+    clk_edges = crossings(t, clk, half)
+    fig = lock_figures(holds, err_ps, clk_edges, f_target / 4, t[-1])
+    window = t >= t[-1] - T_FREQ
+    power = -np.trapezoid(idd[window], t[window]) / (t[window][-1] - t[window][0]) * run.vdd
+    print(f"locked = {fig['locked']}")
+    print(f"freq_error_ppm = {fig['freq_error_ppm']:.3f}")
+    print(f"settle_ps = {fig['settle_ps']:.3f}")
+    print(f"static_error_ps = {fig['static_error_ps']:.3f}")
+    print(f"fabric_clock_mhz = {fig['f_clk_mhz']:.4f}")
+    print(f"power_mw = {power * 1e3:.2f}")
+    print(f"vt_final_v = {np.mean(vt[window]):.4f}")
+    print(f"outside_final = {int(outside[-1] > half)}")
+    print(f"lock_run_minutes = {lock_minutes:.2f}")
+    print(f"run_minutes = {(time.time() - start) / 60:.2f}")
+
+    from plot_lock import plot_lock
+    plot_lock(run.dir / "lock.png", t, vt, held, holds, err_ps,
+              f"loop bench, {run.corner}, N = {args.ndiv}, view {args.view}")
+    if args.plot:
+        plot_lock(pathlib.Path(args.plot), t, vt, held, holds, err_ps,
+                  f"loop bench, {run.corner}, N = {args.ndiv}, view {args.view}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+    sys.exit(main())
