@@ -1,0 +1,38 @@
+* eupsa_pll: the whole loop, included by the decks (never a listed cell).
+* Ports: VDD VSS REF CLK_FABRIC, then the control inputs that the logic will drive (tied by the
+* decks in Release 1): EN B3 B2 B1 B0 P3 P2 P1 P0 FLLEN DZEN SSEN GM31 PRESET CLR, and the
+* outputs to the logic: OUTSIDE CLK_LOGIC DIV2. Division N = 16 + 8 P3 + 4 P2 + 2 P1 + P0.
+* The sampler's polarity (buffer A's TP/TN order) is set so that a positive sampled error
+* sources current into VT, which lowers the frequency: a negative-feedback zero crossing.
+.subckt eupsa_pll VDD VSS REF CLK_FABRIC EN B3 B2 B1 B0 P3 P2 P1 P0 FLLEN DZEN SSEN GM31
++ PRESET CLR OUTSIDE CLK_LOGIC DIV2
+xbias VDD VSS EN igm1 igm2 ivr1 ivr2 ivr3 ivr4 ivr5 ivr6 ivr7 ivr8 ivr9 vmid vs1 vs2 vs3 bias
+* oscillator and tank
+xvco VDD VSS tp tn vt B3 B2 B1 B0 ivr1 vs1 vs2 vs3 vco
+xcoil tp tn VSS coil
+* sub-sampling detector: buffer A, sampler and its dummy, pulser, pulsed gm pump
+xbufa VDD VSS tp tn ap an ivr2 cml_buf_a
+xsmp VDD VSS ap an rclk rclkb sp sn sampler
+xdum VDD VSS ap an rclkb rclk dsp dsn sampler
+xpul VDD VSS rclk pulse igm2 pulser
+xcp VDD VSS sp sn pulse SSEN GM31 vt igm1 sscp
+* reference path
+xrefb VDD VSS REF rclk rclkb ref_buf
+xlogc VDD VSS rclk CLK_LOGIC tspc_div2
+* divider chain: buffer B, two CML /2/3 cells, CML to CMOS, two TSPC /2/3 cells
+xbufb VDD VSS tp tn bp bn ivr3 cml_buf_b
+xd0 VDD VSS bp bn m1 m0 P0 c1p c1n ivr4 div23_cml
+xd1 VDD VSS c1p c1n m2 m1 P1 c2p c2n ivr5 div23_cml
+xc2c VDD VSS c2p c2n ck2 ivr9 cml2cmos
+xd2 VDD VSS ck2 m3 m2 P2 q2 div23_tspc
+xd3 VDD VSS q2 VDD m3 P3 div div23_tspc
+xdiv2 VDD VSS div DIV2 tspc_div2
+* frequency-locked helper: dead-zone PFD and its pump
+xpfd VDD VSS rclk div DZEN up dn OUTSIDE CLR pfd_dz
+xfcp VDD VSS up dn FLLEN vt ivr8 fll_cp
+* loop filter
+xlpf vt VSS PRESET vmid lpf
+* output path: /4 and CML to CMOS into the fabric clock
+xd4 VDD VSS bp bn fp fn ivr6 div4_cml
+xout VDD VSS fp fn CLK_FABRIC ivr7 cml2cmos
+.ends eupsa_pll
