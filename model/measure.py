@@ -36,7 +36,7 @@ VMID = 0.85                 # VT's preset centre, V
 PHASE0 = 40e-12             # initial phase error given to the lock run, s
 T_PRE = 40e-9               # pre-run length, s
 T_EN = 30e-9                # pumps enabled (the logic's hand-off stands in), s
-T_END = 1.2e-6              # lock run length (DR-11: <= 1.2 us), s
+T_END = 0.8e-6              # lock run length (DR-11: <= 1.2 us; 0.8 us keeps it near 20 min), s
 T_FREQ = 500e-9             # the frequency row's window: the last 500 ns
 T_SETTLE = 300e-9           # lock is judged on the sampled error over the last 300 ns
 SETTLE_PS = 2.0             # loop.locked: sampled phase error settles within 2 ps
@@ -223,7 +223,7 @@ def osc_frequencies(run, name, points, t_stop=14e-9, t_meas=6e-9):
     probes = " ".join(f"v(tp{k})-v(tn{k})" for k in range(len(points)))
     body.append(f"""
 {'.ic ' + ' '.join(f'v(tp{k})=0.9 v(tn{k})=0.7' for k in range(len(points))) if run.kick else ''}
-.options method=trap
+.options method=trap klu bypass=1
 .control
 set num_threads=1
 tran 4p {t_stop} 0 4p
@@ -254,14 +254,16 @@ def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, save_all):
     for name, val in zip(["p3", "p2", "p1", "p0"], p):
         lines.append(f"v{name} {name} 0 {vdd * val}")
     lines += [f"ven en 0 {vdd}", f"vssen ssen 0 {en}", f"vfllen fllen 0 {en}",
-              f"vdzen dzen 0 {vdd}", f"vgm31 gm31 0 {gm31}", "vpreset preset 0 0", "vclr clr 0 0",
+              f"vdzen dzen 0 {vdd}", f"vgm31 gm31 0 {gm31}", "vpreset preset 0 0",
+              "* CLR holds OUTSIDE clear until the hand-off, as the logic will",
+              f"vclr clr 0 PWL(0 {vdd} {T_EN} {vdd} {T_EN + 100e-12} 0)",
               "xpll vdd 0 refin clk en b3 b2 b1 b0 p3 p2 p1 p0 fllen dzen ssen gm31 preset clr "
               "outside clkl div2 eupsa_pll",
               "* fabric clock load (the specification's 200 fF)",
               "cload clk 0 200f",
               f".ic v(xpll.vt)={vt0:.4f} v(xpll.xlpf.n1)={vt0:.4f}"
              + (" v(xpll.tp)=0.9 v(xpll.tn)=0.7" if run.kick else ""),
-              ".options method=trap"]
+              ".options method=trap klu bypass=1"]
     vecs = ["v(xpll.vt)", "v(xpll.sp)-v(xpll.sn)", "v(xpll.rclk)", "v(clk)", "i(vdd)",
             "v(xpll.ap)-v(xpll.an)", "v(xpll.div)", "v(outside)"]
     lines.append(".save v(xpll.vt) v(xpll.sp) v(xpll.sn) v(xpll.rclk) v(clk) i(vdd) v(xpll.ap)"
@@ -271,6 +273,7 @@ def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, save_all):
 set num_threads=1
 tran 4p {t_stop} 0 4p
 wrdata wave.txt {' '.join(vecs)}
+rusage all
 .endc
 """)
     return "\n".join(lines)

@@ -1,0 +1,43 @@
+* pulser: the sscp's charge window. PULSE rises just after REF's fall (the sampler's hold edge) and
+* stays high for tau = 0.5 ns, set by a bias current discharging a gate-oxide capacitor.
+* Ports: VDD VSS REF PULSE IB (IB: 25 uA sourced in by the bias).
+* Sizes from tau = C_R * dV / I_r + t_logic: I_r = 50 uA, dV = the detector's V_SG (about 0.7 V), C_R = about 25 fF
+* on R (6 fF of gate oxide trims it; the rest is the devices and wiring on R), t_logic about 0.15 ns.
+* Note: while REF is high the ramp node R is held at VDD and PULSE is low. At REF's fall the NOR
+* lets PULSE rise and R starts to fall at I_r / C_r; when it is one detector V_SG below VDD the
+* detector's drain D rises and the NOR ends the pulse. C_R is gate oxide and device capacitance
+* (stable to a few percent over corners, unlike MIM at +-11.5 %); I_r is IB x 2. The detector's V_SG
+* falls at hot/slow while the logic slows, so the two drifts cancel: tau within +-1.3 % over corners.
+* C_R is small, so the drawn wiring on R must be re-trimmed into xcr. With IB = 0 the ramp never falls
+* and PULSE stays low, so the pump sees no window.
+.subckt pulser VDD VSS REF PULSE IB
+xmb IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ; diode for IB = 25 uA; L = 1 for mirror accuracy
+xms R IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ; I_r = 50 uA ramp sink, 2 units
+xcr VSS R VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ; C_r = Cox W L = 6.3 fF in inversion over the ramp; trims tau to 0.5 ns
+* REF inverted: precharge control
+xi1p refb REF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ; inverter, light load
+xi1n refb REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ; inverter, light load
+xpp R refb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ; precharge: resets R to VDD within 0.2 ns against I_r
+* detector: pfet common source against a 25 uA sink
+xdp D R VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ; trips when VDD - R reaches its V_SG at 25 uA
+xdn D IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ; 25 uA sink: D rests low while R is high
+xi2p d1 D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ; sharpens D
+xi2n d1 D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ; sharpens D
+xi3p d2 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ; sharpens D
+xi3n d2 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ; sharpens D
+* PULSE = NOR(REF, d2), then two inverters to drive the pump's switches
+xo1a no1 REF VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ; NOR pull-up, series pair
+xo1b nor d2 no1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ; NOR pull-up, series pair
+xo1c nor REF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ; NOR pull-down
+xo1d nor d2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ; NOR pull-down
+xo2p norb nor VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ; buffer, fan-out 2.5
+xo2n norb nor VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ; buffer
+xo3p PULSE norb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ; drives the sscp's switch gates, about 20 fF
+xo3n PULSE norb VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ; drives the sscp's switch gates
+* wire load
+cw1 R VSS 5f
+* wire load
+cw2 D VSS 5f
+* wire load
+cw3 PULSE VSS 5f
+.ends pulser
