@@ -1,7 +1,8 @@
-* lpf (behavioural): ideal R = 10 kOhm, C1 = 30 pF, C2 = 1.2 pF; PRESET ties VT to VMID by 1 kOhm.
+* lpf (behavioural): ideal R = 6 kOhm, C1 = 60 pF, C2 = 3.4 pF (standing in for the oscillator's
+* varactor branch, which the behavioural vco lacks); PRESET ties VT to VMID by 100 ohm.
 .subckt lpf VT VSS PRESET VMID
-r1 VT n1 10k
-c1 n1 VSS 30p
-c2 VT VSS 1.2p
+r1 VT n1 6k
+c1 n1 VSS 60p
+c2 VT VSS 3.4p
 sp VT VMID PRESET VSS bh_sw
 .ends lpf

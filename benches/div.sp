@@ -1,4 +1,4 @@
-div: buffer B and the divider chain (2 x div23_cml, cml2cmos, 2 x div23_tspc) driven by an ideal tank sine at the corner's top test frequency, N = 30 then N = 31 (P0 stepped in the run); ratio from interpolated output edges over ~60 ns each, supply power by block
+div: buffer B and the divider chain (2 x div23_cml, cml2cmos, 2 x div23_tspc) driven by an ideal tank sine at the corner's top test frequency, N = 30 then N = 31 (P0 stepped in the run); ratio from interpolated output edges over ~52 ns each, supply power by block
 * include: nothing (signoff supplies the models and the cells)
 * options
 .options method=trap
@@ -16,8 +16,8 @@ vchain VC 0 {vdd}
 vd4 VO 0 {vdd}
 vtp tp 0 sin({vcm} {vpk} {fin} 0 0 0)
 vtn tn 0 sin({vcm} {vpk} {fin} 0 0 180)
-* P0 = 0 (N = 30) until 106 ns, then P0 = 1 (N = 31); P1 = P2 = P3 = 1
-vp0 p0 0 pwl(0 0 106n 0 106.1n {vdd})
+* P0 = 0 (N = 30) until 57 ns, then P0 = 1 (N = 31); P1 = P2 = P3 = 1
+vp0 p0 0 pwl(0 0 57n 0 57.1n {vdd})
 * bias currents: 25 uA sourced into every IB
 iib1 VB ib1 25u
 iib2 VC ib2 25u
@@ -40,14 +40,14 @@ cl div 0 15f
 .control
 set num_threads=1
 option method=trap
-* bypass and KLU: 2.5x faster, same waveforms; 50 steps a cycle of the input
-option bypass=1
+* KLU; no bypass: with bypass ngspice accepts a false operating point (tails off, 50 mA) after
+* gmin stepping, and the chain then needs ~40 ns to recover. 50 steps a cycle of the input
 option klu
 let tstep = 1/(50*fin)
-* time budget (<= 2 min a corner) allows ~185 ns of this chain. The operating point that
-* ngspice finds (by gmin stepping) leaves the CML tails off and the chain needs ~40 ns to run,
-* so N = 30 is counted 46 - 104 ns and N = 31 116 - 182 ns (~10 and ~11 output periods)
-tran $&tstep 182n 0 $&tstep
+* time budget (<= 2 min a corner) allows ~115 ns of this chain. From the true operating point
+* the chain divides within ~2 ns, so N = 30 is counted 4 - 56 ns and N = 31 61 - 114 ns
+* (>= 9 output periods each at ss)
+tran $&tstep 114n 0 $&tstep
 let tt = time
 let n = length(tt)
 let ta = tt[0,n-2]
@@ -58,20 +58,20 @@ let b = v(div)[1,n-1] - lv
 let tc = ta + (tb-ta)*a/(a-b+1e-30)
 let up = (a lt 0) and (b ge 0)
 * N = 30 window
-let m = up and (ta gt 46e-9) and (ta lt 104e-9)
+let m = up and (ta gt 4e-9) and (ta lt 56e-9)
 let c30 = mean(m)*length(m)
 let p30 = (vecmax(tc*m) - vecmin(tc*m + (1-m)))/(c30-1+1e-30)
 * N = 31 window
-let m = up and (ta gt 116e-9) and (ta lt 182e-9)
+let m = up and (ta gt 61e-9) and (ta lt 114e-9)
 let c31 = mean(m)*length(m)
 let p31 = (vecmax(tc*m) - vecmin(tc*m + (1-m)))/(c31-1+1e-30)
 * power over the N = 31 window (the architecture's power row is at N = 31)
-let pm = (tt ge 116e-9) and (tt le 180e-9)
+let pm = (tt ge 61e-9) and (tt le 114e-9)
 let np = mean(pm)*length(pm)
 let pb = -1e3*vsup*mean(i(vbuf)*pm)*length(pm)/np
 let pc = -1e3*vsup*mean(i(vchain)*pm)*length(pm)/np
 let po = -1e3*vsup*mean(i(vd4)*pm)*length(pm)/np
-* a count needs >= 8 edges in its window (10 or 11 expected); otherwise the ratio fails
+* a count needs >= 8 edges in its window (9 or 10 expected); otherwise the ratio fails
 let ratio_n30 = 0
 let ratio_n31 = 0
 if c30 ge 8

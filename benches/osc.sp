@@ -7,7 +7,7 @@ osc: vco + coil + buffers A and B + bias; f, amplitude, common mode, K_v from tr
 * frequency is nearest 4.6875 GHz, six more points VT = 0.5 .. 1.2 V (0.14 V apart), five secants.
 * amp_band0_v is the lowest-frequency band's amplitude at VT = 0.85 V: with this code order that is code 15.
 * A point whose crossings are not found counts in meas_failures and forces every range figure to fail.
-* VS1..VS3 come from the bias block (replica tracking at each corner); IVR1 feeds the vco.
+* VS1..VS3 come from the bias block (replica tracking at each corner); IGM3 (constant-gm) feeds the vco.
 
 * ---- include: none (signoff supplies the models and the cells)
 
@@ -30,19 +30,19 @@ iiba VDD iba 25u
 iibb VDD ibb 25u
 
 * ---- DUT
-* bias: IVR1 -> vco IB through a 0 V probe; the other outputs end in 30 kohm loads
-xbias VDD 0 EN igm1 igm2 ivr1 ivr2 ivr3 ivr4 ivr5 ivr6 ivr7 ivr8 ivr9 VMID VS1 VS2 VS3 bias
-vib ivr1 IB 0
+* bias: IGM3 -> vco IB through a 0 V probe; the other outputs end in 30 kohm loads
+xbias VDD 0 EN igm1 igm2 igm3 ivr1 ivr2 ivr3 ivr4 ivr5 ivr6 ivr7 ivr8 VMID VS1 VS2 VS3 bias
+vib igm3 IB 0
 rtg1 igm1 0 30k ; termination: 25 uA into 30 kohm (0.75 V, a diode's level), cheaper than a diode in the transient
 rtg2 igm2 0 30k ; termination
-rtv2 ivr2 0 30k ; termination
-rtv3 ivr3 0 30k ; termination
-rtv4 ivr4 0 30k ; termination
-rtv5 ivr5 0 30k ; termination
-rtv6 ivr6 0 30k ; termination
-rtv7 ivr7 0 30k ; termination
-rtv8 ivr8 0 30k ; termination
-rtv9 ivr9 0 30k ; termination
+rtv2 ivr1 0 30k ; termination
+rtv3 ivr2 0 30k ; termination
+rtv4 ivr3 0 30k ; termination
+rtv5 ivr4 0 30k ; termination
+rtv6 ivr5 0 30k ; termination
+rtv7 ivr6 0 30k ; termination
+rtv8 ivr7 0 30k ; termination
+rtv9 ivr8 0 30k ; termination
 xdut VDDO 0 TP TN VT B3 B2 B1 B0 IB VS1 VS2 VS3 vco
 xcoil TP TN 0 coil
 * the tank's two loads as in the loop; their outputs carry the sampler's / divider's ~70 fF a side
@@ -106,7 +106,7 @@ while npt < 54
   * shift measured on the first point); stop: 1 ns + 21 cycles at 0.97 x its bottom (-150 MHz over VT)
   let fe = rf*(5.15 - 0.043*band)
   let tm = 1/(50*1.03*fe*1e9)
-  let ts = 1e-9 + 21/(0.97*(fe - 0.15)*1e9)
+  let ts = 1e-9 + 21/(0.92*(fe - 0.25)*1e9)
   set stm = "$&tm"
   set sts = "$&ts"
   tran $stm $sts 0 $stm

@@ -6,12 +6,12 @@
 * sources current into VT, which lowers the frequency: a negative-feedback zero crossing.
 .subckt eupsa_pll VDD VSS REF CLK_FABRIC EN B3 B2 B1 B0 P3 P2 P1 P0 FLLEN DZEN SSEN GM31
 + PRESET CLR OUTSIDE CLK_LOGIC DIV2
-xbias VDD VSS EN igm1 igm2 ivr1 ivr2 ivr3 ivr4 ivr5 ivr6 ivr7 ivr8 ivr9 vmid vs1 vs2 vs3 bias
+xbias VDD VSS EN igm1 igm2 igm3 ivr1 ivr2 ivr3 ivr4 ivr5 ivr6 ivr7 ivr8 vmid vs1 vs2 vs3 bias
 * oscillator and tank
-xvco VDD VSS tp tn vt B3 B2 B1 B0 ivr1 vs1 vs2 vs3 vco
+xvco VDD VSS tp tn vt B3 B2 B1 B0 igm3 vs1 vs2 vs3 vco
 xcoil tp tn VSS coil
 * sub-sampling detector: buffer A, sampler and its dummy, pulser, pulsed gm pump
-xbufa VDD VSS tp tn ap an ivr2 cml_buf_a
+xbufa VDD VSS tp tn ap an ivr1 cml_buf_a
 xsmp VDD VSS ap an rclk rclkb sp sn sampler
 xdum VDD VSS ap an rclkb rclk dsp dsn sampler
 xpul VDD VSS rclk pulse igm2 pulser
@@ -20,19 +20,19 @@ xcp VDD VSS sp sn pulse SSEN GM31 vt igm1 sscp
 xrefb VDD VSS REF rclk rclkb ref_buf
 xlogc VDD VSS rclk CLK_LOGIC tspc_div2
 * divider chain: buffer B, two CML /2/3 cells, CML to CMOS, two TSPC /2/3 cells
-xbufb VDD VSS tp tn bp bn ivr3 cml_buf_b
-xd0 VDD VSS bp bn m1 m0 P0 c1p c1n ivr4 div23_cml
-xd1 VDD VSS c1p c1n m2 m1 P1 c2p c2n ivr5 div23_cml
-xc2c VDD VSS c2p c2n ck2 ivr9 cml2cmos
+xbufb VDD VSS tp tn bp bn ivr2 cml_buf_b
+xd0 VDD VSS bp bn m1 m0 P0 c1p c1n ivr3 div23_cml
+xd1 VDD VSS c1p c1n m2 m1 P1 c2p c2n ivr4 div23_cml
+xc2c VDD VSS c2p c2n ck2 ivr8 cml2cmos
 xd2 VDD VSS ck2 m3 m2 P2 q2 div23_tspc
 xd3 VDD VSS q2 VDD m3 P3 div div23_tspc
 xdiv2 VDD VSS div DIV2 tspc_div2
 * frequency-locked helper: dead-zone PFD and its pump
 xpfd VDD VSS rclk div DZEN up dn OUTSIDE CLR pfd_dz
-xfcp VDD VSS up dn FLLEN vt ivr8 fll_cp
+xfcp VDD VSS up dn FLLEN vt ivr7 fll_cp
 * loop filter
 xlpf vt VSS PRESET vmid lpf
 * output path: /4 and CML to CMOS into the fabric clock
-xd4 VDD VSS bp bn fp fn ivr6 div4_cml
-xout VDD VSS fp fn CLK_FABRIC ivr7 cml2cmos
+xd4 VDD VSS bp bn fp fn ivr5 div4_cml
+xout VDD VSS fp fn CLK_FABRIC ivr6 cml2cmos
 .ends eupsa_pll

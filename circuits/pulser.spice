@@ -1,23 +1,26 @@
 * pulser: the sscp's charge window. PULSE rises just after REF's fall (the sampler's hold edge) and
-* stays high for tau = 0.5 ns, set by a bias current discharging a gate-oxide capacitor.
+* stays high for tau = 0.70 ns +-8 %, set by a bias current discharging a gate-oxide capacitor.
 * Ports: VDD VSS REF PULSE IB (IB: 25 uA sourced in by the bias).
-* Sizes from tau = C_R * dV / I_r + t_logic: I_r = 50 uA, dV = the detector's V_SG (about 0.7 V), C_R = about 25 fF
-* on R (6 fF of gate oxide trims it; the rest is the devices and wiring on R), t_logic about 0.15 ns.
-* Note: while REF is high the ramp node R is held at VDD and PULSE is low. At REF's fall the NOR
-* lets PULSE rise and R starts to fall at I_r / C_r; when it is one detector V_SG below VDD the
-* detector's drain D rises and the NOR ends the pulse. C_R is gate oxide and device capacitance
+* Sizes from tau = C_R * dV / I_r + t_logic = 24 fF * 1.15 V / 50 uA + 0.15 ns = 0.70 ns: I_r = 2 IB,
+* dV = R's fall from its held VDD - 0.1 V to the detector's trip near 0.55 V (its V_SG), C_R = about
+* 24 fF on R averaged over the ramp (14 fF of gate oxide in xcr trims it; the rest is devices and wire).
+* Note: tau was 0.5 ns; it is 0.7 ns so that K_d = g_m A tau f_ref rises by 1.4 for the re-sized
+* loop filter (R = 6 kOhm, C1 = 60 pF against the varactor's 3.0-3.7 pF on VT). While REF is high
+* the ramp node R is held near VDD and PULSE is low. At REF's fall the NOR lets PULSE rise and R
+* starts to fall at I_r / C_r; when it is one detector V_SG (about 1.25 V) below VDD the detector's
+* drain D rises and the NOR ends the pulse. C_R is gate oxide and device capacitance
 * (stable to a few percent over corners, unlike MIM at +-11.5 %); I_r is IB x 2. The detector's V_SG
-* falls at hot/slow while the logic slows, so the two drifts cancel: tau within +-1.3 % over corners.
-* C_R is small, so the drawn wiring on R must be re-trimmed into xcr. With IB = 0 the ramp never falls
-* and PULSE stays low, so the pump sees no window.
+* falls at hot/slow while the logic slows, so the two drifts largely cancel: tau within -1.1/+0.9 %
+* over corners. C_R is small (dV / I_r = 23 ps a fF), so the drawn wiring on R must be re-trimmed into
+* xcr. With IB = 0 the ramp never falls and PULSE stays low, so the pump sees no window.
 .subckt pulser VDD VSS REF PULSE IB
 xmb IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ; diode for IB = 25 uA; L = 1 for mirror accuracy
 xms R IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ; I_r = 50 uA ramp sink, 2 units
-xcr VSS R VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ; C_r = Cox W L = 6.3 fF in inversion over the ramp; trims tau to 0.5 ns
+xcr VSS R VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.4 nf=1 ; Cox W L = 17 fF, about 14 fF over the ramp to 0.55 V; trims tau to 0.70 ns
 * REF inverted: precharge control
 xi1p refb REF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ; inverter, light load
 xi1n refb REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ; inverter, light load
-xpp R refb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ; precharge: resets R to VDD within 0.2 ns against I_r
+xpp R refb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ; precharge: resets R to VDD - 0.1 V within 0.55 ns against I_r (REF high 3.2 ns)
 * detector: pfet common source against a 25 uA sink
 xdp D R VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ; trips when VDD - R reaches its V_SG at 25 uA
 xdn D IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ; 25 uA sink: D rests low while R is high

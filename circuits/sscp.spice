@@ -1,5 +1,5 @@
 * sscp: sub-sampling charge pump. While PULSE (and EN) is high it puts I = g_m (SP - SN) into VT,
-* SP > SN sourcing (VT rises, the oscillator slows); K_d = g_m * A * tau * f_ref = 4.0 uA/rad.
+* SP > SN sourcing (VT rises, the oscillator slows); K_d = g_m * A * tau * f_ref = 130 uA/V x 0.395 V x 0.70 ns x 156.25 MHz = 5.6 uA/rad.
 * Ports: VDD VSS SP SN PULSE EN GM31 VT IB (IB: 25 uA constant-g_m current sourced in by the bias).
 * Sizes from g_m = 2 I_D / V_ov = 128 uA/V at I_D = 25 uA a side (V_ov about 0.39 V, also the linear range).
 * Note: a pfet pair, since the held common mode is buffer A's, about 0.2 V. Each side's current

@@ -146,7 +146,7 @@ class Run:
                            ".temp 27\n.param vdd=1.8\n")
             self.cells = self._cells(view)
         self.header += f".include {ROOT}/behavioural/xspice.inc\n"
-        # a transistor oscillator needs a nudge off its balanced operating point to start
+        # a transistor oscillator needs a kick off its balanced operating point to start
         self.kick = "subckt vco" not in self.cells or "quadrature integrator" not in self.cells
         # the same ngspice settings in every deck: one thread, the kit's compatibility mode
         (self.dir / ".spiceinit").write_text(
@@ -196,11 +196,11 @@ vc{tag} b{tag}2 0 {b2}
 vd{tag} b{tag}1 0 {b1}
 ve{tag} b{tag}0 0 {b0}
 vt{tag} vt{tag} 0 {vt}
-xbias{tag} vdd 0 vdd g1{tag} g2{tag} r1{tag} r2{tag} r3{tag} r4{tag} r5{tag} r6{tag} r7{tag} r8{tag} r9{tag} vmid{tag} s1{tag} s2{tag} s3{tag} bias
-xvco{tag} vdd 0 tp{tag} tn{tag} vt{tag} b{tag}3 b{tag}2 b{tag}1 b{tag}0 r1{tag} s1{tag} s2{tag} s3{tag} vco
+xbias{tag} vdd 0 vdd g1{tag} g2{tag} g3{tag} r1{tag} r2{tag} r3{tag} r4{tag} r5{tag} r6{tag} r7{tag} r8{tag} vmid{tag} s1{tag} s2{tag} s3{tag} bias
+xvco{tag} vdd 0 tp{tag} tn{tag} vt{tag} b{tag}3 b{tag}2 b{tag}1 b{tag}0 g3{tag} s1{tag} s2{tag} s3{tag} vco
 xcoil{tag} tp{tag} tn{tag} 0 coil
-xba{tag} vdd 0 tp{tag} tn{tag} ap{tag} an{tag} r2{tag} cml_buf_a
-xbb{tag} vdd 0 tp{tag} tn{tag} bp{tag} bn{tag} r3{tag} cml_buf_b
+xba{tag} vdd 0 tp{tag} tn{tag} ap{tag} an{tag} r1{tag} cml_buf_a
+xbb{tag} vdd 0 tp{tag} tn{tag} bp{tag} bn{tag} r2{tag} cml_buf_b
 * wire load on the buffers' outputs, and the bias outputs this deck leaves unused into diodes
 cwa{tag} ap{tag} an{tag} 30f
 cwb{tag} bp{tag} bn{tag} 30f
@@ -209,7 +209,7 @@ cwb{tag} bp{tag} bn{tag} 30f
 
 def unused_bias_loads(tag):
     out = []
-    for k, node in enumerate(["g1", "g2", "r4", "r5", "r6", "r7", "r8", "r9"]):
+    for k, node in enumerate(["g1", "g2", "r3", "r4", "r5", "r6", "r7", "r8"]):
         out.append(f"xdl{tag}{k} {node}{tag} {node}{tag} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1")
     return "\n".join(out)
 
@@ -222,7 +222,7 @@ def osc_frequencies(run, name, points, t_stop=14e-9, t_meas=6e-9):
         body.append(unused_bias_loads(k))
     probes = " ".join(f"v(tp{k})-v(tn{k})" for k in range(len(points)))
     body.append(f"""
-{'.ic ' + ' '.join(f'v(tp{k})=0.9 v(tn{k})=0.7' for k in range(len(points))) if run.kick else ''}
+{chr(10).join(f'ikick{k} tp{k} tn{k} PULSE(0 2m 0 20p 20p 100p 1)' for k in range(len(points))) if run.kick else ''}
 .options method=trap klu bypass=1
 .control
 set num_threads=1
@@ -261,8 +261,9 @@ def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, save_all):
               "outside clkl div2 eupsa_pll",
               "* fabric clock load (the specification's 200 fF)",
               "cload clk 0 200f",
-              f".ic v(xpll.vt)={vt0:.4f} v(xpll.xlpf.n1)={vt0:.4f}"
-             + (" v(xpll.tp)=0.9 v(xpll.tn)=0.7" if run.kick else ""),
+              f".ic v(xpll.vt)={vt0:.4f} v(xpll.xlpf.n1)={vt0:.4f}",
+             "* a 0.2 pC differential kick starts the tank (an .ic on the tank hangs this ngspice)",
+             "ikick xpll.tp xpll.tn PULSE(0 2m 0 20p 20p 100p 1)" if run.kick else "",
               ".options method=trap klu bypass=1"]
     vecs = ["v(xpll.vt)", "v(xpll.sp)-v(xpll.sn)", "v(xpll.rclk)", "v(clk)", "i(vdd)",
             "v(xpll.ap)-v(xpll.an)", "v(xpll.div)", "v(outside)"]
