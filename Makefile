@@ -34,10 +34,10 @@ signoff:
 behavioural: setup
 	$(PY) model/measure.py loop --ndiv $(NDIV) --view behavioural
 
-# docs/tuning.png from the osc bench's logs at the three corners
+# docs/tuning.png from the osc bench's logs at the three corners (a missed row does not stop the plot)
 tuning: setup
-	signoff sim signoff/eupsa.toml osc --out build/tuning
-	$(PY) model/plot_tuning.py build/tuning docs/tuning.png
+	-signoff sim signoff/eupsa.toml osc --out build/tuning
+	$(PY) model/plot_tuning.py --run build/tuning -o docs/tuning.png
 
 clean:
 	rm -rf build

@@ -19,8 +19,8 @@ vdd2 VDD2 0 dc {vdd}
 ven2 EN2 0 dc 0 pwl(0 0 0.5u 0 0.51u {vdd})
 
 * ---- DUT
-xdut VDD 0 EN IGM1 IGM2 IGM3 IVR1 IVR2 IVR3 IVR4 IVR5 IVR6 IVR7 IVR8 VMID VS1 VS2 VS3 bias
-xdut2 VDD2 0 EN2 JGM1 JGM2 JGM3 JVR1 JVR2 JVR3 JVR4 JVR5 JVR6 JVR7 JVR8 WMID WS1 WS2 WS3 bias
+xdut VDD 0 EN IGM1 IGM2 IGM3 IGM4 IVR1 IVR2 IVR3 IVR4 IVR5 IVR6 IVR7 VMID VS1 VS2 VS3 bias
+xdut2 VDD2 0 EN2 JGM1 JGM2 JGM3 JGM4 JVR1 JVR2 JVR3 JVR4 JVR5 JVR6 JVR7 WMID WS1 WS2 WS3 bias
 
 * ---- probes: every current output into an nfet diode (w=2 l=1) through a 0 V ammeter
 vag1 IGM1 DG1 0
@@ -43,7 +43,7 @@ vav7 IVR6 DV7 0
 xlv7 DV7 DV7 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 vav8 IVR7 DV8 0
 xlv8 DV8 DV8 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-vav9 IVR8 DV9 0
+vav9 IGM4 DV9 0
 xlv9 DV9 DV9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 * VS loads: the three varactor slices' source/drain (about 1 pF each, DC-free)
 cls1 VS1 0 1p
@@ -61,7 +61,7 @@ xkv4 JVR4 JVR4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 xkv5 JVR5 JVR5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 xkv6 JVR6 JVR6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 xkv7 JVR7 JVR7 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xkv8 JVR8 JVR8 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xkg4 JGM4 JGM4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 xkg3 JGM3 JGM3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 ckm WMID 0 1p
 cks1 WS1 0 1p
@@ -87,7 +87,7 @@ end
 let ig1 = i(vag1)*1e6
 let ig2 = i(vag2)*1e6
 let iv1 = i(vav1)*1e6
-* iv1 is IGM3 (the vco's constant-gm current); iv2..iv9 are IVR1..IVR8
+* iv1 is IGM3 (the vco's constant-gm current), iv9 IGM4 (the chain's converter); iv2..iv8 are IVR1..IVR7
 let iv2 = i(vav2)*1e6
 let iv3 = i(vav3)*1e6
 let iv4 = i(vav4)*1e6
@@ -135,7 +135,7 @@ if ok = 1
   * end values
   let igm_ua = ig1[1495]
   let ivr_ua = iv2[1495]
-  let e = vector(8)
+  let e = vector(7)
   let e[0] = iv2[1495]
   let e[1] = iv3[1495]
   let e[2] = iv4[1495]
@@ -143,7 +143,6 @@ if ok = 1
   let e[4] = iv6[1495]
   let e[5] = iv7[1495]
   let e[6] = iv8[1495]
-  let e[7] = iv9[1495]
   if mean(e) > 0
     let ivr_spread_pct = floor((vecmax(e) - vecmin(e))/mean(e)*1e6 + 0.5)/1e4
   end

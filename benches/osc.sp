@@ -31,7 +31,7 @@ iibb VDD ibb 25u
 
 * ---- DUT
 * bias: IGM3 -> vco IB through a 0 V probe; the other outputs end in 30 kohm loads
-xbias VDD 0 EN igm1 igm2 igm3 ivr1 ivr2 ivr3 ivr4 ivr5 ivr6 ivr7 ivr8 VMID VS1 VS2 VS3 bias
+xbias VDD 0 EN igm1 igm2 igm3 igm4 ivr1 ivr2 ivr3 ivr4 ivr5 ivr6 ivr7 VMID VS1 VS2 VS3 bias
 vib igm3 IB 0
 rtg1 igm1 0 30k ; termination: 25 uA into 30 kohm (0.75 V, a diode's level), cheaper than a diode in the transient
 rtg2 igm2 0 30k ; termination
@@ -42,7 +42,7 @@ rtv5 ivr4 0 30k ; termination
 rtv6 ivr5 0 30k ; termination
 rtv7 ivr6 0 30k ; termination
 rtv8 ivr7 0 30k ; termination
-rtv9 ivr8 0 30k ; termination
+rtv9 igm4 0 30k ; termination
 xdut VDDO 0 TP TN VT B3 B2 B1 B0 IB VS1 VS2 VS3 vco
 xcoil TP TN 0 coil
 * the tank's two loads as in the loop; their outputs carry the sampler's / divider's ~70 fF a side

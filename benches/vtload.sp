@@ -28,7 +28,7 @@ iiba VDD iba 25u
 iibb VDD ibb 25u
 
 * ---- DUT
-xbias VDD 0 EN igm1 igm2 IB ivr1 ivr2 ivr3 ivr4 ivr5 ivr6 ivr7 ivr8 VMID VS1 VS2 VS3 bias
+xbias VDD 0 EN igm1 igm2 IB igm4 ivr1 ivr2 ivr3 ivr4 ivr5 ivr6 ivr7 VMID VS1 VS2 VS3 bias
 rtg1 igm1 0 30k ; termination: 25 uA into 30 kohm (0.75 V, a diode's level), cheaper than a diode in the transient
 rtg2 igm2 0 30k ; termination
 rtv2 ivr1 0 30k ; termination
@@ -38,7 +38,7 @@ rtv5 ivr4 0 30k ; termination
 rtv6 ivr5 0 30k ; termination
 rtv7 ivr6 0 30k ; termination
 rtv8 ivr7 0 30k ; termination
-rtv9 ivr8 0 30k ; termination
+rtv9 igm4 0 30k ; termination
 xdut VDDO 0 TP TN VT B3 B2 B1 B0 IB VS1 VS2 VS3 vco
 xcoil TP TN 0 coil
 xbufa VDD 0 TP TN oap oan iba cml_buf_a

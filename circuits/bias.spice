@@ -1,12 +1,13 @@
 * bias: the loop's references: constant-gm currents for the gm stages (IGM), V/R currents for the CML
 * tails (IVR), the filter's preset and varactor centre VMID, the varactor source/drain levels VS1..VS3.
-* Ports: VDD VSS EN IGM1 IGM2 IGM3 IVR1 IVR2 IVR3 IVR4 IVR5 IVR6 IVR7 IVR8 VMID VS1 VS2 VS3
+* Ports: VDD VSS EN IGM1 IGM2 IGM3 IGM4 IVR1 IVR2 IVR3 IVR4 IVR5 IVR6 IVR7 VMID VS1 VS2 VS3
 * Sizes from: g_m1 = 2 (1 - 1/sqrt(K))/R_b (beta multiplier, K = 4) and I_vr = VMID/R_vr, VMID = (17/36) VDD.
 *
 * Block note. IGM: an nfet beta multiplier with R_b a res_high_po, so the sscp's and pulser's g_m follow
 * one resistor type (DR-5; g_m1 R_b = 0.84 at all three corners). IGM3 feeds the vco's tail: its
 * current is flat over corners (24.6 / 25.7 / 25.1 uA), where a V/R current left the tail at 3.2 mA at
-* ss and the lowest band's amplitude at 0.90 V (DR-9 asks >= 1.0 V). IVR: V/R with V = VMID, a VDD fraction
+* ss and the lowest band's amplitude at 0.90 V (DR-9 asks >= 1.0 V). IGM4 feeds the divider chain's
+* CML-to-CMOS converter, which dropped edges at ss on a V/R current (20 uA) at N = 31. IVR: V/R with V = VMID, a VDD fraction
 * (not a stable voltage), so a CML swing I_vr R_L is VDD x a resistor ratio; I_vr itself moves with R
 * (-20 % ss, +25 % ff). An OTA holds X, the source of pfet xmvr, at VMID across R_vr; xmvr's gate VR
 * feeds the IVR mirrors. Start-up: while VN rests at 0 a VN-gated pfet lifts STU and xms1 pulls VP
@@ -18,7 +19,7 @@
 * so VS1 rests at 65-105 mV, where the ladder's sink runs out of headroom (its shortfall, 0.7 uA, flows
 * in the follower's sink). EN = 0: VP, VR at VDD; VN, STU, VS2 at VSS; the divider's switch open: no
 * mirror, follower or ladder current (< 0.1 uA in all) and every output at VSS.
-.subckt bias VDD VSS EN IGM1 IGM2 IGM3 IVR1 IVR2 IVR3 IVR4 IVR5 IVR6 IVR7 IVR8 VMID VS1 VS2 VS3
+.subckt bias VDD VSS EN IGM1 IGM2 IGM3 IGM4 IVR1 IVR2 IVR3 IVR4 IVR5 IVR6 IVR7 VMID VS1 VS2 VS3
 
 * ---- enable inverter
 xmi1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ; logic inverter, minimum size, no static current
@@ -81,7 +82,7 @@ xmv4 IVR4 VR VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ; 1:1, 25 uA to div23
 xmv5 IVR5 VR VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ; 1:1, 25 uA to div4_cml
 xmv6 IVR6 VR VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ; 1:1, 25 uA to cml2cmos
 xmv7 IVR7 VR VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ; 1:1, 25 uA to fll_cp
-xmv8 IVR8 VR VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ; 1:1, 25 uA to the divider chain's CML-to-CMOS
+xmg4 IGM4 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ; 1:1 copy of xm4, 25 uA constant-gm to the divider chain's CML-to-CMOS (at 20 uA, ss, it dropped edges)
 
 * ---- varactor replica and VS ladder
 xmr VDD VMID VS2 VSS sky130_fd_pr__nfet_01v8 w=360 l=1 nf=80 ; replica: 80 fingers of the vco's VS2 slice (w=4.5 l=1) at the C-V steepest density

@@ -6,7 +6,7 @@
 * sources current into VT, which lowers the frequency: a negative-feedback zero crossing.
 .subckt eupsa_pll VDD VSS REF CLK_FABRIC EN B3 B2 B1 B0 P3 P2 P1 P0 FLLEN DZEN SSEN GM31
 + PRESET CLR OUTSIDE CLK_LOGIC DIV2
-xbias VDD VSS EN igm1 igm2 igm3 ivr1 ivr2 ivr3 ivr4 ivr5 ivr6 ivr7 ivr8 vmid vs1 vs2 vs3 bias
+xbias VDD VSS EN igm1 igm2 igm3 igm4 ivr1 ivr2 ivr3 ivr4 ivr5 ivr6 ivr7 vmid vs1 vs2 vs3 bias
 * oscillator and tank
 xvco VDD VSS tp tn vt B3 B2 B1 B0 igm3 vs1 vs2 vs3 vco
 xcoil tp tn VSS coil
@@ -23,7 +23,7 @@ xlogc VDD VSS rclk CLK_LOGIC tspc_div2
 xbufb VDD VSS tp tn bp bn ivr2 cml_buf_b
 xd0 VDD VSS bp bn m1 m0 P0 c1p c1n ivr3 div23_cml
 xd1 VDD VSS c1p c1n m2 m1 P1 c2p c2n ivr4 div23_cml
-xc2c VDD VSS c2p c2n ck2 ivr8 cml2cmos
+xc2c VDD VSS c2p c2n ck2 igm4 cml2cmos
 xd2 VDD VSS ck2 m3 m2 P2 q2 div23_tspc
 xd3 VDD VSS q2 VDD m3 P3 div div23_tspc
 xdiv2 VDD VSS div DIV2 tspc_div2

@@ -41,6 +41,7 @@ T_FREQ = 500e-9             # the frequency row's window: the last 500 ns
 T_SETTLE = 300e-9           # lock is judged on the sampled error over the last 300 ns
 SETTLE_PS = 2.0             # loop.locked: sampled phase error settles within 2 ps
 FREQ_PPM = 20.0             # and the fabric clock is within 20 ppm
+T_STEP = 6e-12              # largest time step: 35 a cycle at 4.84 GHz (the loop run's cost sets it)
 BANDS = 16
 FINE_VT = (0.45, 0.65, 0.85, 1.05, 1.25)
 CELLS = ["bias", "vco", "coil", "cml_buf_a", "cml_buf_b", "sampler", "pulser", "sscp",
@@ -196,7 +197,7 @@ vc{tag} b{tag}2 0 {b2}
 vd{tag} b{tag}1 0 {b1}
 ve{tag} b{tag}0 0 {b0}
 vt{tag} vt{tag} 0 {vt}
-xbias{tag} vdd 0 vdd g1{tag} g2{tag} g3{tag} r1{tag} r2{tag} r3{tag} r4{tag} r5{tag} r6{tag} r7{tag} r8{tag} vmid{tag} s1{tag} s2{tag} s3{tag} bias
+xbias{tag} vdd 0 vdd g1{tag} g2{tag} g3{tag} g4{tag} r1{tag} r2{tag} r3{tag} r4{tag} r5{tag} r6{tag} r7{tag} vmid{tag} s1{tag} s2{tag} s3{tag} bias
 xvco{tag} vdd 0 tp{tag} tn{tag} vt{tag} b{tag}3 b{tag}2 b{tag}1 b{tag}0 g3{tag} s1{tag} s2{tag} s3{tag} vco
 xcoil{tag} tp{tag} tn{tag} 0 coil
 xba{tag} vdd 0 tp{tag} tn{tag} ap{tag} an{tag} r1{tag} cml_buf_a
@@ -209,31 +210,30 @@ cwb{tag} bp{tag} bn{tag} 30f
 
 def unused_bias_loads(tag):
     out = []
-    for k, node in enumerate(["g1", "g2", "r3", "r4", "r5", "r6", "r7", "r8"]):
+    for k, node in enumerate(["g1", "g2", "g4", "r3", "r4", "r5", "r6", "r7"]):
         out.append(f"xdl{tag}{k} {node}{tag} {node}{tag} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1")
     return "\n".join(out)
 
 
-def osc_frequencies(run, name, points, t_stop=14e-9, t_meas=6e-9):
-    """Frequencies of several oscillator instances (band, VT) in one transient."""
-    body = [f"vdd vdd 0 {run.vdd}"]
+def osc_frequencies(run, name, points, t_stop=10e-9, t_meas=4e-9):
+    """Frequency and amplitude of the oscillator (with its bias, coil and buffers) at each
+    (band, VT) point: one instance, its band and VT sources altered between transients."""
+    body = [f"vdd vdd 0 {run.vdd}", osc_instance(0, 0, VMID, run.vdd), unused_bias_loads(0)]
+    if run.kick:
+        body.append("ikick0 tp0 tn0 PULSE(0 2m 0 20p 20p 100p 1)")
+    body += [".options method=trap klu", ".control", "set num_threads=1"]
     for k, (band, vt) in enumerate(points):
-        body.append(osc_instance(k, band, vt, run.vdd))
-        body.append(unused_bias_loads(k))
-    probes = " ".join(f"v(tp{k})-v(tn{k})" for k in range(len(points)))
-    body.append(f"""
-{chr(10).join(f'ikick{k} tp{k} tn{k} PULSE(0 2m 0 20p 20p 100p 1)' for k in range(len(points))) if run.kick else ''}
-.options method=trap klu bypass=1
-.control
-set num_threads=1
-tran 4p {t_stop} 0 4p
-wrdata {name}.txt {probes}
-.endc
-""")
+        for src, bit in zip(["vb0", "vc0", "vd0", "ve0"], bits(band, 4)):
+            body.append(f"alter {src} dc = {run.vdd * bit}")
+        body += [f"alter vt0 dc = {vt}",
+                 f"tran {T_STEP} {t_stop} 0 {T_STEP}",
+                 f"wrdata {name}_{k}.txt v(tp0)-v(tn0)",
+                 "destroy all"]
+    body.append(".endc")
     run.ngspice(name, "\n".join(body))
-    t, waves = read_wrdata(run.dir / f"{name}.txt")
     freqs, amps = [], []
-    for v in waves:
+    for k in range(len(points)):
+        t, (v,) = read_wrdata(run.dir / f"{name}_{k}.txt")
         keep = t >= t_meas
         freqs.append(frequency(crossings(t[keep], v[keep])))
         amps.append(0.5 * (np.max(v[keep]) - np.min(v[keep])))
@@ -264,7 +264,7 @@ def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, save_all):
               f".ic v(xpll.vt)={vt0:.4f} v(xpll.xlpf.n1)={vt0:.4f}",
              "* a 0.2 pC differential kick starts the tank (an .ic on the tank hangs this ngspice)",
              "ikick xpll.tp xpll.tn PULSE(0 2m 0 20p 20p 100p 1)" if run.kick else "",
-              ".options method=trap klu bypass=1"]
+              ".options method=trap klu"]
     vecs = ["v(xpll.vt)", "v(xpll.sp)-v(xpll.sn)", "v(xpll.rclk)", "v(clk)", "i(vdd)",
             "v(xpll.ap)-v(xpll.an)", "v(xpll.div)", "v(outside)"]
     lines.append(".save v(xpll.vt) v(xpll.sp) v(xpll.sn) v(xpll.rclk) v(clk) i(vdd) v(xpll.ap)"
@@ -272,7 +272,7 @@ def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, save_all):
     lines.append(f"""
 .control
 set num_threads=1
-tran 4p {t_stop} 0 4p
+tran {T_STEP} {t_stop} 0 {T_STEP}
 wrdata wave.txt {' '.join(vecs)}
 rusage all
 .endc
@@ -283,7 +283,7 @@ rusage all
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("what", choices=["loop"])
-    ap.add_argument("--ndiv", type=int, default=int(os.environ.get("SIGNOFF_NDIV", "30")))
+    ap.add_argument("--ndiv", type=int, default=int(float(os.environ.get("SIGNOFF_NDIV", "30"))))
     ap.add_argument("--view", default="transistor",
                     help="transistor, behavioural or mixed:cell1,cell2 (outside signoff only)")
     ap.add_argument("--plot", help="write the lock plot here as well")

@@ -4,8 +4,7 @@ The osc deck prints f_bNN_lo_ghz, f_bNN_mid_ghz and f_bNN_hi_ghz: the band-NN fr
 VT = 0.4, 0.85 and 1.3 V. This script reads those lines and draws f(VT), one line a band, one
 colour a corner, with the locked target range 4.65 - 4.88 GHz shaded.
 
-    python3 model/plot_tuning.py                       # logs of build/signoff/vcohelper.sim.osc
-    python3 model/plot_tuning.py --config NAME         # logs of build/signoff/NAME.sim.osc
+    python3 model/plot_tuning.py --run build/tuning    # logs of `signoff sim ... osc --out build/tuning`
     python3 model/plot_tuning.py LOG [LOG ...]         # given run.log files (corner from the path)
     -o docs/tuning.png                                 # output (default)
 """
@@ -42,11 +41,11 @@ def corner_of(log):
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("logs", nargs="*")
-    ap.add_argument("--config", default="vcohelper")
+    ap.add_argument("--run", default="build/tuning", help="signoff's --out folder of the osc run")
+    ap.add_argument("--label", default="signoff sim signoff/eupsa.toml osc", help="the run, for the title")
     ap.add_argument("-o", "--out", default="docs/tuning.png")
     a = ap.parse_args()
-    run = "build/signoff/%s.sim.osc" % a.config
-    logs = a.logs or [str(Path(run) / "spec/osc" / c / "run.log") for c in CORNERS]
+    logs = a.logs or [str(Path(a.run) / "spec/osc" / c / "run.log") for c in CORNERS]
     logs = [l for l in logs if Path(l).exists()]
     if not logs:
         raise SystemExit("no run.log found")
@@ -69,8 +68,7 @@ def main():
     ax.set_xlabel("VT (V)")
     ax.set_ylabel("f (GHz)")
     ax.set_xlim(0.35, 1.35)
-    src = Path(logs[0]).parents[2]
-    ax.set_title("vco tuning: 16 bands x VT 0.4/0.85/1.3 V, osc bench (%s)" % src, fontsize=9)
+    ax.set_title("vco tuning: 16 bands x VT 0.4/0.85/1.3 V; run: %s" % a.label, fontsize=9)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8, loc="upper right")
     fig.tight_layout()

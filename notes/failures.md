@@ -13,3 +13,86 @@ with the command beside it.
   transistor oscillator's start-up nudge (`.ic` on TP/TN) was applied to the behavioural stand-in,
   whose TP/TN are ideal sources, and the operating point failed. Fix: the nudge only where the
   oscillator is the transistor cell.
+
+## Swapping the behavioural stand-ins for transistors (model/measure.py loop --view mixed:..., tt, N = 30)
+Each swap was run as a whole lock run; the record of each (figures in the run's own log under
+build/loop/):
+- **bias**: locked (settle 0.01 ps, 0.004 ppm). The lock run's time went from 0.9 to 3.2 minutes
+  for 46 devices: the first sign that the whole loop would be slow.
+- **+ pfd_dz, fll_cp, lpf**: locked, but OUTSIDE was set at the end. Cause: CLR was tied low from
+  t = 0, so the PFD's random first edges while the oscillator and dividers started set the latch.
+  Fix: the deck holds CLR high until the hand-off (T_EN), as the logic will.
+- **+ cml_buf_a, sampler, pulser, sscp**: locked (settle 1.1 ps, 2.3 ppm) with a static phase
+  error of -7.8 ps, ten times the sscp's input offset (-7.6 mV, 0.65 ps). Cause not yet found: a
+  net 1.3 uA into VT, e.g. about 8 fC a pulse of switch charge in the pump (not measured by the
+  sscp bench, which is DC). Left for the spe bench (Release 2): the static phase error row is pending.
+- **all transistors**: see below.
+
+## Whole transistor loop (model/measure.py loop, tt)
+- **Band table took over 13 minutes and the tank never started.** Cause: an `.ic` on the tank
+  nodes makes this ngspice hang (also seen on the osc bench). Fix: a 0.2 pC differential current
+  kick at t = 0, and the band table as one oscillator with its sources altered between runs
+  (38 s) instead of sixteen instances in one matrix.
+- **The dividers did not run in the pre-run.** Cause: `.options bypass=1` let ngspice accept a
+  false operating point (CML tails off, 50 mA from the supply). Fix: no bypass in any loop deck.
+- **"Timestep too small" at 35.6 ns in the pre-run** (trap and gear alike, 4 ps steps), at a REF
+  rising edge. Cause not isolated; with a 6 ps largest step the same run passes. The loop runs use
+  6 ps (35 steps a cycle at 4.84 GHz), also for their cost: 25 ms a time point for 520 device
+  lines and 3077 equations.
+- **Filter sized without the oscillator's load on VT.** Cause: the plan's loop equations leave out
+  the varactor branch; the vtload bench measures 3.0 - 3.7 pF on VT through R_b (61.6 MHz pole at
+  tt), and with the plan's R = 10 kOhm, C1 = 30 pF, C2 = 1.2 pF the loop would have had 3.1 dB of
+  peaking. Fix: R = 6 kOhm, C1 = 60 pF, no separate C2, tau = 0.7 ns (model/loop_gain.py).
+- **The vco's amplitude at ss was 0.90 V** (DR-9 asks 1.0) on a V/R tail current (20 uA at ss).
+  Fix: the tail is fed from a constant-gm output, IGM3: 1.03 V at ss.
+- **The divider chain's CML-to-CMOS converter dropped edges at ss at N = 31** on a V/R current of
+  20 uA. Fix: it is fed from a constant-gm output, IGM4.
+
+## Blocks (each block's own bench, signoff sim)
+### bias
+- IGM 19 uA: R_b too large; shortened (l 16 to 13.6).
+- The V/R OTA's output had no room for the sky130 pfet's 1.2 - 1.3 V V_SG at 25 uA: unit pfets widened (w=16 l=1 nf=4).
+- VS2 0.1 V high: the replica follower was starved by mismatched ladder currents; ladder retuned and the follower given its own sink.
+- IVR settled after 1.1 us (OTA slewing 2.2 pF of mirror gates on 3.7 uA): tail doubled, compensation capacitor removed.
+- IGM spiked to 105 - 140 uA when EN rose: the kick device was too strong; now w=0.42 l=2.
+- VS outputs floated at 0.09 V with EN = 0: an nfet clamp added on VS2.
+- Left as it is: the varactor centre moves -2 / +16 / -17 mV (tt / ss / ff) from VMID; a DC replica cannot follow the C-V's own temperature terms.
+### vco and coil
+- No tail headroom with regular-Vt pairs (V_GS,n + V_SG,p about 1.8 V at 2 mA): lvt pairs.
+- First cut ran at 6.8 GHz (device capacitance far below the estimate): 20.4 um MIM to ground each side, bank rescaled.
+- K_v bell-shaped: the 0.5 V gate swing smears each slice's C-V over about 1 V of VT and VS1 cannot go below 0 V; slices reweighted 1.5 : 0.125 : 1.0. Still 22 - 43% spread (pending row).
+- BSIM4 "Dsub negative" fatal for nfet_01v8 L = 1 with 2 um fingers: 3 um fingers or one finger.
+- Tail only 3.55 mA at x40 (V_SD 0.4 V against the diode's 0.9 V): x45.
+- Bank switch loss cost 8% of the ss amplitude: switch widths doubled.
+- The osc bench's stop time per point was too short for the lowest bands at ss once the tail current rose (no 21st crossing): the stop time now allows a 8% lower frequency and 0.25 GHz more.
+### cml_buf_a, sampler, pulser, sscp
+- First buffer (nfet pair, output at VDD - 0.2 V): only the sampler's pfet conducted, R_on about 630 ohm, amplitude 0.85 - 1.03 of target over corners. Fix: pfet pair with loads to VSS, so the nfet switches get 1.5 V of drive (R_on about 175 ohm); half-size dummy switches.
+- Tail stuck at 1.5 - 1.6 mA (standard pfet in triode): lvt tail mirror.
+- Pulser timing capacitor wired drain-to-R (a port-order slip): fixed.
+- sscp offset -164 mV, then -43 mV (lvt pair in triode; L = 0.25 mirrors): standard-Vt pair, L = 1 mirrors; -8 mV left.
+- sscp leakage 6 nA at ss (narrow short pfet switch): L = 0.35 switches in 1.2 um units; 0.034 nA.
+- The pulser's header equation did not describe the circuit (dV 1.15 V, not 0.7; C about 24 fF): rewritten when tau went to 0.7 ns.
+### pfd_dz, fll_cp, lpf
+- Reset overlap 380 ps (NAND and three inverters): RST = NOR(QBU, QBD), one stage earlier; 170 ps.
+- Dead zone 392 - 491 ps: sharper threshold inverter and a smaller RC line; 204 - 328 ps now.
+- The pump passed 100 - 220 ps pulses before OUTSIDE set: one strong set nfet driven by the excess, matched edges along the path to UP.
+- A two-inverter delay on the pump path swallowed the excess pulses: removed.
+- Preset took 787 ns at ss with a 2 um switch (V_GS 0.86 V near V_th with body effect): 8 um.
+- Leakage read as gmin only (ad/as = 0 models no junctions): drawn ad/pd on the switches that face VT.
+### buffer B and dividers
+- Two stacked nfet pairs do not fit at 1.71 V: lvt switching pairs, the clock AC-coupled and re-biased at about 1.1 V.
+- The chain did not divide at ss: the second CML cell (2.58 GHz, 0.37 V clock) had ring gain below 1 about its balanced state, where the operating point starts; hold pairs 3 to 5 um.
+- `.options bypass=1` gave a false operating point (tails off, about 50 mA): removed.
+- N = 31 read as 30 with the NOT-MI pair at 0.05 mA (too slow for MI's pulse): kept at 0.1 mA.
+- The CML-to-CMOS converter dropped edges after a /3 cycle at 0.41 V input: CML swing 0.5 to 0.6 V.
+- ref_buf: REFB 10 ps early: TG widths set by simulation and a 10 fF dummy on REFB; edges 50 - 53 ps at ss: larger final stage.
+### div4_cml and cml2cmos
+- cml2cmos latched up (a cross-coupled pair on high-impedance nodes): a weak pair on the near-full-swing nodes of two equal inverter chains instead.
+- cml2cmos duty 39 - 44% at ss: one more inverter, the two chains joined so common trip errors cancel; 51.8%.
+- div4_cml never divided (clock DC-coupled at VDD - 0.25 V kept both clock devices on): clocks AC-coupled onto gates biased at 0.64 VDD.
+- div4_cml latch lost its state in hold (loop gain < 1): 8 um hold pair, 16 um clock pair.
+
+## Benches
+- ngspice's `meas` prints `name = value` lines that signoff would judge: every `meas` goes to /dev/null or figures are computed with vectors.
+- In `let`, `<` and `>` are file redirection: `lt`, `gt`, `ge`.
+- A control vector named `vdd` clashes with the node: `.csparam`.
