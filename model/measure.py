@@ -33,10 +33,13 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 F_REF = 156.25e6            # reference, Hz
 T_REF = 1.0 / F_REF         # 6.4 ns
 VMID = 0.85                 # VT's preset centre, V
-PHASE0 = 40e-12             # initial phase error given to the lock run, s
-T_PRE = 40e-9               # pre-run length, s
-T_EN = 30e-9                # pumps enabled (the logic's hand-off stands in), s
-T_END = 0.8e-6              # lock run length (DR-11: <= 1.2 us; 0.8 us keeps it near 20 min), s
+PHASE0 = 30e-12             # initial phase error given to the lock run, s
+T_PRE = 110e-9              # pre-run length, s
+T_EN = 100e-9               # pumps enabled (the logic's hand-off stands in): after the start-up
+                            # dip of VT (the tank's common mode through the varactor branch) has
+                            # settled (R C_vt = 20 ns), so the loop starts near the preset frequency, s
+T_END = 0.8e-6              # lock run length (DR-11: <= 1.2 us): 0.2 us to settle after T_EN, then
+                            # the 500 ns frequency window; each 0.1 us costs about 4 minutes, s
 T_FREQ = 500e-9             # the frequency row's window: the last 500 ns
 T_SETTLE = 300e-9           # lock is judged on the sampled error over the last 300 ns
 SETTLE_PS = 2.0             # loop.locked: sampled phase error settles within 2 ps
@@ -184,6 +187,37 @@ class Run:
         return time.time() - start
 
 
+# Operating-point settings tried in order on the whole loop (first that converges by gmin or
+# source stepping within OP_SECONDS is used for the pre-run and the lock run). The default
+# converges at tt and ss; at ff both steppings fail and ngspice's slow transient-op fallback ran
+# for over 20 minutes, while gmin = 1e-10 lets source stepping converge there (0.1 nA a volt on
+# each junction: far below the loop's currents). A fixed list, the same at every run.
+OP_SETTINGS = ["", "gmin=1e-10 gminsteps=50 itl1=300"]
+OP_SECONDS = 240
+
+
+def choose_op(run, body):
+    """The first of OP_SETTINGS whose initial operating point of this deck converges by
+    stepping (one time step of the transient, so .ic applies as in the real run)."""
+    for k, extra in enumerate(OP_SETTINGS):
+        deck = body.replace(".options method=trap klu", f".options method=trap klu {extra}")
+        deck = deck.replace(f"tran {T_STEP} ", f"tran {T_STEP} {T_STEP} 0 {T_STEP}\n* ", 1)
+        path = run.dir / f"op{k}.sp"
+        path.write_text(f"* EUPSA loop bench: operating point, settings {k}\n{run.header}\n"
+                        f"{run.cells}\n.include {ROOT}/circuits/eupsa_pll.spice\n{deck}\n.end\n")
+        try:
+            proc = subprocess.run(["ngspice", "-b", path.name], cwd=run.dir, capture_output=True,
+                                  text=True, timeout=OP_SECONDS)
+        except subprocess.TimeoutExpired:
+            continue
+        log = proc.stdout + proc.stderr
+        (run.dir / f"op{k}.log").write_text(log)
+        if proc.returncode == 0 and "source stepping failed" not in log \
+                and "Transient op started" not in log and "rror" not in log:
+            return k, extra
+    raise RuntimeError("no operating-point setting converged")
+
+
 def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
@@ -240,7 +274,7 @@ def osc_frequencies(run, name, points, t_stop=10e-9, t_meas=4e-9):
     return np.array(freqs), np.array(amps)
 
 
-def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, save_all):
+def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, save_all, op_extra=""):
     """The whole loop: eupsa_pll with the band, N, and VT's initial condition."""
     n = run.ndiv
     p = bits(n - 16, 4)                   # P3 P2 P1 P0
@@ -264,7 +298,7 @@ def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, save_all):
               f".ic v(xpll.vt)={vt0:.4f} v(xpll.xlpf.n1)={vt0:.4f}",
              "* a 0.2 pC differential kick starts the tank (an .ic on the tank hangs this ngspice)",
              "ikick xpll.tp xpll.tn PULSE(0 2m 0 20p 20p 100p 1)" if run.kick else "",
-              ".options method=trap klu"]
+              f".options method=trap klu {op_extra}".rstrip()]
     vecs = ["v(xpll.vt)", "v(xpll.sp)-v(xpll.sn)", "v(xpll.rclk)", "v(clk)", "i(vdd)",
             "v(xpll.ap)-v(xpll.an)", "v(xpll.div)", "v(outside)"]
     lines.append(".save v(xpll.vt) v(xpll.sp) v(xpll.sn) v(xpll.rclk) v(clk) i(vdd) v(xpll.ap)"
@@ -307,7 +341,9 @@ def main():
 
     # 3. pre-run: pumps off; REF at a trial phase, for the buffer delay and the edges
     trial = 10e-9
-    run.ngspice("pre", loop_deck(run, band, vt0, trial, T_PRE, False, False))
+    op_k, op_extra = choose_op(run, loop_deck(run, band, vt0, trial, T_PRE, False, False))
+    print(f"op_setting = {op_k}")
+    run.ngspice("pre", loop_deck(run, band, vt0, trial, T_PRE, False, False, op_extra))
     t, (vt, vs, ref, clk, idd, va, div, outside) = read_wrdata(run.dir / "wave.txt")
     half = run.vdd / 2
     ref_fall = crossings(t, ref, half, rising=False)
@@ -327,7 +363,7 @@ def main():
 
     # 4. the lock run
     t0 = time.time()
-    run.ngspice("lock", loop_deck(run, band, vt0, ref_delay, T_END, True, False))
+    run.ngspice("lock", loop_deck(run, band, vt0, ref_delay, T_END, True, False, op_extra))
     lock_minutes = (time.time() - t0) / 60
     t, (vt, vs, ref, clk, idd, va, div, outside) = read_wrdata(run.dir / "wave.txt")
     holds = crossings(t, ref, half, rising=False) + 50e-12   # read after the hold has settled

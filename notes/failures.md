@@ -26,7 +26,10 @@ build/loop/):
   error of -7.8 ps, ten times the sscp's input offset (-7.6 mV, 0.65 ps). Cause not yet found: a
   net 1.3 uA into VT, e.g. about 8 fC a pulse of switch charge in the pump (not measured by the
   sscp bench, which is DC). Left for the spe bench (Release 2): the static phase error row is pending.
-- **all transistors**: see below.
+- **all transistors**: the remaining blocks (vco and coil, buffer B, the divider chain, ref_buf,
+  tspc_div2, div4_cml, cml2cmos) went in together, not one at a time: each mixed run took 17 to 24
+  minutes once a third of the devices were transistors, and the block decks had already shown
+  each of these blocks working. See below.
 
 ## Whole transistor loop (model/measure.py loop, tt)
 - **Band table took over 13 minutes and the tank never started.** Cause: an `.ic` on the tank
@@ -39,6 +42,20 @@ build/loop/):
   rising edge. Cause not isolated; with a 6 ps largest step the same run passes. The loop runs use
   6 ps (35 steps a cycle at 4.84 GHz), also for their cost: 25 ms a time point for 520 device
   lines and 3077 equations.
+- **First whole-loop runs did not lock (tt, N = 30 and 31).** The held sampled voltage went from
+  +300 mV through zero to the sine's negative peak (-380 mV) and stayed there for 300 ns while the
+  integral path slewed VT at the pump's largest current; at N = 31 DIV drifted to 322 ps from REF
+  and OUTSIDE set. Cause: the pumps were enabled at 30 ns, while VT was still recovering from the
+  start-up dip (the tank's common mode falls as the oscillation builds and couples onto VT
+  through the varactor branch: 0.93 to 0.81 V in 1 ns, back with R C_vt = 20 ns), so the loop
+  started 5 MHz above the target and overshot into the sampler's flat top. Fix: the hand-off at
+  100 ns, after the dip has settled, and an initial phase error of 30 ps (inside the sampler's
+  linear range) instead of 40.
+- **At ff the loop's operating point took over 20 minutes.** Cause: gmin and source stepping both
+  fail on the whole loop at ff (bistable latches, the bias's two states), and ngspice falls back
+  to its slow transient operating point. Fix: the loop bench tries a fixed list of settings on a
+  one-step transient (default, then gmin = 1e-10 with 50 gmin steps), each within 240 s, and uses
+  the first that converges: the default at tt (27 s) and ss (45 s), the second at ff.
 - **Filter sized without the oscillator's load on VT.** Cause: the plan's loop equations leave out
   the varactor branch; the vtload bench measures 3.0 - 3.7 pF on VT through R_b (61.6 MHz pole at
   tt), and with the plan's R = 10 kOhm, C1 = 30 pF, C2 = 1.2 pF the loop would have had 3.1 dB of
