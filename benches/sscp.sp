@@ -1,4 +1,4 @@
-sscp: DC transfer I(VT) against SP - SN (+-60 mV about the held common mode) with PULSE high; g_m, GM31 ratio, offset, g_m over VT = 0.4 and 1.3 V, leakage with PULSE low, power
+sscp: DC transfer I(VT) against SP - SN (+-60 mV about the held common mode) with PULSE high; g_m, GM31 ratio, offset, g_m over VT = 0.4 and 1.3 V, leakage with PULSE low, power; charge into VT a cycle with SP = SN and PULSE pulsing
 * include: nothing (signoff supplies the models and the cells)
 * options
 .options method=trap
@@ -14,8 +14,16 @@ vpul PULSE 0 {vdd}
 ven EN 0 {vdd}
 vg31 GM31 0 0
 vvt VT 0 0.85
+* a second copy for the charge a cycle: SP = SN at the common mode, PULSE 0.7 ns every 6.4 ns
+* (the pulser's width at f_ref), VT held at 0.9 V; with no input the charge that reaches VT is the
+* switches' injection, which the loop must cancel with a held error (static phase error budget)
+vdd2 VDD2 0 {vdd}
+iib2 VDD2 IB2 25u
+vpul2 PULSE2 0 pulse(0 {vdd} 1n 30p 30p 0.7n 6.4n)
+vvt2 VT2 0 0.9
 * DUT
 xdut VDD 0 SP SN PULSE EN GM31 VT IB sscp
+xdut2 VDD2 0 CM CM PULSE2 EN GM31 VT2 IB2 sscp
 * probes: I(VT) into VT is i(vvt) (current into the source's + node, through it to ground)
 * control
 .control
@@ -79,5 +87,14 @@ if gh > gm_max_uav
 end
 let power_mw = $s_pw
 print gm_uav gm31_ratio offset_mv gm_min_uav gm_max_uav leak_na power_mw
+* charge into VT2 a cycle, over four cycles after settling; as a held-voltage offset at g_m tau
+set sgm = "$&gm_uav"
+tran 2p 40n 0 10p
+let iv2 = i(vvt2)
+meas tran qc integ iv2 from=13.8n to=39.4n > /dev/null
+let inject_fc = abs(qc/4)*1e15
+let inject_mv = inject_fc*1e-15/($sgm*1e-6*0.7e-9)*1e3
+echo "inject_fc = $&inject_fc"
+echo "inject_mv = $&inject_mv"
 .endc
 .end

@@ -38,8 +38,9 @@ T_PRE = 110e-9              # pre-run length, s
 T_EN = 100e-9               # pumps enabled (the logic's hand-off stands in): after the start-up
                             # dip of VT (the tank's common mode through the varactor branch) has
                             # settled (R C_vt = 20 ns), so the loop starts near the preset frequency, s
-T_END = 0.8e-6              # lock run length (DR-11: <= 1.2 us): 0.2 us to settle after T_EN, then
-                            # the 500 ns frequency window; each 0.1 us costs about 4 minutes, s
+T_END = 1.2e-6              # lock run length, the most DR-11 allows: the sscp's switch charge (6.6 fC
+                            # a cycle) makes the loop slew for 0.5 - 0.7 us after the hand-off before
+                            # the 300 ns settling and 500 ns frequency windows; about 4.5 min a 0.1 us, s
 T_FREQ = 500e-9             # the frequency row's window: the last 500 ns
 T_SETTLE = 300e-9           # lock is judged on the sampled error over the last 300 ns
 SETTLE_PS = 2.0             # loop.locked: sampled phase error settles within 2 ps
