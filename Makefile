@@ -16,10 +16,13 @@ $(VENV)/.done: requirements.txt
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# the lock run at typical: band table, preset, whole transistor loop (about 15 to 30 minutes)
+# the lock run at typical: band table, preset, whole transistor loop (about 60 minutes on one
+# thread); signoff sim's status (non-zero when a row is missed) is the target's, after the plot
 lock: setup
-	signoff sim signoff/eupsa.toml loop --corner $(CORNER) --at ndiv=$(NDIV) --out build/lock
-	cp "$$(find build/lock -name lock.png | head -1)" docs/lock.png
+	signoff sim signoff/eupsa.toml loop --corner $(CORNER) --at ndiv=$(NDIV) --out build/lock; \
+	status=$$?; png=$$(find build/lock -name lock.png | head -1); \
+	if [ -n "$$png" ]; then cp "$$png" docs/lock.png; else echo "no lock plot was written"; status=1; fi; \
+	exit $$status
 
 # pytest on the scripts, then the whole sign-off; signoff's last line must be PASS or OPEN
 test: setup pytest signoff
@@ -28,7 +31,7 @@ pytest:
 signoff:
 	signoff run signoff/eupsa.toml 2>&1 | tee build/signoff.log
 	@last=$$(tail -n 1 build/signoff.log); echo "last line: $$last"; \
-	case "$$last" in "SIGNOFF PASS"|"SIGNOFF OPEN") exit 0;; *) exit 1;; esac
+	case "$$last" in "SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) exit 0;; *) exit 1;; esac
 
 # the behavioural stand-ins' loop at tt (a fast view, not the signed-off netlist)
 behavioural: setup

@@ -16,7 +16,7 @@ review (of the plan, by reading) are in `doc/design_review.rst`.
 | DR-6 band 0, flag blind spot, FLL timeout | cocotb with the model (Release 2) | not yet covered: pending key `dr6_band_edge_test` |
 | DR-7 monitor thresholds | pem bench (Release 4) | not yet covered: pending key `dr7_monitor_test` |
 | DR-8 dividers under-budgeted | `div` bench: buffer B and the chain at 5.38 / 5.16 / 5.59 GHz (the corner's top band + 5%), N = 30 and 31, supply power | divides by 30.001 / 31.00 at all three corners; chain 6.90 mW, buffer B 3.90 mW at tt (budgets 7.4, 4.0) |
-| DR-9 oscillator amplitude | `osc` bench: least amplitude over every band and VT | see the results table in the README (row `osc_amplitude`) |
-| DR-10 band coverage margin | `osc` bench's locked rows at every corner | see the README (rows `osc_low_edge`, `osc_high_edge`, `osc_band_overlap`) |
-| DR-11 whole-loop run time | the loop bench's `lock_run_minutes` and `run_minutes`, CI's time | see the README's results table |
+| DR-9 oscillator amplitude | `osc` bench: least amplitude over every band and VT at 0.4 / 0.85 / 1.3 V, three corners | 1.124 / 1.030 / 1.171 V (tt / ss / ff), at least 1.0: met after the tail moved to a constant-gm current (0.90 V at ss on the V/R current) |
+| DR-10 band coverage margin | `osc` bench's locked rows at every corner | lowest 4.451 / 4.251 / 4.624 GHz (<= 4.65), highest 5.138 / 4.948 / 5.286 GHz (>= 4.88), overlap 50.8 / 41.2 / 59.1 MHz (>= 20): met |
+| DR-11 whole-loop run time | the loop bench's `lock_run_minutes` and `run_minutes`, CI's time | not met: 56.6 - 63.9 minutes a run (1.2 us, 6 ps steps, six runs sharing 8 cores); CI's sign-off 65 minutes (within 75). Pending key `dr11_run_time` |
 | DR-12 f falls as VT rises | `osc` bench takes both ends of the window for every band (fmin/fmax at whichever end) | f_bNN_lo (VT 0.4) above f_bNN_hi (VT 1.3) in every band |

@@ -51,6 +51,11 @@ build/loop/):
   started 5 MHz above the target and overshot into the sampler's flat top. Fix: the hand-off at
   100 ns, after the dip has settled, and an initial phase error of 30 ps (inside the sampler's
   linear range) instead of 40.
+- **Still slow to settle after the hand-off (CI run, 1.2 us).** tt N = 30 and ff lock; tt N = 31
+  settles to 0.75 ps but reads 39.9 ppm over the last 500 ns, and ss does not lock. Cause: the
+  sscp puts 6.6 fC a cycle into VT with no input (now measured by the sscp bench, row
+  sscp_injection): the loop holds 72 - 91 mV of error to cancel it and slews for 0.5 - 0.7 us at
+  the pump's largest current first. Not fixed in this release (pending).
 - **At ff the loop's operating point took over 20 minutes.** Cause: gmin and source stepping both
   fail on the whole loop at ff (bistable latches, the bias's two states), and ngspice falls back
   to its slow transient operating point. Fix: the loop bench tries a fixed list of settings on a
