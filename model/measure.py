@@ -170,22 +170,28 @@ class Run:
             text.append((src / f"{cell}.spice").read_text())
         return "\n".join(text)
 
-    def ngspice(self, name, body):
-        """Write and run one deck; fail loudly on any ngspice error."""
+    def run_deck(self, name, body, timeout=None):
+        """Write and run one deck; (return code, log), or None when it outlasts timeout (s)."""
         deck = self.dir / f"{name}.sp"
         deck.write_text(f"* EUPSA loop bench: {name}\n{self.header}\n{self.cells}\n"
                         f".include {ROOT}/circuits/eupsa_pll.spice\n{body}\n.end\n")
-        start = time.time()
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir,
-                              capture_output=True, text=True)
+        try:
+            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir,
+                                  capture_output=True, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            return None
         log = proc.stdout + proc.stderr
         (self.dir / f"{name}.log").write_text(log)
+        return proc.returncode, log
+
+    def ngspice(self, name, body):
+        """Run one deck; fail loudly on any ngspice error."""
+        code, log = self.run_deck(name, body)
         bad = [l for l in log.splitlines()
                if l.lower().startswith("error") or "fatal" in l.lower() or "timestep too small" in l]
-        if proc.returncode != 0 or bad:
+        if code != 0 or bad:
             sys.stdout.write(log[-3000:])
             raise RuntimeError(f"ngspice failed in {name}: {bad[:3]}")
-        return time.time() - start
 
 
 # Operating-point settings tried in order on the whole loop (first that converges by gmin or
@@ -197,23 +203,15 @@ OP_SETTINGS = ["", "gmin=1e-10 gminsteps=50 itl1=300"]
 OP_SECONDS = 240
 
 
-def choose_op(run, body):
-    """The first of OP_SETTINGS whose initial operating point of this deck converges by
-    stepping (one time step of the transient, so .ic applies as in the real run)."""
+def choose_op(run, deck):
+    """The first of OP_SETTINGS whose initial operating point converges by stepping, tried on
+    deck(op_extra, t_stop) run for one time step (so .ic applies as in the real run)."""
     for k, extra in enumerate(OP_SETTINGS):
-        deck = body.replace(".options method=trap klu", f".options method=trap klu {extra}")
-        deck = deck.replace(f"tran {T_STEP} ", f"tran {T_STEP} {T_STEP} 0 {T_STEP}\n* ", 1)
-        path = run.dir / f"op{k}.sp"
-        path.write_text(f"* EUPSA loop bench: operating point, settings {k}\n{run.header}\n"
-                        f"{run.cells}\n.include {ROOT}/circuits/eupsa_pll.spice\n{deck}\n.end\n")
-        try:
-            proc = subprocess.run(["ngspice", "-b", path.name], cwd=run.dir, capture_output=True,
-                                  text=True, timeout=OP_SECONDS)
-        except subprocess.TimeoutExpired:
+        result = run.run_deck(f"op{k}", deck(extra, T_STEP), timeout=OP_SECONDS)
+        if result is None:
             continue
-        log = proc.stdout + proc.stderr
-        (run.dir / f"op{k}.log").write_text(log)
-        if proc.returncode == 0 and "source stepping failed" not in log \
+        code, log = result
+        if code == 0 and "source stepping failed" not in log \
                 and "Transient op started" not in log and "rror" not in log:
             return k, extra
     raise RuntimeError("no operating-point setting converged")
@@ -275,7 +273,7 @@ def osc_frequencies(run, name, points, t_stop=10e-9, t_meas=4e-9):
     return np.array(freqs), np.array(amps)
 
 
-def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, save_all, op_extra=""):
+def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, op_extra=""):
     """The whole loop: eupsa_pll with the band, N, and VT's initial condition."""
     n = run.ndiv
     p = bits(n - 16, 4)                   # P3 P2 P1 P0
@@ -342,9 +340,10 @@ def main():
 
     # 3. pre-run: pumps off; REF at a trial phase, for the buffer delay and the edges
     trial = 10e-9
-    op_k, op_extra = choose_op(run, loop_deck(run, band, vt0, trial, T_PRE, False, False))
+    op_k, op_extra = choose_op(
+        run, lambda extra, t_stop: loop_deck(run, band, vt0, trial, t_stop, False, extra))
     print(f"op_setting = {op_k}")
-    run.ngspice("pre", loop_deck(run, band, vt0, trial, T_PRE, False, False, op_extra))
+    run.ngspice("pre", loop_deck(run, band, vt0, trial, T_PRE, False, op_extra))
     t, (vt, vs, ref, clk, idd, va, div, outside) = read_wrdata(run.dir / "wave.txt")
     half = run.vdd / 2
     ref_fall = crossings(t, ref, half, rising=False)
@@ -364,7 +363,7 @@ def main():
 
     # 4. the lock run
     t0 = time.time()
-    run.ngspice("lock", loop_deck(run, band, vt0, ref_delay, T_END, True, False, op_extra))
+    run.ngspice("lock", loop_deck(run, band, vt0, ref_delay, T_END, True, op_extra))
     lock_minutes = (time.time() - t0) / 60
     t, (vt, vs, ref, clk, idd, va, div, outside) = read_wrdata(run.dir / "wave.txt")
     holds = crossings(t, ref, half, rising=False) + 50e-12   # read after the hold has settled
