@@ -24,52 +24,52 @@ xdut2 VDD2 0 EN2 JGM1 JGM2 JGM3 JGM4 JVR1 JVR2 JVR3 JVR4 JVR5 JVR6 JVR7 WMID WS1
 
 * ---- probes: every current output into an nfet diode (w=2 l=1) through a 0 V ammeter
 vag1 IGM1 DG1 0
-xlg1 DG1 DG1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xlg1 DG1 DG1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vag2 IGM2 DG2 0
-xlg2 DG2 DG2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xlg2 DG2 DG2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vav1 IGM3 DV1 0
-xlv1 DV1 DV1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xlv1 DV1 DV1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vav2 IVR1 DV2 0
-xlv2 DV2 DV2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xlv2 DV2 DV2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vav3 IVR2 DV3 0
-xlv3 DV3 DV3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xlv3 DV3 DV3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vav4 IVR3 DV4 0
-xlv4 DV4 DV4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xlv4 DV4 DV4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vav5 IVR4 DV5 0
-xlv5 DV5 DV5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xlv5 DV5 DV5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vav6 IVR5 DV6 0
-xlv6 DV6 DV6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xlv6 DV6 DV6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vav7 IVR6 DV7 0
-xlv7 DV7 DV7 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xlv7 DV7 DV7 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vav8 IVR7 DV8 0
-xlv8 DV8 DV8 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xlv8 DV8 DV8 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vav9 IGM4 DV9 0
-xlv9 DV9 DV9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xlv9 DV9 DV9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * VS loads: the three varactor slices' source/drain (about 1 pF each, DC-free)
 cls1 VS1 0 1p
 cls2 VS2 0 1p
 cls3 VS3 0 1p
 * the second copy's loads: the same diodes (IGM1 and IVR1 through ammeters) and capacitors
 vbg1 JGM1 EG1 0
-xkg1 EG1 EG1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xkg2 JGM2 JGM2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xkg1 EG1 EG1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkg2 JGM2 JGM2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vbv1 JVR1 EV1 0
-xkv1 EV1 EV1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xkv2 JVR2 JVR2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xkv3 JVR3 JVR3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xkv4 JVR4 JVR4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xkv5 JVR5 JVR5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xkv6 JVR6 JVR6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xkv7 JVR7 JVR7 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xkg4 JGM4 JGM4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xkg3 JGM3 JGM3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xkv1 EV1 EV1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkv2 JVR2 JVR2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkv3 JVR3 JVR3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkv4 JVR4 JVR4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkv5 JVR5 JVR5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkv6 JVR6 JVR6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkv7 JVR7 JVR7 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkg4 JGM4 JGM4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkg3 JGM3 JGM3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ckm WMID 0 1p
 cks1 WS1 0 1p
 cks2 WS2 0 1p
 cks3 WS3 0 1p
 * a varactor slice (the vco's VS2 slice, w=4.5 l=1) with its source/drain on VS2; its gate ramps; i(vgm) gives C(VG)
 vgm VG VGM 0
-xvar VS2 VGM VS2 0 sky130_fd_pr__nfet_01v8 w=4.5 l=1
+xvar VS2 VGM VS2 0 sky130_fd_pr__nfet_01v8 w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * ---- control
 .control

@@ -12,13 +12,13 @@
 * R_b parasitic). With IB = 0 the tail is off and both outputs rest at VSS.
 .subckt cml_buf_a VDD VSS INP INN OUTP OUTN IB
 * tail: IB x 2 into a pfet diode, x 38 to the tail
-xmb IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ; diode for IB = 25 uA; L = 0.5 for mirror accuracy
-xmn pd IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ; 2 units: 50 uA into the pfet diode
-xmpd pd pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ; lvt diode at 50 uA: V_SG about 0.65 V, so the tail keeps its headroom
-xmt tail pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=304 l=0.35 nf=76 ; 38 units of xmpd: 1.9 mA tail, saturated down to 0.25 V
+xmb IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode for IB = 25 uA; L = 0.5 for mirror accuracy
+xmn pd IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; 2 units: 50 uA into the pfet diode
+xmpd pd pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; lvt diode at 50 uA: V_SG about 0.65 V, so the tail keeps its headroom
+xmt tail pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=304 l=0.35 nf=76 ad=44.08 as=45.24 pd=326 ps=334.6 ; 38 units of xmpd: 1.9 mA tail, saturated down to 0.25 V
 * switching pair
-xm1 OUTN GP tail VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ; carries 1.9 mA at 1.3 V of drive when switched; no wider, its caps load OUTN
-xm2 OUTP GN tail VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ; matched to xm1
+xm1 OUTN GP tail VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 ; carries 1.9 mA at 1.3 V of drive when switched; no wider, its caps load OUTN
+xm2 OUTP GN tail VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 ; matched to xm1
 * loads
 xrl1 OUTN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.16 ; R_L = 59 head + 136 body = 195 ohm; wide so the head is small
 xrl2 OUTP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.16 ; matched to xrl1

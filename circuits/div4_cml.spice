@@ -13,7 +13,7 @@
 * ratio. Range: the latch delay R_L C sets the top; stage 1 has the larger current. No power-down
 * port: with IB = 0 every tail is off and the outputs sit at VDD.
 .subckt div4_cml VDD VSS INP INN OUTP OUTN IB
-xmb IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ; mirror reference: IB = 25 uA at V_GS 0.82 V; L = 0.3 for the tails' output resistance
+xmb IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror reference: IB = 25 uA at V_GS 0.82 V; L = 0.3 for the tails' output resistance
 * clock bias VC = 0.64 VDD: tail 0.21-0.34 V over corners, clock devices saturated under the data pair (0.52-0.82 V)
 xrv1 VDD VC VSS sky130_fd_pr__res_high_po w=0.35 l=15.5 ; 14.4 kohm: ratio 0.64 with xrv2, 45 uA
 xrv2 VC VSS VSS sky130_fd_pr__res_high_po w=0.35 l=27.6 ; 25.6 kohm
@@ -37,13 +37,13 @@ cwk2n ck2n VSS 5f
 * m1: stage-1 master, tracks while INP is high; D = slave's inverted output
 xrm1p VDD m1p VSS sky130_fd_pr__res_high_po w=1.41 l=1.58 ; R_L 643 ohm = 0.45 V / 0.7 mA
 xrm1n VDD m1n VSS sky130_fd_pr__res_high_po w=1.41 l=1.58 ; same as xrm1p
-xmm1d1 m1n s1n am1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ; track pair: steers 0.7 mA on the other latch's 0.45 V swing
-xmm1d2 m1p s1p am1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ; same as d1
-xmm1x1 m1p m1n bm1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ; hold pair: g_m R_L ~ 2 with the whole tail; half this width lost the state
-xmm1x2 m1n m1p bm1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ; same as x1
-xmm1c1 am1 ck1p tm1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ; clock pair: V_ov ~ 0.15 V, so 0.2 V pk of coupled clock steers the whole tail
-xmm1c2 bm1 ck1n tm1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ; same as c1
-xmm1t tm1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=56.0 l=0.3 nf=8 ; tail 0.7 mA = 28 x IB
+xmm1d1 m1n s1n am1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; track pair: steers 0.7 mA on the other latch's 0.45 V swing
+xmm1d2 m1p s1p am1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; same as d1
+xmm1x1 m1p m1n bm1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; hold pair: g_m R_L ~ 2 with the whole tail; half this width lost the state
+xmm1x2 m1n m1p bm1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; same as x1
+xmm1c1 am1 ck1p tm1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; clock pair: V_ov ~ 0.15 V, so 0.2 V pk of coupled clock steers the whole tail
+xmm1c2 bm1 ck1n tm1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; same as c1
+xmm1t tm1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=56.0 l=0.3 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9 ; tail 0.7 mA = 28 x IB
 * wire load
 cwm1m1p m1p VSS 5f
 * wire load
@@ -57,13 +57,13 @@ cwm1tm1 tm1 VSS 5f
 * s1: stage-1 slave, tracks while INN is high; s1p/s1n at f_in/2
 xrs1p VDD s1p VSS sky130_fd_pr__res_high_po w=1.41 l=1.58 ; R_L 643 ohm = 0.45 V / 0.7 mA
 xrs1n VDD s1n VSS sky130_fd_pr__res_high_po w=1.41 l=1.58 ; same as xrs1p
-xms1d1 s1n m1p as1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ; track pair: steers 0.7 mA on the other latch's 0.45 V swing
-xms1d2 s1p m1n as1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ; same as d1
-xms1x1 s1p s1n bs1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ; hold pair: g_m R_L ~ 2 with the whole tail; half this width lost the state
-xms1x2 s1n s1p bs1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ; same as x1
-xms1c1 as1 ck1n ts1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ; clock pair: V_ov ~ 0.15 V, so 0.2 V pk of coupled clock steers the whole tail
-xms1c2 bs1 ck1p ts1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ; same as c1
-xms1t ts1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=56.0 l=0.3 nf=8 ; tail 0.7 mA = 28 x IB
+xms1d1 s1n m1p as1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; track pair: steers 0.7 mA on the other latch's 0.45 V swing
+xms1d2 s1p m1n as1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; same as d1
+xms1x1 s1p s1n bs1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; hold pair: g_m R_L ~ 2 with the whole tail; half this width lost the state
+xms1x2 s1n s1p bs1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; same as x1
+xms1c1 as1 ck1n ts1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; clock pair: V_ov ~ 0.15 V, so 0.2 V pk of coupled clock steers the whole tail
+xms1c2 bs1 ck1p ts1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; same as c1
+xms1t ts1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=56.0 l=0.3 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9 ; tail 0.7 mA = 28 x IB
 * wire load
 cws1s1p s1p VSS 5f
 * wire load
@@ -77,13 +77,13 @@ cws1ts1 ts1 VSS 5f
 * m2: stage-2 master, clocked by stage 1 at f_in/2
 xrm2p VDD m2p VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 ; R_L 1000 ohm = 0.45 V / 0.45 mA
 xrm2n VDD m2n VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 ; same as xrm2p
-xmm2d1 m2n OUTN am2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ; track pair: steers 0.45 mA on the other latch's 0.45 V swing
-xmm2d2 m2p OUTP am2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ; same as d1
-xmm2x1 m2p m2n bm2 VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ; hold pair: g_m R_L ~ 2 with the whole tail; half this width lost the state
-xmm2x2 m2n m2p bm2 VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ; same as x1
-xmm2c1 am2 ck2p tm2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ; clock pair: V_ov ~ 0.15 V, so 0.2 V pk of coupled clock steers the whole tail
-xmm2c2 bm2 ck2n tm2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ; same as c1
-xmm2t tm2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=36.0 l=0.3 nf=5 ; tail 0.45 mA = 18 x IB
+xmm2d1 m2n OUTN am2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; track pair: steers 0.45 mA on the other latch's 0.45 V swing
+xmm2d2 m2p OUTP am2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as d1
+xmm2x1 m2p m2n bm2 VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 ; hold pair: g_m R_L ~ 2 with the whole tail; half this width lost the state
+xmm2x2 m2n m2p bm2 VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 ; same as x1
+xmm2c1 am2 ck2p tm2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; clock pair: V_ov ~ 0.15 V, so 0.2 V pk of coupled clock steers the whole tail
+xmm2c2 bm2 ck2n tm2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; same as c1
+xmm2t tm2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=36.0 l=0.3 nf=5 ad=6.264 as=6.264 pd=44.94 ps=44.94 ; tail 0.45 mA = 18 x IB
 * wire load
 cwm2m2p m2p VSS 5f
 * wire load
@@ -97,13 +97,13 @@ cwm2tm2 tm2 VSS 5f
 * s2: stage-2 slave; OUTP/OUTN at f_in/4
 xrs2p VDD OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 ; R_L 1000 ohm = 0.45 V / 0.45 mA
 xrs2n VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 ; same as xrs2p
-xms2d1 OUTN m2p as2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ; track pair: steers 0.45 mA on the other latch's 0.45 V swing
-xms2d2 OUTP m2n as2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ; same as d1
-xms2x1 OUTP OUTN bs2 VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ; hold pair: g_m R_L ~ 2 with the whole tail; half this width lost the state
-xms2x2 OUTN OUTP bs2 VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ; same as x1
-xms2c1 as2 ck2n ts2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ; clock pair: V_ov ~ 0.15 V, so 0.2 V pk of coupled clock steers the whole tail
-xms2c2 bs2 ck2p ts2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ; same as c1
-xms2t ts2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=36.0 l=0.3 nf=5 ; tail 0.45 mA = 18 x IB
+xms2d1 OUTN m2p as2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; track pair: steers 0.45 mA on the other latch's 0.45 V swing
+xms2d2 OUTP m2n as2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as d1
+xms2x1 OUTP OUTN bs2 VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 ; hold pair: g_m R_L ~ 2 with the whole tail; half this width lost the state
+xms2x2 OUTN OUTP bs2 VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 ; same as x1
+xms2c1 as2 ck2n ts2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; clock pair: V_ov ~ 0.15 V, so 0.2 V pk of coupled clock steers the whole tail
+xms2c2 bs2 ck2p ts2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; same as c1
+xms2t ts2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=36.0 l=0.3 nf=5 ad=6.264 as=6.264 pd=44.94 ps=44.94 ; tail 0.45 mA = 18 x IB
 * wire load
 cws2OUTP OUTP VSS 5f
 * wire load

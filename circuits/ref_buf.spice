@@ -7,28 +7,28 @@
 * cross-coupled inverters between the two paths' last inner nodes pull their edges together, so
 * OUT's fall and OUTB's rise line up within a few ps at every corner. No power-down: it follows IN.
 .subckt ref_buf VDD VSS IN OUT OUTB
-xi1n a IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ; input stage: small load on the pad path
-xi1p a IN VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ; 2.5x n: mid-rail trip for a symmetric square
+xi1n a IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; input stage: small load on the pad path
+xi1p a IN VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; 2.5x n: mid-rail trip for a symmetric square
 * OUT path: a -> c -> d -> OUT
-xi2n c a VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ; as xi1n
-xi2p c a VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ; as xi1p
-xi3n d c VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ; pre-driver: fan-out ~4 into the final stage
-xi3p d c VDD VDD sky130_fd_pr__pfet_01v8 w=5.25 l=0.15 ; 2.5x n
-xi4n OUT d VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ; final: R_on ~300 ohm into ~55 fF: 45 ps edges at ss
-xi4p OUT d VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=2 ; 2.8x n: equal rise and fall
+xi2n c a VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as xi1n
+xi2p c a VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; as xi1p
+xi3n d c VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; pre-driver: fan-out ~4 into the final stage
+xi3p d c VDD VDD sky130_fd_pr__pfet_01v8 w=5.25 l=0.15 ad=1.522 as=1.522 pd=11.08 ps=11.08 ; 2.5x n
+xi4n OUT d VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 ; final: R_on ~300 ohm into ~55 fF: 45 ps edges at ss
+xi4p OUT d VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 ; 2.8x n: equal rise and fall
 * OUTB path: a -> TG -> cb -> db -> OUTB
-xtgn a VDD cb VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ; always-on TG: one inverter's delay; width set by the skew sim (0.6: +3.6 ps, 0.84: -3.6 ps)
-xtgp a VSS cb VDD sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ; as xtgn
-xi5n db cb VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ; as xi3n
-xi5p db cb VDD VDD sky130_fd_pr__pfet_01v8 w=5.25 l=0.15 ; as xi3p
-xi6n OUTB db VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ; as xi4n
-xi6p OUTB db VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=2 ; as xi4p
+xtgn a VDD cb VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; always-on TG: one inverter's delay; width set by the skew sim (0.6: +3.6 ps, 0.84: -3.6 ps)
+xtgp a VSS cb VDD sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 ; as xtgn
+xi5n db cb VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; as xi3n
+xi5p db cb VDD VDD sky130_fd_pr__pfet_01v8 w=5.25 l=0.15 ad=1.522 as=1.522 pd=11.08 ps=11.08 ; as xi3p
+xi6n OUTB db VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 ; as xi4n
+xi6p OUTB db VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 ; as xi4p
 xcd OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 ; 10 fF dummy: matches the PFD's REF input on OUT
 * edge alignment: weak cross-coupled inverters between d and db
-xk1n db d VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ; 1/2 of the pre-driver: aligns, does not latch
-xk1p db d VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ; as xk1n
-xk2n d db VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ; as xk1n
-xk2p d db VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ; as xk1n
+xk1n db d VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 1/2 of the pre-driver: aligns, does not latch
+xk1p db d VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; as xk1n
+xk2n d db VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as xk1n
+xk2p d db VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; as xk1n
 cw1 a VSS 5f ; wire load
 cw2 c VSS 5f ; wire load
 cw3 d VSS 5f ; wire load

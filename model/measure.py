@@ -244,7 +244,7 @@ cwb{tag} bp{tag} bn{tag} 30f
 def unused_bias_loads(tag):
     out = []
     for k, node in enumerate(["g1", "g2", "g4", "r3", "r4", "r5", "r6", "r7"]):
-        out.append(f"xdl{tag}{k} {node}{tag} {node}{tag} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1")
+        out.append(f"xdl{tag}{k} {node}{tag} {node}{tag} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58")
     return "\n".join(out)
 
 
