@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 NDIV ?= 30
 CORNER ?= tt_27C_1v80
 
-.PHONY: setup lock test pytest signoff behavioural tuning clean
+.PHONY: setup lock test pytest logic signoff tuning clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -16,7 +16,7 @@ $(VENV)/.done: requirements.txt
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# the lock run at typical: band table, preset, whole transistor loop (about 60 minutes on one
+# the lock run at typical: band table, preset, whole transistor loop (at most 10 minutes on one
 # thread); signoff sim's status (non-zero when a row is missed) is the target's, after the plot
 lock: setup
 	signoff sim signoff/eupsa.toml loop --corner $(CORNER) --at ndiv=$(NDIV) --out build/lock; \
@@ -33,9 +33,9 @@ signoff:
 	@last=$$(tail -n 1 build/signoff.log); echo "last line: $$last"; \
 	case "$$last" in "SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) exit 0;; *) exit 1;; esac
 
-# the behavioural stand-ins' loop at tt (a fast view, not the signed-off netlist)
-behavioural: setup
-	$(PY) model/measure.py loop --ndiv $(NDIV) --view behavioural
+# the logic's lint, synthesis and cocotb tests alone (the sign-off's `logic` bench runs the same)
+logic: setup
+	$(PY) logic/run_tests.py
 
 # docs/tuning.png from the osc bench's logs at the three corners (a missed row does not stop the plot)
 tuning: setup

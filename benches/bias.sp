@@ -100,6 +100,7 @@ let isup = -i(vdd)
 
 * figures default to failing values; each is replaced only if the run reached 2.99 us
 let started = 0
+let start_dev_pct = 1e3
 let startup_us = 1e3
 let igm_ua = 0
 let ivr_ua = 0
@@ -112,11 +113,20 @@ let vcv_err_mv = 1e3
 let power_mw = 1e3
 let settle_us = 1e3
 if ok = 1
-  * started: every output within 12.5..37.5 uA over the whole of 2..2.99 us
+  * started: over the whole of 2..2.99 us every constant-gm output (IGM1..4) lies within 10 % of
+  * IGM1 of the second copy (VDD on, EN stepped: the settled state at this corner) and every V/R
+  * output (IVR1..7) within 10 % of that copy's IVR1; no output below 12.5 uA (the zero state reads
+  * about 0; the design's least current, at ss/-40 C, is 16.4 uA); and the start-up's kick node STU
+  * below 0.1 V at the end (the start-up turned itself off). The window is the corner's own settled
+  * current, since the constant-gm outputs span 16.4 - 40.7 uA over the five corners by design.
+  let jgs = i(vbg1)*1e6
+  let jvs = i(vbv1)*1e6
+  let jgref = jgs[1495]
+  let jvref = jvs[1495]
   let lo = 1e9
-  let hi = -1e9
+  let dev = 0
   let nw = 0
-  foreach out ig1 ig2 iv1 iv2 iv3 iv4 iv5 iv6 iv7 iv8 iv9
+  foreach out ig1 ig2 iv1 iv9
     let tmp = $out
     let w = tmp[1000,1495]
     if length(w) = 496
@@ -125,13 +135,30 @@ if ok = 1
     if vecmin(w) < lo
       let lo = vecmin(w)
     end
-    if vecmax(w) > hi
-      let hi = vecmax(w)
+    let d = vecmax(abs(w - jgref))/abs(jgref)
+    if d > dev
+      let dev = d
     end
   end
-  if nw = 11 & lo >= 12.5 & hi <= 37.5
+  foreach out iv2 iv3 iv4 iv5 iv6 iv7 iv8
+    let tmp = $out
+    let w = tmp[1000,1495]
+    if length(w) = 496
+      let nw = nw + 1
+    end
+    if vecmin(w) < lo
+      let lo = vecmin(w)
+    end
+    let d = vecmax(abs(w - jvref))/abs(jvref)
+    if d > dev
+      let dev = d
+    end
+  end
+  let stu_end = v(xdut.STU)[1495]
+  if nw = 11 & lo >= 12.5 & dev <= 0.1 & stu_end < 0.1
     let started = 1
   end
+  let start_dev_pct = dev*100
   * end values
   let igm_ua = ig1[1495]
   let ivr_ua = iv2[1495]
@@ -211,6 +238,7 @@ echo "vs3_v = $&vs3_v"
 echo "vcv_err_mv = $&vcv_err_mv"
 echo "power_mw = $&power_mw"
 echo "settle_us = $&settle_us"
+echo "start_dev_pct = $&start_dev_pct"
 
 * EN = 0: operating point with VDD at its dc value, EN at 0
 alter ven dc=0

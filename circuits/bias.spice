@@ -56,7 +56,7 @@ xmg1 IGM1 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17
 xmg2 IGM2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; 1:1 copy of xm4, 25 uA to pulser
 
 * ---- VMID divider: VMID = (17/36) VDD = 0.85 V at 1.8 V
-xmd1 DT ENB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; divider switch, R_on ~0.16 kOhm: 0.3 % of the top leg
+xmd1 DT ENB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; divider switch, R_on ~0.2 kOhm: 0.4 % of the top leg; L = 0.5: off-state leakage 2 uA at ff/125 C with L = 0.15
 xrd1 DT VMID VSS sky130_fd_pr__res_high_po w=0.69 l=99.2 ; top leg ~47.3 kOhm: 19 uA divider, Thevenin ~22 kOhm
 xrd2 VMID VSS VSS sky130_fd_pr__res_high_po w=0.69 l=89 ; bottom leg ~42.5 kOhm: ratio 17/36
 

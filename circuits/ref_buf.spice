@@ -4,8 +4,8 @@
 * 10 fF of PFD, 15 fF of wire) -> R_on <= 650 ohm: final nfet 6.5 um, pfet 18 um; fan-out ~4 before.
 * Note: a shared input stage splits into an inverter path (3 inverters, OUT) and a transmission-
 * gate path (TG + 2 inverters, OUTB); the always-on TG stands in for one inverter's delay, and weak
-* cross-coupled inverters between the two paths' last inner nodes pull their edges together, so
-* OUT's fall and OUTB's rise line up within a few ps at every corner. No power-down: it follows IN.
+* cross-coupled inverters (0.8 of the pre-driver) between the two paths' last inner nodes pull their
+* edges together, so OUT's fall and OUTB's rise line up within a few ps at all five corners. No power-down: it follows IN.
 .subckt ref_buf VDD VSS IN OUT OUTB
 xi1n a IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; input stage: small load on the pad path
 xi1p a IN VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; 2.5x n: mid-rail trip for a symmetric square
@@ -25,10 +25,10 @@ xi6n OUTB db VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.88
 xi6p OUTB db VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 ; as xi4p
 xcd OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 ; 10 fF dummy: matches the PFD's REF input on OUT
 * edge alignment: weak cross-coupled inverters between d and db
-xk1n db d VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 1/2 of the pre-driver: aligns, does not latch
-xk1p db d VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; as xk1n
-xk2n d db VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as xk1n
-xk2p d db VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; as xk1n
+xk1n db d VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; 0.8 of the pre-driver: aligns, does not latch; at 0.4 of it REFB trailed REF by 10 - 12 ps at ss/-40 C
+xk1p db d VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 ; as xk1n
+xk2n d db VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; as xk1n
+xk2p d db VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 ; as xk1n
 cw1 a VSS 5f ; wire load
 cw2 c VSS 5f ; wire load
 cw3 d VSS 5f ; wire load

@@ -5,8 +5,8 @@ Run by signoff as the command bench `loop` (one corner and one N a run):
     python3 model/measure.py loop
 It reads SIGNOFF_HEADER (models, corner, temperature, seed), SIGNOFF_NETLIST (the cells),
 SIGNOFF_DIR (its run folder), SIGNOFF_VDD and SIGNOFF_NDIV, and prints `name = value` figures.
-Outside signoff (make lock, make behavioural) it builds the same header for tt itself:
-    python3 model/measure.py loop --ndiv 30 [--view behavioural] [--plot docs/lock.png]
+Outside signoff (make lock) it builds the same header for tt itself, with the cells of circuits/:
+    python3 model/measure.py loop --ndiv 30 [--steps 50] [--plot docs/lock.png]
 
 Steps, each a fresh simulation (benches share no results and keep no cache):
   1. band table: the oscillator with its bias, coil and both buffers, one instance a band,
@@ -14,11 +14,14 @@ Steps, each a fresh simulation (benches share no results and keep no cache):
      search picks the nearer band (DR-6).
   2. fine curve: the chosen band at several VT: the VT preset by interpolation, K_v there.
   3. pre-run: the whole loop with both pumps off and VT held by its initial condition: the
-     divider's edges and buffer A's zero crossings fix the reference's phase, so that REF's
-     rising edge lands within T_vco/2 of DIV's (inside the dead zone) and REF's falling (hold)
-     edge lands PHASE0 after a rising zero crossing: the initial phase error.
-  4. lock run: the same loop, the pumps enabled at T_EN, up to T_END. Figures from its
-     waveforms: sampled phase error, fabric-clock frequency, supply power.
+     divider's edges and buffer A's zero crossings near T_SS fix the reference's phase, so that
+     REF's rising edge lands within T_vco/2 of DIV's (inside the dead zone) and REF's falling
+     (hold) edge lands PHASE0 after a rising zero crossing: the initial phase error.
+  4. lock run: the same loop with the hand-off on a fixed schedule in the deck (FLL with DZEN = 0
+     from T_FLL, DZEN = 1 at T_DZ, the sampler's pump at T_SS: the logic's sequence, not the logic
+     itself), a 15 ps reference phase step once locked, then the 500 ns frequency window. Figures
+     from its waveforms: sampled phase error, fabric-clock frequency, OUTSIDE, supply power.
+Every deck of the bench uses the same largest time step, T_vco / STEPS_PER_CYCLE.
 """
 import argparse
 import os
@@ -33,19 +36,34 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 F_REF = 156.25e6            # reference, Hz
 T_REF = 1.0 / F_REF         # 6.4 ns
 VMID = 0.85                 # VT's preset centre, V
-PHASE0 = 30e-12             # initial phase error given to the lock run, s
-T_PRE = 110e-9              # pre-run length, s
-T_EN = 100e-9               # pumps enabled (the logic's hand-off stands in): after the start-up
-                            # dip of VT (the tank's common mode through the varactor branch) has
-                            # settled (R C_vt = 20 ns), so the loop starts near the preset frequency, s
-T_END = 1.2e-6              # lock run length, the most DR-11 allows: the sscp's switch charge (6.6 fC
-                            # a cycle) makes the loop slew for 0.5 - 0.7 us after the hand-off before
-                            # the 300 ns settling and 500 ns frequency windows; about 4.5 min a 0.1 us, s
+PHASE0 = 30e-12             # initial phase error given to the sampler at its hand-off, s
+# A settled start: the bench holds VT and C1's plate at the preset through a switch until T_HOLD,
+# while the tank starts from its kick (the varactors' mean capacitance under the growing swing draws
+# charge from VT: left free, VT dips by 50 mV and the loop starts 4 MHz off). This stands in for
+# the FLL's settled state; the logic's own acquisition is the model's cold-start row.
+# Then the hand-off, as the logic does it (architecture, Acquisition; RV-4), on a fixed schedule in
+# the deck (the logic itself is not in this run): the FLL pump from T_FLL with DZEN = 0 (a plain
+# PFD, no dead zone) while OUTSIDE is watched (CLR falls at T_FLL); DZEN rises at T_DZ, then the
+# sampler's pump (SSEN) at T_SS. OUTSIDE is a latch: set once after T_FLL, it stays set to the end
+# of the run, and then the run is not locked.
+T_HOLD = 20e-9              # VT released by the bench, s
+T_FLL = T_HOLD              # FLL on, DZEN = 0, OUTSIDE watched, s
+T_DZ = 26e-9                # DZEN = 1, s
+T_SS = 32e-9                # SSEN = 1: the sampler's pump takes over, s
+T_PRE = T_SS + 8e-9         # pre-run length (pumps off): the DIV edge and zero crossings near T_SS
+T_PULL = 100e-9             # the sampler pulls in from PHASE0 (loop -3 dB 4 - 8 MHz), s
+PHSTEP = 15e-12             # reference phase step once locked (REF's edges later by this), s
+T_PHSTEP = T_SS + T_PULL    # when the step comes, s
+T_RESP = 100e-9             # the step response recorded for the model comparison, s
 T_FREQ = 500e-9             # the frequency row's window: the last 500 ns
+T_END = T_PHSTEP + T_RESP + T_FREQ   # lock run length: 732 ns, the least the rows need
 T_SETTLE = 300e-9           # lock is judged on the sampled error over the last 300 ns
 SETTLE_PS = 2.0             # loop.locked: sampled phase error settles within 2 ps
-FREQ_PPM = 20.0             # and the fabric clock is within 20 ppm
-T_STEP = 6e-12              # largest time step: 35 a cycle at 4.84 GHz (the loop run's cost sets it)
+FREQ_PPM = 20.0             # and the fabric clock is within 20 ppm, and OUTSIDE is clear at the end
+STEPS_PER_CYCLE = 25        # largest time step = T_vco / 25 in every deck of this bench (band
+                            # table, pre-run, lock run), so the preset is the loop's own; a run at
+                            # 50 steps a cycle (--steps 50) is compared in the README. The run's
+                            # cost is set by its points: about 5 - 9 ms a point (520 devices)
 BANDS = 16
 FINE_VT = (0.45, 0.65, 0.85, 1.05, 1.25)
 CELLS = ["bias", "vco", "coil", "cml_buf_a", "cml_buf_b", "sampler", "pulser", "sscp",
@@ -98,13 +116,14 @@ def preset_vt(vts, freqs, f_target):
     return vt, kv
 
 
-def lock_figures(t_hold, err_ps, clk_edges, f_target_clk, t_end):
+def lock_figures(t_hold, err_ps, clk_edges, f_target_clk, t_end, outside_end):
     """Figures of the lock run.
     err_ps: sampled phase error (ps) at each hold instant t_hold.
     settle_ps: largest departure of err_ps from its mean over the last T_SETTLE.
     freq_error_ppm: |f_clk - f_target| / f_target over the last T_FREQ from clk_edges.
-    locked: 1 when settle_ps <= SETTLE_PS and freq_error_ppm <= FREQ_PPM."""
-    if t_end < T_FREQ + T_EN:
+    locked: 1 when settle_ps <= SETTLE_PS, freq_error_ppm <= FREQ_PPM and OUTSIDE is clear at
+    the end (outside_end = 0: it never set after T_FLL, being a latch)."""
+    if t_end < T_FREQ + T_SS:
         raise ValueError("run shorter than the frequency window")
     t_hold = np.asarray(t_hold, float)
     err_ps = np.asarray(err_ps, float)
@@ -117,9 +136,34 @@ def lock_figures(t_hold, err_ps, clk_edges, f_target_clk, t_end):
     edges = edges[edges >= t_end - T_FREQ]
     f_clk = frequency(edges)
     ppm = abs(f_clk - f_target_clk) / f_target_clk * 1e6
-    locked = int(settle <= SETTLE_PS and ppm <= FREQ_PPM)
+    locked = int(settle <= SETTLE_PS and ppm <= FREQ_PPM and not outside_end)
     return {"locked": locked, "settle_ps": settle, "static_error_ps": mean,
             "freq_error_ppm": ppm, "f_clk_mhz": f_clk / 1e6}
+
+
+def ref_edges(delay, t_stop, step_at=None, step=0.0):
+    """REF's edge times: rising at delay + k T_REF, falling T_REF/2 later; every edge at or after
+    step_at is later by step (a reference phase step)."""
+    rises = delay + np.arange(0, int(t_stop / T_REF) + 2) * T_REF
+    falls = rises + T_REF / 2
+    if step_at is not None:
+        rises = np.where(rises >= step_at, rises + step, rises)
+        falls = np.where(falls >= step_at, falls + step, falls)
+    return rises[rises < t_stop], falls[falls < t_stop]
+
+
+def ref_pwl(vdd, delay, t_stop, step_at=None, step=0.0, edge=50e-12):
+    """REF as a PWL: 0 until the first rise, edges of `edge` s (as the Release 1 PULSE source)."""
+    rises, falls = ref_edges(delay, t_stop, step_at, step)
+    pts = [(0.0, 0.0)]
+    for r in rises:
+        pts += [(r, 0.0), (r + edge, vdd)]
+    for f in falls:
+        pts += [(f, vdd), (f + edge, 0.0)]
+    pts = sorted(pts)
+    words = [f"{t:.6e} {v:g}" for t, v in pts]
+    lines = [" ".join(words[k:k + 8]) for k in range(0, len(words), 8)]
+    return "PWL(" + "\n+ ".join(lines) + ")"
 
 
 def read_wrdata(path):
@@ -136,9 +180,12 @@ def read_wrdata(path):
 class Run:
     """Where and how this run simulates: header, cells, folder, corner."""
 
-    def __init__(self, ndiv, view):
+    def __init__(self, ndiv, steps=STEPS_PER_CYCLE):
         self.ndiv = ndiv
-        self.dir = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / view / f"n{ndiv}")
+        self.steps = steps
+        # largest time step: T_vco / steps at the target frequency, rounded down to 0.01 ps
+        self.t_step = np.floor(1.0 / (ndiv * F_REF * steps) * 1e14) / 1e14
+        self.dir = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / f"n{ndiv}")
         self.dir.mkdir(parents=True, exist_ok=True)
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
         self.corner = os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80")
@@ -149,26 +196,15 @@ class Run:
             pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
             self.header = (f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
                            ".temp 27\n.param vdd=1.8\n")
-            self.cells = self._cells(view)
-        self.header += f".include {ROOT}/behavioural/xspice.inc\n"
-        # a transistor oscillator needs a kick off its balanced operating point to start
-        self.kick = "subckt vco" not in self.cells or "quadrature integrator" not in self.cells
+            self.cells = self._cells()
         # the same ngspice settings in every deck: one thread, the kit's compatibility mode
         (self.dir / ".spiceinit").write_text(
             "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
 
     @staticmethod
-    def _cells(view):
-        """Netlists outside signoff: circuits/ (transistors) or behavioural/, or a mix given as
-        'mixed:cell1,cell2' (those cells from circuits/, the rest behavioural)."""
-        text = []
-        swapped = set()
-        if view.startswith("mixed:"):
-            swapped = set(view[6:].split(","))
-        for cell in CELLS:
-            src = ROOT / "circuits" if (view == "transistor" or cell in swapped) else ROOT / "behavioural"
-            text.append((src / f"{cell}.spice").read_text())
-        return "\n".join(text)
+    def _cells():
+        """Outside signoff: every cell's netlist from circuits/."""
+        return "\n".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in CELLS)
 
     def run_deck(self, name, body, timeout=None):
         """Write and run one deck; (return code, log), or None when it outlasts timeout (s)."""
@@ -207,7 +243,7 @@ def choose_op(run, deck):
     """The first of OP_SETTINGS whose initial operating point converges by stepping, tried on
     deck(op_extra, t_stop) run for one time step (so .ic applies as in the real run)."""
     for k, extra in enumerate(OP_SETTINGS):
-        result = run.run_deck(f"op{k}", deck(extra, T_STEP), timeout=OP_SECONDS)
+        result = run.run_deck(f"op{k}", deck(extra, run.t_step), timeout=OP_SECONDS)
         if result is None:
             continue
         code, log = result
@@ -252,14 +288,13 @@ def osc_frequencies(run, name, points, t_stop=10e-9, t_meas=4e-9):
     """Frequency and amplitude of the oscillator (with its bias, coil and buffers) at each
     (band, VT) point: one instance, its band and VT sources altered between transients."""
     body = [f"vdd vdd 0 {run.vdd}", osc_instance(0, 0, VMID, run.vdd), unused_bias_loads(0)]
-    if run.kick:
-        body.append("ikick0 tp0 tn0 PULSE(0 2m 0 20p 20p 100p 1)")
+    body.append("ikick0 tp0 tn0 PULSE(0 2m 0 20p 20p 100p 1)")
     body += [".options method=trap klu", ".control", "set num_threads=1"]
     for k, (band, vt) in enumerate(points):
         for src, bit in zip(["vb0", "vc0", "vd0", "ve0"], bits(band, 4)):
             body.append(f"alter {src} dc = {run.vdd * bit}")
         body += [f"alter vt0 dc = {vt}",
-                 f"tran {T_STEP} {t_stop} 0 {T_STEP}",
+                 f"tran {run.t_step} {t_stop} 0 {run.t_step}",
                  f"wrdata {name}_{k}.txt v(tp0)-v(tn0)",
                  "destroy all"]
     body.append(".endc")
@@ -274,29 +309,40 @@ def osc_frequencies(run, name, points, t_stop=10e-9, t_meas=4e-9):
 
 
 def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, op_extra=""):
-    """The whole loop: eupsa_pll with the band, N, and VT's initial condition."""
+    """The whole loop: eupsa_pll with the band, N, VT's initial condition and REF; with pumps_on
+    the hand-off schedule (T_FLL, T_DZ, T_SS) and the reference phase step at T_PHSTEP."""
     n = run.ndiv
     p = bits(n - 16, 4)                   # P3 P2 P1 P0
     vdd = run.vdd
-    en = f"PWL(0 0 {T_EN} 0 {T_EN + 100e-12} {vdd})" if pumps_on else "0"
+    def rise_at(t):
+        return f"PWL(0 0 {t:.4e} 0 {t + 100e-12:.4e} {vdd})"
+    fllen = rise_at(T_FLL) if pumps_on else "0"
+    ssen = rise_at(T_SS) if pumps_on else "0"
+    dzen = rise_at(T_DZ) if pumps_on else "0"
     gm31 = vdd if n == 31 else 0
-    lines = [f"vdd vdd 0 {vdd}",
-             f"vref refin 0 PULSE(0 {vdd} {ref_delay} 50p 50p {T_REF / 2 - 50e-12} {T_REF})"]
+    ref = ref_pwl(vdd, ref_delay, t_stop, T_PHSTEP if pumps_on else None, PHSTEP)
+    lines = [f"vdd vdd 0 {vdd}", f"vref refin 0 {ref}"]
     for name, val in zip(["b3", "b2", "b1", "b0"], bits(band, 4)):
         lines.append(f"v{name} {name} 0 {vdd * val}")
     for name, val in zip(["p3", "p2", "p1", "p0"], p):
         lines.append(f"v{name} {name} 0 {vdd * val}")
-    lines += [f"ven en 0 {vdd}", f"vssen ssen 0 {en}", f"vfllen fllen 0 {en}",
-              f"vdzen dzen 0 {vdd}", f"vgm31 gm31 0 {gm31}", "vpreset preset 0 0",
-              "* CLR holds OUTSIDE clear until the hand-off, as the logic will",
-              f"vclr clr 0 PWL(0 {vdd} {T_EN} {vdd} {T_EN + 100e-12} 0)",
+    lines += [f"ven en 0 {vdd}", f"vssen ssen 0 {ssen}", f"vfllen fllen 0 {fllen}",
+              f"vdzen dzen 0 {dzen}", f"vgm31 gm31 0 {gm31}", "vpreset preset 0 0",
+              "* CLR holds OUTSIDE clear while the chain starts; from T_FLL OUTSIDE is watched",
+              f"vclr clr 0 PWL(0 {vdd} {T_FLL:.4e} {vdd} {T_FLL + 100e-12:.4e} 0)",
               "xpll vdd 0 refin clk en b3 b2 b1 b0 p3 p2 p1 p0 fllen dzen ssen gm31 preset clr "
               "outside clkl div2 eupsa_pll",
               "* fabric clock load (the specification's 200 fF)",
               "cload clk 0 200f",
               f".ic v(xpll.vt)={vt0:.4f} v(xpll.xlpf.n1)={vt0:.4f}",
-             "* a 0.2 pC differential kick starts the tank (an .ic on the tank hangs this ngspice)",
-             "ikick xpll.tp xpll.tn PULSE(0 2m 0 20p 20p 100p 1)" if run.kick else "",
+              "* the bench's hold: VT and C1's plate tied to the preset until T_HOLD (a settled start)",
+              f"vhold vhold 0 {vt0:.4f}",
+              f"vhctl hctl 0 PWL(0 1 {T_HOLD:.4e} 1 {T_HOLD + 100e-12:.4e} 0)",
+              "shold1 vhold xpll.vt hctl 0 swhold",
+              "shold2 vhold xpll.xlpf.n1 hctl 0 swhold",
+              ".model swhold sw(vt=0.5 vh=0.1 ron=10 roff=1e12)",
+              "* a 0.2 pC differential kick starts the tank (an .ic on the tank hangs this ngspice)",
+              "ikick xpll.tp xpll.tn PULSE(0 2m 0 20p 20p 100p 1)",
               f".options method=trap klu {op_extra}".rstrip()]
     vecs = ["v(xpll.vt)", "v(xpll.sp)-v(xpll.sn)", "v(xpll.rclk)", "v(clk)", "i(vdd)",
             "v(xpll.ap)-v(xpll.an)", "v(xpll.div)", "v(outside)"]
@@ -305,7 +351,7 @@ def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, op_extra=""):
     lines.append(f"""
 .control
 set num_threads=1
-tran {T_STEP} {t_stop} 0 {T_STEP}
+tran {run.t_step} {t_stop} 0 {run.t_step}
 wrdata wave.txt {' '.join(vecs)}
 rusage all
 .endc
@@ -317,14 +363,15 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("what", choices=["loop"])
     ap.add_argument("--ndiv", type=int, default=int(float(os.environ.get("SIGNOFF_NDIV", "30"))))
-    ap.add_argument("--view", default="transistor",
-                    help="transistor, behavioural or mixed:cell1,cell2 (outside signoff only)")
+    ap.add_argument("--steps", type=int, default=STEPS_PER_CYCLE,
+                    help="largest time step as steps a cycle (the comparison run uses 50)")
     ap.add_argument("--plot", help="write the lock plot here as well")
     args = ap.parse_args()
     start = time.time()
-    run = Run(args.ndiv, args.view)
+    run = Run(args.ndiv, args.steps)
     f_target = args.ndiv * F_REF
-    print(f"# loop bench, corner {run.corner}, N {args.ndiv}, view {args.view}, folder {run.dir}")
+    print(f"# loop bench, corner {run.corner}, N {args.ndiv}, folder {run.dir}")
+    print(f"steps_per_cycle = {1 / (f_target * run.t_step):.1f}")
 
     # 1. band table at VT = VMID
     table, amps = osc_frequencies(run, "bands", [(b, VMID) for b in range(BANDS)])
@@ -338,8 +385,8 @@ def main():
     print(f"vt_preset_v = {vt0:.4f}")
     print(f"kv_mhzv = {kv / 1e6:.2f}")
 
-    # 3. pre-run: pumps off; REF at a trial phase, for the buffer delay and the edges
-    trial = 10e-9
+    # 3. pre-run: pumps off; REF at a trial phase, for the buffer delay and the edges near T_SS
+    trial = 3e-9
     op_k, op_extra = choose_op(
         run, lambda extra, t_stop: loop_deck(run, band, vt0, trial, t_stop, False, extra))
     print(f"op_setting = {op_k}")
@@ -347,17 +394,20 @@ def main():
     t, (vt, vs, ref, clk, idd, va, div, outside) = read_wrdata(run.dir / "wave.txt")
     half = run.vdd / 2
     ref_fall = crossings(t, ref, half, rising=False)
-    src_fall = trial + T_REF / 2 + np.arange(len(ref_fall)) * T_REF
+    src_fall = ref_edges(trial, T_PRE)[1]
     buf_delay = float(np.median(ref_fall - src_fall[:len(ref_fall)]))
     div_rise = crossings(t, div, half)
     zc = crossings(t, va, 0.0)                      # buffer A's rising zero crossings
     slope = float(np.median(np.interp(zc + 1e-12, t, va) - np.interp(zc - 1e-12, t, va))) / 2e-12
-    t_div = div_rise[div_rise > T_EN - 5e-9][0]     # a DIV edge near the hand-off
+    t_div = div_rise[div_rise > T_SS - 7e-9][0]     # a DIV edge near the hand-off
     want_fall = t_div + T_REF / 2                   # REF's fall that would put its rise on DIV
     j = np.argmin(np.abs(zc - want_fall))
     t_hold = zc[j] + PHASE0                          # the hold edge: PHASE0 after a crossing
     ref_delay = (t_hold - buf_delay - T_REF / 2) % T_REF
+    if ref_delay < 0.2e-9:
+        ref_delay += T_REF                          # no REF edge at t = 0
     print(f"ref_buffer_delay_ps = {buf_delay * 1e12:.1f}")
+    print(f"held_slope_mvps = {slope * 1e-9:.3f}")
     print(f"initial_phase_error_ps = {PHASE0 * 1e12:.1f}")
     print(f"initial_ref_div_ps = {(t_hold - T_REF / 2 - t_div) * 1e12:.1f}")
 
@@ -367,30 +417,44 @@ def main():
     lock_minutes = (time.time() - t0) / 60
     t, (vt, vs, ref, clk, idd, va, div, outside) = read_wrdata(run.dir / "wave.txt")
     holds = crossings(t, ref, half, rising=False) + 50e-12   # read after the hold has settled
-    holds = holds[holds > T_EN]
+    holds = holds[holds > T_SS]
     held = sample_at(t, vs, holds)
     err_ps = held / slope * 1e12
     clk_edges = crossings(t, clk, half)
-    fig = lock_figures(holds, err_ps, clk_edges, f_target / 4, t[-1])
+    outside_end = int(outside[-1] > half)
+    fig = lock_figures(holds, err_ps, clk_edges, f_target / 4, t[-1], outside_end)
     window = t >= t[-1] - T_FREQ
     power = -np.trapezoid(idd[window], t[window]) / (t[window][-1] - t[window][0]) * run.vdd
+    # the hand-off: VT and the oscillator's frequency over the 10 ns before SSEN
+    zc = crossings(t, va, 0.0)
+    near = zc[(zc > T_SS - 10e-9) & (zc <= T_SS)]
+    f_handoff = frequency(near)
+    outside_fll = int(np.any(outside[(t > T_FLL + 1e-9) & (t <= T_DZ)] > half))
     print(f"locked = {fig['locked']}")
     print(f"freq_error_ppm = {fig['freq_error_ppm']:.3f}")
     print(f"settle_ps = {fig['settle_ps']:.3f}")
     print(f"static_error_ps = {fig['static_error_ps']:.3f}")
     print(f"fabric_clock_mhz = {fig['f_clk_mhz']:.4f}")
     print(f"power_mw = {power * 1e3:.2f}")
+    print(f"vt_handoff_v = {np.interp(T_SS, t, vt):.4f}")
+    print(f"freq_error_handoff_ppm = {(f_handoff - f_target) / f_target * 1e6:.1f}")
+    print(f"outside_during_fll = {outside_fll}")
+    print(f"outside_final = {outside_end}")
     print(f"vt_final_v = {np.mean(vt[window]):.4f}")
-    print(f"outside_final = {int(outside[-1] > half)}")
+    # the step response: sampled phase error from the reference phase step on (the model's
+    # comparison reads this file; loop.step_error_pct comes with the model)
+    after = (holds >= T_PHSTEP) & (holds <= T_PHSTEP + T_RESP)
+    np.savetxt(run.dir / "step_response.txt", np.column_stack([holds[after] - T_PHSTEP, err_ps[after]]),
+               header="time after the 15 ps reference phase step (s), sampled phase error (ps)")
+    print(f"step_peak_error_ps = {np.max(np.abs(err_ps[after])):.3f}")
     print(f"lock_run_minutes = {lock_minutes:.2f}")
     print(f"run_minutes = {(time.time() - start) / 60:.2f}")
 
     from plot_lock import plot_lock
-    plot_lock(run.dir / "lock.png", t, vt, held, holds, err_ps,
-              f"loop bench, {run.corner}, N = {args.ndiv}, view {args.view}")
+    title = f"loop bench, {run.corner}, N = {args.ndiv}"
+    plot_lock(run.dir / "lock.png", t, vt, held, holds, err_ps, title)
     if args.plot:
-        plot_lock(pathlib.Path(args.plot), t, vt, held, holds, err_ps,
-                  f"loop bench, {run.corner}, N = {args.ndiv}, view {args.view}")
+        plot_lock(pathlib.Path(args.plot), t, vt, held, holds, err_ps, title)
     return 0
 
 
