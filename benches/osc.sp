@@ -1,13 +1,21 @@
-osc: vco + coil + buffers A and B + bias; f, amplitude, common mode, K_v from transients over 16 bands x VT 0.4/0.85/1.3
+osc: vco + coil + buffers A and B + bias; f, amplitude, common mode, K_v, bank stress from transients over 16 bands x VT 0.4/0.85/1.3
 * How: one transient a point (bank code and VT altered in a .control loop). The tank starts from a
-* short differential current kick, settles 1 ns, then f = 20 / (t_rise21 - t_rise1) from interpolated
-* rising zero crossings of TP - TN; amplitude = (max - min)/2 of TP - TN and common mode = mean of
-* (TP + TN)/2 over the same 20 cycles. Band code k = 8 B3 + 4 B2 + 2 B1 + B0; a 1 puts the bit's capacitor
-* in, so f FALLS as k rises (code 0 = highest band, 15 = lowest). K_v: in the band whose VT = 0.85 V
-* frequency is nearest 4.6875 GHz, six more points VT = 0.5 .. 1.2 V (0.14 V apart), five secants.
+* short differential current kick and runs twait = 10 ns (printed as settle_wait_ns) before it is measured:
+* the varactor gates, AC-coupled to the tank and fed from VT through R_b (R_b C ~3-4 ns), are pumped
+* about 0.1 V off VT while the swing builds up and come back with that time constant (RV-8); the mean
+* gate-to-VT offset left in the window is printed (gate_settle_max_mv). Then f = 8 / (t_rise9 - t_rise1)
+* from interpolated rising zero crossings of TP - TN; amplitude = (max - min)/2 of TP - TN and common
+* mode = mean of (TP + TN)/2 over the same 8 cycles. bank_stress_max_v: the largest |V_GD|, |V_GS| or
+* |V_DS| of any bank switch over the window, at any point (limit: 1.98 V, the 1.8 V devices' rating).
+* Band code k = 8 B3 + 4 B2 + 2 B1 + B0; a 1 puts the bit's capacitor in, so f FALLS as k rises (code 0 =
+* highest band, 15 = lowest). K_v: in the band whose VT = 0.85 V frequency is nearest 4.6875 GHz, six
+* more points VT = 0.5 .. 1.2 V (0.14 V apart), five secants.
 * amp_band0_v is the lowest-frequency band's amplitude at VT = 0.85 V: with this code order that is code 15.
+* The amplitude still creeps down ~0.4 % between 10 and 35 ns (the bias's VS ladder and the tail settle slowly):
+* the row's margin is meant to hold that.
 * A point whose crossings are not found counts in meas_failures and forces every range figure to fail.
-* VS1..VS3 come from the bias block (replica tracking at each corner); IGM3 (constant-gm) feeds the vco.
+* VS1..VS3 come from the bias block (replica tracking at each corner); IGM3 (constant-gm) feeds the vco,
+* IVR1 and IVR2 (V/R) feed buffers A and B, as in eupsa_pll (RV-6).
 
 * ---- include: none (signoff supplies the models and the cells)
 
@@ -26,17 +34,13 @@ vb3 B3 0 0
 vb2 B2 0 0
 vb1 B1 0 0
 vb0 B0 0 0
-iiba VDD iba 25u
-iibb VDD ibb 25u
 
 * ---- DUT
-* bias: IGM3 -> vco IB through a 0 V probe; the other outputs end in 30 kohm loads
-xbias VDD 0 EN igm1 igm2 igm3 igm4 ivr1 ivr2 ivr3 ivr4 ivr5 ivr6 ivr7 VMID VS1 VS2 VS3 bias
+* bias: IGM3 -> vco IB through a 0 V probe, IVR1 -> buffer A, IVR2 -> buffer B; the other outputs end in 30 kohm loads
+xbias VDD 0 EN igm1 igm2 igm3 igm4 iba ibb ivr3 ivr4 ivr5 ivr6 ivr7 VMID VS1 VS2 VS3 bias
 vib igm3 IB 0
 rtg1 igm1 0 30k ; termination: 25 uA into 30 kohm (0.75 V, a diode's level), cheaper than a diode in the transient
 rtg2 igm2 0 30k ; termination
-rtv2 ivr1 0 30k ; termination
-rtv3 ivr2 0 30k ; termination
 rtv4 ivr3 0 30k ; termination
 rtv5 ivr4 0 30k ; termination
 rtv6 ivr5 0 30k ; termination
@@ -62,6 +66,8 @@ set num_threads=1
 option method=trap
 * reltol 3e-3 saves ~14 % of the run; it moves f by ~0.1 MHz
 option reltol=3e-3
+* keep only what is measured, and only from the settling wait on: a third of the run time
+save v(TP) v(TN) i(vddo) i(vib) v(vdd) v(xdut.g1p) v(xdut.g1n) v(xdut.g3p) v(xdut.g3n) v(xdut.a0) v(xdut.c0) v(xdut.a1) v(xdut.c1) v(xdut.a2) v(xdut.c2) v(xdut.a3) v(xdut.c3)
 op
 let vddv = v(vdd)
 let ibv = i(vib)
@@ -78,6 +84,11 @@ let kvf = vector(6)*0
 let nfail = 0
 let rf = 1.05
 let spcmin = 1000
+let smaxall = 0
+let smaxband = -1
+let smaxvt = -1
+let gsetmax = 0
+let twait = 10e-9
 let npt = 0
 let nkv = 0
 * --- 16 bands x 3 VT, then 6 VT points in the K_v band (index 48..53)
@@ -102,21 +113,26 @@ while npt < 54
   alter vb1 dc = $s1
   alter vb0 dc = $s0
   alter vvt dc = $svt
-  * step: 50 a cycle at 1.03 x this band's top (5.15 GHz - 43 MHz a code at tt, times rf, the corner's
-  * shift measured on the first point); stop: 1 ns + 21 cycles at 0.97 x its bottom (-150 MHz over VT)
-  let fe = rf*(5.15 - 0.043*band)
+  * step: 50 a cycle at 1.03 x this band's top (5.18 GHz - 43 MHz a code at tt, times rf, the corner's
+  * shift measured on the first point); stop: twait + 9 cycles at 0.92 x its bottom (-150 MHz over VT)
+  let fe = rf*(5.18 - 0.043*band)
   let tm = 1/(50*1.03*fe*1e9)
-  let ts = 1e-9 + 21/(0.92*(fe - 0.25)*1e9)
+  let ts = twait + 9/(0.92*(fe - 0.25)*1e9)
+  let tsave = twait - 0.05e-9
   set stm = "$&tm"
   set sts = "$&ts"
-  tran $stm $sts 0 $stm
+  set stsv = "$&tsave"
+  tran $stm $sts $stsv $stm
   let vd = v(TP) - v(TN)
   let vc = (v(TP) + v(TN))/2
   let pw = -i(vddo)*vddc*1000
   let ta = -1
   let tb = -1
-  meas tran ta when vd=0 rise=1 td=1n > /dev/null
-  meas tran tb when vd=0 rise=21 td=1n > /dev/null
+  let gm1 = (v(xdut.g1p) + v(xdut.g1n))/2
+  let gm3 = (v(xdut.g3p) + v(xdut.g3n))/2
+  set stw = "$&twait"
+  meas tran ta when vd=0 rise=1 td=$stw > /dev/null
+  meas tran tb when vd=0 rise=9 td=$stw > /dev/null
   let ok = 0
   if ta > 0
     if tb > ta
@@ -134,7 +150,55 @@ while npt < 54
     meas tran vmn min vd from=$sta to=$stb > /dev/null
     meas tran cm avg vc from=$sta to=$stb > /dev/null
     meas tran pa avg pw from=$sta to=$stb > /dev/null
-    let fx = 20/(tb - ta)/1e9
+    let ga1 = -9
+    let ga3 = -9
+    meas tran ga1 avg gm1 from=$sta to=$stb > /dev/null
+    meas tran ga3 avg gm3 from=$sta to=$stb > /dev/null
+    let gset = 1000*abs(ga1 - vtv)
+    if abs(ga3 - vtv)*1000 > gset
+      let gset = 1000*abs(ga3 - vtv)
+    end
+    * bank stress: each switch's gate is its bit (0 or VDD), drain/source its two inner nodes
+    let vbit = vector(4)
+    let vbit[0] = v0
+    let vbit[1] = v1
+    let vbit[2] = v2
+    let vbit[3] = v3
+    let smx = -1
+    let k = 0
+    while k < 4
+      set kk = "$&k"
+      let gv = vbit[k]
+      let sgd = abs(v(xdut.a{$kk}) - gv)
+      let sgs = abs(v(xdut.c{$kk}) - gv)
+      let sds = abs(v(xdut.a{$kk}) - v(xdut.c{$kk}))
+      let q1 = -1
+      let q2 = -1
+      let q3 = -1
+      meas tran q1 max sgd from=$sta to=$stb > /dev/null
+      meas tran q2 max sgs from=$sta to=$stb > /dev/null
+      meas tran q3 max sds from=$sta to=$stb > /dev/null
+      if q1 < 0
+        let ok = 0
+      end
+      if q2 < 0
+        let ok = 0
+      end
+      if q3 < 0
+        let ok = 0
+      end
+      if q1 > smx
+        let smx = q1
+      end
+      if q2 > smx
+        let smx = q2
+      end
+      if q3 > smx
+        let smx = q3
+      end
+      let k = k + 1
+    end
+    let fx = 8/(tb - ta)/1e9
     let spc = 1/(fx*1e9*tm)
     let ax = (vmx - vmn)/2
     if cm < 0
@@ -150,6 +214,8 @@ while npt < 54
     let ax = 0
     let cm = 0
     let pa = 0
+    let smx = 0
+    let gset = 0
   end
   set sf = "$&fx"
   set sa = "$&ax"
@@ -157,7 +223,18 @@ while npt < 54
   set sp = "$&pa"
   set sok = "$&ok"
   set sspc = "$&spc"
+  set ssmx = "$&smx"
+  set sgset = "$&gset"
+  set sbnd = "$&band"
   setplot const
+  if $ssmx > smaxall
+    let smaxall = $ssmx
+    let smaxband = $sbnd
+    let smaxvt = $svt
+  end
+  if $sgset > gsetmax
+    let gsetmax = $sgset
+  end
   if $sok < 1
     let nfail = nfail + 1
   else
@@ -283,7 +360,10 @@ if nfail > 0
   let ampmin = 0
   let ampb0 = 0
   let kvspread = 999
+  let smaxall = 99
+  let gsetmax = 999
 end
+let twns = twait*1e9
 echo "meas_failures = $&nfail"
 echo "fmin_ghz = $&fmin"
 echo "fmax_ghz = $&fmax"
@@ -298,6 +378,11 @@ echo "kv_spread_pct = $&kvspread"
 echo "power_mw = $&pmid"
 echo "ib_vco_ua = $&ibua"
 echo "steps_per_cycle_min = $&spcmin"
+echo "settle_wait_ns = $&twns"
+echo "gate_settle_max_mv = $&gsetmax"
+echo "bank_stress_max_v = $&smaxall"
+echo "bank_stress_band = $&smaxband"
+echo "bank_stress_vt_v = $&smaxvt"
 let k = 0
 while k < 16
   let a = fres[3*k]

@@ -1,7 +1,8 @@
 vtload: small-signal admittance the vco's VT input presents to the loop filter, AC 100 kHz - 1 GHz at the operating point
 * How: the vco (with coil and the tank's two buffers) sits at its DC operating point (tank at its common
-* mode, not oscillating), band code 8 (the middle code), VS1..VS3 and IB from the bias block. VT is an
-* AC source at VT = 0.4, 0.85 and 1.3 V; Y = I/V into VT. c_vt_pf = Im(Y)/omega at 5 MHz (at VT = 0.85);
+* mode, not oscillating), band code 8 (the middle code), VS1..VS3 and IB from the bias block; the
+* buffers' IB from the bias's IVR1 and IVR2, as in eupsa_pll (RV-6). VT is an AC source at VT = 0.4, 0.85
+* and 1.3 V; Y = I/V into VT. c_vt_pf = Im(Y)/omega at 5 MHz (at VT = 0.85);
 * rb_pole_mhz = frequency where Im(Y)/omega has fallen to half its 5 MHz value: the R_b (C_c + C_var) pole
 * of the slices (for one R-C branch this is also where Re(Y) reaches half its high-frequency value).
 * The large-signal average C_var in oscillation differs from this small-signal C_var; the MIM part
@@ -24,15 +25,11 @@ vb3 B3 0 {vdd}
 vb2 B2 0 0
 vb1 B1 0 0
 vb0 B0 0 0
-iiba VDD iba 25u
-iibb VDD ibb 25u
 
 * ---- DUT
-xbias VDD 0 EN igm1 igm2 IB igm4 ivr1 ivr2 ivr3 ivr4 ivr5 ivr6 ivr7 VMID VS1 VS2 VS3 bias
+xbias VDD 0 EN igm1 igm2 IB igm4 iba ibb ivr3 ivr4 ivr5 ivr6 ivr7 VMID VS1 VS2 VS3 bias
 rtg1 igm1 0 30k ; termination: 25 uA into 30 kohm (0.75 V, a diode's level), cheaper than a diode in the transient
 rtg2 igm2 0 30k ; termination
-rtv2 ivr1 0 30k ; termination
-rtv3 ivr2 0 30k ; termination
 rtv4 ivr3 0 30k ; termination
 rtv5 ivr4 0 30k ; termination
 rtv6 ivr5 0 30k ; termination

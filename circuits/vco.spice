@@ -1,81 +1,112 @@
-* vco: the loop's LC oscillator, 4.45-5.13 GHz at tt in 16 bands; VT tunes within a band (f falls as VT rises).
+* vco: the loop's LC oscillator, 4.43-5.21 GHz at tt in 16 bands; VT tunes within a band (f falls as VT rises).
 * Ports: VDD VSS TP TN VT B3 B2 B1 B0 IB VS1 VS2 VS3.
-* f = 1 / (2 pi sqrt(L_diff C_diff)), L_diff = 1.0 nH: C_diff = 0.96-1.31 pF over bands and VT; LSB ~19 fF diff (~42 MHz).
-* Start-up: g_m,n + g_m,p >= 3 x 2/R_p, R_p = 300 ohm (f/4.77 GHz)^2 from the coil's Q = 10 (24.7 mS at 4.25 GHz).
-* Block note. Complementary cross-coupled pairs reuse the tail current twice (swing up to ~V_tail) and hold
-* the tank common mode near V_GS,n (~0.61 V at tt); lvt pairs leave the pfet tail ~0.4 V at 1.71 V. The tail
-* is mirrored from the current the bias sources into IB: nfet diode at IB, x4 nfet into a pfet diode, x45
-* pfet tail (x40 less the tail's lower V_SD), so I_tail = 160 x IB (4 mA at 25 uA). The amplitude is current-limited, (4/pi) I_tail R_p,eff:
-* 1.0 V pk in the lowest band at ss needs I_tail >= ~4 mA there, i.e. an IB that does not fall at ss.
+* f = 1 / (2 pi sqrt(L_diff C_diff)), L_diff = 1.0 nH: C_diff = 0.93-1.29 pF over bands and VT; LSB ~19 fF diff (~36-53 MHz).
+* Amplitude (current-limited): A = k (4/pi) I_tail R_p, R_p = 300 ohm (f/4.77 GHz)^2 from the coil's Q = 10, k ~0.8 hot
+* (varactor and switch loss) to ~1.05 cold; start-up g_m,n + g_m,p >= 3 x 2/R_p (24.7 mS at 4.25 GHz).
+* Block note. Complementary cross-coupled pairs reuse the tail current twice and hold the tank common mode
+* near V_GS,n (~0.6 V). Tail: I_ref = 2/3 IB (IB = the bias's constant-gm IGM3, 16.4-40.7 uA, least at ss/-40 C)
+* + I_x = V_GS/R_x (a self-biased V_GS/R loop in this cell, started by IB, largest where IB is least), so I_ref
+* falls to ~0.71 of tt at ss/-40 C instead of 0.67, and holds ~0.94 at ss/125 C; tail = 148 I_ref + code-scaled
+* segments (bits 0-3 add 3, 6, 16, 24 units of 2.5 um): I_tail ~ C_tank, so A is about flat over the bands (R_p ~ f^2
+* ~ 1/C), and the low bands get the current they need without it being spent in the lock band (3.4 mA at code 0,
+* 4.4 at code 15, tt; bit 2 is 4 units over binary for codes 12-15, where the on switches lose most at 125 C).
 * Coarse: 4-bit binary bank, each bit MIM-nfet-MIM across the tank; Bk = 1 puts the bit's capacitor in, so
 * band code k = 8B3+4B2+2B1+B0 LOWERS f as k rises (code 0 = highest band, code 15 = lowest). The bit's two
-* inner nodes sit at Bk_bar through 20 kohm: 0 V when on, VDD when off (switch held off, junctions reverse
-* biased, no static current). Fine: three nfet inversion-mode varactor slices a side, gates AC-coupled to the
-* tank by MIM (C_c = 5 C_var,max), gates at VT through R_b (R_b (C_c + C_var) pole >= 46 MHz), source/drain at
-* VS1/VS2/VS3 from the bias's replica (0.07/0.32/0.64 V at tt; VS1 rests near 0 V, so the low slice is the
-* widest). Each slice's C-V is smeared over ~1 V of VT by the ~0.5 V gate swing, so the sum is a bell: |K_v|
-* peaks at VT ~0.85 and falls ~20-35 % by 0.57 and 1.13 V. C rises as VT rises, so f falls.
-* Power-down: IB = 0 turns the tail off and nothing oscillates; the bank and varactors draw no DC current.
+* inner nodes sit at Bk_bar through 20 kohm: 0 V when on, VM = VDD/2 when off (RV-8: at VDD they swung to ~2.4 V
+* against the 0 V gate at ff; at VM they swing ~0.35-1.5 V, so |V_GD|, |V_GS|, |V_DS| stay within VDD + 0.1 V,
+* 1.94 V at most (ff/-40 C) against the 1.98 V rating; the largest is the on switch's V_GS, VDD plus the inner
+* nodes' 2f dip below 0 V). Fine: three nfet inversion-mode
+* varactor slices a side, gates AC-coupled to the tank by MIM (C_c = 5.6 C_var,max), gates at VT through R_b
+* (R_b (C_c + C_var) pole >= 40 MHz at every corner), source/drain at VS1/VS2/VS3 from the bias's replica
+* (0.07/0.32/0.64 V at tt). Each slice's C-V is smeared over ~1 V of VT by the ~0.5 V gate swing; with equal
+* standard slices at VS1 (clamped near 0 V) and VS3 the sum was a bell (|K_v| 20-35 % down at 0.57 and 1.13 V),
+* so slice 1 is an lvt device, whose C-V sits ~0.15 V lower: the two outer slices now meet at VMID and |K_v| is
+* flat within ~15 % over 0.5-1.2 V. |K_v| still moves with temperature and the MIM corner: ~+18 % at ss/-40 C and
+* ~-11 % at ff/125 C from tt (the C-V is steeper cold; C_c/(C_c + C_var) follows the MIM). C rises as VT rises,
+* so f falls.
+* Power-down: IB = 0 stops I_g and with it the V_GS/R loop's only start-up current, so the loop is meant to rest
+* in its zero state and the tail to be off (not yet run with IB = 0); the bank and varactors draw no current, the
+* VM divider 4.5 uA.
 .subckt vco VDD VSS TP TN VT B3 B2 B1 B0 IB VS1 VS2 VS3
-* --- tail bias: IB (25 uA in) -> 100 uA -> 4 mA
-xmi IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode for the 25 uA from the bias; L = 1 for matching
-xmm pb IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; x4 of xmi: 100 uA into the pfet diode
-xmd pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; pfet diode, 100 uA; unit of the x45 tail
-xmt tail pb VDD VDD sky130_fd_pr__pfet_01v8 w=450 l=0.5 nf=90 ad=65.25 as=66.7 pd=476.1 ps=486.7 ; tail 4 mA = 45 x xmd (x40 gave 3.55 mA: V_SD 0.4 V here vs 0.9 V on the diode); L = 0.5 for r_o and 1/f
-xcpb pb VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF: filters the mirror gate (noise of xmd, xmm)
+* --- tail bias: I_ref = I_g + I_x into the pfet diode pb; tail = 148 I_ref + code-scaled segments
+xmi IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; diode for IB (constant-gm, 16-41 uA over corners); L = 1 for matching
+xmm pb IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; I_g = 2/3 IB (16 uA at tt): the constant-gm part of I_ref, rises with T; also starts the V_GS/R loop
+xmc nd pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.5 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; 1/4 copy of xmd: ~6 uA into xmx1, closes the V_GS/R loop
+xmx1 nd ng VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; V_GS/R reference: its V_GS (~Vth, rises when cold and at ss) sits across xrx
+xmx2 pb nd ng VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; follower: draws I_x = V_GS(xmx1)/R_x from pb; xmx1's gain holds it there
+xrx ng VSS VSS sky130_fd_pr__res_high_po w=0.35 l=65 ; R_x ~65 k: I_x ~8-9 uA = 1/3 of I_ref at tt, so I_ref falls less where the constant-gm current is least (ss, -40 C)
+xmd pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; lvt diode (V_SG ~0.7 V leaves xmx2 its headroom at 1.71 V), I_ref ~24 uA; unit of the tail (5 um fingers = 2 units)
+xmt tail pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=370 l=0.5 nf=74 ad=53.65 as=55.1 pd=391.46 ps=402.04 ; base tail 148 x xmd (~3.3 mA at tt: V_SD 0.4 V here vs ~0.7 V on the diode), enough for band 0 at ss/125 C; L = 0.5 for r_o and 1/f
+xcpb pb VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF: filters the mirror gate (noise of xmd, xmm, xmx2)
+* code-scaled segments: ~7.5 um (~63 uA at tt) a code, so that the current follows the tank's C (R_p ~ f^2)
+xt0 tail g0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; bit 0 segment, 3 units (~60 uA a code at tt)
+xt1 tail g1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16 ; bit 1 segment, 6 units
+xt2 tail g2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; bit 2 segment, 16 units (4 more than binary): codes 12-15, the lowest bands, where the switches lose most at 125 C
+xt3 tail g3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9 ; bit 3 segment, 24 units
+xp0 pb B0 g0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; Bk = 1: segment gate to pb (passes ~0.9 V with 0.9 V of drive)
+xp1 pb B1 g1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xp0
+xp2 pb B2 g2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xp0
+xp3 pb B3 g3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xp0
+xu0 g0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; Bk = 0: segment gate to VDD (off)
+xu1 g1 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xu0
+xu2 g2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xu0
+xu3 g3 B3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xu0
 xctl tail VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pF: holds the tail at 2f so the swing is symmetric
 * --- cross-coupled core
 xmp1 TP TN tail VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 ; 2 mA at V_SG ~0.7 V, g_m ~ 11 mS at balance; lvt for tail headroom; L = 0.35 is lvt's minimum
 xmp2 TN TP tail VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 ; pair of xmp1
 xmn1 TP TN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; 2 mA at V_GS ~0.72 V, g_m ~ 22 mS at balance (sum 33 mS >= 24.7); sets the tank common mode
 xmn2 TN TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; pair of xmn1
-xcfp TP VSS sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4 ; fixed: puts band 0 at 5.12 GHz (VT = 0.4)
-xcfn TN VSS sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4 ; fixed, TN side
+xcfp TP VSS sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2 ; fixed: puts band 0 at 5.21 GHz (VT = 0.4, tt), so ss/125 C reaches 5.02 and ff/-40 C 4.57 GHz (4.88 and 4.65 needed)
+xcfn TN VSS sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2 ; fixed, TN side
 * --- fine tuning: three varactor slices a side
-xcc1p TP g1p sky130_fd_pr__cap_mim_m3_1 w=20.7 l=20.7 ; C_c ~ 860 fF = 5 C_var,max (slice 1)
-xcc1n TN g1n sky130_fd_pr__cap_mim_m3_1 w=20.7 l=20.7 ; as xcc1p
-xv1p VS1 g1p VS1 VSS sky130_fd_pr__nfet_01v8 w=18 l=1 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32 ; C_var 60-170 fF; weight 1.5: holds K_v up at the low end of the window (VS1 clamps near 0)
-xv1n VS1 g1n VS1 VSS sky130_fd_pr__nfet_01v8 w=18 l=1 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32 ; as xv1p
-xrb1p g1p VT VSS sky130_fd_pr__res_high_po w=0.69 l=4.5 ; R_b ~ 2.9 k: 1/(2 pi R_b (C_c + C_var)) ~ 46 MHz at ss
-xrb1n g1n VT VSS sky130_fd_pr__res_high_po w=0.69 l=4.5 ; as xrb1p
-xcc2p TP g2p sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 ; C_c ~ 80 fF >= 5 C_var,max (slice 2)
-xcc2n TN g2n sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 ; as xcc2p
-xv2p VS2 g2p VS2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; C_var 5-14 fF; weight 0.125: with VS1 clamped near 0 V the outer slices already overlap at VMID
-xv2n VS2 g2n VS2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as xv2p
-xrb2p g2p VT VSS sky130_fd_pr__res_high_po w=0.35 l=30 ; R_b ~ 29 k: pole ~ 50 MHz at ss
-xrb2n g2n VT VSS sky130_fd_pr__res_high_po w=0.35 l=30 ; as xrb2p
-xcc3p TP g3p sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 ; C_c ~ 590 fF = 5 C_var,max (slice 3)
-xcc3n TN g3n sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 ; as xcc3p
-xv3p VS3 g3p VS3 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; C_var 40-115 fF; weight 1.0: holds K_v up at the high end of the window
-xv3n VS3 g3n VS3 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; as xv3p
-xrb3p g3p VT VSS sky130_fd_pr__res_high_po w=0.69 l=7 ; R_b ~ 4.3 k: pole ~ 46 MHz at ss
-xrb3n g3n VT VSS sky130_fd_pr__res_high_po w=0.69 l=7 ; as xrb3p
+xcc1p TP g1p sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 ; C_c ~1.0 pF = 5.6 C_var,max (slice 1)
+xcc1n TN g1n sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 ; as xcc1p
+xv1p VS1 g1p VS1 VSS sky130_fd_pr__nfet_01v8_lvt w=21.4 l=1 nf=7 ad=3.5463 as=3.5463 pd=26.7771 ps=26.7771 ; lvt: its C-V sits ~0.15 V lower than a standard device at VS1 (clamped near 0 V), so this slice carries the low end of the window (VT 0.4-0.7 V); C_var ~65-180 fF
+xv1n VS1 g1n VS1 VSS sky130_fd_pr__nfet_01v8_lvt w=21.4 l=1 nf=7 ad=3.5463 as=3.5463 pd=26.7771 ps=26.7771 ; as xv1p
+xrb1p g1p VT VSS sky130_fd_pr__res_high_po w=0.69 l=3.8 ; R_b ~2.5 k: 1/(2 pi R_b (C_c + C_var)) ~52 MHz at tt, ~42 MHz at ss (cap and res high)
+xrb1n g1n VT VSS sky130_fd_pr__res_high_po w=0.69 l=3.8 ; as xrb1p
+xcc2p TP g2p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 ; C_c ~90 fF >= 5 C_var,max (slice 2)
+xcc2n TN g2n sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 ; as xcc2p
+xv2p VS2 g2p VS2 VSS sky130_fd_pr__nfet_01v8 w=1.75 l=1 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 ; C_var ~6-16 fF; small: the outer slices already meet at VMID
+xv2n VS2 g2n VS2 VSS sky130_fd_pr__nfet_01v8 w=1.75 l=1 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 ; as xv2p
+xrb2p g2p VT VSS sky130_fd_pr__res_high_po w=0.35 l=26 ; R_b ~25 k: pole ~60 MHz
+xrb2n g2n VT VSS sky130_fd_pr__res_high_po w=0.35 l=26 ; as xrb2p
+xcc3p TP g3p sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 ; C_c ~1.0 pF = 5.6 C_var,max (slice 3)
+xcc3n TN g3n sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 ; as xcc3p
+xv3p VS3 g3p VS3 VSS sky130_fd_pr__nfet_01v8 w=21.4 l=1 nf=7 ad=3.5463 as=3.5463 pd=26.7771 ps=26.7771 ; standard Vt at VS3: carries the high end (VT 1.0-1.3 V); the size of slice 1, so |K_v| is flat within ~15 % over 0.5-1.2 V
+xv3n VS3 g3n VS3 VSS sky130_fd_pr__nfet_01v8 w=21.4 l=1 nf=7 ad=3.5463 as=3.5463 pd=26.7771 ps=26.7771 ; as xv3p
+xrb3p g3p VT VSS sky130_fd_pr__res_high_po w=0.69 l=3.8 ; R_b ~2.5 k, as xrb1p
+xrb3n g3n VT VSS sky130_fd_pr__res_high_po w=0.69 l=3.8 ; as xrb3p
 xcs1 VS1 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF: returns the slices' 2f current locally
 xcs2 VS2 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; as xcs1
 xcs3 VS3 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; as xcs1
 * --- coarse bank: bit k = MIM (TP) - nfet switch - MIM (TN), weight 2^k
-xi0p b0b B0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; bit inverter: drives 20 k loads only
+xrm1 VDD vm VSS sky130_fd_pr__res_high_po w=0.35 l=200 ; VM = VDD/2 from 2 x ~200 k (4.5 uA): the off level of the bank's inner nodes
+xrm2 vm VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200 ; lower leg of VM
+xcvm vm VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF: holds VM against the inner nodes' 2f common-mode current through the 20 k
+xi0p b0b B0 vm VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bit inverter, high level VM = VDD/2: the off nodes sit mid-rail (RV-8); lvt passes VM with 0.9 V of drive
 xi0n b0b B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bit inverter
 xc0p TP a0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 ; LSB ~44 fF a side: ~19 fF diff through the switch, ~42 MHz a code at 4.7 GHz
 xc0n TN c0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 ; LSB, TN side
 xs0 a0 B0 c0 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; R_on ~ 20 ohm: Q of the bit ~ 80 at 4.3 GHz (switch loss cost 8% of the ss amplitude at half this width)
 xr0a a0 b0b VSS sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 k to Bk_bar: DC of the bit's inner node
 xr0c c0 b0b VSS sky130_fd_pr__res_high_po w=0.35 l=20 ; as xr0a
-xi1p b1b B1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; bit inverter
+xi1p b1b B1 vm VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bit inverter, high level VM = VDD/2: the off nodes sit mid-rail (RV-8); lvt passes VM with 0.9 V of drive
 xi1n b1b B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bit inverter
 xc1p TP a1 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=9.4 ; 2 x LSB
 xc1n TN c1 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=9.4 ; 2 x LSB
 xs1 a1 B1 c1 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 2 x LSB switch, same Q
 xr1a a1 b1b VSS sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 k bias
 xr1c c1 b1b VSS sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 k bias
-xi2p b2b B2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; bit inverter
+xi2p b2b B2 vm VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bit inverter, high level VM = VDD/2: the off nodes sit mid-rail (RV-8); lvt passes VM with 0.9 V of drive
 xi2n b2b B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bit inverter
 xc2p TP a2 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4 ; 4 x LSB
 xc2n TN c2 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4 ; 4 x LSB
 xs2 a2 B2 c2 VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; 4 x LSB switch
 xr2a a2 b2b VSS sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 k bias
 xr2c c2 b2b VSS sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 k bias
-xi3p b3b B3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; bit inverter
+xi3p b3b B3 vm VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bit inverter, high level VM = VDD/2: the off nodes sit mid-rail (RV-8); lvt passes VM with 0.9 V of drive
 xi3n b3b B3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bit inverter
 xc3p TP a3 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=18.8 ; 8 x LSB
 xc3n TN c3 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=18.8 ; 8 x LSB

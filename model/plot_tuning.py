@@ -4,7 +4,8 @@ The osc deck prints f_bNN_lo_ghz, f_bNN_mid_ghz and f_bNN_hi_ghz: the band-NN fr
 VT = 0.4, 0.85 and 1.3 V. This script reads those lines and draws f(VT), one line a band, one
 colour a corner, with the locked target range 4.65 - 4.88 GHz shaded.
 
-    python3 model/plot_tuning.py --run build/tuning    # logs of `signoff sim ... osc --out build/tuning`
+    python3 model/plot_tuning.py --run build/tuning    # logs of `signoff sim ... osc --corner C --out build/tuning`,
+                                                       # one corner at a time into the same folder
     python3 model/plot_tuning.py LOG [LOG ...]         # given run.log files (corner from the path)
     -o docs/tuning.png                                 # output (default)
 """
@@ -18,8 +19,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 VT = {"lo": 0.4, "mid": 0.85, "hi": 1.3}  # V, the deck's three tuning voltages
-CORNERS = ["tt_27C_1v80", "ss_125C_1v71", "ff_n40C_1v89"]
-COLOURS = {"tt_27C_1v80": "tab:green", "ss_125C_1v71": "tab:blue", "ff_n40C_1v89": "tab:red"}
+CORNERS = ["tt_27C_1v80", "ss_125C_1v71", "ff_n40C_1v89", "ss_n40C_1v71", "ff_125C_1v89"]
+COLOURS = {"tt_27C_1v80": "tab:green", "ss_125C_1v71": "tab:blue", "ff_n40C_1v89": "tab:red",
+           "ss_n40C_1v71": "tab:purple", "ff_125C_1v89": "tab:orange"}
 LINE = re.compile(r"^f_b(\d\d)_(lo|mid|hi)_ghz = ([-+0-9.eE]+)\s*$")
 
 
@@ -46,15 +48,17 @@ def main():
     ap.add_argument("-o", "--out", default="docs/tuning.png")
     a = ap.parse_args()
     logs = a.logs or [str(Path(a.run) / "spec/osc" / c / "run.log") for c in CORNERS]
-    logs = [l for l in logs if Path(l).exists()]
-    if not logs:
-        raise SystemExit("no run.log found")
+    missing = [l for l in logs if not Path(l).exists()]
+    if missing:
+        raise SystemExit("no run.log: " + ", ".join(missing))
 
     fig, ax = plt.subplots(figsize=(8, 5), dpi=100)
     ax.axhspan(4.65, 4.88, color="0.9", zorder=0, label="4.65-4.88 GHz (locked range)")
     for log in logs:
         corner = corner_of(log)
         bands = read_bands(log)
+        if len(bands) != 16 or any(len(fv) != 3 for fv in bands.values()):
+            raise SystemExit("%s: expected 16 bands x 3 VT, found %d bands" % (log, len(bands)))
         for k, (band, fv) in enumerate(sorted(bands.items())):
             vts = sorted(fv)
             ax.plot(vts, [fv[v] for v in vts], "-o", ms=2.5, lw=1, color=COLOURS.get(corner, "k"),
