@@ -1,26 +1,25 @@
-bufa: buffer A loaded by the sampler and its dummy; AC -3 dB with the sampler tracking, held amplitude over 32 walking samples at 4.69 and 4.84 GHz, buffer power
+bufa: buffer A fed by the bias cell's IVR1, loaded by the sampler, its dummy and the sscp's input pair, REF from ref_buf; AC -3 dB and the tracking time constant, then the held transfer over 32 walking samples at 4.6875 and 4.84375 GHz, each the held value's mean over the pump's window (0.15 - 0.85 ns after REF's fall), with amplitude, zero-crossing slope and values at +-20 ps; buffer power
 * include: nothing (signoff supplies the models and the cells)
 * options
 .options method=trap
 * parameters
+* f1, f2: each lock frequency plus fref/32, so that the hold instant walks 1/32 of the oscillator's
+* cycle a reference period: 32 periods hold 32 points of one cycle of the held transfer.
+* vpk: 0.575 V a side, 1.15 V diff pk at the tank (the oscillator gives 1.03 - 1.17 V, DR-9).
 .param fref=156.25e6 tref={1/fref}
-.param vcm=0.8 vpk=0.6
+.param vcm=0.6 vpk=0.575
 .param f1={4.6875e9 + fref/32} f2={4.84375e9 + fref/32}
+.csparam tref={tref} fref={fref}
 * sources
 vdd1 VDD1 0 {vdd}
 vdd2 VDD2 0 {vdd}
 vdds VDDS 0 {vdd}
-* IB: the bias's V/R current, modelled as an ideal V across a replica of R_L (same kind and size),
-* 25 uA at nominal; at the res corners it moves with R_L, as the bias's V/R reference does.
-vvr nvr 0 dc 5.375m
-xrr nvr nrr 0 sky130_fd_pr__res_high_po w=5.73 l=2.51
-vsr nrr 0 dc 0
-fib1 VDD1 IB1 vsr 1
-fib2 VDD2 IB2 vsr 1
-* REF high at t = 0 (sampler tracking in .op and .ac), falls at tref/2, sharp edges
-vref REF 0 pulse({vdd} 0 {tref/2} 20p 20p {tref/2-20p} {tref})
-vrefb REFB 0 pulse(0 {vdd} {tref/2} 20p 20p {tref/2-20p} {tref})
-* tank: ideal sine at the tank's common mode, 1.2 V diff pk
+vddb VDDB 0 {vdd}
+* the reference: a 156.25 MHz square with 100 ps edges, high at t = 0 (the sampler tracks in .op
+* and .ac), squared by ref_buf; its falling REF (the hold edge) crosses near tref/2 + 0.1 ns
+vin RIN 0 pulse({vdd} 0 {tref/2} 100p 100p {tref/2-100p} {tref})
+* tank: ideal sine at the tank's common mode (0.6 V, osc bench), 1.15 V diff pk; the first
+* copy also carries the AC stimulus
 vi1p TP1 0 dc {vcm} ac 0.5 sin({vcm} {vpk} {f1})
 vi1n TN1 0 dc {vcm} ac 0.5 180 sin({vcm} {-vpk} {f1})
 vi2p TP2 0 dc {vcm} sin({vcm} {vpk} {f2})
@@ -30,21 +29,50 @@ rs1p TP1 INP1 10
 rs1n TN1 INN1 10
 rs2p TP2 INP2 10
 rs2n TN2 INN2 10
-* DUT: two copies, one a frequency, each with its sampler and dummy
+* DUT: the bias cell (EN on) feeds IVR1 to the first buffer and IVR2, the same mirror, to the
+* second, and IGM1 to the sscp's input pair below; its other outputs sink into VSS. Two buffers, one a frequency, each with its sampler and
+* dummy; one ref_buf drives all four samplers (60 fF of switch gates on each of REF and REFB).
+xbias VDDB 0 VDDB IGM1 IGM2 IGM3 IGM4 IVR1 IVR2 IVR3 IVR4 IVR5 IVR6 IVR7 VMID VS1 VS2 VS3 bias
+vib1 IVR1 IB1 0
+vib2 IVR2 IB2 0
+vgo2 IGM2 0 0
+vgo3 IGM3 0 0
+vgo4 IGM4 0 0
+vvo3 IVR3 0 0
+vvo4 IVR4 0 0
+vvo5 IVR5 0 0
+vvo6 IVR6 0 0
+vvo7 IVR7 0 0
+xref VDDS 0 RIN REF REFB ref_buf
 xbuf1 VDD1 0 INP1 INN1 OUTP1 OUTN1 IB1 cml_buf_a
 xs1 VDDS 0 OUTP1 OUTN1 REF REFB SP1 SN1 sampler
 xd1 VDDS 0 OUTP1 OUTN1 REFB REF DP1 DN1 sampler
 xbuf2 VDD2 0 INP2 INN2 OUTP2 OUTN2 IB2 cml_buf_a
 xs2 VDDS 0 OUTP2 OUTN2 REF REFB SP2 SN2 sampler
 xd2 VDDS 0 OUTP2 OUTN2 REFB REF DP2 DN2 sampler
+* the held nodes' load as in the loop: the sscp's input pair (pfet lvt, w = 2.9, l = 0.35 a side)
+* with its tail fed from IGM1 (the sscp's IB) through a mirror, 2 IGM1 a pair, into diode loads
+xlb IGM1 IGM1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlm lpb IGM1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlpd lpb lpb VDDS VDDS sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlt1 lt1 lpb VDDS VDDS sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlt2 lt2 lpb VDDS VDDS sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl1p la1 SP1 lt1 VDDS sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.35 ad=0.841 as=0.841 pd=6.38 ps=6.38
+xl1n lb1 SN1 lt1 VDDS sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.35 ad=0.841 as=0.841 pd=6.38 ps=6.38
+xl2p la2 SP2 lt2 VDDS sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.35 ad=0.841 as=0.841 pd=6.38 ps=6.38
+xl2n lb2 SN2 lt2 VDDS sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.35 ad=0.841 as=0.841 pd=6.38 ps=6.38
+xk1a la1 la1 0 0 sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.4 nf=11 ad=0.87 as=0.87 pd=9.48 ps=9.48
+xk1b lb1 lb1 0 0 sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.4 nf=11 ad=0.87 as=0.87 pd=9.48 ps=9.48
+xk2a la2 la2 0 0 sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.4 nf=11 ad=0.87 as=0.87 pd=9.48 ps=9.48
+xk2b lb2 lb2 0 0 sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.4 nf=11 ad=0.87 as=0.87 pd=9.48 ps=9.48
 * probes
-.save v(VDD1) v(OUTP1) v(OUTN1) v(SP1) v(SN1) v(SP2) v(SN2) i(vdd1) i(vsr)
+.save v(VDD1) v(OUTP1) v(OUTN1) v(SP1) v(SN1) v(SP2) v(SN2) v(REF) i(vdd1) i(vib1)
 * control
 .control
 set num_threads=1
 option method=trap
 op
-let ib_ua = i(vsr)*1e6
+let ib_ua = i(vib1)*1e6
 let vcm_out_v = v(outp1)
 let vcm_held_v = v(sp1)
 print ib_ua vcm_out_v vcm_held_v
@@ -79,54 +107,171 @@ if i1 >= 0
     let i = i + 1
   end
 end
-print f3db_ghz
-* held values: 32 samples, 20 ps before each REF rise, from the 7th period on (settled)
+* tracking time constant: SP - SN follows OUTP - OUTN through R_on into the capacitance on SP and
+* SN, H = 1/(1 + j w tau), so tau = Im(1/H)/w; read at the first point at or above 4.6875 GHz
+* and at the first at or above 9.4 GHz (equal for a single pole). tau is R_on times everything on
+* the held node (Cs, its wire, the switch's and the dummy's junctions), so it bounds R_on Cs above.
+let hinv = (v(outp1) - v(outn1))/(v(sp1) - v(sn1))
+let ia = -1
+let ib = -1
+let i = 0
+while i < n
+  if fr[i] >= 4.6875e9
+    if ia < 0
+      let ia = i
+    end
+  end
+  if fr[i] >= 9.4e9
+    if ib < 0
+      let ib = i
+    end
+  end
+  let i = i + 1
+end
+let track_tau_ps = 1e6
+let track_tau_2f_ps = 1e6
+if ia >= 0
+  let track_tau_ps = imag(hinv[ia])/(2*pi*fr[ia])*1e12
+end
+if ib >= 0
+  let track_tau_2f_ps = imag(hinv[ib])/(2*pi*fr[ib])*1e12
+end
+print f3db_ghz track_tau_ps track_tau_2f_ps
+* held transfer: 32 samples from the 7th period on (settled), each the mean of SP - SN over 0.15 -
+* 0.85 ns after REF's fall in that period: the held value as the sscp integrates it while PULSE is
+* high. REF's fall is measured once (the first after 7 T) and the later ones are k T after it.
 tran 2p 256n 0 4p
 let vd1 = v(sp1) - v(sn1)
 let vd2 = v(sp2) - v(sn2)
 let iv1 = i(vdd1)
 let vs1 = v(vdd1)
-linearize vd1 vd2 iv1 vs1
-let k = 0
-let mx1 = -10
-let mn1 = 10
-let mx2 = -10
-let mn2 = 10
-let nok = 0
+let vrf = v(ref)
+linearize vd1 vd2 iv1 vs1 vrf
+let tf7 = -1
+let th = vs1[0]/2
+let t7 = 7*tref
+meas tran tf7 when vrf=$&th fall=1 td=$&t7
 let nt = length(vd1)
-while k < 32
-  let ik = ((k + 7)*6.4e-9 - 20e-12)/2e-12
-  let ik = floor(ik + 0.5)
-  if ik < nt
-    let nok = nok + 1
-    let h1 = vd1[ik]
-    let h2 = vd2[ik]
-    if h1 > mx1
-      let mx1 = h1
+let y1 = vector(32)
+let y2 = vector(32)
+let nok = 0
+let k = 0
+if tf7 > 0
+  while k < 32
+    let i0 = floor((tf7 + k*tref + 150e-12)/2e-12 + 0.5)
+    let i1 = floor((tf7 + k*tref + 850e-12)/2e-12 + 0.5)
+    if i1 < nt
+      let nok = nok + 1
+      let y1[k] = mean(vd1[i0,i1])
+      let y2[k] = mean(vd2[i0,i1])
     end
-    if h1 < mn1
-      let mn1 = h1
-    end
-    if h2 > mx2
-      let mx2 = h2
-    end
-    if h2 < mn2
-      let mn2 = h2
-    end
+    let k = k + 1
   end
-  let k = k + 1
 end
+* Sample k sees the oscillator at phase th_k = 2 pi k/32 (mod 2 pi) after sample 0, that is
+* 1/32 of its period later in equivalent time. The held transfer y(th) is read from its
+* trigonometric interpolation through the 32 samples,
+*   y(th) = a0 + sum_h (a_h cos(h th) + b_h sin(h th)),  h = 1..15,
+* which is exact for a held waveform without harmonics above the 15th. On a grid of 3200
+* phases: the rising zero crossing th0 (SP - SN going up), the slope there, dy/dt = dy/dth 2 pi f
+* (mV/ps), and the held values at th0 +- 2 pi f 20 ps. The amplitude is half the peak-to-peak
+* of the samples themselves.
+let ng = 3200
+let thg = vector(ng)*2*pi/ng
+let thk = vector(32)*2*pi/32
 let samp_amp_4p69_v = -1
 let samp_amp_4p84_v = -1
+let slope_4p69_mvps = -1
+let slope_4p84_mvps = -1
+let held_p20_4p69_mv = 1e6
+let held_m20_4p69_mv = 1e6
+let held_p20_4p84_mv = 1e6
+let held_m20_4p84_mv = 1e6
+let ncross_4p69 = 0
+let ncross_4p84 = 0
 if nok = 32
-  let samp_amp_4p69_v = (mx1 - mn1)/2
-  let samp_amp_4p84_v = (mx2 - mn2)/2
+  let fq = vector(2)
+  let fq[0] = 4.6875e9 + fref/32
+  let fq[1] = 4.84375e9 + fref/32
+  let j = 0
+  while j < 2
+    if j = 0
+      let yk = y1
+    else
+      let yk = y2
+    end
+    * ya on the grid, yb one grid step later (cyclic), dyg = dy/dth on the grid
+    let thn = thg + 2*pi/ng
+    let ya = 0*thg + mean(yk)
+    let yb = 0*thg + mean(yk)
+    let dyg = 0*thg
+    let h = 1
+    while h < 16
+      let ah = 2*mean(yk*cos(h*thk))
+      let bh = 2*mean(yk*sin(h*thk))
+      let ya = ya + ah*cos(h*thg) + bh*sin(h*thg)
+      let yb = yb + ah*cos(h*thn) + bh*sin(h*thn)
+      let dyg = dyg + h*(bh*cos(h*thg) - ah*sin(h*thg))
+      let h = h + 1
+    end
+    * rising crossings between grid points: count them (one expected), take the steepest
+    let up = (ya lt 0) and (yb ge 0)
+    let nc = mean(up)*ng
+    let ig = 0
+    let best = -1
+    let th0 = 0
+    let sl = 0
+    while ig < ng
+      if up[ig] > 0
+        if dyg[ig] > best
+          let best = dyg[ig]
+          let th0 = thg[ig] + (2*pi/ng)*ya[ig]/(ya[ig] - yb[ig])
+          let sl = dyg[ig]
+        end
+      end
+      let ig = ig + 1
+    end
+    * values at th0 +- 20 ps, from the series directly
+    let dth = 2*pi*fq[j]*20e-12
+    let vp = mean(yk)
+    let vm = mean(yk)
+    let h = 1
+    while h < 16
+      let ah = 2*mean(yk*cos(h*thk))
+      let bh = 2*mean(yk*sin(h*thk))
+      let vp = vp + ah*cos(h*(th0 + dth)) + bh*sin(h*(th0 + dth))
+      let vm = vm + ah*cos(h*(th0 - dth)) + bh*sin(h*(th0 - dth))
+      let h = h + 1
+    end
+    let amp = (vecmax(yk) - vecmin(yk))/2
+    let slope = sl*2*pi*fq[j]*1e3/1e12
+    if j = 0
+      let samp_amp_4p69_v = amp
+      let ncross_4p69 = nc
+      if nc = 1
+        let slope_4p69_mvps = slope
+        let held_p20_4p69_mv = vp*1e3
+        let held_m20_4p69_mv = vm*1e3
+      end
+    else
+      let samp_amp_4p84_v = amp
+      let ncross_4p84 = nc
+      if nc = 1
+        let slope_4p84_mvps = slope
+        let held_p20_4p84_mv = vp*1e3
+        let held_m20_4p84_mv = vm*1e3
+      end
+    end
+    let j = j + 1
+  end
 end
 print samp_amp_4p69_v samp_amp_4p84_v
-* buffer power: mean supply current over the 32 sampled periods
+print ncross_4p69 slope_4p69_mvps held_p20_4p69_mv held_m20_4p69_mv
+print ncross_4p84 slope_4p84_mvps held_p20_4p84_mv held_m20_4p84_mv
+* buffer power: mean supply current over the 32 sampled periods (44.8 - 249.6 ns)
 let power_mw = -1
-if nt > 127000
-  let power_mw = -mean(iv1[20000,127000])*vs1[0]*1e3
+if nt > 124800
+  let power_mw = -mean(iv1[22400,124799])*vs1[0]*1e3
 end
 print power_mw
 .endc

@@ -1,25 +1,39 @@
-* sampler: differential transmission-gate sampler of buffer A's output; tracks while REF is high,
-* holds on Cs at REF's fall. SP - SN is the phase error the sscp converts to charge.
+* sampler: differential nfet sampler of buffer A's output; tracks while REF is high, holds at REF's
+* fall. SP - SN is the phase error that the sscp converts to charge.
 * Ports: VDD VSS INP INN REF REFB SP SN.
-* Sizes from R_on * Cs <= 5 ps with Cs = 25 fF (kT/C = 0.66 mV): R_on <= 200 ohm at the 0.2 V input common mode.
-* Note: buffer A's outputs sit at 0.0-0.4 V, where the nfet (gate at VDD, 1.5 V of drive) conducts and
-* the pfet is nearly off; the small pfet stays so that the clock feed-through of the two halves partly
-* cancels. Half-size dummies (source and drain on the held node, opposite clock) take back the channel
-* charge the switch leaves on Cs, with its signal dependence; both sides are identical, so what is left
-* is common mode. The dummy sampler is this same cell instantiated with REF and REFB swapped (it tracks
-* while REFB is high), its SP/SN left unconnected: buffer A then sees one tracking and one holding
-* sampler in both phases, a constant load. Held common mode: buffer A's, about 0.2 V.
+* Sizes from tau = R_on * C_h <= 5 ps at every corner, where C_h is everything on the held node:
+* C_h = C_mim + C_wire + C_j,switch + C_channel,dummy = 5.4 + 5 + about 20 = 28 - 34 fF over the
+* corners (kT/C 0.35 - 0.38 mV a side, within DR-3's 25 fF budget), and R_on = 1/(u Cox W/L (VDD -
+* V_in - V_th)) at the 0.18 V input: 10 um of lvt nfet gives tau = 2.3 ps at tt and 4.1 ps at
+* ss/125 C, the worst corner (the bufa bench prints tau at every corner as track_tau_ps).
+* Note: buffer A's outputs sit at 0.0 - 0.4 V, so only an nfet switch conducts: a pfet with its gate
+* at VSS sees V_SG <= 0.4 V, under its |V_th|, and would add only capacitance (the first cut carried
+* one and claimed a feed-through balance from it that it could not give: removed, RV-8). The switch
+* is lvt for 0.25 V more drive at 1.71 V and 125 C; in hold its V_GS is -0.2 V, so its leakage moves
+* the held value by far under 1 mV in 3.2 ns. Two fingers put the switch's single inner diffusion on
+* the held node, half the junction of one finger. Half-size dummies (source and drain on the held
+* node, opposite clock) take back the channel charge the switch leaves on the held node, with its
+* signal dependence; both sides are identical, so what is left is common mode. The dummy sampler is
+* this same cell instantiated with REF and REFB swapped (it tracks while REFB is high), its SP/SN
+* left unconnected: buffer A sees one tracking and one holding sampler in both phases, a constant
+* load (about 38 - 45 fF tracking plus 7 - 9 fF holding, a side). Held common mode: buffer A's,
+* about 0.18 V. No power-down: with REF held low it holds.
+* Known fault (found in the bufa deck, cause shown, fix outside this cell): at the hold edge REFB
+* rises as REF falls, and the dummy reconnects its held capacitors, which hold buffer A's output
+* from T_ref/2 earlier: 15 oscillator cycles at N = 30 (in phase: little charge moves) and 15.5 at
+* N = 31 (anti-phase: it pulls the output toward -v; the held value shows this switch is still on
+* then: the overlap's length is not measured yet). Held amplitude at tt: 0.454 V at N = 30,
+* 0.386 V at N = 31; 0.49 V at both with the dummies removed; swapping the two copies'
+* frequencies in the deck moves the difference with the frequency. Fix: REFB's rise after REF's
+* fall by the overlap (break before make in ref_buf), or a dummy whose held node does not keep
+* the signal.
 .subckt sampler VDD VSS INP INN REF REFB SP SN
-xn1 INP REF SP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; R_on about 175 ohm at 1.6 V of drive: R_on Cs = 4.4 ps
-xp1 INP REFB SP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nearly off at 0.2 V; balances part of xn1's feed-through
-xnd1 SP REFB SP VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; half-size dummy of xn1
-xpd1 SP REF SP VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half-size dummy of xp1
-xcs1 SP VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 ; Cs = 2 fF/um2 * 3.54^2 = 25 fF
-xn2 INN REF SN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matched to xn1
-xp2 INN REFB SN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to xp1
-xnd2 SN REFB SN VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; matched to xnd1
-xpd2 SN REF SN VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; matched to xpd1
-xcs2 SN VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 ; matched to xcs1
+xn1 SP REF INP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; R_on about 78 ohm at tt, 120 at ss/125 C: tau 2.3 / 4.1 ps; inner diffusion (drain) on SP
+xnd1 SP REFB SP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; half-size dummy of xn1: takes back half its channel charge
+xcs1 SP VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 ; 5.4 fF: with the junctions, the dummy's channel and the wire, C_h = 30 fF at tt
+xn2 SN REF INN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; matched to xn1
+xnd2 SN REFB SN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; matched to xnd1
+xcs2 SN VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 ; matched to xcs1
 * wire load
 cw1 SP VSS 5f
 * wire load

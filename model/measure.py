@@ -308,9 +308,41 @@ def osc_frequencies(run, name, points, t_stop=10e-9, t_meas=4e-9):
     return np.array(freqs), np.array(amps)
 
 
-def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, op_extra=""):
+def pulser_state(run, t_stop=600e-9):
+    """The pulser's width loop settles in 0.17 - 0.43 us from its start-up state (pulser bench),
+    longer than the lock run's start: this deck (bias, ref_buf and pulser at the corner) runs it
+    to t_stop and returns its two loop nodes, VC and A, for the loop decks' .ic (a settled start)."""
+    body = [f"vdd vdd 0 {run.vdd}",
+            f"vref refin 0 PULSE(0 {run.vdd} 1n 50p 50p {T_REF / 2 - 50e-12} {T_REF})",
+            "xbias vdd 0 vdd g1 g2 g3 g4 r1 r2 r3 r4 r5 r6 r7 vmid s1 s2 s3 bias",
+            "xrefb vdd 0 refin rclk rclkb ref_buf",
+            "xpul vdd 0 rclk pulse g2 pulser",
+            "cpl pulse 0 10f",
+            ".options method=trap klu",
+            ".control", "set num_threads=1",
+            f"tran 20p {t_stop} 0 20p",
+            "let vc_end = v(xpul.vc)[length(v(xpul.vc)) - 1]",
+            "let a_end = v(xpul.a)[length(v(xpul.a)) - 1]",
+            "echo \"pulser_vc = $&vc_end\"", "echo \"pulser_a = $&a_end\"", ".endc"]
+    for k, node in enumerate(["g1", "g3", "g4", "r1", "r2", "r3", "r4", "r5", "r6", "r7"]):
+        body.append(f"xdl{k} {node} {node} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58")
+    run.ngspice("pulser", "\n".join(body))
+    log = (run.dir / "pulser.log").read_text()
+    vals = {}
+    for line in log.splitlines():
+        if line.startswith("pulser_vc =") or line.startswith("pulser_a ="):
+            key, val = line.split("=")
+            vals[key.strip()] = float(val)
+    if len(vals) != 2:
+        raise RuntimeError("the pulser deck printed no settled state")
+    return vals["pulser_vc"], vals["pulser_a"]
+
+
+def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, op_extra="", pulser=None):
     """The whole loop: eupsa_pll with the band, N, VT's initial condition and REF; with pumps_on
-    the hand-off schedule (T_FLL, T_DZ, T_SS) and the reference phase step at T_PHSTEP."""
+    the hand-off schedule (T_HOLD, T_FLL, T_DZ, T_SS) and the reference phase step at T_PHSTEP;
+    without, VT stays held at vt0 for the whole run (the pre-run)."""
+    t_hold = T_HOLD if pumps_on else t_stop + 1e-9
     n = run.ndiv
     p = bits(n - 16, 4)                   # P3 P2 P1 P0
     vdd = run.vdd
@@ -335,9 +367,11 @@ def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, op_extra=""):
               "* fabric clock load (the specification's 200 fF)",
               "cload clk 0 200f",
               f".ic v(xpll.vt)={vt0:.4f} v(xpll.xlpf.n1)={vt0:.4f}",
+              (f".ic v(xpll.xpul.vc)={pulser[0]:.4f} v(xpll.xpul.a)={pulser[1]:.4f}"
+               if pulser else ""),
               "* the bench's hold: VT and C1's plate tied to the preset until T_HOLD (a settled start)",
               f"vhold vhold 0 {vt0:.4f}",
-              f"vhctl hctl 0 PWL(0 1 {T_HOLD:.4e} 1 {T_HOLD + 100e-12:.4e} 0)",
+              f"vhctl hctl 0 PWL(0 1 {t_hold:.4e} 1 {t_hold + 100e-12:.4e} 0)",
               "shold1 vhold xpll.vt hctl 0 swhold",
               "shold2 vhold xpll.xlpf.n1 hctl 0 swhold",
               ".model swhold sw(vt=0.5 vh=0.1 ron=10 roff=1e12)",
@@ -385,20 +419,31 @@ def main():
     print(f"vt_preset_v = {vt0:.4f}")
     print(f"kv_mhzv = {kv / 1e6:.2f}")
 
-    # 3. pre-run: pumps off; REF at a trial phase, for the buffer delay and the edges near T_SS
+    # 3. pre-run: pumps off, VT held at the fine curve's preset; REF at a trial phase. It gives
+    #    the loop's own oscillator frequency at that VT (its loads differ from the fine curve's
+    #    instance: a few MHz), so VT is moved to the target by the fine curve's K_v (the FLL's
+    #    settled state), and the buffer delay, DIV's edges and buffer A's zero crossings near T_SS,
+    #    stretched to the target frequency, from which REF's phase is set.
+    pulser = pulser_state(run)
+    print(f"pulser_vc_v = {pulser[0]:.4f}")
     trial = 3e-9
     op_k, op_extra = choose_op(
-        run, lambda extra, t_stop: loop_deck(run, band, vt0, trial, t_stop, False, extra))
+        run, lambda extra, t_stop: loop_deck(run, band, vt0, trial, t_stop, False, extra, pulser))
     print(f"op_setting = {op_k}")
-    run.ngspice("pre", loop_deck(run, band, vt0, trial, T_PRE, False, op_extra))
+    run.ngspice("pre", loop_deck(run, band, vt0, trial, T_PRE, False, op_extra, pulser))
     t, (vt, vs, ref, clk, idd, va, div, outside) = read_wrdata(run.dir / "wave.txt")
     half = run.vdd / 2
     ref_fall = crossings(t, ref, half, rising=False)
     src_fall = ref_edges(trial, T_PRE)[1]
     buf_delay = float(np.median(ref_fall - src_fall[:len(ref_fall)]))
-    div_rise = crossings(t, div, half)
     zc = crossings(t, va, 0.0)                      # buffer A's rising zero crossings
-    slope = float(np.median(np.interp(zc + 1e-12, t, va) - np.interp(zc - 1e-12, t, va))) / 2e-12
+    f_pre = frequency(zc[zc >= T_PRE - 25e-9])
+    vt_lock = vt0 + (f_pre - f_target) / kv         # f falls as VT rises
+    stretch = f_pre / f_target                      # the lock run's edges, from t = 0 (the kick)
+    zc = zc * stretch
+    div_rise = crossings(t, div, half) * stretch
+    slope = float(np.median(np.interp(zc / stretch + 1e-12, t, va)
+                            - np.interp(zc / stretch - 1e-12, t, va))) / 2e-12
     t_div = div_rise[div_rise > T_SS - 7e-9][0]     # a DIV edge near the hand-off
     want_fall = t_div + T_REF / 2                   # REF's fall that would put its rise on DIV
     j = np.argmin(np.abs(zc - want_fall))
@@ -406,6 +451,8 @@ def main():
     ref_delay = (t_hold - buf_delay - T_REF / 2) % T_REF
     if ref_delay < 0.2e-9:
         ref_delay += T_REF                          # no REF edge at t = 0
+    print(f"pre_run_freq_error_ppm = {(f_pre - f_target) / f_target * 1e6:.1f}")
+    print(f"vt_lock_preset_v = {vt_lock:.4f}")
     print(f"ref_buffer_delay_ps = {buf_delay * 1e12:.1f}")
     print(f"held_slope_mvps = {slope * 1e-9:.3f}")
     print(f"initial_phase_error_ps = {PHASE0 * 1e12:.1f}")
@@ -413,7 +460,7 @@ def main():
 
     # 4. the lock run
     t0 = time.time()
-    run.ngspice("lock", loop_deck(run, band, vt0, ref_delay, T_END, True, op_extra))
+    run.ngspice("lock", loop_deck(run, band, vt_lock, ref_delay, T_END, True, op_extra, pulser))
     lock_minutes = (time.time() - t0) / 60
     t, (vt, vs, ref, clk, idd, va, div, outside) = read_wrdata(run.dir / "wave.txt")
     holds = crossings(t, ref, half, rising=False) + 50e-12   # read after the hold has settled
