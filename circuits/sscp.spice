@@ -21,7 +21,7 @@
 * the charge a cycle there (C_o (VD - VT)). EN = 0 steers every output to VD: VT sees only the
 * steering gates' off leakage at V_DS = VD - VT (pA). The VT-side pfet gates sit in an n-well of
 * their own tied to VT (VD-side to VD): no body effect, so they still conduct at mid-rail at
-* ss/-40 C. IB = 0 turns everything off. About 0.5 mW at tt: pair tail 2 IB, up/down 2 IB,
+* ss/-40 C. IB = 0 turns everything off. 0.36 mW at tt (sscp deck): pair tail 2 IB, up/down 2 IB,
 * buffer 4 IB, bias 3 IB.
 .subckt sscp VDD VSS SP SN PULSE EN GM31 VT IB
 * bias: IB into an nfet diode, 2 x into the pfet diode pb, which feeds the tail, the up devices and the buffer's pfet tail

@@ -24,7 +24,7 @@ first-cut transistors, and the whole transistor loop locking at typical.
 
 The oscillator's varactor branch (coupling MIMs and varactors through R_b) loads VT with
 3.0 - 3.7 pF and is the loop filter's C2; the filter is R = 6 kOhm in series with C1 = 60 pF
-(second design review, case 1: `doc/design_review.rst`).
+(second design review, case 1: `docs/design_review.rst`).
 
 **Status (Release 1).** The whole transistor loop locks at the typical corner for N = 30
 (3.6 ppm, sampled phase error settled within 0.44 ps, 28.9 mW) and at ff for both N. At tt for

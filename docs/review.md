@@ -4,7 +4,7 @@ Each finding of the design review of the architecture (DR-1 to DR-12, in "EUPSA 
 the architecture") with the test or run that covers it in this project and its result. Results
 name the run that made them: `signoff sim signoff/eupsa.toml BENCH --corner CORNER` (the same
 decks that `signoff run` runs), or the loop bench `model/measure.py loop`. Findings of the second
-review (of the plan, by reading) are in `doc/design_review.rst`.
+review (of the plan, by reading) are in `docs/design_review.rst`.
 
 | finding | test or run | result (Release 1) |
 |---|---|---|
