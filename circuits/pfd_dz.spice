@@ -1,23 +1,33 @@
-* pfd_dz: the FLL's tri-state phase-frequency detector with a dead zone on its difference pulses.
+* pfd_dz: the FLL's tri-state phase-frequency detector; its dead zone (DZ) and OUTSIDE act on the
+* difference pulses UD = UPp.~DNp and DU = DNp.~UPp (DR-4).
 * Ports: VDD VSS REF DIV DZEN UP DN OUTSIDE CLR.
-* DZ = t_drv + R_dz*C_dz*ln(VDD/V_M) + t_inv + t_set: R_dz*C_dz = 6.4 kOhm * 12 fF, with the gate terms
-* (t_set: the least excess that sets OUTSIDE, ~70 ps) gives DZ = 260 ps at tt, 204-328 ps over corners.
+* DZ = R_dz C_dz ln(VDD/VREF) = R_dz C_dz ln(120/75): a difference pulse discharges C_dz from VDD
+* through R_dz; the ramp holds when the pulse ends, and a clocked comparator asks whether it has passed
+* VREF = (75/120) VDD. R_dz = 11.4 kOhm (+0.4 kOhm switch), C_dz = 27 fF MIM + ~15 fF gates, junctions,
+* poly and wire: DZ = 234 ps at tt, 182 - 319 ps over the five corners (limits 166.7 and 350 ps).
 *
-* Note. Two resettable dynamic (TSPC-style) D = 1 flops, clocked by REF and DIV, make UPp = QU and
-* DNp = QD. RST = NOR(QBU, QBD) resets both; the reset delay (NOR, XU's fall, QBU's rise) gives an
-* overlap of UPp and DNp of 170 ps at tt (137-220 ps over corners), so neither flop sits in the
-* dead zone of its own reset. The dead zone and OUTSIDE act on the difference pulses
-* UD = UPp.~DNp = NOR(QBU, QD) and DU = DNp.~UPp = NOR(QBD, QU) (DR-4): each NOR takes its own side's
-* QB, which moves one inverter before the other side's Q, so the pair never glitches at reset and the
-* reset width cancels (UD is |dt| wide within a few ps). Each difference pulse drives an RC line
-* (res_high_po into MIM) and a threshold inverter (tu1); EU = UD.tu1 starts DZ after UD and ends with
-* it, so it carries only the excess beyond DZ. The RC term dominates DZ and follows the res and cap
-* corners; the gate terms follow the transistor corners in the same direction.
-* DZEN = 1: UP = EU, DN = ED (only the excess). DZEN = 0: UP = UPp, DN = DNp (plain PFD pulses,
-* both ~160 ps wide at dt = 0, so the FLL settles to the PFD's centre).
-* OUTSIDE: a latch set by EU or ED (either DZEN), cleared and held low while CLR = 1; its single set
-* nfet catches a narrower excess than the pump's select gates pass, so no pump pulse goes unflagged.
-* Power: dynamic only, 0.055 mW at 156.25 MHz (tt); no static current.
+* Note. Why a ratio. DZ must fit 166.7 - 350 ps (2.1 : 1) at all five corners. An inverter tripping on
+* a slow ramp follows the pfet's |Vth| (about 1 V at ss, -40 C, 1.71 V): Release 1's line tripped at
+* 0.41 - 0.75 V and spanned 140 - 374 ps. A bias current into a MIM holds no better: IVR = VMID/R_vr
+* (R_vr a res_high_po, VMID a VDD fraction) makes C/I an R.C again, and IGM ~ 1/(mu R_b^2) spans
+* 16 - 41 uA; there is no absolute reference in the bias. So the threshold is a resistor ratio of VDD,
+* the time an R.C of res_high_po and MIM, and only R.C's own spread remains: +13.8 % res with +11.5 %
+* cap at ss (and -13.8 / -11.5 % at ff), res_high_po +0.05 %/K: 0.78 - 1.36 of tt, inside the window
+* with 9 % margin on both sides. The block takes no IB (nothing to wire in eupsa_pll).
+* Sequence, each side: UD high turns the ramp switch on; UD's fall freezes the ramp cu; the clock CK =
+* NOR(UD, a3) is high for three slow stages of the hold chain (UD's rise runs through it in ~30 ps,
+* its fall crawls), and the StrongARM compares cu with VREF (Vth cancels in its pair; the kick is alike
+* on both inputs, ~40 fF each); a held ramp below VREF pulses sd, which sets the OUTSIDE latch; a4
+* then closes the series reset and cu returns to VDD within the cycle. The comparator decides after
+* the pulse, so a pulse that never ends (REF or DIV stopped) is caught by a continuous path: the tap
+* tp at 0.6 of the ramp trips an inverter (t1) at 1.7 - 2.4 DZ, and with UD still high sets the latch
+* (0.5 - 1.1 ns after the first missing REF edge).
+* DZEN = 1: UP = EU = UD.tu1, DN = ED = DU.td1: only the part of the pulse beyond t1's trip (309 - 744
+* ps over corners), so the pump acts only where OUTSIDE has set already and is quiet inside DZ by
+* construction. DZEN = 0: UP = UPp, DN = DNp, the plain PFD pulses (~160 ps overlap at dt = 0): no dead
+* zone, UP - DN width = dt. OUTSIDE works alike in both modes (its set point moves < 3 ps).
+* Power: 15 uA static in the VREF divider (27 uW) and 0.05 - 0.09 mW dynamic at 156.25 MHz; no
+* power-down port: with REF and DIV stopped only the divider draws.
 .subckt pfd_dz VDD VSS REF DIV DZEN UP DN OUTSIDE CLR
 
 * ---- UP flop, clocked by REF: XU precharges while REF is low, QBU falls at REF's rise, RST ends it
@@ -73,50 +83,148 @@ cw7 UD VSS 5f
 * wire load
 cw8 DU VSS 5f
 
-* ---- UP dead-zone line: UDB drives R_dz into C_dz; cu falls as exp(-t/RC) and trips tu1 at V_M;
-* ---- the excess EU = UD.tu1 = not NAND(UD, tu1): from DZ after UD's rise until UD's fall
-xmbu1 UDB UD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; driver: R_on ~ 2 kOhm, recharges cu after a pulse
-xmbu2 UDB UD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; driver: R_on ~ 0.7 kOhm << R_dz, starts cu's fall
-xrdu UDB cu VSS sky130_fd_pr__res_high_po w=0.69 l=12 ; R_dz 6.4 kOhm (5.9 body + 0.4 head): RC sets DZ
-xcdu cu VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; C_dz 9 fF (+3 fF gate, poly): RC ~ 80 ps, DZ centred
-xmtu1 tu1 cu VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; threshold inverter, V_M ~ 0.8 V, 2x unit
-xmtu2 tu1 cu VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2x minimum
-xmeu1 EBU UD VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; EBU = NAND(UD, tu1): ends the excess with UD, 4x unit
-xmeu2 EBU tu1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; unit
-xmeu3 EBU tu1 eun VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; stack of two, 3x unit: EBU's fall starts the excess
-xmeu4 eun UD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xmeu3
-xmiu1 EU EBU VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; EU drives the latch's set and the select, 3x unit
-xmiu2 EU EBU VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 2x unit: EU's fall as fast as its rise
-* wire load
-cw9 UDB VSS 5f
-* wire load
-cw10 tu1 VSS 5f
-* wire load
-cw11 EBU VSS 5f
-* wire load
-cw12 EU VSS 5f
+* ---- VREF = 0.625 VDD for both comparators from two res_high_po
+xrv1 VDD VREF VSS sky130_fd_pr__res_high_po w=0.69 l=94.5 ; 45 kOhm top: VREF = (75/120) VDD, 15 uA, the one static current
+xrv2 VREF VSS VSS sky130_fd_pr__res_high_po w=0.69 l=158.1 ; 75 kOhm bottom: the ratio holds at every corner, VREF ~1.1 V keeps the comparator nfets well on
+xcv VREF VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; holds VREF against the comparator's kick, as C_dz does on the ramp
 
-* ---- DN dead-zone line: the same
-xmbd1 DUB DU VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xmbu1
-xmbd2 DUB DU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xmbu2
-xrdd DUB cd VSS sky130_fd_pr__res_high_po w=0.69 l=12 ; as xrdu
-xcdd cd VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; as xcdu
-xmtd1 td1 cd VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; as xmtu1
-xmtd2 td1 cd VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as xmtu2
-xmed1 EBD DU VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; as xmeu1
-xmed2 EBD td1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; as xmeu2
+* ---- UP dead-zone detector
+xmru1 hu ua4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; ramp reset, series pair: on once UD is low and a4 has fallen (four slow stages after UD)
+xmru2 cu UD hu VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off the moment UD rises: the ramp starts from VDD
+xmru3 ru UD VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; ramp switch: R_on ~0.4 kOhm, 4 % of R_dz; off at UD fall: the ramp holds
+xrdu1 ru tpu VSS sky130_fd_pr__res_high_po w=0.69 l=13.4 ; R_dz lower part, 6.8 kOhm: the tap tp sits at 0.6 of the ramp
+xrdu2 tpu cu VSS sky130_fd_pr__res_high_po w=0.69 l=8.55 ; R_dz upper part, 4.6 kOhm: R_dz = 11.4 kOhm in all
+xcdu cu VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; C_dz 27 fF MIM (+ ~15 fF of gates, junctions, poly and wire)
+xmdu1p ua1 UD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; hold chain, odd stage: weak long pfet, so UD's fall crawls (the window) and its rise runs
+xmdu1n ua1 UD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; strong: passes UD's rise in ~10 ps
+xmdu2p ua2 ua1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; hold chain, even stage: strong pfet passes UD's rise
+xmdu2n ua2 ua1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak long nfet: UD's fall crawls
+xmdu3p ua3 ua2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; hold chain, odd stage: weak long pfet, so UD's fall crawls (the window) and its rise runs
+xmdu3n ua3 ua2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; strong: passes UD's rise in ~10 ps
+xmdu4p ua4 ua3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; hold chain, even stage: strong pfet passes UD's rise
+xmdu4n ua4 ua3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak long nfet: UD's fall crawls
+xmku1 kup UD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; clock = NOR(UD, a3): high from UD fall for three slow stages
+xmku2 cku ua3 kup VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; series pull-up
+xmku3 cku UD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pull-down
+xmku4 cku ua3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; ends the window
+xmcu0 tu cku VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; comparator tail: evaluates while the clock is high
+xmcu1 xua cu tu VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; input on the held ramp
+xmcu2 xub VREF tu VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; input on VREF = 0.625 VDD: the same device, so Vth cancels
+xmcu3 oua oub xua VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cross-coupled nfet
+xmcu4 oub oua xub VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cross-coupled nfet
+xmcu5 oua oub VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cross-coupled pfet
+xmcu6 oub oua VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cross-coupled pfet
+xmcu7 oua cku VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; precharge while the clock is low
+xmcu8 oub cku VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; precharge
+xmcu9 xua cku VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; precharge of the inner node: no memory
+xmcu10 xub cku VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; precharge of the inner node
+xmou1 sdu oub VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; sdu = not ob: rises when the held ramp is below VREF (pulse wider than DZ)
+xmou2 sdu oub VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; unit
+xmou3 smu oua VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; dummy on oa: equal loads, no systematic offset
+xmou4 smu oua VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; dummy
+xmtu1 tu1 tpu VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; continuous trip on the tap (0.6 of the ramp) at 0.22-0.40 VDD: 1.4-2x DZ, never before the comparator
+xmtu2 tu1 tpu VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; its nfet
+xmeu1 EBU UD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; EB = NAND(UD, tu1): the pump's excess
+xmeu2 EBU tu1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; its second input: the pulse only from the tap's trip on
+xmeu3 EBU tu1 eun VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; stack of two
+xmeu4 eun UD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; stack of two
+xmiu1 EU EBU VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; excess to the select
+xmiu2 EU EBU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.5x unit
+* wire load
+cw_cu cu VSS 5f
+* wire load
+cw_tpu tpu VSS 5f
+* wire load
+cw_ua1 ua1 VSS 5f
+* wire load
+cw_ua2 ua2 VSS 5f
+* wire load
+cw_ua3 ua3 VSS 5f
+* wire load
+cw_ua4 ua4 VSS 5f
+* wire load
+cw_cku cku VSS 5f
+* wire load
+cw_oua oua VSS 5f
+* wire load
+cw_oub oub VSS 5f
+* wire load
+cw_sdu sdu VSS 5f
+* wire load
+cw_tu1 tu1 VSS 5f
+* wire load
+cw_EBU EBU VSS 5f
+* wire load
+cw_EU EU VSS 5f
+
+* ---- DN dead-zone detector: the same
+xmrd1 hd da4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xmru1
+xmrd2 cd DU hd VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xmru2
+xmrd3 rd DU VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as xmru3
+xrdd1 rd tpd VSS sky130_fd_pr__res_high_po w=0.69 l=13.4 ; as xrdu1
+xrdd2 tpd cd VSS sky130_fd_pr__res_high_po w=0.69 l=8.55 ; as xrdu2
+xcdd cd VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; as xcdu
+xmdd1p da1 DU VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as xmdu1p
+xmdd1n da1 DU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xmdu1n
+xmdd2p da2 da1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xmdu2p
+xmdd2n da2 da1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xmdu2n
+xmdd3p da3 da2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as xmdu3p
+xmdd3n da3 da2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xmdu3n
+xmdd4p da4 da3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xmdu4p
+xmdd4n da4 da3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xmdu4n
+xmkd1 kdp DU VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xmku1
+xmkd2 ckd da3 kdp VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xmku2
+xmkd3 ckd DU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xmku3
+xmkd4 ckd da3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xmku4
+xmcd0 td ckd VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xmcu0
+xmcd1 xda cd td VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as xmcu1
+xmcd2 xdb VREF td VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as xmcu2
+xmcd3 oda odb xda VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xmcu3
+xmcd4 odb oda xdb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xmcu4
+xmcd5 oda odb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xmcu5
+xmcd6 odb oda VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xmcu6
+xmcd7 oda ckd VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; as xmcu7
+xmcd8 odb ckd VDD VDD sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; as xmcu8
+xmcd9 xda ckd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xmcu9
+xmcd10 xdb ckd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xmcu10
+xmod1 sdd odb VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; as xmou1
+xmod2 sdd odb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; as xmou2
+xmod3 smd oda VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; as xmou3
+xmod4 smd oda VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; as xmou4
+xmtd1 td1 tpd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xmtu1
+xmtd2 td1 tpd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xmtu2
+xmed1 EBD DU VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xmeu1
+xmed2 EBD td1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xmeu2
 xmed3 EBD td1 edn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xmeu3
 xmed4 edn DU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xmeu4
 xmid1 ED EBD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xmiu1
-xmid2 ED EBD VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as xmiu2
+xmid2 ED EBD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xmiu2
 * wire load
-cw13 DUB VSS 5f
+cw_cd cd VSS 5f
 * wire load
-cw14 td1 VSS 5f
+cw_tpd tpd VSS 5f
 * wire load
-cw15 EBD VSS 5f
+cw_da1 da1 VSS 5f
 * wire load
-cw16 ED VSS 5f
+cw_da2 da2 VSS 5f
+* wire load
+cw_da3 da3 VSS 5f
+* wire load
+cw_da4 da4 VSS 5f
+* wire load
+cw_ckd ckd VSS 5f
+* wire load
+cw_oda oda VSS 5f
+* wire load
+cw_odb odb VSS 5f
+* wire load
+cw_sdd sdd VSS 5f
+* wire load
+cw_td1 td1 VSS 5f
+* wire load
+cw_EBD EBD VSS 5f
+* wire load
+cw_ED ED VSS 5f
 
 * ---- output select: UP = DZEN ? EU : UPp, DN = DZEN ? ED : DNp
 * ---- su1 = NAND(DZEN, EU), su2 = NAND(~DZEN, QU), UP = NAND(su1, su2)
@@ -158,28 +266,30 @@ cw20 sd2 VSS 5f
 cw21 UP VSS 5f
 * wire load
 cw22 DN VSS 5f
-
-* ---- OUTSIDE latch: EU or ED high pulls LB low (set) against a weak keeper; CLR = 1 pulls LB high
-* ---- (clear), and OUTSIDE = NOR(LB, CLR) stays low while CLR = 1. The single set nfet switches on
-* ---- a narrower EU than the two select stages can pass, so the pump never sees an excess that
-* ---- OUTSIDE has missed (quiet_ps).
-xml1 LB EU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; set by the UP excess: ~7x the keeper pfet
-xml3 LB ED VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; set by the DN excess
-xml5 clrb CLR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static clear inverter, unit
-xml6 clrb CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-xml7 LB clrb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clear: ~2.5x the keeper nfet
-xml8 lq LB VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; latch inverter, fast: sets on the least excess
-xml9 lq LB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; unit
-xml10 LB lq VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeper, weak (long)
-xml11 LB lq VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeper, weak (long)
+* ---- OUTSIDE latch: LB is pulled low (set) by either comparator's decision sd (in its window) or by
+* ---- a difference pulse still high at the continuous trip t1 (a pulse that never ends: REF stopped);
+* ---- CLR = 1 pulls LB high (clear); OUTSIDE = NOR(LB, CLR) stays low while CLR = 1
+xml1 LB sdu VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; set by the UP comparator: the held ramp below VREF
+xml2 LB sdd VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; set by the DN comparator
+xml3 LB UD ls1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; set while UD is still high at tu1 (REF stopped): stack of two
+xml4 ls1 tu1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; stack of two
+xml5 LB DU ls2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the same for DU (DIV stopped)
+xml6 ls2 td1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; stack of two
+xml7 clrb CLR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static clear inverter, unit
+xml8 clrb CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+xml9 LB clrb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clear: ~2.5x the keeper nfet
+xml10 lq LB VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; latch inverter
+xml11 lq LB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; unit
+xml12 LB lq VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeper, weak (long): a set nfet wins by ~7x
+xml13 LB lq VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeper, weak (long)
 xmo1 op LB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; OUTSIDE = NOR(LB, CLR), series pull-up
 xmo2 OUTSIDE CLR op VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xmo1
 xmo3 OUTSIDE LB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; unit
 xmo4 OUTSIDE CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; holds OUTSIDE low while CLR = 1
 * wire load
-cw23 LB VSS 5f
+cwl1 LB VSS 5f
 * wire load
-cw24 lq VSS 5f
+cwl2 lq VSS 5f
 * wire load
-cw25 OUTSIDE VSS 5f
+cwl3 OUTSIDE VSS 5f
 .ends pfd_dz
