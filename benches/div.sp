@@ -1,91 +1,201 @@
-div: buffer B and the divider chain (2 x div23_cml, cml2cmos, 2 x div23_tspc) driven by an ideal tank sine at the corner's top test frequency, N = 30 then N = 31 (P0 stepped in the run); ratio from interpolated output edges over ~52 ns each, supply power by block
+div: buffer B and the divider chain (2 x div23_cml, cml2cmos, 2 x div23_tspc) fed by the bias cell and driven by a tank sine at the corner's highest band + 5% (or ftest), N = 30 then N = 31 (P0 stepped in the run); the ratio from the mean of the DIV periods (interpolated edges), each within 0.5 of it, supply power by block
 * include: nothing (signoff supplies the models and the cells)
+
 * options
 .options method=trap
+
 * parameters
-* vdd marks the corner (1.71 V only at ss_125C, 1.89 V only at ff_n40C): the test frequency is the
-* highest band (5.12 GHz at tt) x the corner's shift x 1.05: 5.16 GHz ss, 5.38 GHz tt, 5.59 GHz ff
-.param fin = {vdd < 1.755 ? 5.16e9 : (vdd > 1.845 ? 5.59e9 : 5.38e9)}
-* tank: common mode 0.8 V, 1.0 V differential peak (0.5 V a side)
-.param vcm = 0.8 vpk = 0.5
+* Test frequency: ftest when it is set (a sweep: --at ftest=4.25e9,4.7e9), else the oscillator's
+* highest band at this supply and temperature + 5 %. Two corners share each supply, so the
+* temperature picks it too (the B source ft below: temper is not known to .param):
+*   1.71 V: 5.55 GHz at -40 C (top 5.27) to 5.20 GHz at 125 C (top 4.95), linear in temperature
+*   1.80 V: 5.39 GHz at 27 C (top 5.14), the same slope
+*   1.89 V: 5.55 GHz at any temperature, the higher of the pair (-40 C: top 5.29; 125 C: 4.92)
+.param ftest = 0
+* tank: common mode 0.6 V (the vco's), 1.0 V differential peak (DR-9's least amplitude)
+.param vcm = 0.6 vpk = 0.5
+* time plan: N = 30 counted from 8 ns to tsw, N = 31 from tsw + 8 ns to tstop; >= 4 DIV periods
+* each down to 4.25 GHz (7.1 ns), >= 5 at 5.55 GHz
+.param tsw = 40n tstop = 80n
 .csparam vsup = {vdd}
-.csparam fin = {fin}
-* sources: one supply a block group, so each power is read alone (IB sources included)
+.csparam tsw = {tsw}
+.csparam tstop = {tstop}
+
+* sources: one supply a block group, so each power is read alone; the bias cell on its own
+* supply, and each bias output through a 0 V source, so its current is counted with its block
+vbias VBI 0 {vdd}
 vbuf VB 0 {vdd}
 vchain VC 0 {vdd}
 vd4 VO 0 {vdd}
-vtp tp 0 sin({vcm} {vpk} {fin} 0 0 0)
-vtn tn 0 sin({vcm} {vpk} {fin} 0 0 180)
-* P0 = 0 (N = 30) until 57 ns, then P0 = 1 (N = 31); P1 = P2 = P3 = 1
-vp0 p0 0 pwl(0 0 57n 0 57.1n {vdd})
-* bias currents: 25 uA sourced into every IB
-iib1 VB ib1 25u
-iib2 VC ib2 25u
-iib3 VC ib3 25u
-iib4 VC ib4 25u
-iib5 VO ib5 25u
-* DUT: buffer B loaded by the chain and div4_cml; the last cell's MI at VDD (active high); the
-* chain's CML-to-CMOS converter is the cml2cmos cell (IB from the second CML cell's share)
-xbuf VB 0 tp tn bp bn ib1 cml_buf_b
+bft ft 0 v = {ftest} > 0 ? {ftest}*1e-9 : ({vdd} < 1.755 ? 5.55 - 0.35*(temper + 40)/165 : ({vdd} > 1.845 ? 5.55 : 5.39 - 0.35*(temper - 27)/165))
+rft ft 0 1meg
+btp tp 0 v = {vcm} + {vpk}*sin(6.283185307*1e9*v(ft)*time)
+btn tn 0 v = {vcm} - {vpk}*sin(6.283185307*1e9*v(ft)*time)
+* P0 = 0 (N = 30) until tsw, then P0 = 1 (N = 31); P1 = P2 = P3 = 1 (P = 0111 and 1111)
+vp0 p0 0 pwl(0 0 {tsw} 0 {tsw+0.1n} {vdd})
+
+* DUT: the bias cell as in eupsa_pll (bufb IVR2, d0 IVR3, d1 IVR4, cml2cmos IGM4, div4_cml IVR5)
+xbias VBI 0 VBI igm1 igm2 igm3 igm4 ivr1 ivr2 ivr3 ivr4 ivr5 ivr6 ivr7 vmid vs1 vs2 vs3 bias
+vib2 ivr2 ib2 0
+vib3 ivr3 ib3 0
+vib4 ivr4 ib4 0
+vibc igm4 ibc 0
+vib5 ivr5 ib5 0
+* buffer B loaded by the chain and div4_cml; the last cell's MI at VDD (active high)
+xbuf VB 0 tp tn bp bn ib2 cml_buf_b
 xd4 VO 0 bp bn fp fn ib5 div4_cml
-xd0 VC 0 bp bn m1 m0 p0 c1p c1n ib2 div23_cml
-xd1 VC 0 c1p c1n m2 m1 VC c2p c2n ib3 div23_cml
-xcc VC 0 c2p c2n ck2 ib4 cml2cmos
+xd0 VC 0 bp bn m1 m0 p0 c1p c1n ib3 div23_cml
+xd1 VC 0 c1p c1n m2 m1 VC c2p c2n ib4 div23_cml
+xcc VC 0 c2p c2n ck2 ibc cml2cmos
 xd2 VC 0 ck2 m3 m2 VC q2 div23_tspc
 xd3 VC 0 q2 VC m3 VC div div23_tspc
 * DIV (to the PFD) is the last cell's Q; its load: the PFD's DIV input and tspc_div2, ~15 fF
 cl div 0 15f
+
 * probes
-.save v(div) v(bp) v(bn) v(c1p) v(c1n) v(ck2) i(vbuf) i(vchain) i(vd4)
+.save v(ft) v(div) v(ck2) i(vbuf) i(vchain) i(vd4) i(vib2) i(vib3) i(vib4) i(vibc) i(vib5)
+
 .control
 set num_threads=1
 option method=trap
-* KLU; no bypass: with bypass ngspice accepts a false operating point (tails off, 50 mA) after
-* gmin stepping, and the chain then needs ~40 ns to recover. 50 steps a cycle of the input
+* KLU; no bypass: with bypass ngspice accepts a false operating point (tails off, 50 mA)
 option klu
+* gmin 1e-10 with 50 steps (as the loop bench's second setting): with the default gmin the
+* balanced CML latches and the bias cell left gmin and source stepping without a solution at
+* ss/-40 C, and the transient operating point then ran for over 5 minutes; 0.1 nA/V is nothing here
+option gmin=1e-10 gminsteps=50
+* the operating point gives the test frequency (v(ft) in GHz), then 50 steps a cycle of it
+op
+let fin = v(ft)*1e9
+set fins = "$&fin"
 let tstep = 1/(50*fin)
-* time budget (<= 2 min a corner) allows ~115 ns of this chain. From the true operating point
-* the chain divides within ~2 ns, so N = 30 is counted 4 - 56 ns and N = 31 61 - 114 ns
-* (>= 9 output periods each at ss)
-tran $&tstep 114n 0 $&tstep
-let tt = time
-let n = length(tt)
-let ta = tt[0,n-2]
-let tb = tt[1,n-1]
+tran $&tstep $&tstop 0 $&tstep
+let fin = $fins
 let lv = 0.5*vsup
+* rising DIV crossings, interpolated between time points; then the first 16 after 8 ns, one by
+* one (1e3 s marks none)
+let n = length(time)
+let ta = time[0,n-2]
+let tb = time[1,n-1]
 let a = v(div)[0,n-2] - lv
 let b = v(div)[1,n-1] - lv
-let tc = ta + (tb-ta)*a/(a-b+1e-30)
 let up = (a lt 0) and (b ge 0)
-* N = 30 window
-let m = up and (ta gt 4e-9) and (ta lt 56e-9)
-let c30 = mean(m)*length(m)
-let p30 = (vecmax(tc*m) - vecmin(tc*m + (1-m)))/(c30-1+1e-30)
-* N = 31 window
-let m = up and (ta gt 61e-9) and (ta lt 114e-9)
-let c31 = mean(m)*length(m)
-let p31 = (vecmax(tc*m) - vecmin(tc*m + (1-m)))/(c31-1+1e-30)
-* power over the N = 31 window (the architecture's power row is at N = 31)
-let pm = (tt ge 61e-9) and (tt le 114e-9)
-let np = mean(pm)*length(pm)
-let pb = -1e3*vsup*mean(i(vbuf)*pm)*length(pm)/np
-let pc = -1e3*vsup*mean(i(vchain)*pm)*length(pm)/np
-let po = -1e3*vsup*mean(i(vd4)*pm)*length(pm)/np
-* a count needs >= 8 edges in its window (9 or 10 expected); otherwise the ratio fails
+let tc = ta + (tb - ta)*a/(a - b + 1e-30)
+let ed = vector(16)*0 + 1e3
+let tlast = 8n
+let k = 0
+repeat 16
+  let m = up and (tc gt tlast)
+  let ed[k] = vecmin(tc*m + 1e3*(1 - m))
+  let tlast = ed[k]
+  let k = k + 1
+end
+* each N: the DIV periods inside its window (both edges in it): the ratio f_in/f_DIV from their
+* mean; every period must also lie within 0.5 of that mean (no 29/31 alternation averaging to 30)
+let w1a = 8n
+let w1b = tsw
+let w2a = tsw + 8n
+let w2b = tstop
+let c30 = 0
+let c31 = 0
+let s30 = 0
+let s31 = 0
+let lo30 = 1e3
+let hi30 = 0
+let lo31 = 1e3
+let hi31 = 0
+let k = 1
+repeat 15
+  let ea = ed[k-1]
+  let eb = ed[k]
+  if eb lt 1
+    let pr = (eb - ea)*fin
+    if ea ge w1a & eb le w1b
+      let c30 = c30 + 1
+      let s30 = s30 + pr
+      if pr lt lo30
+        let lo30 = pr
+      end
+      if pr gt hi30
+        let hi30 = pr
+      end
+    end
+    if ea ge w2a & eb le w2b
+      let c31 = c31 + 1
+      let s31 = s31 + pr
+      if pr lt lo31
+        let lo31 = pr
+      end
+      if pr gt hi31
+        let hi31 = pr
+      end
+    end
+  end
+  let k = k + 1
+end
+* fewer than 3 periods in a window, or a period 0.5 off the mean: the ratio is 0 and the row fails
 let ratio_n30 = 0
 let ratio_n31 = 0
-if c30 ge 8
-  let ratio_n30 = p30*fin
+let spread_n30 = 99
+let spread_n31 = 99
+if c30 ge 1
+  let spread_n30 = hi30 - lo30
 end
-if c31 ge 8
-  let ratio_n31 = p31*fin
+if c31 ge 1
+  let spread_n31 = hi31 - lo31
+end
+if c30 ge 3
+  if spread_n30 lt 0.5
+    let ratio_n30 = s30/c30
+  end
+end
+if c31 ge 3
+  if spread_n31 lt 0.5
+    let ratio_n31 = s31/c31
+  end
+end
+* power over the N = 31 window (the architecture's power row is at N = 31), each bias
+* output's current counted with the block it feeds; sentinels make a failed meas fail the row
+let ab = 1
+let ac = 1
+let ao = 1
+let a2 = -1
+let a3 = -1
+let a4 = -1
+let a5 = -1
+let ac2 = -1
+meas tran ab avg i(vbuf) from=$&w2a to=$&w2b > /dev/null
+meas tran ac avg i(vchain) from=$&w2a to=$&w2b > /dev/null
+meas tran ao avg i(vd4) from=$&w2a to=$&w2b > /dev/null
+meas tran a2 avg i(vib2) from=$&w2a to=$&w2b > /dev/null
+meas tran a3 avg i(vib3) from=$&w2a to=$&w2b > /dev/null
+meas tran a4 avg i(vib4) from=$&w2a to=$&w2b > /dev/null
+meas tran ac2 avg i(vibc) from=$&w2a to=$&w2b > /dev/null
+meas tran a5 avg i(vib5) from=$&w2a to=$&w2b > /dev/null
+let bufb_power_mw = 1e3*vsup*(a2 - ab)
+let chain_power_mw = 1e3*vsup*(a3 + a4 + ac2 - ac)
+let div4_power_mw = 1e3*vsup*(a5 - ao)
+let ib_bufb_ua = 1e6*a2
+let ib_cml_ua = 1e6*a3
+let ib_c2c_ua = 1e6*ac2
+if ab ge 0 | ac ge 0 | ao ge 0 | a2 lt 0 | a3 lt 0 | a4 lt 0 | ac2 lt 0 | a5 lt 0
+  let bufb_power_mw = 1e3
+  let chain_power_mw = 1e3
+  let div4_power_mw = 1e3
 end
 let fin_ghz = fin/1e9
+echo "fin_ghz = $&fin_ghz"
 echo "ratio_n30 = $&ratio_n30"
 echo "ratio_n31 = $&ratio_n31"
-echo "fin_ghz = $&fin_ghz"
-echo "chain_power_mw = $&pc"
-echo "bufb_power_mw = $&pb"
-echo "div4_power_mw = $&po"
+echo "periods_n30 = $&c30"
+echo "periods_n31 = $&c31"
+echo "spread_n30 = $&spread_n30"
+echo "spread_n31 = $&spread_n31"
+echo "chain_power_mw = $&chain_power_mw"
+echo "bufb_power_mw = $&bufb_power_mw"
+echo "div4_power_mw = $&div4_power_mw"
+echo "ib_bufb_ua = $&ib_bufb_ua"
+echo "ib_cml_ua = $&ib_cml_ua"
+echo "ib_c2c_ua = $&ib_c2c_ua"
 .endc
 .end

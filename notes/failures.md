@@ -118,3 +118,68 @@ build/loop/):
 - ngspice's `meas` prints `name = value` lines that signoff would judge: every `meas` goes to /dev/null or figures are computed with vectors.
 - In `let`, `<` and `>` are file redirection: `lt`, `gt`, `ge`.
 - A control vector named `vdd` clashes with the node: `.csparam`.
+
+## Release 2: the first review's repairs (block decks at five corners, on the bias cell)
+Runs: `signoff sim signoff/eupsa.toml BENCH --corner CORNER`, one bench at one corner.
+- **Every block measured without junctions (RV-3).** Cause: the kit's fets default to
+  ad = as = pd = ps = 0. Fix: every fet line carries them for its w and nf (tools notes' formula);
+  bands moved down about 1 %, the fixed capacitors were re-centred.
+- **sscp's charge came after the pulse (RV-1).** Cause: output devices switched at their sources,
+  which charged back into VT after each pulse (7.4 fC a cycle at tt). Fix: output devices always on,
+  their drains steered by transmission gates between VT and a dummy node a unity-gain buffer holds
+  at VT. Along the way: minimum gates at mid-rail were 11 - 13 kOhm (share 0.62; fix: 2 um lvt gates
+  on one shared drain node); the standard-V_t pair put the tail in triode (fix: lvt pair); the
+  dummy node sat 45 - 100 mV off VT (fix: buffer tails doubled; 27 - 61 mV left).
+- **Pulse width followed the bias current (RV-5, RV-6).** Cause: tau = C dV / (2 IGM2), 452 - 1170 ps
+  over the five corners once fed from the bias cell. Fix: the width locked to the reference period
+  by a loop on PULSE's mean against (7/64) VDD: 706 - 713 ps. Its start-up takes 0.17 - 0.43 us, so
+  the sscp, spe and loop decks start it settled (a source of its width, or .ic on its loop nodes).
+- **Dead zone 380 ps at ss/-40 C, and a 1.9 ps "pulse" inside it at ff/125 C (RV-5).** Cause: an
+  inverter reading a slow RC ramp trips at the pfet's |V_th| (0.41 - 0.75 V); the "pulse" was UP's
+  0.55 mV leakage level integrated over 6.4 ns by the bench. Fix: the ramp is held at the pulse's
+  end and read by a clocked comparator against a resistor-ratio reference (182 - 319 ps); the bench
+  subtracts each output's level before the edge.
+- **FLL settled 47 - 226 ps off with DZEN = 0.** Cause: fll_cp's idle node rested at a diode clamp,
+  not at VT, and the sink's dummy switch opened before its VT switch closed. Fix: followers hold the
+  idle node at VT, 1 pF on it, the dummy switch driven by the inverse of the VT switch's gate.
+- **No fabric clock at ff/125 C nor at ss/-40 C (RV-5).** Causes: div4_cml's hold pairs could not
+  regenerate on their share of the tail at ff/125 C; cml2cmos's standard-V_t inverters ran at 4 uA
+  at ss/-40 C and 1.71 V. Fix: hold pairs w 8 -> 20 and 5.2 -> 13; cml2cmos's mid-rail stages lvt.
+  The same cml2cmos change restored the divider chain at ss/-40 C.
+- **Oscillator amplitude 0.93 V at ss/-40 C once settled (RV-5).** Cause: tail = 160 x a constant-gm
+  current of 16.4 uA there. Fix: a V_GS/R share in the tail's reference and band-scaled tail
+  segments (1.031 V). The first V_GS/R loop latched at ss (a standard pfet diode left its follower
+  in triode): lvt diode and tail.
+- **Bank switches saw 2.4 V at ff (RV-8).** Cause: the off nodes sat at VDD and swung through the
+  MIMs. Fix: off level VDD/2: worst 1.94 V.
+- **osc deck measured while the varactor gates settled (RV-8).** Cause: 1 ns after the kick the gates
+  were up to 0.12 V off VT and the amplitude read 6 % high. Fix: a 10 ns wait, the gates' remaining
+  offset printed.
+- **Sampler's pfets did nothing (RV-8).** Cause: at the 0.18 V common mode they never conduct, and
+  their overlap cancelled against their own dummies. Fix: removed; the switch is a 10 um lvt nfet.
+- **The held amplitude differed by N (0.44 V at N = 30, 0.39 V at N = 31).** Cause: at REF's fall the
+  dummy sampler reconnects capacitors that hold buffer A's output from T_ref/2 earlier, 15 cycles
+  (N = 30, in phase) or 15.5 (N = 31, anti-phase), while the main switch is still closing. Fix:
+  break-before-make in ref_buf (REFB rises after REF has fallen).
+- **bias off current 2.07 uA at ff/125 C.** Cause: the VMID divider's pfet switch at L = 0.15. Fix:
+  L = 0.5, w = 40.
+- **bias_starts failed at ff/125 C by design.** Cause: it asked every output within 12.5 - 37.5 uA,
+  but the constant-gm outputs are 40.7 uA there by design. Fix: every output within 10 % of the same
+  corner's settled current (EN stepped with VDD on), none below 12.5 uA, and the start-up off.
+- **Planted faults stale.** Cause: their context lines lacked the junction areas. Fix: regenerated
+  from the current files; each applies with `patch -p1` and was run on a copy.
+- **ngspice:** a `meas` made before `linearize` is not in the new plot; `alter` before `alterparam`
+  and `reset` is lost; `u(0)` is 0.5 (a sine gated by it still moves the operating point); node
+  names are blind to case (`ib2` shorted `IB2`); kit nfet w=4 nf=2 l=1 stops at ff/125 C (Dsub
+  negative in nshort_model.21): nf = 1; `signoff sim` empties its --out folder each run.
+
+## Release 2: the loop bench (model/measure.py loop, tt, N = 30)
+- **Each lock run 18 - 21 minutes on a loaded machine.** Cause: about 9 - 14 ms a time point with
+  520 devices; the points are set by the largest step (3.8 Newton iterations a point; looser
+  tolerances saved 11 %). Fix: the run is only as long as its rows need (732 ns) at 25 steps a cycle.
+- **VT dipped 50 mV at start and the loop started 4 MHz off.** Cause: the varactors' mean
+  capacitance under the growing tank swing draws charge from VT. Fix: the bench holds VT and C1's
+  plate at the preset through a switch until 20 ns (a settled start).
+- **The loop settled 26 mV of VT away from the fine curve's preset (1.2 MHz).** Cause: the fine curve's
+  oscillator instance has other loads than the loop's. Fix: the pre-run measures the loop's own
+  frequency with VT held and moves the preset by the fine curve's K_v.
