@@ -23,7 +23,7 @@ xlogc VDD VSS rclk CLK_LOGIC tspc_div2
 xbufb VDD VSS tp tn bp bn ivr2 cml_buf_b
 xd0 VDD VSS bp bn m1 m0 P0 c1p c1n ivr3 div23_cml
 xd1 VDD VSS c1p c1n m2 m1 P1 c2p c2n ivr4 div23_cml
-xc2c VDD VSS c2p c2n ck2 igm4 cml2cmos
+xc2c VDD VSS c2p c2n ck2 igm4 cml2cmos_div
 xd2 VDD VSS ck2 m3 m2 P2 q2 div23_tspc
 xd3 VDD VSS q2 VDD m3 P3 div div23_tspc
 xdiv2 VDD VSS div DIV2 tspc_div2

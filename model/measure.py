@@ -39,7 +39,9 @@ VMID = 0.85                 # VT's preset centre, V
 PHASE0 = 30e-12             # initial phase error given to the sampler at its hand-off, s
 # A settled start: the bench holds VT and C1's plate at the preset through a switch until T_HOLD,
 # while the tank starts from its kick (the varactors' mean capacitance under the growing swing draws
-# charge from VT: left free, VT dips by 50 mV and the loop starts 4 MHz off). This stands in for
+# charge from VT: left free, VT dips by 50 mV and the loop starts 4 MHz off), and the varactors'
+# source/drain levels VS1..VS3 on large capacitors at their operating point (left free, the start-up
+# moves them and the band drifts by 2.4 MHz over 0.4 us). This stands in for
 # the FLL's settled state; the logic's own acquisition is the model's cold-start row.
 # Then the hand-off, as the logic does it (architecture, Acquisition; RV-4), on a fixed schedule in
 # the deck (the logic itself is not in this run): the FLL pump from T_FLL with DZEN = 0 (a plain
@@ -67,7 +69,7 @@ STEPS_PER_CYCLE = 25        # largest time step = T_vco / 25 in every deck of th
 BANDS = 16
 FINE_VT = (0.45, 0.65, 0.85, 1.05, 1.25)
 CELLS = ["bias", "vco", "coil", "cml_buf_a", "cml_buf_b", "sampler", "pulser", "sscp",
-         "div23_cml", "div23_tspc", "cml2cmos", "div4_cml", "ref_buf", "tspc_div2",
+         "div23_cml", "div23_tspc", "cml2cmos", "cml2cmos_div", "div4_cml", "ref_buf", "tspc_div2",
          "pfd_dz", "fll_cp", "lpf"]
 
 
@@ -374,6 +376,15 @@ def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, op_extra="", pulser=N
               f"vhctl hctl 0 PWL(0 1 {t_hold:.4e} 1 {t_hold + 100e-12:.4e} 0)",
               "shold1 vhold xpll.vt hctl 0 swhold",
               "shold2 vhold xpll.xlpf.n1 hctl 0 swhold",
+              "* and the varactors' source/drain levels VS1..VS3 on 1 nF each, charged to their operating",
+              "* point: the tank's start-up draws charge from them through the bias's 76 kOhm ladder, which",
+              "* left free moves the band by 2.4 MHz and recovers in about 0.4 us (measured, tt)",
+              "shvs1 xpll.vs1 vsh1 hctl 0 swhold",
+              "shvs2 xpll.vs2 vsh2 hctl 0 swhold",
+              "shvs3 xpll.vs3 vsh3 hctl 0 swhold",
+              "cvsh1 vsh1 0 1n",
+              "cvsh2 vsh2 0 1n",
+              "cvsh3 vsh3 0 1n",
               ".model swhold sw(vt=0.5 vh=0.1 ron=10 roff=1e12)",
               "* a 0.2 pC differential kick starts the tank (an .ic on the tank hangs this ngspice)",
               "ikick xpll.tp xpll.tn PULSE(0 2m 0 20p 20p 100p 1)",
@@ -395,7 +406,7 @@ rusage all
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("what", choices=["loop"])
+    ap.add_argument("what", choices=["loop", "model"])
     ap.add_argument("--ndiv", type=int, default=int(float(os.environ.get("SIGNOFF_NDIV", "30"))))
     ap.add_argument("--steps", type=int, default=STEPS_PER_CYCLE,
                     help="largest time step as steps a cycle (the comparison run uses 50)")
@@ -403,6 +414,8 @@ def main():
     args = ap.parse_args()
     start = time.time()
     run = Run(args.ndiv, args.steps)
+    if args.what == "model":
+        return model_bench(run, start)
     f_target = args.ndiv * F_REF
     print(f"# loop bench, corner {run.corner}, N {args.ndiv}, folder {run.dir}")
     print(f"steps_per_cycle = {1 / (f_target * run.t_step):.1f}")
@@ -502,6 +515,18 @@ def main():
     plot_lock(run.dir / "lock.png", t, vt, held, holds, err_ps, title)
     if args.plot:
         plot_lock(pathlib.Path(args.plot), t, vt, held, holds, err_ps, title)
+    return 0
+
+
+def model_bench(run, start):
+    """The model bench: every block measured in its own deck at this corner (model/blocks.py), the
+    z-domain loop fitted to them (model/loop.py), and its figures printed."""
+    import blocks
+    fit = blocks.fit_model(run)
+    figs = blocks.model_figures(run, fit)
+    for name, value in figs.items():
+        print(f"{name} = {value:.6g}")
+    print(f"run_minutes = {(time.time() - start) / 60:.2f}")
     return 0
 
 
