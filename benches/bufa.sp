@@ -43,12 +43,12 @@ vvo4 IVR4 0 0
 vvo5 IVR5 0 0
 vvo6 IVR6 0 0
 vvo7 IVR7 0 0
-xref VDDS 0 RIN REF REFB ref_buf
+xref VDDS 0 RIN REF REFB REFBE ref_buf
 xbuf1 VDD1 0 INP1 INN1 OUTP1 OUTN1 IB1 cml_buf_a
-xs1 VDDS 0 OUTP1 OUTN1 REF REFB SP1 SN1 sampler
+xs1 VDDS 0 OUTP1 OUTN1 REF REFBE SP1 SN1 sampler
 xd1 VDDS 0 OUTP1 OUTN1 REFB REF DP1 DN1 sampler
 xbuf2 VDD2 0 INP2 INN2 OUTP2 OUTN2 IB2 cml_buf_a
-xs2 VDDS 0 OUTP2 OUTN2 REF REFB SP2 SN2 sampler
+xs2 VDDS 0 OUTP2 OUTN2 REF REFBE SP2 SN2 sampler
 xd2 VDDS 0 OUTP2 OUTN2 REFB REF DP2 DN2 sampler
 * the held nodes' load as in the loop: the sscp's input pair (pfet lvt, w = 2.9, l = 0.35 a side)
 * with its tail fed from IGM1 (the sscp's IB) through a mirror, 2 IGM1 a pair, into diode loads

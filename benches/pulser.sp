@@ -27,7 +27,7 @@ vvo4 IVR4 0 0
 vvo5 IVR5 0 0
 vvo6 IVR6 0 0
 vvo7 IVR7 0 0
-xref VDDB 0 RIN REF REFB ref_buf
+xref VDDB 0 RIN REF REFB REFBE ref_buf
 xdut VDD 0 REF PULSE IB pulser
 * loads: the sscp's switch gates on PULSE; the sampler and dummy gates on REF and REFB
 cl PULSE 0 20f

@@ -87,9 +87,9 @@ rt7 IVR4 0 30k
 rt8 IVR5 0 30k
 rt9 IVR6 0 30k
 rt10 IVR7 0 30k
-xref VDD 0 RIN REF REFB ref_buf
+xref VDD 0 RIN REF REFB REFBE ref_buf
 xbufa VDD 0 TP TN AP AN IVR1 cml_buf_a
-xsmp VDD 0 AP AN REF REFB SP SN sampler
+xsmp VDD 0 AP AN REF REFBE SP SN sampler
 xdum VDD 0 AP AN REFB REF DSP DSN sampler
 xpul VDD 0 REF PULSE IGM2 pulser
 xcp VDD 0 SP SN PULSE EN GM31 VTP IGM1 sscp

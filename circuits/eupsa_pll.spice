@@ -4,6 +4,8 @@
 * outputs to the logic: OUTSIDE CLK_LOGIC DIV2. Division N = 16 + 8 P3 + 4 P2 + 2 P1 + P0.
 * The sampler's polarity (buffer A's TP/TN order) is set so that a positive sampled error
 * sources current into VT, which lowers the frequency: a negative-feedback zero crossing.
+* ref_buf gives REF (rclk), REFB (rclkb, rising after REF falls: the dummy sampler reconnects only
+* after the sampler has opened) and REFBE (rclkbe, an early REFB for the sampler's charge dummies).
 .subckt eupsa_pll VDD VSS REF CLK_FABRIC EN B3 B2 B1 B0 P3 P2 P1 P0 FLLEN DZEN SSEN GM31
 + PRESET CLR OUTSIDE CLK_LOGIC DIV2
 xbias VDD VSS EN igm1 igm2 igm3 igm4 ivr1 ivr2 ivr3 ivr4 ivr5 ivr6 ivr7 vmid vs1 vs2 vs3 bias
@@ -12,12 +14,12 @@ xvco VDD VSS tp tn vt B3 B2 B1 B0 igm3 vs1 vs2 vs3 vco
 xcoil tp tn VSS coil
 * sub-sampling detector: buffer A, sampler and its dummy, pulser, pulsed gm pump
 xbufa VDD VSS tp tn ap an ivr1 cml_buf_a
-xsmp VDD VSS ap an rclk rclkb sp sn sampler
+xsmp VDD VSS ap an rclk rclkbe sp sn sampler
 xdum VDD VSS ap an rclkb rclk dsp dsn sampler
 xpul VDD VSS rclk pulse igm2 pulser
 xcp VDD VSS sp sn pulse SSEN GM31 vt igm1 sscp
 * reference path
-xrefb VDD VSS REF rclk rclkb ref_buf
+xrefb VDD VSS REF rclk rclkb rclkbe ref_buf
 xlogc VDD VSS rclk CLK_LOGIC tspc_div2
 * divider chain: buffer B, two CML /2/3 cells, CML to CMOS, two TSPC /2/3 cells
 xbufb VDD VSS tp tn bp bn ivr2 cml_buf_b

@@ -18,15 +18,13 @@
 * left unconnected: buffer A sees one tracking and one holding sampler in both phases, a constant
 * load (about 38 - 45 fF tracking plus 7 - 9 fF holding, a side). Held common mode: buffer A's,
 * about 0.18 V. No power-down: with REF held low it holds.
-* Known fault (found in the bufa deck, cause shown, fix outside this cell): at the hold edge REFB
-* rises as REF falls, and the dummy reconnects its held capacitors, which hold buffer A's output
-* from T_ref/2 earlier: 15 oscillator cycles at N = 30 (in phase: little charge moves) and 15.5 at
-* N = 31 (anti-phase: it pulls the output toward -v; the held value shows this switch is still on
-* then: the overlap's length is not measured yet). Held amplitude at tt: 0.454 V at N = 30,
-* 0.386 V at N = 31; 0.49 V at both with the dummies removed; swapping the two copies'
-* frequencies in the deck moves the difference with the frequency. Fix: REFB's rise after REF's
-* fall by the overlap (break before make in ref_buf), or a dummy whose held node does not keep
-* the signal.
+* Timing (found in the bufa deck): at the hold edge the dummy reconnects capacitors that hold buffer
+* A's output from T_ref/2 earlier (15 oscillator cycles at N = 30, in phase; 15.5 at N = 31,
+* anti-phase); with REFB rising as REF fell, the held amplitude read 0.44 V at N = 30 and 0.39 V at
+* N = 31 at tt. ref_buf therefore makes REFB rise 26 - 53 ps after REF falls (break before make),
+* and gives this cell's REFB port (its half-size charge dummies) an early copy, REFBE, that rises
+* 47 - 81 ps before REF falls, so the charge dummies form while the switch still conducts: N = 30
+* and 31 then hold within 4 mV of each other (bufa deck, five corners).
 .subckt sampler VDD VSS INP INN REF REFB SP SN
 xn1 SP REF INP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; R_on about 78 ohm at tt, 120 at ss/125 C: tau 2.3 / 4.1 ps; inner diffusion (drain) on SP
 xnd1 SP REFB SP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; half-size dummy of xn1: takes back half its channel charge

@@ -110,7 +110,7 @@ def measure_bands(run):
 
 def measure_held(run, ndiv, amp, cm):
     """Held transfer: the tank as a sine at amplitude amp (diff pk) and common mode cm at
-    f = N f_ref + f_ref / M; hold edges at REF's fall (k + 1/2) T; the held SP - SN averaged over
+    f = N f_ref + f_ref / M; hold edges at REF's measured falls (ref_buf on a square); the held SP - SN averaged over
     [t_h + 0.1 ns, t_h + 0.6 ns] (inside the pump's pulse); t_e = t_h mod (1/f), wrapped."""
     f = ndiv * F_REF + F_REF / HELD_M
     settle = 4
@@ -122,12 +122,13 @@ vtp tps 0 sin({cm} {amp / 2} {f})
 vtn tns 0 sin({cm} {-amp / 2} {f})
 rtp tps tp 10
 rtn tns tn 10
-* REF high (tracking) until T/2, falling in 20 ps: the hold edge's middle at (k + 1/2) T + 10 ps
-vref ref 0 pulse({run.vdd} 0 {T_REF / 2} 20p 20p {T_REF / 2 - 20e-12} {T_REF})
-vrefb refb 0 pulse(0 {run.vdd} {T_REF / 2} 20p 20p {T_REF / 2 - 20e-12} {T_REF})
+* REF through ref_buf (as in the loop: REFB rises after REF falls, REFBE before it), high
+* (tracking) until about T/2; the hold instants are REF's measured falls
+vin refin 0 pulse({run.vdd} 0 {T_REF / 2} 50p 50p {T_REF / 2 - 50e-12} {T_REF})
+xrb vdd 0 refin ref refb refbe ref_buf
 {bias_cell({"ivr1": "iba"})}
 xba vdd 0 tp tn ap an iba cml_buf_a
-xs vdd 0 ap an ref refb sp sn sampler
+xs vdd 0 ap an ref refbe sp sn sampler
 xd vdd 0 ap an refb ref dsp dsn sampler
 * the sscp's input pair on SP/SN is a gate load; the wire
 cwp sp 0 2f
@@ -136,14 +137,17 @@ cwn sn 0 2f
 .control
 set num_threads=1
 tran {step} {t_stop} 0 {step}
-wrdata mb_held{ndiv}.txt v(sp)-v(sn) v(sp)+v(sn)
+wrdata mb_held{ndiv}.txt v(sp)-v(sn) v(sp)+v(sn) v(ref)
 .endc
 """
     run.ngspice(f"mb_held{ndiv}", body)
-    t, (vd, vs) = read_wrdata(run.dir / f"mb_held{ndiv}.txt")
+    t, (vd, vs, vr) = read_wrdata(run.dir / f"mb_held{ndiv}.txt")
+    falls = crossings(t, vr, run.vdd / 2, rising=False)
+    if len(falls) < settle + HELD_M:
+        raise RuntimeError("held transfer: too few REF falls")
     t_e, v, vcm = [], [], []
     for k in range(settle, settle + HELD_M):
-        t_h = (k + 0.5) * T_REF + 10e-12
+        t_h = falls[k]
         w = (t >= t_h + 0.1e-9) & (t <= t_h + 0.6e-9)
         if w.sum() < 5:
             raise RuntimeError("held transfer: too few points in a pulse window")

@@ -317,7 +317,7 @@ def pulser_state(run, t_stop=600e-9):
     body = [f"vdd vdd 0 {run.vdd}",
             f"vref refin 0 PULSE(0 {run.vdd} 1n 50p 50p {T_REF / 2 - 50e-12} {T_REF})",
             "xbias vdd 0 vdd g1 g2 g3 g4 r1 r2 r3 r4 r5 r6 r7 vmid s1 s2 s3 bias",
-            "xrefb vdd 0 refin rclk rclkb ref_buf",
+            "xrefb vdd 0 refin rclk rclkb rclkbe ref_buf",
             "xpul vdd 0 rclk pulse g2 pulser",
             "cpl pulse 0 10f",
             ".options method=trap klu",
