@@ -39,26 +39,28 @@ VMID = 0.85                 # VT's preset centre, V
 PHASE0 = 30e-12             # initial phase error given to the sampler at its hand-off, s
 # A settled start: the bench holds VT and C1's plate at the preset through a switch until T_HOLD,
 # while the tank starts from its kick (the varactors' mean capacitance under the growing swing draws
-# charge from VT: left free, VT dips by 50 mV and the loop starts 4 MHz off), and the varactors'
-# source/drain levels VS1..VS3 on large capacitors at their operating point (left free, the start-up
-# moves them and the band drifts by 2.4 MHz over 0.4 us). This stands in for
+# charge from VT: left free, VT dips by 50 mV and the loop starts 4 MHz off). The hold lasts 80 ns:
+# with VT held, the oscillator's frequency still drifts by 2.4 MHz over its first 80 ns (the tank's
+# start-up moves the varactors' source/drain levels VS1..VS3 on the bias's 76 kOhm ladder and the
+# amplitude settles), then stays within 0.1 MHz (measured at tt, band 9, VT = 0.9 V, to 450 ns);
+# the pre-run measures the frequency after it. This stands in for
 # the FLL's settled state; the logic's own acquisition is the model's cold-start row.
 # Then the hand-off, as the logic does it (architecture, Acquisition; RV-4), on a fixed schedule in
 # the deck (the logic itself is not in this run): the FLL pump from T_FLL with DZEN = 0 (a plain
 # PFD, no dead zone) while OUTSIDE is watched (CLR falls at T_FLL); DZEN rises at T_DZ, then the
 # sampler's pump (SSEN) at T_SS. OUTSIDE is a latch: set once after T_FLL, it stays set to the end
 # of the run, and then the run is not locked.
-T_HOLD = 20e-9              # VT released by the bench, s
+T_HOLD = 80e-9              # VT released by the bench, s
 T_FLL = T_HOLD              # FLL on, DZEN = 0, OUTSIDE watched, s
-T_DZ = 26e-9                # DZEN = 1, s
-T_SS = 32e-9                # SSEN = 1: the sampler's pump takes over, s
+T_DZ = 86e-9                # DZEN = 1, s
+T_SS = 92e-9                # SSEN = 1: the sampler's pump takes over, s
 T_PRE = T_SS + 8e-9         # pre-run length (pumps off): the DIV edge and zero crossings near T_SS
 T_PULL = 100e-9             # the sampler pulls in from PHASE0 (loop -3 dB 4 - 8 MHz), s
 PHSTEP = 15e-12             # reference phase step once locked (REF's edges later by this), s
 T_PHSTEP = T_SS + T_PULL    # when the step comes, s
 T_RESP = 100e-9             # the step response recorded for the model comparison, s
 T_FREQ = 500e-9             # the frequency row's window: the last 500 ns
-T_END = T_PHSTEP + T_RESP + T_FREQ   # lock run length: 732 ns, the least the rows need
+T_END = T_PHSTEP + T_RESP + T_FREQ   # lock run length: 792 ns, the least the rows need
 T_SETTLE = 300e-9           # lock is judged on the sampled error over the last 300 ns
 SETTLE_PS = 2.0             # loop.locked: sampled phase error settles within 2 ps
 FREQ_PPM = 20.0             # and the fabric clock is within 20 ppm, and OUTSIDE is clear at the end
@@ -376,15 +378,6 @@ def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, op_extra="", pulser=N
               f"vhctl hctl 0 PWL(0 1 {t_hold:.4e} 1 {t_hold + 100e-12:.4e} 0)",
               "shold1 vhold xpll.vt hctl 0 swhold",
               "shold2 vhold xpll.xlpf.n1 hctl 0 swhold",
-              "* and the varactors' source/drain levels VS1..VS3 on 1 nF each, charged to their operating",
-              "* point: the tank's start-up draws charge from them through the bias's 76 kOhm ladder, which",
-              "* left free moves the band by 2.4 MHz and recovers in about 0.4 us (measured, tt)",
-              "shvs1 xpll.vs1 vsh1 hctl 0 swhold",
-              "shvs2 xpll.vs2 vsh2 hctl 0 swhold",
-              "shvs3 xpll.vs3 vsh3 hctl 0 swhold",
-              "cvsh1 vsh1 0 1n",
-              "cvsh2 vsh2 0 1n",
-              "cvsh3 vsh3 0 1n",
               ".model swhold sw(vt=0.5 vh=0.1 ron=10 roff=1e12)",
               "* a 0.2 pC differential kick starts the tank (an .ic on the tank hangs this ngspice)",
               "ikick xpll.tp xpll.tn PULSE(0 2m 0 20p 20p 100p 1)",
@@ -450,7 +443,7 @@ def main():
     src_fall = ref_edges(trial, T_PRE)[1]
     buf_delay = float(np.median(ref_fall - src_fall[:len(ref_fall)]))
     zc = crossings(t, va, 0.0)                      # buffer A's rising zero crossings
-    f_pre = frequency(zc[zc >= T_PRE - 25e-9])
+    f_pre = frequency(zc[zc >= T_PRE - 20e-9])
     vt_lock = vt0 + (f_pre - f_target) / kv         # f falls as VT rises
     stretch = f_pre / f_target                      # the lock run's edges, from t = 0 (the kick)
     zc = zc * stretch
