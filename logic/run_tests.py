@@ -83,8 +83,10 @@ def synth(out):
     return int(m.group(1))
 
 
-def tests(out):
-    """The cocotb tests in tests/logic/tb_ctrl.py on Icarus; returns (run, failed names, figures)."""
+def tests(out, cases=None, fit=None):
+    """The cocotb tests in tests/logic/tb_ctrl.py on Icarus (all, or the named cases), with the
+    plant fitted at a corner when fit names the model bench's pickle; returns (run, failed names,
+    figures)."""
     tool("iverilog")
     try:
         from cocotb_tools.runner import get_runner
@@ -95,12 +97,15 @@ def tests(out):
     xml = out / "results.xml"
     xml.unlink(missing_ok=True)
     runner = get_runner("icarus")
+    env = {"LOGIC_RESULTS": str(results)}
+    if fit:
+        env["EUPSA_FIT"] = str(fit)
     try:
         runner.build(sources=SOURCES, hdl_toplevel=TOP, build_dir=out / "sim", always=True,
                      log_file=out / "build.log")
         runner.test(test_module="tb_ctrl", hdl_toplevel=TOP, build_dir=out / "sim",
                     test_dir=ROOT / "tests" / "logic", results_xml=str(xml), seed=1,
-                    extra_env={"LOGIC_RESULTS": str(results)}, log_file=out / "sim.log")
+                    testcase=cases, extra_env=env, log_file=out / "sim.log")
     except (SystemExit, subprocess.CalledProcessError, RuntimeError) as e:
         if not xml.exists():
             raise ToolError(f"the simulation did not run: {e!r} (see {out})") from e
@@ -117,13 +122,16 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
     ap.add_argument("--only", default="lint,synth,tests")
+    ap.add_argument("--cases", help="comma-separated test cases (default: every case)")
+    ap.add_argument("--fit", help="the model bench's fit at a corner (pickle): the tests' plant")
     args = ap.parse_args()
     out = pathlib.Path(args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     steps = args.only.split(",")
     try:
         if "tests" in steps:
-            n, failed, figures = tests(out)
+            cases = args.cases.split(",") if args.cases else None
+            n, failed, figures = tests(out, cases, args.fit)
             for name in failed:
                 print(f"miss: {name}")
             print(f"plant: {figures.get('plant', 'none')}")

@@ -513,12 +513,42 @@ def main():
 
 def model_bench(run, start):
     """The model bench: every block measured in its own deck at this corner (model/blocks.py), the
-    z-domain loop fitted to them (model/loop.py), and its figures printed."""
+    z-domain loop fitted to them (model/loop.py) and its figures printed; then the logic
+    (eupsa_ctrl in Icarus, cocotb) runs against the plant fitted here: the cold start through the
+    band search at N = 30 and 31 (lock_time_us, the larger) and the DR-6 band-edge test, whose
+    references beyond both end bands must raise the out-of-band flag (oob_flag = 1 when it passes)."""
+    import pickle
     import blocks
     fit = blocks.fit_model(run)
     figs = blocks.model_figures(run, fit)
     for name, value in figs.items():
         print(f"{name} = {value:.6g}")
+    fit_path = run.dir / "fit.pkl"
+    fit_path.write_bytes(pickle.dumps(fit))
+    cases = ["cold_start_n30", "cold_start_n31", "dr6_band_edge"]
+    proc = subprocess.run([sys.executable, str(ROOT / "logic" / "run_tests.py"), "--only", "tests",
+                           "--cases", ",".join(cases), "--fit", str(fit_path),
+                           "--out", str(run.dir / "logic")], capture_output=True, text=True)
+    (run.dir / "logic.log").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        sys.stdout.write(proc.stdout[-2000:] + proc.stderr[-2000:])
+        raise RuntimeError("the logic's tests with the fitted plant could not run")
+    got = {}
+    for line in proc.stdout.splitlines():
+        if line.startswith("miss: "):
+            got.setdefault("miss", []).append(line[6:].strip())
+        elif " = " in line:
+            key, val = line.split(" = ", 1)
+            got[key.strip()] = val.strip()
+    if int(got.get("tests", "0")) != len(cases):
+        raise RuntimeError(f"the logic's tests ran {got.get('tests')} cases, not {len(cases)}")
+    misses = got.get("miss", [])
+    lock = [float(got[f"lock_time_n{n}_us"]) for n in (30, 31)]
+    print(f"lock_time_n30_us = {lock[0]:.2f}")
+    print(f"lock_time_n31_us = {lock[1]:.2f}")
+    print(f"lock_time_us = {max(lock):.2f}")
+    print(f"cold_start_misses = {sum(c in misses for c in cases[:2])}")
+    print(f"oob_flag = {int('dr6_band_edge' not in misses)}")
     print(f"run_minutes = {(time.time() - start) / 60:.2f}")
     return 0
 

@@ -14,6 +14,7 @@ import math
 import os
 import pathlib
 import random
+import sys
 
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
@@ -48,8 +49,26 @@ def plant_source():
 PLANT, PLANT_FILE = plant_source()
 
 
-def new_plant(f_ref):
-    return PLANT(f_ref=f_ref)
+FIT = None
+
+
+def new_plant(f_ref, ndiv=30):
+    """The plant at reference f_ref: model/loop.py's Plant at its nominal values, or, with
+    EUPSA_FIT naming a fit of the model bench (a pickle of model/blocks.py's fit_model at one
+    corner), the Plant fitted to that corner's blocks for division ndiv."""
+    global FIT, PLANT_FILE
+    path = os.environ.get("EUPSA_FIT")
+    if not path:
+        return PLANT(f_ref=f_ref)
+    if FIT is None:
+        import pickle
+        sys.path.insert(0, str(ROOT / "model"))
+        FIT = pickle.loads(pathlib.Path(path).read_bytes())
+        PLANT_FILE = f"model/blocks.py fitted at the corner ({path})"
+    import blocks
+    plant = blocks.plant(FIT, ndiv)
+    plant.t_ref = 1 / f_ref
+    return plant
 
 
 def record(key, value):
@@ -354,7 +373,7 @@ async def dr6_reference_sweep(dut):
 
 
 async def cold_start_test(dut, ndiv):
-    h = Harness(dut, plant=new_plant(F_REF), seed=ndiv)
+    h = Harness(dut, plant=new_plant(F_REF, ndiv), seed=ndiv)
     await h.start()
     t0 = await h.cold_start(ndiv)
     t_lock = await h.wait_lock(t0)
