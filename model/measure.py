@@ -36,7 +36,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 F_REF = 156.25e6            # reference, Hz
 T_REF = 1.0 / F_REF         # 6.4 ns
 VMID = 0.85                 # VT's preset centre, V
-PHASE0 = 30e-12             # initial phase error given to the sampler at its hand-off, s
+PHASE0 = 15e-12             # initial phase error given to the sampler at its hand-off, inside the
+                            # held transfer's linear range (it flattens beyond about 18 ps), s
 # A settled start: the bench holds VT and C1's plate at the preset through a switch until T_HOLD,
 # while the tank starts from its kick (the varactors' mean capacitance under the growing swing draws
 # charge from VT: left free, VT dips by 50 mV and the loop starts 4 MHz off). The hold lasts 80 ns:
@@ -54,13 +55,17 @@ T_HOLD = 80e-9              # VT released by the bench, s
 T_FLL = T_HOLD              # FLL on, DZEN = 0, OUTSIDE watched, s
 T_DZ = 86e-9                # DZEN = 1, s
 T_SS = 92e-9                # SSEN = 1: the sampler's pump takes over, s
-T_PRE = T_SS + 8e-9         # pre-run length (pumps off): the DIV edge and zero crossings near T_SS
-T_PULL = 100e-9             # the sampler pulls in from PHASE0 (loop -3 dB 4 - 8 MHz), s
+T_PRE = T_SS + 8e-9         # the pre-run's first part (pumps off, VT held at the fine curve's
+                            # preset): its frequency over the last 20 ns, DIV's edge and the zero
+                            # crossings near T_SS
+DV_PRE = 0.03               # then VT held DV_PRE higher for T_PRE2 - T_PRE: the loop's own K_v
+T_PRE2 = T_PRE + 30e-9      # (the fine curve's, from 10 ns transients, was 30 % off at tt, N = 31)
+T_PULL = 120e-9             # the sampler pulls in from PHASE0 and settles before the step, s
 PHSTEP = 15e-12             # reference phase step once locked (REF's edges later by this), s
 T_PHSTEP = T_SS + T_PULL    # when the step comes, s
 T_RESP = 100e-9             # the step response recorded for the model comparison, s
 T_FREQ = 500e-9             # the frequency row's window: the last 500 ns
-T_END = T_PHSTEP + T_RESP + T_FREQ   # lock run length: 792 ns, the least the rows need
+T_END = T_PHSTEP + T_RESP + T_FREQ   # lock run length: 812 ns, the least the rows need
 T_SETTLE = 300e-9           # lock is judged on the sampled error over the last 300 ns
 SETTLE_PS = 2.0             # loop.locked: sampled phase error settles within 2 ps
 FREQ_PPM = 20.0             # and the fabric clock is within 20 ppm, and OUTSIDE is clear at the end
@@ -210,16 +215,13 @@ class Run:
         """Outside signoff: every cell's netlist from circuits/."""
         return "\n".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in CELLS)
 
-    def run_deck(self, name, body, timeout=None):
-        """Write and run one deck; (return code, log), or None when it outlasts timeout (s)."""
+    def run_deck(self, name, body):
+        """Write and run one deck; (return code, log)."""
         deck = self.dir / f"{name}.sp"
         deck.write_text(f"* EUPSA loop bench: {name}\n{self.header}\n{self.cells}\n"
                         f".include {ROOT}/circuits/eupsa_pll.spice\n{body}\n.end\n")
-        try:
-            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir,
-                                  capture_output=True, text=True, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            return None
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir,
+                              capture_output=True, text=True)
         log = proc.stdout + proc.stderr
         (self.dir / f"{name}.log").write_text(log)
         return proc.returncode, log
@@ -234,27 +236,23 @@ class Run:
             raise RuntimeError(f"ngspice failed in {name}: {bad[:3]}")
 
 
-# Operating-point settings tried in order on the whole loop (first that converges by gmin or
-# source stepping within OP_SECONDS is used for the pre-run and the lock run). The default
-# converges at tt and ss; at ff both steppings fail and ngspice's slow transient-op fallback ran
-# for over 20 minutes, while gmin = 1e-10 lets source stepping converge there (0.1 nA a volt on
-# each junction: far below the loop's currents). A fixed list, the same at every run.
-OP_SETTINGS = ["", "gmin=1e-10 gminsteps=50 itl1=300"]
-OP_SECONDS = 240
+# The operating-point setting of every loop deck: gmin = 1e-10 (0.1 nA a volt on each junction,
+# far below the loop's currents) with 50 gmin steps and 300 iterations lets stepping converge at
+# every corner; with the default gmin it failed at ff and ngspice's transient-operating-point
+# fallback ran for over 20 minutes. One fixed setting, no time limit: the trial below runs the
+# deck for one time step and fails the bench if stepping did not converge.
+OP_SETTING = "gmin=1e-10 gminsteps=50 itl1=300"
 
 
 def choose_op(run, deck):
-    """The first of OP_SETTINGS whose initial operating point converges by stepping, tried on
-    deck(op_extra, t_stop) run for one time step (so .ic applies as in the real run)."""
-    for k, extra in enumerate(OP_SETTINGS):
-        result = run.run_deck(f"op{k}", deck(extra, run.t_step), timeout=OP_SECONDS)
-        if result is None:
-            continue
-        code, log = result
-        if code == 0 and "source stepping failed" not in log \
-                and "Transient op started" not in log and "rror" not in log:
-            return k, extra
-    raise RuntimeError("no operating-point setting converged")
+    """Check that OP_SETTING's operating point converges by stepping, on deck(op_extra, t_stop)
+    run for one time step (so .ic applies as in the real run); returns (0, OP_SETTING)."""
+    code, log = run.run_deck("op0", deck(OP_SETTING, run.t_step))
+    if code != 0 or "source stepping failed" in log or "Transient op started" in log \
+            or "rror" in log:
+        sys.stdout.write(log[-3000:])
+        raise RuntimeError("the loop's operating point did not converge by stepping")
+    return 0, OP_SETTING
 
 
 def bits(value, width):
@@ -347,6 +345,8 @@ def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, op_extra="", pulser=N
     the hand-off schedule (T_HOLD, T_FLL, T_DZ, T_SS) and the reference phase step at T_PHSTEP;
     without, VT stays held at vt0 for the whole run (the pre-run)."""
     t_hold = T_HOLD if pumps_on else t_stop + 1e-9
+    hold = (f"{vt0:.4f}" if pumps_on else
+            f"PWL(0 {vt0:.4f} {T_PRE:.4e} {vt0:.4f} {T_PRE + 100e-12:.4e} {vt0 + DV_PRE:.4f})")
     n = run.ndiv
     p = bits(n - 16, 4)                   # P3 P2 P1 P0
     vdd = run.vdd
@@ -374,7 +374,7 @@ def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, op_extra="", pulser=N
               (f".ic v(xpll.xpul.vc)={pulser[0]:.4f} v(xpll.xpul.a)={pulser[1]:.4f}"
                if pulser else ""),
               "* the bench's hold: VT and C1's plate tied to the preset until T_HOLD (a settled start)",
-              f"vhold vhold 0 {vt0:.4f}",
+              f"vhold vhold 0 {hold}",
               f"vhctl hctl 0 PWL(0 1 {t_hold:.4e} 1 {t_hold + 100e-12:.4e} 0)",
               "shold1 vhold xpll.vt hctl 0 swhold",
               "shold2 vhold xpll.xlpf.n1 hctl 0 swhold",
@@ -425,26 +425,32 @@ def main():
     print(f"vt_preset_v = {vt0:.4f}")
     print(f"kv_mhzv = {kv / 1e6:.2f}")
 
-    # 3. pre-run: pumps off, VT held at the fine curve's preset; REF at a trial phase. It gives
-    #    the loop's own oscillator frequency at that VT (its loads differ from the fine curve's
-    #    instance: a few MHz), so VT is moved to the target by the fine curve's K_v (the FLL's
-    #    settled state), and the buffer delay, DIV's edges and buffer A's zero crossings near T_SS,
-    #    stretched to the target frequency, from which REF's phase is set.
+    # 3. pre-run: pumps off, VT held at the fine curve's preset, then DV_PRE higher; REF at a
+    #    trial phase. It gives the loop's own oscillator frequency at both VT (its loads and its
+    #    settled state differ from the fine curve's 10 ns instance: several MHz), so VT is moved to
+    #    the target by the loop's own K_v (the FLL's settled state), and the buffer delay, DIV's
+    #    edges and buffer A's zero crossings near T_SS, stretched to the target frequency, from
+    #    which REF's phase is set.
     pulser = pulser_state(run)
     print(f"pulser_vc_v = {pulser[0]:.4f}")
     trial = 3e-9
     op_k, op_extra = choose_op(
         run, lambda extra, t_stop: loop_deck(run, band, vt0, trial, t_stop, False, extra, pulser))
     print(f"op_setting = {op_k}")
-    run.ngspice("pre", loop_deck(run, band, vt0, trial, T_PRE, False, op_extra, pulser))
+    run.ngspice("pre", loop_deck(run, band, vt0, trial, T_PRE2, False, op_extra, pulser))
     t, (vt, vs, ref, clk, idd, va, div, outside) = read_wrdata(run.dir / "wave.txt")
     half = run.vdd / 2
     ref_fall = crossings(t, ref, half, rising=False)
-    src_fall = ref_edges(trial, T_PRE)[1]
+    src_fall = ref_edges(trial, T_PRE2)[1]
     buf_delay = float(np.median(ref_fall - src_fall[:len(ref_fall)]))
     zc = crossings(t, va, 0.0)                      # buffer A's rising zero crossings
-    f_pre = frequency(zc[zc >= T_PRE - 20e-9])
-    vt_lock = vt0 + (f_pre - f_target) / kv         # f falls as VT rises
+    f_pre = frequency(zc[(zc >= T_PRE - 20e-9) & (zc <= T_PRE)])
+    f_pre2 = frequency(zc[zc >= T_PRE2 - 20e-9])
+    kv_loop = (f_pre - f_pre2) / DV_PRE              # f falls as VT rises
+    if not 0.3 * kv < kv_loop < 3 * kv:
+        raise RuntimeError(f"the pre-run's K_v {kv_loop / 1e6:.1f} MHz/V is far from the fine curve's")
+    vt_lock = vt0 + (f_pre - f_target) / kv_loop
+    zc = zc[zc <= T_PRE]
     stretch = f_pre / f_target                      # the lock run's edges, from t = 0 (the kick)
     zc = zc * stretch
     div_rise = crossings(t, div, half) * stretch
@@ -458,6 +464,7 @@ def main():
     if ref_delay < 0.2e-9:
         ref_delay += T_REF                          # no REF edge at t = 0
     print(f"pre_run_freq_error_ppm = {(f_pre - f_target) / f_target * 1e6:.1f}")
+    print(f"kv_loop_mhzv = {kv_loop / 1e6:.2f}")
     print(f"vt_lock_preset_v = {vt_lock:.4f}")
     print(f"ref_buffer_delay_ps = {buf_delay * 1e12:.1f}")
     print(f"held_slope_mvps = {slope * 1e-9:.3f}")
