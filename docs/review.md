@@ -1,22 +1,53 @@
-# Review table: the design review's findings and what covers them
+# Review table: the design reviews' findings and what covers them
 
-Each finding of the design review of the architecture (DR-1 to DR-12, in "EUPSA design review of
-the architecture") with the test or run that covers it in this project and its result. Results
-name the run that made them: `signoff sim signoff/eupsa.toml BENCH --corner CORNER` (the same
-decks that `signoff run` runs), or the loop bench `model/measure.py loop`. Findings of the second
-review (of the plan, by reading) are in `docs/design_review.rst`.
+Each finding with the test or run that covers it and its result. DR-1 to DR-12 are the review of
+the architecture ("EUPSA design review of the architecture"); RV-1 to RV-8 the first review of the
+built design (same document). The second review's cases are in `docs/design_review.rst`.
+Results name the run that made them: `signoff sim signoff/eupsa.toml BENCH --corner CORNER`, one
+bench at one corner (the decks that `signoff run` runs), `model/measure.py loop` or `model` (the
+loop and model benches, run through `signoff sim ... loop|model --corner C --at ndiv=N`), or
+`logic/run_tests.py` (the logic bench). Corners in the order tt / ss 125 C / ff -40 C /
+ss -40 C / ff 125 C. "The sign-off run" is `signoff run signoff/eupsa.toml` of CI.
 
-| finding | test or run | result (Release 1) |
+## First review of the built design (Release 2)
+
+| finding | what was done | run | result |
+|---|---|---|---|
+| RV-1 the pump's charge comes after the pulse | sscp rebuilt: output devices always conducting, their shared drain steered by transmission gates between VT and a dummy node VD that a unity-gain buffer holds at VT; single-sided signal path (one nfet mirror) so it settles between the hold edge and PULSE; the sscp deck measures the charge a cycle against the held voltage, sign kept, with the real sampler on a sine and a 0.70 ns PULSE | `sscp` at five corners; fault `sscp_source_switched` (the switches back at the sources) on a copy at tt | charge with SP = SN 0.55 fC at tt, 0.30 at ff 125 C (limit 2.1; Release 1: 7.4); charge inside the window over g_m v w 0.98 / 1.00 (+-80 mV) at tt; the fault gives 15.5 fC |
+| RV-2 the held waveform is a flattened sine | the bufa deck prints the held transfer at both frequencies, the held value read under the pump's window with the sscp's input pair on SP/SN: slope at the zero crossing and the values at +-20 ps; the model fits K_d from the slope | `bufa` at five corners; `model` | tt: 13.6 mV/ps at both N, +229 / -268 mV at +-20 ps (asymmetric: the monitor must use both values); 12.2 - 16.2 mV/ps over the corners before the ref_buf change below |
+| RV-2 (found while measuring it) the held value depended on N | at REF's fall the dummy sampler reconnected capacitors holding buffer A's output from T_ref/2 earlier (in phase at N = 30, anti-phase at 31); ref_buf now raises REFB 26 - 53 ps after REF falls and gives the sampler's charge dummies an early REFBE | `refpath`, `bufa` at five corners | N = 30 and 31 held amplitudes within 4 mV (before: 13 - 71 mV apart) |
+| RV-3 no junction capacitance | ad, as, pd, ps on every fet for its w and nf (tools notes' formula); osc, bufa and div re-run; the vco's fixed capacitors re-centred | `osc`, `bufa`, `div` at five corners | bands about 1 % lower before re-centring; coverage rows met at five corners |
+| RV-4 the loop bench skips the frequency-locked step | the lock run follows the logic's order on a fixed schedule in the deck (not the logic itself): VT held at the preset while the tank starts (80 ns), FLL with DZEN = 0 and OUTSIDE watched, DZEN = 1 at 86 ns, SSEN = 1 at 92 ns; `locked` also needs OUTSIDE clear at the end; VT and the frequency error at the hand-off printed | `loop` at tt, ss 125 C, ff -40 C, both N | see the README's loop table |
+| RV-5 blocks fail at the two added corners | every project row now runs at five corners; div4_cml hold pairs widened, cml2cmos's mid-rail stages lvt, the chain's converter a cell of its own (cml2cmos_div), pfd_dz's dead zone from a held RC ramp read by a clocked comparator, the vco's tail from a constant-gm and V_GS/R mix | every block deck at five corners | see the README's block tables; open items in `signoff/pending` |
+| RV-6 block decks fed from ideal currents | every block deck instantiates the `bias` cell and feeds each block from the output that feeds it in `eupsa_pll` | every block deck | exposed the pulser (width 452 - 1170 ps on IGM2: now locked to T_ref, 706 - 713 ps) and the FLL pump (112 - 188 uA over the corners, within 105 - 195) |
+| RV-7 the whole-loop run takes an hour | the lock run is only as long as its rows need (792 ns), at 25 steps a cycle, from a settled start (VT, the pulser's loop nodes); the run's minutes printed | `loop` | see the README: each run is still over the 10-minute budget (pending `loop_run_time`) |
+| RV-8 C2 only in the vco's branch | the lpf has its own C2 = 1 pF; R and C1 re-sized in the z-domain model (R 4.3 kOhm, C1 90 pF) | `lpf`, `model` | C2 1.01 pF at tt; model at tt below |
+| RV-8 the bank's off nodes overstress the switches | off level VDD/2 from a divider instead of VDD | `osc` at five corners, `bank_stress_max_v` | 1.79 - 1.94 V (rating 1.98 V; Release 1: about 2.4 V at ff) |
+| RV-8 the sampler's pfets do not conduct | removed; the switch is a 10 um lvt nfet; the header says only what was measured | `bufa` (`track_tau_ps`) | R_on times the held node's capacitance 1.8 - 4.6 ps (limit 5) |
+| RV-8 the osc deck measures while the varactor gates settle | a 10 ns wait after the kick; the gates' remaining offset printed | `osc` | offset 0.5 - 8.3 mV at the measurement |
+| RV-8 the loop bench's 34 steps a cycle | every deck of the loop bench (band table, pre-run, lock run) uses the same largest step, so the preset is the loop's own; 25 steps a cycle, compared with 50 | `loop --steps 50` at tt, N = 30 | see the README |
+
+## Review of the architecture (DR-1 to DR-12)
+
+| finding | test or run | result (Release 2) |
 |---|---|---|
-| DR-1 varactor C-V outside the tuning window | `osc` bench: f(VT) for every band at VT = 0.4 / 0.85 / 1.3 V and K_v at six more points, tank common mode printed, three corners; `bias` bench: the replica's C-V centre against VMID (`bias_varactor_centre`); `vtload`: the R_b pole (`vt_load_pole`) | f falls as VT rises over the whole window in every band at every corner (docs/tuning.png); the C-V centre is -2 / +16 / -17 mV from VMID (tt / ss / ff); tank common mode 0.61 V at tt; R_b pole 61.6 / 47.2 / 80.7 MHz. K_v is not flat (22 - 43% spread, row `osc_kv_flat` pending) |
-| DR-2 band-search count aliases | cocotb test of the logic's counter (Release 2) | not yet covered: pending key `dr2_count_test` |
-| DR-3 buffer A cannot drive the sampler | `bufa` bench: buffer A loaded by the real sampler and its dummy, -3 dB and the amplitude held on Cs at both frequencies, three corners | held amplitude 0.395 / 0.383 / 0.401 V at 4.6875 GHz (0.38 - 0.42), -3 dB 12.0 / 9.1 / 16.5 GHz: ss misses 9.76 GHz (pending row `bufa_bandwidth`) |
-| DR-4 dead zone sees the reset pulse | `pfd` bench: OUTSIDE's set point in dt by bisection, DZEN = 1, three corners; planted fault `dz_fed_by_up` (the dead zone fed by UP) | set point 259 / 325 / 204 ps >= 166.7 ps; the fault brings it to 125 / 163 / 94 ps and fails `pfd_outside_threshold` |
-| DR-5 loop-gain spread | model at each corner and N with the lock point forced (Release 2); GM31 scaling in the `sscp` bench | GM31 ratio 0.910 / 0.913 / 0.906 (`sscp_gm31`); the model run is not yet covered: pending key `dr5_lock_point_test` |
-| DR-6 band 0, flag blind spot, FLL timeout | cocotb with the model (Release 2) | not yet covered: pending key `dr6_band_edge_test` |
-| DR-7 monitor thresholds | pem bench (Release 4) | not yet covered: pending key `dr7_monitor_test` |
-| DR-8 dividers under-budgeted | `div` bench: buffer B and the chain at 5.38 / 5.16 / 5.59 GHz (the corner's top band + 5%), N = 30 and 31, supply power | divides by 30.001 / 31.00 at all three corners; chain 6.90 mW, buffer B 3.90 mW at tt (budgets 7.4, 4.0) |
-| DR-9 oscillator amplitude | `osc` bench: least amplitude over every band and VT at 0.4 / 0.85 / 1.3 V, three corners | 1.124 / 1.030 / 1.171 V (tt / ss / ff), at least 1.0: met after the tail moved to a constant-gm current (0.90 V at ss on the V/R current) |
-| DR-10 band coverage margin | `osc` bench's locked rows at every corner | lowest 4.451 / 4.251 / 4.624 GHz (<= 4.65), highest 5.138 / 4.948 / 5.286 GHz (>= 4.88), overlap 50.8 / 41.2 / 59.1 MHz (>= 20): met |
-| DR-11 whole-loop run time | the loop bench's `lock_run_minutes` and `run_minutes`, CI's time | not met: 56.6 - 63.9 minutes a run (1.2 us, 6 ps steps, six runs sharing 8 cores); CI's sign-off 65 minutes (within 75). Pending key `dr11_run_time` |
-| DR-12 f falls as VT rises | `osc` bench takes both ends of the window for every band (fmin/fmax at whichever end) | f_bNN_lo (VT 0.4) above f_bNN_hi (VT 1.3) in every band |
+| DR-1 varactor C-V outside the tuning window | `osc`: every band at VT = 0.4 / 0.85 / 1.3 V and K_v at six more points; `bias`: the replica's C-V centre; `vtload`: the R_b pole | f falls as VT rises in every band at five corners (docs/tuning.png); C-V centre -1.5 / +16.3 / -16.8 / +2.3 / -9.9 mV from VMID (+-20); R_b pole 46 - 78 MHz (>= 40) |
+| DR-2 band-search count aliases | logic bench: `dr2_count` (DIV2 at 78.125 MHz x (1 + d), d in 0, +-0.5 %, +-0.85 %, +-5 %, three random phases each, fixed seed); fault `count_by_clk_logic` | every count within 512 (1 + d) +- 1; the fault (count sampled by CLK_LOGIC) reads 0 - 26 and fails 9 of 10 tests |
+| DR-3 buffer A cannot drive the sampler | `bufa`: buffer A into the real sampler, dummy and the sscp's input pair | -3 dB 11.2 / 8.5 / 15.0 / 9.6 / 13.2 GHz: the two slow corners miss 9.76 GHz (pending) |
+| DR-4 dead zone sees the reset pulse | `pfd`: OUTSIDE's set point with DZEN = 1 and 0, no OUTSIDE inside DZ - 20 ps; fault `dz_fed_by_up` | set point 182 - 316 ps (>= 166.7), DZ <= 319 ps; the fault sets it at 93 ps at tt |
+| DR-5 loop-gain spread | model bench: the lock point forced to VT = 0.45, 0.85, 1.25 V at each corner and N (rows `dr5_*`); GM31 in the sscp deck | model at tt: see the README; GM31 ratio 0.906 - 0.914 |
+| DR-6 band 0, flag blind spot, FLL timeout | logic bench: `dr6_band_edge` (counts landing on 515, 516, 517 and 509, 508, 507), `dr6_reference_sweep`, `fll_timeout`; model bench: the same band-edge test on the plant fitted at each corner (`oob_flag`) | 515/516 and 509/508 lock, 517 and 507 end in ERROR with the flag within 40 us; one retry on the adjacent band, then ERROR at 24 us |
+| DR-7 monitor thresholds | pem bench (Release 4) | not built: pending `dr7_monitor_test` |
+| DR-8 dividers under-budgeted | `div`: the chain at each corner's top band + 5 % (chosen by supply and temperature), both N, supply power by block | see the README's block table |
+| DR-9 oscillator amplitude | `osc`: least amplitude over every band and VT | 1.14 / 1.02 / 1.20 / 1.03 / 1.26 V (>= 1.0) |
+| DR-10 band coverage margin | `osc`'s locked rows at five corners | lowest 4.43 / 4.26 / 4.56 / 4.43 / 4.40 GHz, highest 5.21 / 5.02 / 5.33 / 5.33 / 5.03 GHz, overlap >= 52 MHz: met |
+| DR-11 whole-loop run time | the loop bench's minutes | see RV-7 |
+| DR-12 f falls as VT rises | `osc` takes both ends of the window for every band | f at VT 0.4 above f at 1.3 V in every band at five corners |
+
+## Second review (cases 1 and 2)
+
+Case 1 (the varactor branch on VT): the model carries the measured admittance (C_vt and R_b at three
+VT, with R_b's pole also on the oscillator's control); with the flatter K_v of this release C_vt is
+4.1 - 5.2 pF. Case 2 (a stopped reference leaves the lock bit set): the logic clears it from OUTSIDE
+without a clock; logic test `ref_stop_clears_lock`: LOCK and STATUS read 0 one DIV period after the
+missing REF edge.
