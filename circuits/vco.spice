@@ -18,7 +18,9 @@
 * nodes' 2f dip below 0 V). Fine: three nfet inversion-mode
 * varactor slices a side, gates AC-coupled to the tank by MIM (C_c = 5.6 C_var,max), gates at VT through R_b
 * (R_b (C_c + C_var) pole >= 40 MHz at every corner), source/drain at VS1/VS2/VS3 from the bias's replica
-* (0.07/0.32/0.64 V at tt). Each slice's C-V is smeared over ~1 V of VT by the ~0.5 V gate swing; with equal
+* (0.07/0.32/0.64 V at tt), each held by its own MIM (10 / 2 / 10 pF) so that the slices' channel charge,
+* which moves with VT and with the tank's swing, does not move VS through the bias's 76 kOhm ladder (a slow
+* part in K_v and a drift after start-up otherwise). Each slice's C-V is smeared over ~1 V of VT by the ~0.5 V gate swing; with equal
 * standard slices at VS1 (clamped near 0 V) and VS3 the sum was a bell (|K_v| 20-35 % down at 0.57 and 1.13 V),
 * so slice 1 is an lvt device, whose C-V sits ~0.15 V lower: the two outer slices now meet at VMID and |K_v| is
 * flat within ~15 % over 0.5-1.2 V. |K_v| still moves with temperature and the MIM corner: ~+18 % at ss/-40 C and
@@ -78,9 +80,9 @@ xv3p VS3 g3p VS3 VSS sky130_fd_pr__nfet_01v8 w=21.4 l=1 nf=7 ad=3.5463 as=3.5463
 xv3n VS3 g3n VS3 VSS sky130_fd_pr__nfet_01v8 w=21.4 l=1 nf=7 ad=3.5463 as=3.5463 pd=26.7771 ps=26.7771 ; as xv3p
 xrb3p g3p VT VSS sky130_fd_pr__res_high_po w=0.69 l=3.8 ; R_b ~2.5 k, as xrb1p
 xrb3n g3n VT VSS sky130_fd_pr__res_high_po w=0.69 l=3.8 ; as xrb3p
-xcs1 VS1 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF: returns the slices' 2f current locally
-xcs2 VS2 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; as xcs1
-xcs3 VS3 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; as xcs1
+xcs1 VS1 VSS sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 ; 10 pF: holds VS1 against the slices' channel charge, which moves with VT and with the swing; with 0.2 pF VS wandered 0.1 V through the bias's 76 kOhm ladder and K_v had a slow part (a VT step gave 3.2 MHz at once and 1.2 MHz more over 0.1 us, the loop's settling tail); with 10 pF the step is one step (loop bench, tt)
+xcs2 VS2 VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 ; 2 pF: slice 2 is a twelfth of the others
+xcs3 VS3 VSS sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 ; 10 pF, as xcs1
 * --- coarse bank: bit k = MIM (TP) - nfet switch - MIM (TN), weight 2^k
 xrm1 VDD vm VSS sky130_fd_pr__res_high_po w=0.35 l=200 ; VM = VDD/2 from 2 x ~200 k (4.5 uA): the off level of the bank's inner nodes
 xrm2 vm VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200 ; lower leg of VM

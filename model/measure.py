@@ -40,32 +40,31 @@ PHASE0 = 15e-12             # initial phase error given to the sampler at its ha
                             # held transfer's linear range (it flattens beyond about 18 ps), s
 # A settled start: the bench holds VT and C1's plate at the preset through a switch until T_HOLD,
 # while the tank starts from its kick (the varactors' mean capacitance under the growing swing draws
-# charge from VT: left free, VT dips by 50 mV and the loop starts 4 MHz off). The hold lasts 80 ns:
-# with VT held, the oscillator's frequency still drifts by 2.4 MHz over its first 80 ns (the tank's
-# start-up moves the varactors' source/drain levels VS1..VS3 on the bias's 76 kOhm ladder and the
-# amplitude settles), then stays within 0.1 MHz (measured at tt, band 9, VT = 0.9 V, to 450 ns);
-# the pre-run measures the frequency after it. This stands in for
+# charge from VT: left free, VT dips by 50 mV and the loop starts 4 MHz off). The hold lasts 40 ns:
+# with VT held, the oscillator's frequency rises 0.6 MHz over its first 40 ns as the tank settles,
+# then 0.4 MHz more over the next 160 ns (measured at tt, band 9, VT = 0.9 V: the varactors'
+# source/drain levels move a little on their 10 pF); the pre-run measures the frequency after it. This stands in for
 # the FLL's settled state; the logic's own acquisition is the model's cold-start row.
 # Then the hand-off, as the logic does it (architecture, Acquisition; RV-4), on a fixed schedule in
 # the deck (the logic itself is not in this run): the FLL pump from T_FLL with DZEN = 0 (a plain
 # PFD, no dead zone) while OUTSIDE is watched (CLR falls at T_FLL); DZEN rises at T_DZ, then the
 # sampler's pump (SSEN) at T_SS. OUTSIDE is a latch: set once after T_FLL, it stays set to the end
 # of the run, and then the run is not locked.
-T_HOLD = 80e-9              # VT released by the bench, s
+T_HOLD = 40e-9              # VT released by the bench, s
 T_FLL = T_HOLD              # FLL on, DZEN = 0, OUTSIDE watched, s
-T_DZ = 86e-9                # DZEN = 1, s
-T_SS = 92e-9                # SSEN = 1: the sampler's pump takes over, s
+T_DZ = 46e-9                # DZEN = 1, s
+T_SS = 52e-9                # SSEN = 1: the sampler's pump takes over, s
 T_PRE = T_SS + 8e-9         # the pre-run's first part (pumps off, VT held at the fine curve's
                             # preset): its frequency over the last 20 ns, DIV's edge and the zero
                             # crossings near T_SS
 DV_PRE = 0.03               # then VT held DV_PRE higher for T_PRE2 - T_PRE: the loop's own K_v
-T_PRE2 = T_PRE + 30e-9      # (the fine curve's, from 10 ns transients, was 30 % off at tt, N = 31)
+T_PRE2 = T_PRE + 30e-9      # (over 10 - 30 ns after the step: the fine curve's 10 ns instance has other loads)
 T_PULL = 120e-9             # the sampler pulls in from PHASE0 and settles before the step, s
 PHSTEP = 15e-12             # reference phase step once locked (REF's edges later by this), s
 T_PHSTEP = T_SS + T_PULL    # when the step comes, s
 T_RESP = 100e-9             # the step response recorded for the model comparison, s
 T_FREQ = 500e-9             # the frequency row's window: the last 500 ns
-T_END = T_PHSTEP + T_RESP + T_FREQ   # lock run length: 812 ns, the least the rows need
+T_END = T_PHSTEP + T_RESP + T_FREQ   # lock run length: 772 ns, the least the rows need
 T_SETTLE = 300e-9           # lock is judged on the sampled error over the last 300 ns
 SETTLE_PS = 2.0             # loop.locked: sampled phase error settles within 2 ps
 FREQ_PPM = 20.0             # and the fabric clock is within 20 ppm, and OUTSIDE is clear at the end
