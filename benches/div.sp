@@ -1,4 +1,4 @@
-div: buffer B and the divider chain (2 x div23_cml, cml2cmos, 2 x div23_tspc) fed by the bias cell and driven by a tank sine at the corner's highest band + 5% (or ftest), N = 30 then N = 31 (P0 stepped in the run); the ratio from the mean of the DIV periods (interpolated edges), each within 0.5 of it, supply power by block
+div: buffer B and the divider chain (2 x div23_cml, cml2cmos_div, 2 x div23_tspc) fed by the bias cell and driven by a tank sine at the corner's highest band + 5% (or ftest), N = 30 then N = 31 (P0 stepped in the run); the ratio from the mean of the DIV periods (interpolated edges), each within 0.5 of it, supply power by block; the converter's delay from d1's output crossing (q1 falling) to the next rising edge of ck2
 * include: nothing (signoff supplies the models and the cells)
 
 * options
@@ -34,7 +34,7 @@ btn tn 0 v = {vcm} - {vpk}*sin(6.283185307*1e9*v(ft)*time)
 * P0 = 0 (N = 30) until tsw, then P0 = 1 (N = 31); P1 = P2 = P3 = 1 (P = 0111 and 1111)
 vp0 p0 0 pwl(0 0 {tsw} 0 {tsw+0.1n} {vdd})
 
-* DUT: the bias cell as in eupsa_pll (bufb IVR2, d0 IVR3, d1 IVR4, cml2cmos IGM4, div4_cml IVR5)
+* DUT: the bias cell as in eupsa_pll (bufb IVR2, d0 IVR3, d1 IVR4, cml2cmos_div IGM4, div4_cml IVR5)
 xbias VBI 0 VBI igm1 igm2 igm3 igm4 ivr1 ivr2 ivr3 ivr4 ivr5 ivr6 ivr7 vmid vs1 vs2 vs3 bias
 vib2 ivr2 ib2 0
 vib3 ivr3 ib3 0
@@ -46,14 +46,14 @@ xbuf VB 0 tp tn bp bn ib2 cml_buf_b
 xd4 VO 0 bp bn fp fn ib5 div4_cml
 xd0 VC 0 bp bn m1 m0 p0 c1p c1n ib3 div23_cml
 xd1 VC 0 c1p c1n m2 m1 VC c2p c2n ib4 div23_cml
-xcc VC 0 c2p c2n ck2 ibc cml2cmos
+xcc VC 0 c2p c2n ck2 ibc cml2cmos_div
 xd2 VC 0 ck2 m3 m2 VC q2 div23_tspc
 xd3 VC 0 q2 VC m3 VC div div23_tspc
 * DIV (to the PFD) is the last cell's Q; its load: the PFD's DIV input and tspc_div2, ~15 fF
 cl div 0 15f
 
 * probes
-.save v(ft) v(div) v(ck2) i(vbuf) i(vchain) i(vd4) i(vib2) i(vib3) i(vib4) i(vibc) i(vib5)
+.save v(ft) v(div) v(ck2) v(c2p) v(c2n) i(vbuf) i(vchain) i(vd4) i(vib2) i(vib3) i(vib4) i(vibc) i(vib5)
 
 .control
 set num_threads=1
@@ -154,6 +154,43 @@ if c31 ge 3
     let ratio_n31 = s31/c31
   end
 end
+* converter delay: from each falling crossing of c2p - c2n (q1 falls, INN rises) to the next
+* rising VDD/2 crossing of ck2, the first 8 in the N = 31 window; its mean and largest
+let dq = v(c2p) - v(c2n)
+let qa = dq[0,n-2]
+let qb = dq[1,n-1]
+let qdn = (qa gt 0) and (qb le 0)
+let tq = ta + (tb - ta)*qa/(qa - qb + 1e-30)
+let ka = v(ck2)[0,n-2] - lv
+let kb = v(ck2)[1,n-1] - lv
+let kup = (ka lt 0) and (kb ge 0)
+let tk = ta + (tb - ta)*ka/(ka - kb + 1e-30)
+let cd = 0
+let sd = 0
+let hd = 0
+let tlast = w2a
+repeat 8
+  let m = qdn and (tq gt tlast)
+  let tq0 = vecmin(tq*m + 1e3*(1 - m))
+  let m = kup and (tk gt tq0)
+  let tk0 = vecmin(tk*m + 1e3*(1 - m))
+  if tk0 lt 1
+    let dd = tk0 - tq0
+    let cd = cd + 1
+    let sd = sd + dd
+    if dd gt hd
+      let hd = dd
+    end
+  end
+  let tlast = tq0
+end
+* no edge pair measured: 1e4 ps, which no reading takes for a delay
+let c2c_delay_ps = 1e4
+let c2c_delay_max_ps = 1e4
+if cd ge 1
+  let c2c_delay_ps = 1e12*sd/cd
+  let c2c_delay_max_ps = 1e12*hd
+end
 * power over the N = 31 window (the architecture's power row is at N = 31), each bias
 * output's current counted with the block it feeds; sentinels make a failed meas fail the row
 let ab = 1
@@ -197,5 +234,7 @@ echo "div4_power_mw = $&div4_power_mw"
 echo "ib_bufb_ua = $&ib_bufb_ua"
 echo "ib_cml_ua = $&ib_cml_ua"
 echo "ib_c2c_ua = $&ib_c2c_ua"
+echo "c2c_delay_ps = $&c2c_delay_ps"
+echo "c2c_delay_max_ps = $&c2c_delay_max_ps"
 .endc
 .end
