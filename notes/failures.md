@@ -183,3 +183,49 @@ Runs: `signoff sim signoff/eupsa.toml BENCH --corner CORNER`, one bench at one c
 - **The loop settled 26 mV of VT away from the fine curve's preset (1.2 MHz).** Cause: the fine curve's
   oscillator instance has other loads than the loop's. Fix: the pre-run measures the loop's own
   frequency with VT held and moves the preset by the fine curve's K_v.
+- **The loop's K_v had a slow part, and the oscillator drifted after start-up.** Cause: the varactor
+  slices' source/drain levels VS1..VS3 hang on the bias's 76 kOhm ladder with 0.2 pF: the slices'
+  channel charge, which moves with VT and with the tank's swing, moved VS by up to 0.1 V; a 30 mV VT
+  step gave 3.2 MHz at once and 1.2 MHz more over 0.1 us, and the pre-run's two-point K_v read 85
+  against the fine curve's 138 MHz/V (tt, N = 31). Fix: 10 / 2 / 10 pF on VS1..VS3 in the vco: the step
+  is one step (4.44 MHz, 148 MHz/V) and the start-up drift fell from 2.4 to under 1 MHz.
+- **The operating point of the loop deck was chosen under a time limit.** Cause: each setting was
+  tried for at most 240 s; on a loaded machine both timed out at ff, N = 30 ("no setting converged").
+  Fix: one setting (gmin = 1e-10, 50 gmin steps, 300 iterations) and no time limit: a failed
+  stepping fails the bench.
+- **The loop's first hold edges read 20 ps where 30 ps was set.** Cause: the held transfer flattens
+  beyond about 18 ps, so the pump slews and the loop pulls in slowly from there. Fix: an initial
+  phase error of 15 ps, inside the linear range.
+
+## Release 2: the divider chain's converter (div bench, five corners)
+- **No DIV at the 1.71 V corners, and a miss at 4.7 GHz at ss/125 C.** Cause: the chain used the
+  output path's cml2cmos, built to drive 200 fF: 312 - 625 ps of delay, and a 0.55 V pp input need
+  at ss/-40 C; its delay sits inside the Vaucher loop through d1 and pushed the loop onto T or 3T,
+  so edges were dropped after each /3 cycle. With an ideal converter of the same delay the chain
+  divided. Fix: a cell of its own, cml2cmos_div: AC-coupled self-biased lvt inverters, two stages,
+  64 - 135 ps; divides at every corner's top + 5 % and at 4.25 - 5.1 GHz at both ss corners.
+- **The div deck's operating point hung at ss/-40 C** (gmin and source stepping failed; the
+  transient operating point ran 5 - 18 minutes). Fix: gmin = 1e-10 with 50 steps, as the loop bench.
+
+## Release 2: the model bench (model/blocks.py, tt)
+- **20 pfd_dz instances in one transient** took 4 minutes and 2 GB for 8 of 22 ns. Fix: one
+  instance, DIV's pulse altered between short runs.
+- **"Timestep too small" at REF edges while bisecting OUTSIDE's set point** (it passes 1 ps smaller
+  or 0.5 ps off). Fix: a fixed grid; a case that stops early is re-run at 5 / 4 / 3 ps and fails loudly
+  if none reaches the end.
+- **The pulser's width read 3.2 ns** in a 5-cycle deck (its width loop settles in 0.17 - 0.43 us).
+  Fix: the width read after 0.8 us; the sscp deck takes an ideal PULSE of the measured width.
+
+## Release 2: the detector benches (spur, spe)
+- **spe's first cycles skewed by 13 ps.** Cause: the operating point saw the sine's value at t = 0
+  (ngspice's u(0) is 0.5). Fix: the sine gated with (time > 0 ? 1 : 0).
+- **spe took 29 s a mismatch sample** with ten closed-loop cycles. Fix: three cycles and a Newton step
+  to zero net charge a cycle: about 9 s.
+- **spur needed 25 cycles of the whole detector to settle the filter.** Fix: the harmonics of the
+  current into VT at zero net charge, times the impedance on VT from an AC analysis in the same deck,
+  checked once against a 26-cycle transient (322 - 328 against 330 uV at tt).
+
+## Release 2: the logic (logic/, cocotb on Icarus)
+- **The lock bit stayed set for one cycle after the state left LOCKED** (found by n_change_in_lock).
+  Cause: its input was the current state. Fix: its input is "stays in LOCKED", so it falls on the
+  edge the state leaves.
