@@ -1,4 +1,4 @@
-* cml2cmos: CML-to-CMOS clock buffer: div4_cml -> CLK_FABRIC (200 fF); also in the divider chain.
+* cml2cmos: CML-to-CMOS clock buffer: div4_cml -> CLK_FABRIC (200 fF). (The divider chain has its own, cml2cmos_div: this one is too slow inside the Vaucher loop.)
 * Ports: VDD VSS INP INN OUT IB (OUT in phase with INP).
 * Sizes from t(20-80 %) = ln(4) R_on C_L <= 150 ps: driver R_on <= 490 ohm into 215 fF at ss;
 * it is sized for ~300 ohm. Gain stages before full swing: lvt, n:p = 1:2.6 (equal current at
