@@ -343,7 +343,31 @@ def pulser_state(run, t_stop=600e-9):
     return vals["pulser_vc"], vals["pulser_a"]
 
 
-def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, op_extra="", pulser=None):
+def converter_state(run):
+    """The divider chain's converter (cml2cmos_div: AC-coupled self-biased inverters, gain at its
+    trip point very high) made gmin and source stepping fail on the whole loop at most corners, and
+    ngspice's transient fallback then ran for over 30 minutes (an oscillator in it). Its internal DC
+    levels do not depend on its inputs (AC-coupled), so this deck solves the cell alone at the corner
+    and the loop decks take its levels as .nodeset hints: stepping then converges (ss 125 C, N = 30:
+    25 s)."""
+    body = "\n".join([f"vdd vdd 0 {run.vdd}", f"vip inp 0 {run.vdd - 0.3}", f"vin inn 0 {run.vdd - 0.3}",
+                      "x1 vdd 0 inp inn out ib cml2cmos_div", "rib ib 0 30k",
+                      f".options {OP_SETTING}", ".control", "set num_threads=1", "op",
+                      "print v(x1.a) v(x1.oa) v(x1.a2) v(x1.oa2) v(out)", ".endc"])
+    run.ngspice("converter", body)
+    vals = {}
+    for line in (run.dir / "converter.log").read_text().splitlines():
+        for node in ("x1.a", "x1.oa", "x1.a2", "x1.oa2", "out"):
+            if line.strip().startswith(f"v({node}) ="):
+                vals[node] = float(line.split("=")[1])
+    if len(vals) != 5:
+        raise RuntimeError("the converter's operating point printed no levels")
+    return (f".nodeset v(xpll.xc2c.a)={vals['x1.a']:.4f} v(xpll.xc2c.oa)={vals['x1.oa']:.4f} "
+            f"v(xpll.xc2c.a2)={vals['x1.a2']:.4f} v(xpll.xc2c.oa2)={vals['x1.oa2']:.4f} "
+            f"v(xpll.ck2)={vals['out']:.4f}")
+
+
+def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, op_extra="", pulser=None, hints=""):
     """The whole loop: eupsa_pll with the band, N, VT's initial condition and REF; with pumps_on
     the hand-off schedule (T_HOLD, T_FLL, T_DZ, T_SS) and the reference phase step at T_PHSTEP;
     without, VT stays held at vt0 for the whole run (the pre-run)."""
@@ -376,6 +400,7 @@ def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, op_extra="", pulser=N
               f".ic v(xpll.vt)={vt0:.4f} v(xpll.xlpf.n1)={vt0:.4f}",
               (f".ic v(xpll.xpul.vc)={pulser[0]:.4f} v(xpll.xpul.a)={pulser[1]:.4f}"
                if pulser else ""),
+              hints,
               "* the bench's hold: VT and C1's plate tied to the preset until T_HOLD (a settled start)",
               f"vhold vhold 0 {hold}",
               f"vhctl hctl 0 PWL(0 1 {t_hold:.4e} 1 {t_hold + 100e-12:.4e} 0)",
@@ -436,11 +461,13 @@ def main():
     #    which REF's phase is set.
     pulser = pulser_state(run)
     print(f"pulser_vc_v = {pulser[0]:.4f}")
+    hints = converter_state(run)
     trial = 3e-9
     op_k, op_extra = choose_op(
-        run, lambda extra, t_stop: loop_deck(run, band, vt0, trial, t_stop, False, extra, pulser))
+        run, lambda extra, t_stop: loop_deck(run, band, vt0, trial, t_stop, False, extra, pulser,
+                                             hints))
     print(f"op_setting = {op_k}")
-    run.ngspice("pre", loop_deck(run, band, vt0, trial, T_PRE2, False, op_extra, pulser))
+    run.ngspice("pre", loop_deck(run, band, vt0, trial, T_PRE2, False, op_extra, pulser, hints))
     t, (vt, vs, ref, clk, idd, va, div, outside) = read_wrdata(run.dir / "wave.txt")
     half = run.vdd / 2
     ref_fall = crossings(t, ref, half, rising=False)
@@ -476,7 +503,8 @@ def main():
 
     # 4. the lock run
     t0 = time.time()
-    run.ngspice("lock", loop_deck(run, band, vt_lock, ref_delay, T_END, True, op_extra, pulser))
+    run.ngspice("lock", loop_deck(run, band, vt_lock, ref_delay, T_END, True, op_extra, pulser,
+                                  hints))
     lock_minutes = (time.time() - t0) / 60
     t, (vt, vs, ref, clk, idd, va, div, outside) = read_wrdata(run.dir / "wave.txt")
     holds = crossings(t, ref, half, rising=False) + 50e-12   # read after the hold has settled
