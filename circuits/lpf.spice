@@ -17,12 +17,13 @@
 * node n1 to VMID, so that when PRESET falls both plates sit at VMID: no charge moves between C1 and C2
 * and the filter starts settled. The preset switches are single nfets, not transmission gates: the block
 * has no VDD port for a pfet's n-well or for an inverted PRESET; with the gate at VDD >= 1.71 V and the
-* source at VMID = 0.85 V the nfet has V_GS >= 0.86 V, enough to settle 95 pF in < 1 us at every
-* corner. Off (PRESET = 0), each nfet has V_GS = -min(VT, VMID) <= -0.4 V: only its junctions leak.
+* source at VMID = 0.85 V the nfet has V_GS >= 0.86 V: lvt nfets settle 95 pF within 1 mV in 67 - 228 ns
+* over the five corners (a standard nfet took 1.17 us at ss/-40 C, past the 1 us row). Off
+* (PRESET = 0), each nfet has V_GS = -min(VT, VMID) <= -0.4 V: 0.18 nA at 125 C (lpf deck).
 .subckt lpf VT VSS PRESET VMID
 xr1 VT n1 VSS sky130_fd_pr__res_high_po w=1.41 l=17.47 ; R = 4.3 kOhm: 4.03 kOhm body (12.4 sq) + 0.27 kOhm heads (the lpf deck read 5.02 kOhm at l = 20.6)
 xc1 n1 VSS sky130_fd_pr__cap_mim_m3_1 w=211.98 l=211.98 ; C1 = 90 pF: (w + 0.15 um)^2 x 2 fF/um^2 (0.045 mm^2); the zero 1/(2 pi R C1) at 0.41 MHz
 xc2 VT VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; C2 = 1 pF: (w + 0.15 um)^2 x 2 fF/um^2; the filter's own pole with R, kept when the vco is drawn (RV-8)
-xs1 VT PRESET VMID VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 pd=16.58 as=2.32 ps=16.58 ; preset VT: V_GS 0.86 V at ss, 125 C is near V_th, so 8 um: < 0.3 us to 1 mV
-xs2 n1 PRESET VMID VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 pd=16.58 as=2.32 ps=16.58 ; preset C1's plate n1, as xs1
+xs1 VT PRESET VMID VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 pd=16.58 as=2.32 ps=16.58 ; preset VT: V_GS 0.86 V is near a standard V_th cold (1.17 us to 1 mV at ss/-40 C with a standard nfet), so lvt
+xs2 n1 PRESET VMID VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 pd=16.58 as=2.32 ps=16.58 ; preset C1's plate n1, as xs1
 .ends lpf
