@@ -17,7 +17,7 @@
 * node n1 to VMID, so that when PRESET falls both plates sit at VMID: no charge moves between C1 and C2
 * and the filter starts settled. The preset switches are single nfets, not transmission gates: the block
 * has no VDD port for a pfet's n-well or for an inverted PRESET; with the gate at VDD >= 1.71 V and the
-* source at VMID = 0.85 V the nfet has V_GS >= 0.86 V: lvt nfets settle 95 pF within 1 mV in 67 - 228 ns
+* source at VMID = 0.85 V the nfet has V_GS >= 0.86 V: lvt nfets settle 95 pF within 1 mV in 37 - 228 ns
 * over the five corners (a standard nfet took 1.17 us at ss/-40 C, past the 1 us row). Off
 * (PRESET = 0), each nfet has V_GS = -min(VT, VMID) <= -0.4 V: 0.18 nA at 125 C (lpf deck).
 .subckt lpf VT VSS PRESET VMID
