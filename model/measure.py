@@ -417,6 +417,9 @@ def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, op_extra="", pulser=N
     lines.append(f"""
 .control
 set num_threads=1
+* ngspice's transient operating point, bounded to 2 ns in 10 ps steps (its default, 10 us,
+* ran for over 30 minutes when stepping failed): with it the op converges by true gmin stepping
+optran 1 1 1 10p 2n 0
 tran {run.t_step} {t_stop} 0 {run.t_step}
 wrdata wave.txt {' '.join(vecs)}
 rusage all
