@@ -239,22 +239,20 @@ class Run:
 # far below the loop's currents) with 50 gmin steps and 300 iterations lets stepping converge at
 # every corner; with the default gmin it failed at ff and ngspice's transient-operating-point
 # fallback ran for over 20 minutes. One fixed setting, no time limit: the trial below runs the
-# deck for one time step and fails the bench unless the operating point was found, by stepping or
-# by ngspice's transient fallback (tt, N = 30 with the chain's converter cml2cmos_div: stepping
-# failed, the transient operating point finished in 14 s).
+# deck for one time step and fails the bench unless gmin or source stepping found the operating
+# point: ngspice's transient fallback, bounded in the decks to 2 ns, leaves the bias in its start-up
+# (at ff -40 C the oscillator then started only after 80 ns, and the pre-run read nonsense).
 OP_SETTING = "gmin=1e-10 gminsteps=50 itl1=300"
 
 
 def choose_op(run, deck):
-    """Check that OP_SETTING's operating point converges (by stepping or ngspice's transient
-    fallback), on deck(op_extra, t_stop) run for one time step (so .ic applies as in the real
-    run); returns (0, OP_SETTING)."""
+    """Check that OP_SETTING's operating point converges by gmin or source stepping, on
+    deck(op_extra, t_stop) run for one time step (so .ic applies as in the real run); returns
+    (0, OP_SETTING)."""
     code, log = run.run_deck("op0", deck(OP_SETTING, run.t_step))
-    stepped = "source stepping failed" not in log
-    by_transient = "Transient op finished successfully" in log
-    if code != 0 or "rror" in log or not (stepped or by_transient):
+    if code != 0 or "rror" in log or "Transient op started" in log:
         sys.stdout.write(log[-3000:])
-        raise RuntimeError("the loop's operating point did not converge")
+        raise RuntimeError("the loop's operating point did not converge by stepping")
     return 0, OP_SETTING
 
 

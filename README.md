@@ -38,7 +38,116 @@ carry 10 pF each.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Figures from transistor-level runs of this tree's schematics (no layout yet). "CI run" is
+`signoff run signoff/eupsa.toml` as `.ci/run` runs it, on a clean clone of this tree before its last
+bench-script fixes (report `build/signoff/eupsa/report.json`, table `spec/table.md`); "loop run" is
+`signoff sim signoff/eupsa.toml loop --corner C --at ndiv=N` of the final tree, one run each, four
+to nine sharing the 8 cores. Corners: tt 27 C 1.8 V / ss 125 C 1.71 V / ff -40 C 1.89 V /
+ss -40 C 1.71 V / ff 125 C 1.89 V. Unmet rows are in `signoff/pending` with their attempts.
+
+### Whole loop on transistors (the loop bench; tt, ss 125 C, ff -40 C; N = 30 and 31)
+
+The bench (`model/measure.py loop`) measures the band table and the chosen band's fine curve at the
+corner, the pulser's settled loop and the chain converter's DC levels, then a pre-run with both
+pumps off and VT held (the loop's own frequency and K_v, from which VT's preset and REF's phase
+are set: 15 ps of initial phase error), then the lock run: VT held for 40 ns while the tank starts,
+FLL with DZEN = 0 and OUTSIDE watched, DZEN = 1 at 46 ns, SSEN = 1 at 52 ns (the logic's order on a
+fixed schedule, not the logic itself), a 15 ps reference phase step at 172 ns, and the 500 ns
+frequency window to 772 ns. Locked = the sampled phase error settles within 2 ps over the last
+300 ns, the fabric clock is within 20 ppm over the last 500 ns, and OUTSIDE is clear at the end.
+
+LOOP_TABLE
+
+Limits: locked = 1 and at most 20 ppm (`loop_locks`, `loop_frequency`), power at most 36 mW at tt
+(`power`). The static error is the held voltage over the held slope, without mismatch. Each lock
+run is about 91,000 time points at 25 steps a cycle; RV-7's 10 minutes alone on one thread is not
+shown (pending `loop_run_time`). 25 against 50 steps a cycle, tt, N = 30: STEPS_COMPARE
+
+![lock transient](docs/lock.png)
+
+docs/lock.png: VT, the held SP - SN and the phase error at each hold, tt, N = 30, from its loop run.
+
+### Model, detector and logic (five corners)
+
+| figure | limit | tt | ss 125 C | ff -40 C | ss -40 C | ff 125 C | run |
+|---|---|---|---|---|---|---|---|
+| closed-loop -3 dB, N = 30 / 31 (MHz) | 4 - 8 | 5.11 / 5.11 | 3.60 / 3.48 | 5.88 / 5.64 | 6.56 / 6.57 | 3.10 / 3.00 | model, CI |
+| peaking, N = 30 / 31 (dB) | <= 1.5 | 1.18 / 1.19 | 1.17 / 1.17 | 1.22 / 1.24 | 2.14 / 2.20 | 1.63 / 1.66 | model, CI |
+| -3 dB range and worst peaking, lock point forced to VT 0.45 / 0.85 / 1.25 V (DR-5) | 4 - 8, <= 1.5 | 3.65 - 5.14, 1.30 | 2.75 - 3.71, 1.29 | 3.75 - 5.96, 1.52 | 4.82 - 6.75, 2.27 | 2.30 - 3.24, 1.96 | model, CI |
+| fitted \|K_v\| at the lock VT, N = 30 (MHz/V) | printed | 142.8 | 136.5 | 140.2 | 166.6 | 115.3 | model, CI |
+| fitted pump g_m (uA/V) / held slope S (mV/ps) | printed | 113 / 13.7 | 84 / 11.4 | 135 / 15.8 | 142 / 12.5 | 92 / 13.5 | model, CI |
+| cold-start lock, band search included (us) | <= 40 | 19.54 | 19.92 | 19.41 | 19.62 | 19.80 | model (logic in Icarus on the fitted plant), CI |
+| out-of-band flag | 1 | 1 | 1 | 1 | 1 | 0 | model, CI |
+| reference spur (dBc) | <= -40 (-45 stretch) | -77.0 | -77.4 | -77.0 | -74.9 | -77.4 | spur, CI |
+| static phase error, 30 mismatch samples: worst / mean (ps) | <= 5 | 5.78 / 2.45 | 7.80 / 3.06 | 5.13 / 2.17 | 4.51 / 2.10 | 8.90 / 3.25 | spe, CI |
+| static phase error at VT 0.45 / 1.25 V, no mismatch (ps) | <= 5 | 4.1 / 7.4 | 6.6 / 13.3 | 3.3 / 5.6 | 3.0 / 5.3 | 9.0 / 11.5 | spe, CI |
+| jitter, 10 kHz - 78 MHz (ps rms) | <= 1.5 | not built | | | | | pending |
+| logic: tests run / failed; lint warnings; sky130hd cells | 0 failed, 0 warnings | 10 / 0; 0; 864 | | | | | logic, CI |
+
+The model is the z-domain loop at f_ref (`model/loop.py`): held transfer, dead zone, both pumps,
+the filter with the varactor branch stepped exactly over a reference period, fitted at each corner
+to the blocks measured in its own decks (`model/blocks.py`, about 9.5 minutes a corner). The fitted
+plant also drives the logic's cold-start and band-edge tests. The loop gain spreads 2.2 to 1 over
+the five corners: the row misses at ss -40 C (|K_v| 167 - 183 MHz/V) and at the hot corners
+(pump g_m 84 - 92 uA/V, which does not track R) are pending.
+
+### Oscillator (`osc`, `vtload`; five corners, CI run)
+
+| figure | limit | tt | ss 125 C | ff -40 C | ss -40 C | ff 125 C |
+|---|---|---|---|---|---|---|
+| lowest frequency of any band (GHz) | <= 4.65 | 4.421 | 4.251 | 4.549 | 4.421 | 4.388 |
+| highest frequency of any band (GHz) | >= 4.88 | 5.197 | 5.009 | 5.321 | 5.319 | 5.023 |
+| least overlap of adjacent bands (MHz) | >= 20 | 65.3 | 60.3 | 65.9 | 81.2 | 54.0 |
+| least amplitude, any band and VT (V diff pk) | >= 1.0 | 1.139 | 1.017 | 1.197 | 1.029 | 1.259 |
+| least fine range of a band (MHz) | >= 90 | 101.9 | 94.1 | 105.1 | 119.5 | **86.3** |
+| \|K_v\| at VT 0.85 V in the lock band (MHz/V) | 117 - 143 | **144.4** | **143.6** | 140.5 | **172.2** | 122.3 |
+| \|K_v\| spread over VT 0.5 - 1.2 V (%) | <= 20 | 19.7 | 16.9 | **27.0** | **22.3** | 17.5 |
+| vco power (mW) | <= 7.2 at tt | 7.17 | 6.08 | 9.07 | 4.95 | 10.83 |
+| worst bank switch stress (V) | <= 1.98 | 1.87 | 1.79 | 1.94 | 1.81 | 1.92 |
+| R_b pole seen at VT (MHz) | >= 40 | 59.7 | 45.3 | 77.9 | 48.7 | 73.7 |
+
+The osc deck waits 10 ns after the kick for the varactor gates and measures 8 cycles at 51 - 52
+steps a cycle. docs/tuning.png: every band at every corner (osc runs of the design work, before
+the VS decoupling moved |K_v| by about 8 %; the band edges moved by less than 10 MHz).
+
+![tuning curves](docs/tuning.png)
+
+### Blocks (each block's own deck, fed by the bias cell; five corners, CI run)
+
+| figure | limit | worst (corner) | range | bench |
+|---|---|---|---|---|
+| bias starts from a 1 us VDD ramp; start-up / settling (us) | 1; <= 1.5 / 1 | 1; 0.87 / 0.58 | | bias |
+| varactor C-V centre from VMID (mV) | +-20 | 17.0 (ss 125 C) | -16.2 - 17.0 | bias |
+| bias off current (uA); power at tt (mW) | <= 1; <= 0.75 | 0.015 (ff 125 C); 0.70 | | bias |
+| buffer A -3 dB with sampler, dummy and pump pair (GHz) | >= 9.76 | **8.53** (ss 125 C) | 8.53 - 15.0 | bufa |
+| held amplitude, 4.6875 / 4.84375 GHz (V) | 0.38 - 0.42 | 0.381 / **0.378** (ss 125 C) | 0.381 - 0.420 | bufa |
+| held slope at the zero crossing (mV/ps), held values at +-20 ps (tt, mV) | printed | 13.6 at tt | +229 / -268 | bufa |
+| sampler R_on x held-node C (ps) | <= 5 | 4.57 (ss 125 C) | 1.80 - 4.57 | bufa |
+| pulse width (ps); loop settling (ns) | 644 - 756; <= 1000 | 712 (ss -40 C); 429 | 706 - 712 | pulser |
+| pump charge a cycle with SP = SN (fC) | <= 2.1 | 0.77 (ff -40 C) | 0.08 - 0.77 | sscp |
+| charge inside the window / g_m v w at +-80 mV | >= 0.95 | **0.74** / **0.84** (ss -40 C) | 0.74 - 1.08 | sscp |
+| pump g_m at tt (uA/V); GM31 ratio | 115 - 141; 0.90 - 0.92 | 129.4; 0.904 - 0.914 | | sscp |
+| chain divides at the corner's top + 5 %, N = 30 / 31 | +-0.01 | 29.991 (ss 125 C) / 31.001 | | div |
+| chain / buffer B power at tt (mW) | <= 7.4 / 4.0 | 6.92 / 3.88 | | div |
+| OUTSIDE's set point, DZEN = 1 / 0 (ps) | >= 166.7 | 181.6 / 180.6 (ff 125 C) | 181.6 - 316.4 | pfd |
+| dead zone (ps); pump pulse inside it (ps) | <= 350; <= 1 | 318.8 (ss -40 C); 0.003 | | pfd |
+| FLL pump up / down over VT 0.4 - 1.3 V (uA) | 105 - 195 | 112.7 (ss 125 C) - 188.2 (ff -40 C) | | fllcp |
+| FLL settle point with DZEN = 0 (ps); idle leakage (nA) | +-60; <= 2 | -29.0; 0.019 | | fllcp |
+| filter R / C1 / C2 at tt (kOhm / pF / pF); preset settling (ns) | printed; <= 1000 | 4.30 / 90.0 / 1.01; 228 (lvt switches, lpf runs of the final tree) | | lpf |
+| fabric clock /4 at 4.6875 GHz and at the top | 4 +-0.001 | 4.0001 | | outpath |
+| fabric clock duty (%); 20-80 % rise / fall (ps); rails | 45 - 55; <= 150; within 10 % | 53.3; 90.4 / 92.4; 0 % | | outpath |
+| /4 and output buffer power at tt (mW) | <= 5.8 / 2.7 | 4.52 / 1.79 | | outpath |
+| REFB after REF falls; REFBE before it (ps) | 20 - 60; >= 30 | 23.3; 46.6 (ff -40 C) | 23.3 - 48.4; 46.6 - 81.1 | refpath |
+| REF / REFB 20-80 % edges (ps) | <= 50 | 46.0 (ss 125 C) | | refpath |
+
+### Run time
+
+The CI run's sign-off took CI_MIN minutes on 8 cores; its simulations add up to about CORE_MIN
+core-minutes (loop 177, of which four runs hung 40 minutes each in the operating point before the
+fixes of this tree; model 48; spe 27; osc 16; the rest 68) against RV-7's 240. On this tree the
+loop runs take LOOP_MIN minutes each on the shared machine. Both budgets are pending
+(`loop_run_time`, `signoff_core_minutes`).
+
 
 ## Blocks
 
