@@ -193,6 +193,15 @@ Runs: `signoff sim signoff/eupsa.toml BENCH --corner CORNER`, one bench at one c
   tried for at most 240 s; on a loaded machine both timed out at ff, N = 30 ("no setting converged").
   Fix: one setting (gmin = 1e-10, 50 gmin steps, 300 iterations) and no time limit: a failed
   stepping fails the bench.
+- **The loop's operating point failed with the chain's new converter (CI run).** Cause: the
+  converter's self-biased inverters sit at their trip point with very high gain; gmin and source
+  stepping failed at four of six loop runs, and ngspice's transient fallback (10 us by default, an
+  oscillator in the circuit) ran 40 minutes before the runs were stopped. Fix: the converter's DC
+  levels, solved alone at the corner, as .nodeset hints, and the transient fallback bounded to 2 ns,
+  under which true gmin stepping converges at tt and ss. At ff -40 C stepping still fails (with the
+  bias's levels as hints too); the bounded fallback there left the bias starting up and the
+  oscillator started only after 80 ns, so the bench now refuses an operating point not found by
+  stepping: the ff loop rows are pending.
 - **The loop's first hold edges read 20 ps where 30 ps was set.** Cause: the held transfer flattens
   beyond about 18 ps, so the pump slews and the loop pulls in slowly from there. Fix: an initial
   phase error of 15 ps, inside the linear range.
