@@ -56,7 +56,25 @@ fixed schedule, not the logic itself), a 15 ps reference phase step at 172 ns, a
 frequency window to 772 ns. Locked = the sampled phase error settles within 2 ps over the last
 300 ns, the fabric clock is within 20 ppm over the last 500 ns, and OUTSIDE is clear at the end.
 
-LOOP_TABLE
+| corner, N | band | locked | fabric clock error (ppm) | settling, last 300 ns (ps) | static error (ps) | power (mW) | VT at hand-off (V), frequency error there (ppm) | run (min) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 30 | 9 | **1** | 8.1 | 0.17 | 0.43 | 29.53 | 0.869, +65 | 21.0 |
+| tt, 31 | 5 | **1** | 10.2 | 0.70 | 2.87 | 29.28 | 0.924, +75 | 21.8 |
+| ss 125 C, 30 | 5 | 0 | 22.2 | 1.15 | 4.75 | 23.83 | 0.776, -53 | 23.6 |
+| ss 125 C, 31 | 2 | **1** | 17.3 | 1.37 | 6.89 | 23.46 | 0.706, +105 | 21.8 |
+| ff -40 C, 30 | 12 | no run | | | | | | |
+| ff -40 C, 31 | 8 | no run | | | | | | |
+
+ss 125 C, N = 30 settles within 1.15 ps but its phase still drifts through the 500 ns window
+(22.2 ppm against 20): the loop's bandwidth there is 3.5 - 3.6 MHz (model), below the 4 MHz row, and
+the step response and its tail are slow. At ff -40 C the whole loop's operating point is not found
+by gmin or source stepping (the chain's converter and the bias at their high-gain points); ngspice's
+transient fallback leaves the bias starting up, so the bench refuses it: pending, with the cause in
+`notes/failures.md`. In the CI run four of the six loop runs had hung in that fallback (the fixes
+came after it); the figures above are the loop runs of the final tree. OUTSIDE stayed clear through
+every run, and no OUTSIDE was seen during the FLL's DZEN = 0 phase. The first held samples after the
+hand-off read 3 - 8 ps rather than the 15 ps aimed at: the lock run's oscillator runs 50 - 120 ppm
+off the pre-run's, which moves the phase before SSEN.
 
 Limits: locked = 1 and at most 20 ppm (`loop_locks`, `loop_frequency`), power at most 36 mW at tt
 (`power`). The static error is the held voltage over the held slope, without mismatch. Each lock
@@ -142,10 +160,10 @@ the VS decoupling moved |K_v| by about 8 %; the band edges moved by less than 10
 
 ### Run time
 
-The CI run's sign-off took CI_MIN minutes on 8 cores; its simulations add up to about CORE_MIN
+The CI run's sign-off took 48 minutes on 8 cores; its simulations add up to about 336
 core-minutes (loop 177, of which four runs hung 40 minutes each in the operating point before the
 fixes of this tree; model 48; spe 27; osc 16; the rest 68) against RV-7's 240. On this tree the
-loop runs take LOOP_MIN minutes each on the shared machine. Both budgets are pending
+loop runs take 21 - 24 minutes each on the shared machine. Both budgets are pending
 (`loop_run_time`, `signoff_core_minutes`).
 
 
