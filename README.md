@@ -71,7 +71,9 @@ the step response and its tail are slow. At ff -40 C the whole loop's operating 
 by gmin or source stepping (the chain's converter and the bias at their high-gain points); ngspice's
 transient fallback leaves the bias starting up, so the bench refuses it: pending, with the cause in
 `notes/failures.md`. In the CI run four of the six loop runs had hung in that fallback (the fixes
-came after it); the figures above are the loop runs of the final tree. OUTSIDE stayed clear through
+came after it); the figures above are loop runs of this tree (ss 125 C, N = 30 ran before the last
+change to the operating-point handling and to the lpf's preset switches, which are off in the lock
+run; its operating point came from source stepping, which the final bench accepts). OUTSIDE stayed clear through
 every run, and no OUTSIDE was seen during the FLL's DZEN = 0 phase. The first held samples after the
 hand-off read 3 - 8 ps rather than the 15 ps aimed at: the lock run's oscillator runs 50 - 120 ppm
 off the pre-run's, which moves the phase before SSEN.
