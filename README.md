@@ -81,7 +81,11 @@ off the pre-run's, which moves the phase before SSEN.
 Limits: locked = 1 and at most 20 ppm (`loop_locks`, `loop_frequency`), power at most 36 mW at tt
 (`power`). The static error is the held voltage over the held slope, without mismatch. Each lock
 run is about 91,000 time points at 25 steps a cycle; RV-7's 10 minutes alone on one thread is not
-shown (pending `loop_run_time`). 25 against 50 steps a cycle, tt, N = 30: STEPS_COMPARE
+shown (pending `loop_run_time`). The comparison with 50 steps a cycle (RV-8) is not shown: the run at
+50 steps (tt, N = 30, the same cells as the 25-step run of 16:00) had not finished after 88 minutes
+and was stopped; what it had printed shows the frequency warping at 25 steps moves the preset VT by
+about 0.12 V (0.989 V at 50 steps against 0.869 V at 25 for the same target): pending
+`steps_per_cycle_comparison`.
 
 ![lock transient](docs/lock.png)
 
