@@ -17,15 +17,15 @@ ss -40 C / ff 125 C. "The sign-off run" is `signoff run signoff/eupsa.toml` of C
 | RV-2 the held waveform is a flattened sine | the bufa deck prints the held transfer at both frequencies, the held value read under the pump's window with the sscp's input pair on SP/SN: slope at the zero crossing and the values at +-20 ps; the model fits K_d from the slope | `bufa` at five corners; `model` | tt: 13.6 mV/ps at both N, +229 / -268 mV at +-20 ps (asymmetric: the monitor must use both values); 12.2 - 16.2 mV/ps over the corners before the ref_buf change below |
 | RV-2 (found while measuring it) the held value depended on N | at REF's fall the dummy sampler reconnected capacitors holding buffer A's output from T_ref/2 earlier (in phase at N = 30, anti-phase at 31); ref_buf now raises REFB 26 - 53 ps after REF falls and gives the sampler's charge dummies an early REFBE | `refpath`, `bufa` at five corners | N = 30 and 31 held amplitudes within 4 mV (before: 13 - 71 mV apart) |
 | RV-3 no junction capacitance | ad, as, pd, ps on every fet for its w and nf (tools notes' formula); osc, bufa and div re-run; the vco's fixed capacitors re-centred | `osc`, `bufa`, `div` at five corners | bands about 1 % lower before re-centring; coverage rows met at five corners |
-| RV-4 the loop bench skips the frequency-locked step | the lock run follows the logic's order on a fixed schedule in the deck (not the logic itself): VT held at the preset while the tank starts (80 ns), FLL with DZEN = 0 and OUTSIDE watched, DZEN = 1 at 86 ns, SSEN = 1 at 92 ns; `locked` also needs OUTSIDE clear at the end; VT and the frequency error at the hand-off printed | `loop` at tt, ss 125 C, ff -40 C, both N | see the README's loop table |
+| RV-4 the loop bench skips the frequency-locked step | the lock run follows the logic's order on a fixed schedule in the deck (not the logic itself): VT held at the preset while the tank starts (40 ns), FLL with DZEN = 0 and OUTSIDE watched, DZEN = 1 at 46 ns, SSEN = 1 at 52 ns; `locked` also needs OUTSIDE clear at the end; VT and the frequency error at the hand-off printed | `loop` at tt, ss 125 C, ff -40 C, both N | locked at tt (both N) and ss 125 C (N = 31); ss 125 C, N = 30 at 22.2 ppm; ff -40 C: no operating point by stepping. OUTSIDE clear in every run (README's loop table) |
 | RV-5 blocks fail at the two added corners | every project row now runs at five corners; div4_cml hold pairs widened, cml2cmos's mid-rail stages lvt, the chain's converter a cell of its own (cml2cmos_div), pfd_dz's dead zone from a held RC ramp read by a clocked comparator, the vco's tail from a constant-gm and V_GS/R mix | every block deck at five corners | see the README's block tables; open items in `signoff/pending` |
 | RV-6 block decks fed from ideal currents | every block deck instantiates the `bias` cell and feeds each block from the output that feeds it in `eupsa_pll` | every block deck | exposed the pulser (width 452 - 1170 ps on IGM2: now locked to T_ref, 706 - 713 ps) and the FLL pump (112 - 188 uA over the corners, within 105 - 195) |
-| RV-7 the whole-loop run takes an hour | the lock run is only as long as its rows need (792 ns), at 25 steps a cycle, from a settled start (VT, the pulser's loop nodes); the run's minutes printed | `loop` | see the README: each run is still over the 10-minute budget (pending `loop_run_time`) |
+| RV-7 the whole-loop run takes an hour | the lock run is only as long as its rows need (772 ns), at 25 steps a cycle, from a settled start (VT, the pulser's loop nodes); the run's minutes printed | `loop` | see the README: each run is still over the 10-minute budget (pending `loop_run_time`) |
 | RV-8 C2 only in the vco's branch | the lpf has its own C2 = 1 pF; R and C1 re-sized in the z-domain model (R 4.3 kOhm, C1 90 pF) | `lpf`, `model` | C2 1.01 pF at tt; model at tt below |
 | RV-8 the bank's off nodes overstress the switches | off level VDD/2 from a divider instead of VDD | `osc` at five corners, `bank_stress_max_v` | 1.79 - 1.94 V (rating 1.98 V; Release 1: about 2.4 V at ff) |
 | RV-8 the sampler's pfets do not conduct | removed; the switch is a 10 um lvt nfet; the header says only what was measured | `bufa` (`track_tau_ps`) | R_on times the held node's capacitance 1.8 - 4.6 ps (limit 5) |
 | RV-8 the osc deck measures while the varactor gates settle | a 10 ns wait after the kick; the gates' remaining offset printed | `osc` | offset 0.5 - 8.3 mV at the measurement |
-| RV-8 the loop bench's 34 steps a cycle | every deck of the loop bench (band table, pre-run, lock run) uses the same largest step, so the preset is the loop's own; 25 steps a cycle, compared with 50 | `loop --steps 50` at tt, N = 30 | see the README |
+| RV-8 the loop bench's 34 steps a cycle | every deck of the loop bench (band table, pre-run, lock run) uses the same largest step, so the preset is the loop's own; 25 steps a cycle to fit the run time | `model/measure.py loop --steps 50` at tt, N = 30 (not finished) | not shown: the 50-step run was stopped after 88 minutes; its preset VT sat 0.12 V above the 25-step run's (trap's warping): pending `steps_per_cycle_comparison` |
 
 ## Review of the architecture (DR-1 to DR-12)
 
