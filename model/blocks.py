@@ -30,8 +30,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import loop                                    # noqa: E402
-from measure import (F_REF, T_REF, VMID, Run, bits, choose_band, crossings, frequency,  # noqa: E402
-                     osc_instance, preset_vt, read_wrdata, unused_bias_loads)
+from measure import (F_REF, T_REF, VMID, Run, bits, choose_band, crossings,  # noqa: E402
+                     osc_frequencies, preset_vt, read_wrdata)
 
 FINE_VT = (0.40, 0.50, 0.65, 0.80, 0.90, 1.05, 1.20, 1.30)   # pairs about 0.45, 0.85 and 1.25 V
 DR5_VT = (0.45, 0.85, 1.25)      # DR-5: the lock point forced to these VT
@@ -75,35 +75,13 @@ def integrate(t, i, t0, t1):
 
 # ---------------------------------------------------------------- decks
 
-def oscillator_points(run, name, points, t_stop=10e-9, t_meas=5e-9):
-    """f, differential amplitude and common mode of the tank at each (band, VT)."""
-    body = [f"vdd vdd 0 {run.vdd}", osc_instance(0, 0, VMID, run.vdd), unused_bias_loads(0),
-            "ikick0 tp0 tn0 PULSE(0 2m 0 20p 20p 100p 1)",
-            ".options method=trap klu", ".control", "set num_threads=1"]
-    for k, (band, vt) in enumerate(points):
-        for src, bit in zip(["vb0", "vc0", "vd0", "ve0"], bits(band, 4)):
-            body.append(f"alter {src} dc = {run.vdd * bit}")
-        body += [f"alter vt0 dc = {vt}", f"tran {run.t_step} {t_stop} 0 {run.t_step}",
-                 f"wrdata {name}_{k}.txt v(tp0)-v(tn0) v(tp0)+v(tn0)", "destroy all"]
-    body.append(".endc")
-    run.ngspice(name, "\n".join(body))
-    f, amp, cm = [], [], []
-    for k in range(len(points)):
-        t, (vd, vs) = read_wrdata(run.dir / f"{name}_{k}.txt")
-        keep = t >= t_meas
-        f.append(frequency(crossings(t[keep], vd[keep])))
-        amp.append(0.5 * (np.max(vd[keep]) - np.min(vd[keep])))
-        cm.append(0.5 * np.mean(vs[keep]))
-    return np.array(f), np.array(amp), np.array(cm)
-
-
 def measure_bands(run):
     """Band table at VMID, and the fine curves of the bands N = 30 and 31 pick (nearer band)."""
-    f_mid, amp, cm = oscillator_points(run, "mb_bands", [(b, VMID) for b in range(16)])
+    f_mid, amp, cm = osc_frequencies(run, "mb_bands", [(b, VMID) for b in range(16)], t_meas=5e-9)
     out = {"f_mid": f_mid, "amp": amp, "cm": cm, "fine": {}}
     for n in (30, 31):
         band = choose_band(f_mid, n * F_REF)
-        f, a, c = oscillator_points(run, f"mb_fine{n}", [(band, v) for v in FINE_VT])
+        f, a, c = osc_frequencies(run, f"mb_fine{n}", [(band, v) for v in FINE_VT], t_meas=5e-9)
         out["fine"][n] = {"band": band, "f": f, "amp": a, "cm": c}
     return out
 

@@ -267,7 +267,7 @@ def bandwidth_peaking(loop, n=1500):
 
 
 def continuous_bandwidth_peaking(loop, n=4000):
-    """The continuous-time estimate for comparison (model/loop_gain.py, with R_b's pole on the
+    """The continuous-time estimate for comparison (Release 1's estimate, with R_b's pole on the
     oscillator's control): G(s) = K_d Z(s) 2 pi |K_v| / (s (1 + s R_b C_vt)), H = G / (1 + G)."""
     f = np.logspace(4, 9, n)
     s = 2j * math.pi * f

@@ -288,27 +288,29 @@ def unused_bias_loads(tag):
 
 
 def osc_frequencies(run, name, points, t_stop=10e-9, t_meas=4e-9):
-    """Frequency and amplitude of the oscillator (with its bias, coil and buffers) at each
-    (band, VT) point: one instance, its band and VT sources altered between transients."""
-    body = [f"vdd vdd 0 {run.vdd}", osc_instance(0, 0, VMID, run.vdd), unused_bias_loads(0)]
-    body.append("ikick0 tp0 tn0 PULSE(0 2m 0 20p 20p 100p 1)")
-    body += [".options method=trap klu", ".control", "set num_threads=1"]
+    """Frequency, differential amplitude and common mode of the oscillator (with its bias, coil
+    and buffers) at each (band, VT) point: one instance, its band and VT sources altered between
+    transients (the loop bench and the model bench use this one deck)."""
+    body = [f"vdd vdd 0 {run.vdd}", osc_instance(0, 0, VMID, run.vdd), unused_bias_loads(0),
+            "ikick0 tp0 tn0 PULSE(0 2m 0 20p 20p 100p 1)",
+            ".options method=trap klu", ".control", "set num_threads=1"]
     for k, (band, vt) in enumerate(points):
         for src, bit in zip(["vb0", "vc0", "vd0", "ve0"], bits(band, 4)):
             body.append(f"alter {src} dc = {run.vdd * bit}")
         body += [f"alter vt0 dc = {vt}",
                  f"tran {run.t_step} {t_stop} 0 {run.t_step}",
-                 f"wrdata {name}_{k}.txt v(tp0)-v(tn0)",
+                 f"wrdata {name}_{k}.txt v(tp0)-v(tn0) v(tp0)+v(tn0)",
                  "destroy all"]
     body.append(".endc")
     run.ngspice(name, "\n".join(body))
-    freqs, amps = [], []
+    freqs, amps, cms = [], [], []
     for k in range(len(points)):
-        t, (v,) = read_wrdata(run.dir / f"{name}_{k}.txt")
+        t, (vd, vs) = read_wrdata(run.dir / f"{name}_{k}.txt")
         keep = t >= t_meas
-        freqs.append(frequency(crossings(t[keep], v[keep])))
-        amps.append(0.5 * (np.max(v[keep]) - np.min(v[keep])))
-    return np.array(freqs), np.array(amps)
+        freqs.append(frequency(crossings(t[keep], vd[keep])))
+        amps.append(0.5 * (np.max(vd[keep]) - np.min(vd[keep])))
+        cms.append(0.5 * np.mean(vs[keep]))
+    return np.array(freqs), np.array(amps), np.array(cms)
 
 
 def pulser_state(run, t_stop=600e-9):
@@ -443,12 +445,12 @@ def main():
     print(f"steps_per_cycle = {1 / (f_target * run.t_step):.1f}")
 
     # 1. band table at VT = VMID
-    table, amps = osc_frequencies(run, "bands", [(b, VMID) for b in range(BANDS)])
+    table, _, _ = osc_frequencies(run, "bands", [(b, VMID) for b in range(BANDS)])
     for b, f in enumerate(table):
         print(f"band_{b:02d}_ghz = {f / 1e9:.5f}")
     band = choose_band(table, f_target)
     # 2. fine curve in that band, VT preset and K_v there
-    fine, _ = osc_frequencies(run, "fine", [(band, vt) for vt in FINE_VT])
+    fine, _, _ = osc_frequencies(run, "fine", [(band, vt) for vt in FINE_VT])
     vt0, kv = preset_vt(FINE_VT, fine, f_target)
     print(f"band = {band}")
     print(f"vt_preset_v = {vt0:.4f}")

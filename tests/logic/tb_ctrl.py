@@ -10,7 +10,6 @@ the JSON file named by LOGIC_RESULTS.
 """
 import importlib.util
 import json
-import math
 import os
 import pathlib
 import random
