@@ -18,6 +18,8 @@
 //   PRESET     out  VT and C1 tied to VMID
 //   CLR        out  clears and holds pfd_dz's OUTSIDE latch
 //   LOCK       out  the lock bit (STATUS[3]), cleared by OUTSIDE without a clock
+//   FABRIC_EN  out  the fabric clock's gate enable: 1 in LOCKED only, from a flop (the output
+//                   path's clock gate synchronises it and holds CLK_FABRIC low while it is 0)
 //   BUS_ADDR, BUS_WDATA, BUS_WE in, BUS_RDATA out: the register bus (eupsa_regs has the map)
 // Clock domains: CLK_LOGIC (sequencer, registers, synchronisers) and DIV2 (the band counter, both
 // edges). Crossings: the gate and the counter clear go into DIV2 from flops, the gate through two
@@ -44,6 +46,7 @@ module eupsa_ctrl (
     output logic       PRESET,
     output logic       CLR,
     output logic       LOCK,
+    output logic       FABRIC_EN,
     input  logic [3:0] BUS_ADDR,
     input  logic [7:0] BUS_WDATA,
     input  logic       BUS_WE,
@@ -102,6 +105,7 @@ module eupsa_ctrl (
       .cnt_clr     (cnt_clr),
       .gate        (gate),
       .lock        (lock),
+      .fabric_en   (FABRIC_EN),
       .err_band    (err_band),
       .err_timeout (err_timeout),
       .lost_once   (lost_once),

@@ -8,8 +8,9 @@
 // asynchronous) and outside_s (the same through two flops); count (eupsa_band_counter).
 // Outputs: state, band (B3..B0), en, preset, fllen, dzen, ssen, clr (the analog top's control
 // ports, all straight from flops), cnt_clr and gate (to the DIV2-domain counter, flops), lock
-// (the lock bit, cleared asynchronously by OUTSIDE), err_band, err_timeout, lost_once,
-// last_count (the latest window), band_count (the chosen band's count).
+// (the lock bit, cleared asynchronously by OUTSIDE), fabric_en (the fabric clock's gate enable,
+// a flop), err_band, err_timeout, lost_once, last_count (the latest window), band_count (the chosen
+// band's count).
 //
 // SEARCH (DR-2, DR-6): PRESET on, pumps off, CLR held. Code k lowers the frequency as k rises, so
 // the search looks for b, the largest code whose count is at least 512 (at or above the target):
@@ -22,9 +23,14 @@
 // the registered gate falls.
 // FLL: PRESET off, FLLEN on, DZEN = 0. Settled when OUTSIDE stays clear for T_QUIET_FLL (128
 // reference cycles). HANDOFF: DZEN = 1, then SSEN = 1 after T_DZ; LOCKED after T_QUIET_LOCK (256
-// reference cycles) with OUTSIDE clear. One timer, T_TIMEOUT = 12 us, runs from the FLL's start
-// through HANDOFF, so neither can wait forever: on its end the other band of the pair (b or b + 1;
-// 14 or 1 at an end of the range) is tried once, preset first, then ERROR (err_timeout).
+// reference cycles) with OUTSIDE clear. An OUTSIDE in HANDOFF sends it back to the FLL (DZEN = 0),
+// then to a new hand-off: the sampler has taken an oscillator edge a whole period or more from the
+// PFD's zero (the FLL handed off while its phase still rang, more than T_vco / 2 out), a phase
+// that OUTSIDE flags in every cycle while the dead-zone FLL cannot pull it back (pfd_dz's OUTSIDE
+// threshold lies below its dead zone: 181 and 206 ps at ff 125 C, T_vco 201 ps at band 0's top).
+// One timer, T_TIMEOUT = 12 us, runs from the FLL's start through HANDOFF and its returns to the
+// FLL, so none can wait forever: on its end the other band of the pair (b or b + 1; 14 or 1 at an
+// end of the range) is tried once, preset first, then ERROR (err_timeout).
 // OUTSIDE is a latch in pfd_dz: while the latch is armed (CLR = 0) an event seen through the
 // synchroniser restarts the quiet count and pulses CLR to re-arm it; the count waits for CLR to fall.
 // LOCKED: any OUTSIDE -> REACQUIRE (FLL on the same band, VT kept); a second loss, or a REACQUIRE
@@ -32,9 +38,16 @@
 // The lock bit is set in LOCKED and cleared asynchronously by OUTSIDE (second review, case 2):
 // CLK_LOGIC stops with REF, and then only OUTSIDE, which pfd_dz latches from DIV alone, can clear it.
 // Its clear is released only when CLR rises in REACQUIRE, when its D input is already 0.
+// fabric_en (FABRIC_EN): the fabric clock's gate in the output path opens only while it is 1. It
+// rises with the lock bit in LOCKED and falls in the same clock edge as the state leaves LOCKED
+// (REACQUIRE included: the logic cannot tell a phase hit from an oscillator that stopped, when
+// div4_cml runs free at up to 1.87 GHz), and is 0 in every other state and in reset. A flop
+// without the lock bit's asynchronous clear: with REF stopped it holds, while the oscillator runs
+// on in its band (the FLL's DN pulses slow it, so the fabric clock only slows).
 // Budget (cycles of 12.8 ns): BIAS 79, then each trial (48 or 8) + 4 + 256 + 8: 15.7 us to the
 // end of four trials, 19.2 us with band 0's count; then the FLL's settling, 64 quiet cycles and
-// 16 + 128 in HANDOFF (3.5 us in the tests): 19 - 21 us to the lock bit, limit 40 us.
+// 16 + 128 in HANDOFF (3.5 us in the tests): 19 - 21 us to the lock bit, limit 40 us; a return
+// from HANDOFF to the FLL adds about 2.5 us (23.4 - 23.7 us at band 0's edge, ff 125 C's fit).
 module eupsa_seq (
     input  logic        clk,
     input  logic        rst,
@@ -58,6 +71,7 @@ module eupsa_seq (
     output logic        cnt_clr,
     output logic        gate,
     output logic        lock,
+    output logic        fabric_en,
     output logic        err_band,
     output logic        err_timeout,
     output logic        lost_once,
@@ -309,6 +323,16 @@ module eupsa_seq (
               q <= '0;
             end
             if (st == S_HANDOFF && q == T_QUIET_LOCK - 8'd1 && !outside_s && !clr_q) st <= S_LOCKED;
+            // OUTSIDE in HANDOFF: the sampler has taken an oscillator edge a whole period (or
+            // more) from the PFD's zero, or the phase drifted out before SSEN: back to the FLL
+            // with DZEN = 0, which brings the PFD's phase to zero again, then a new hand-off.
+            // The acquisition timer runs on, so this cannot repeat past T_TIMEOUT.
+            if (st == S_HANDOFF && outside_s && !clr_q) begin
+              if (lost_once) st <= S_REACQ;
+              else st <= S_FLL;
+              t <= '0;
+              q <= '0;
+            end
           end
           if (timeout) begin  // lost_once and timeout went to SEARCH above
             if (!retried) begin
@@ -370,4 +394,9 @@ module eupsa_seq (
   always_ff @(posedge clk or posedge lock_clear)
     if (lock_clear) lock <= 1'b0;
     else lock <= stay_locked;
+
+  // ---- the fabric clock's enable: LOCKED only, in step with the state (see the header)
+  always_ff @(posedge clk or posedge rst)
+    if (rst) fabric_en <= 1'b0;
+    else fabric_en <= stay_locked;
 endmodule

@@ -5,8 +5,9 @@ CLK_LOGIC = REF / 2), steps the plant once a reference cycle with the logic's ou
 pfd_dz's OUTSIDE latch (set by the plant's flag, cleared and held low while CLR = 1) and makes
 DIV2 a free clock at f_vco / (2 N), or at a fixed frequency for the count test. Tests: the
 registers, the DR-2 count, the DR-6 band edges, cold starts at N = 30 and 31, REF stopping in
-LOCKED (second review, case 2), N changed in lock, loss of lock, the FLL timeout. Lock times go to
-the JSON file named by LOGIC_RESULTS.
+LOCKED (second review, case 2), N changed in lock, loss of lock, the FLL timeout, a sampler that
+takes the wrong oscillator edge at the hand-off, OUTSIDE that never clears in HANDOFF, and the
+fabric clock's enable. Lock times go to the JSON file named by LOGIC_RESULTS.
 """
 import importlib.util
 import json
@@ -91,6 +92,10 @@ class Harness:
         self.dut, self.f_ref, self.plant, self.f_div2 = dut, f_ref, plant, f_div2
         self.rng = random.Random(seed)
         self.pumps_dead = pumps_dead      # the pumps' enables never reach the plant (timeout test)
+        self.slip_at_ssen = 0             # DIV moved by this many oscillator periods when SSEN rises
+        self.slips = 0                    # slips done
+        self.outside_with_dzen = False    # OUTSIDE set every cycle while DZEN = 1 (a pfd_dz fault)
+        self.ssen_was = 0
         self.alive = True
         self.ref_running = True
         self.latch = 0                    # pfd_dz's OUTSIDE latch
@@ -107,6 +112,16 @@ class Harness:
     def band(self):
         d = self.dut
         return 8 * int(d.B3.value) + 4 * int(d.B2.value) + 2 * int(d.B1.value) + int(d.B0.value)
+
+    def slip(self, periods):
+        """The sampler takes an oscillator edge `periods` away from the PFD's zero: DIV moves by that
+        many oscillator periods while the oscillator's phase at the hold edge stays (model/loop.py's
+        Plant: its next DIV edge's phase; the stand-in: its phase error)."""
+        if hasattr(self.plant, "div_at"):
+            self.plant.div_at += periods
+        else:
+            self.plant.phi += periods / self.f_vco
+        self.slips += 1
 
     async def ref_clock(self):
         """CLK_LOGIC toggles at each rising edge of REF; the plant steps once a REF cycle."""
@@ -129,6 +144,13 @@ class Harness:
                 self.f_vco, outside = self.plant.step(
                     self.band(), int(d.PRESET.value), on and int(d.FLLEN.value), int(d.DZEN.value),
                     on and int(d.SSEN.value), int(d.GM31.value), self.ndiv())
+            ssen = int(d.SSEN.value)
+            if self.slip_at_ssen and ssen and not self.ssen_was and self.plant is not None:
+                self.slip(self.slip_at_ssen)          # once: the first hand-off only
+                self.slip_at_ssen = 0
+            self.ssen_was = ssen
+            if self.outside_with_dzen and int(d.DZEN.value):
+                outside = True
             if self.force_event:
                 outside, self.force_event = True, False
             if int(d.CLR.value):
@@ -241,6 +263,7 @@ async def registers(dut):
     for a, v in resets.items():
         got = await h.read(a)
         check(misses, got == v, f"reset of register {a:#x}: {got:#04x}, expected {v:#04x}")
+    check(misses, int(dut.FABRIC_EN.value) == 0, "FABRIC_EN set after reset")
     # read-write registers: value written -> value read (masked to their bits)
     cases = [(A_NDIV, 0x1F, 0x1F), (A_NDIV, 0x10, 0x10), (A_NDIV, 0xEE, 0x1E), (A_NDIV, 0x1E, 0x1E),
              (A_FBAND, 0x05, 0x05), (A_FBAND, 0xFA, 0x0A), (A_FBAND, 0x0F, 0x0F),
@@ -269,6 +292,9 @@ async def registers(dut):
     outs = [int(getattr(dut, p).value) for p in ("EN", "FLLEN", "DZEN", "SSEN", "PRESET")]
     check(misses, st["state"] == LOCKED and outs == [1, 1, 1, 1, 0],
           f"forced LOCKED: state {STATES[st['state']]}, EN FLLEN DZEN SSEN PRESET = {outs}")
+    # FABRIC_EN follows the lock bit's set condition (enable is 0 here, so both stay 0)
+    check(misses, int(dut.FABRIC_EN.value) == int(dut.LOCK.value) == st["lock"],
+          f"forced LOCKED: FABRIC_EN {int(dut.FABRIC_EN.value)}, LOCK {int(dut.LOCK.value)}")
     await h.write(A_CTRL, 0x00)
     await h.write(A_FBAND, 9)
     await h.write(A_CTRL, 0x03)                     # enable with the forced band: no search
@@ -497,5 +523,149 @@ async def fll_timeout(dut):
           f"pumps dead: {STATES[st['state']]}, timeout flag {st['err_timeout']}, expected ERROR")
     check(misses, abs(second - first) == 1, f"the retry went from band {first} to {second}")
     check(misses, 24.0 <= span <= 24.3, f"ERROR {span:.2f} us after the FLL started, expected 2 x 12 us")
+    await h.stop()
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def handoff_slip(dut):
+    """The sampler takes the oscillator edge one period from the PFD's zero at the hand-off (the
+    model bench's band-edge case at ff 125 C: the FLL handed off at +132 ps while its phase still
+    drifted, and the sampler locked at +201 ps = one period), with pfd_dz's thresholds as fitted
+    there (OUTSIDE from 181 ps, dead zone 206 ps): OUTSIDE fires each cycle, and the dead-zone FLL
+    (7 ps beyond its dead zone at 4.6875 GHz) cannot pull against the sampler. The logic must go
+    back to the FLL (DZEN = 0), hand off again and end LOCKED in the band it chose, within 40 us."""
+    misses = []
+    plant = new_plant(F_REF)
+    if hasattr(plant, "fll"):                       # model/loop.py's Plant
+        plant.fll.dz, plant.fll.t_outside = 206e-12, 181e-12
+    else:                                           # the stand-in: one threshold for both
+        plant.dz = 181e-12
+    h = Harness(dut, plant=plant, seed=11)
+    h.slip_at_ssen = 1
+    await h.start()
+    t0 = await h.cold_start(30)
+    seq, band_fll, t_end, t_done = [], None, t0 + LOCK_LIMIT_US * 1e6, None
+    while now_ps() < t_end:
+        await FallingEdge(dut.CLK_LOGIC)
+        st = await h.status()
+        if not seq or seq[-1] != st["state"]:
+            seq.append(st["state"])
+        if st["state"] == FLL and band_fll is None:
+            band_fll = h.band()
+        if st["state"] in (LOCKED, ERROR):
+            t_done = (now_ps() - t0) / 1e6
+            break
+    names = " -> ".join(STATES[x] for x in seq[seq.index(FLL) if FLL in seq else 0:])
+    dut._log.info("slip of one period at the hand-off: %s; %s after %s us, band %d (FLL on %s)",
+                  names, STATES[st["state"]], f"{t_done:.2f}" if t_done else "none", h.band(), band_fll)
+    check(misses, h.slips == 1, f"the slip was not applied ({h.slips})")
+    check(misses, st["state"] == LOCKED and t_done is not None,
+          f"{STATES[st['state']]} {LOCK_LIMIT_US} us after enable, expected LOCKED")
+    check(misses, h.band() == band_fll, f"locked in band {h.band()}, the search chose {band_fll}")
+    back = any(a == HANDOFF and b in (FLL, REACQ) for a, b in zip(seq, seq[1:]))
+    if hasattr(plant, "div_at"):
+        check(misses, back, f"no return from HANDOFF to the FLL: {names}")
+    await h.stop()
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def handoff_outside_stuck(dut):
+    """OUTSIDE set in every cycle while DZEN = 1 (a pfd_dz or a loop that never settles): the loop
+    must never sit in HANDOFF. Each HANDOFF ends within 16 cycles (back to the FLL); the acquisition
+    timer then tries the other band once and ends in ERROR with the timeout flag, 2 x 12 us after
+    the FLL started, never LOCKED."""
+    misses = []
+    h = Harness(dut, plant=new_plant(F_REF), seed=13)
+    h.outside_with_dzen = True
+    await h.start()
+    await h.cold_start(30)
+    st, t_fll = await h.wait_state([FLL], LOCK_LIMIT_US)
+    first = h.band()
+    run, longest, visits, bands = 0, 0, 0, {first}
+    t_end = now_ps() + 26e6
+    while now_ps() < t_end:
+        await FallingEdge(dut.CLK_LOGIC)
+        st = await h.status()
+        bands.add(h.band())
+        if st["state"] == HANDOFF:
+            visits += run == 0
+            run += 1
+            longest = max(longest, run)
+        else:
+            run = 0
+        if st["state"] in (LOCKED, ERROR):
+            break
+    span = (now_ps() - t_fll) / 1e6 if t_fll else float("nan")
+    dut._log.info("OUTSIDE with DZEN: %d hand-offs, the longest %d cycles; bands %s; %s %.2f us "
+                  "after the FLL started", visits, longest, sorted(bands), STATES[st["state"]], span)
+    check(misses, 0 < longest <= 16, f"a HANDOFF lasted {longest} cycles with OUTSIDE set")
+    check(misses, st["state"] == ERROR and st["err_timeout"] == 1 and st["err_band"] == 0,
+          f"{STATES[st['state']]}, timeout flag {st['err_timeout']}, expected ERROR")
+    check(misses, len(bands) == 2, f"bands tried {sorted(bands)}, expected the pair")
+    check(misses, 24.0 <= span <= 24.3, f"ERROR {span:.2f} us after the FLL started, expected 2 x 12 us")
+    await h.stop()
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def fabric_enable(dut):
+    """FABRIC_EN, the fabric clock's gate (finding fabric_clock_before_lock: div4_cml runs free at up
+    to 1.87 GHz with no input): sampled every logic cycle, it is 1 only in LOCKED; it rises with the
+    lock bit, at most one cycle after LOCKED is entered; it falls in the same edge as the state
+    leaves LOCKED and stays 0 through REACQUIRE, then rises again in LOCKED; 0 after a change of N
+    (SEARCH) and with enable low (OFF)."""
+    misses = []
+    h = Harness(dut, plant=new_plant(F_REF), seed=5)
+    await h.start()
+    bad, late, prev = [], [], None
+
+    async def watch(t_us, until=None):
+        """Sample each falling edge for t_us (or until the state is `until`)."""
+        nonlocal prev
+        t_end = now_ps() + t_us * 1e6
+        while now_ps() < t_end:
+            await FallingEdge(dut.CLK_LOGIC)
+            st = await h.status()
+            fe = int(dut.FABRIC_EN.value)
+            if fe and st["state"] != LOCKED:
+                bad.append(f"FABRIC_EN = 1 in {STATES[st['state']]} at {now_ps() / 1e6:.3f} us")
+            if prev == LOCKED and st["state"] == LOCKED and not fe:
+                late.append(f"FABRIC_EN = 0 a cycle into LOCKED at {now_ps() / 1e6:.3f} us")
+            prev = st["state"]
+            if until is not None and st["state"] == until:
+                return now_ps()
+        return None
+
+    check(misses, int(dut.FABRIC_EN.value) == 0, "FABRIC_EN set after reset")
+    await h.cold_start(30)
+    t_lock = await watch(LOCK_LIMIT_US, until=LOCKED)
+    check(misses, t_lock is not None, "no LOCKED within 40 us")
+    await watch(2.0)
+    check(misses, int(dut.FABRIC_EN.value) == 1, "FABRIC_EN not set 2 us into LOCKED")
+    h.force_event = True                            # loss of lock: REACQUIRE
+    t_reacq = await watch(0.2, until=REACQ)
+    check(misses, t_reacq is not None and int(dut.FABRIC_EN.value) == 0,
+          "no REACQUIRE after OUTSIDE, or FABRIC_EN still set in it")
+    t_relock = await watch(LOCK_LIMIT_US, until=LOCKED)
+    check(misses, t_relock is not None, "no LOCKED after REACQUIRE")
+    await watch(1.0)
+    check(misses, int(dut.FABRIC_EN.value) == 1, "FABRIC_EN not set again in LOCKED")
+    await h.write(A_NDIV, 31)                       # a change of N: SEARCH
+    t_search = await watch(0.2, until=SEARCH)
+    check(misses, t_search is not None and int(dut.FABRIC_EN.value) == 0,
+          "FABRIC_EN set in SEARCH after N changed")
+    t_lock31 = await watch(LOCK_LIMIT_US, until=LOCKED)
+    await watch(0.5)
+    check(misses, t_lock31 is not None and int(dut.FABRIC_EN.value) == 1, "FABRIC_EN not set at N = 31")
+    await h.write(A_CTRL, 0)                        # enable low: OFF
+    t_off = await watch(0.2, until=OFF)
+    check(misses, t_off is not None and int(dut.FABRIC_EN.value) == 0, "FABRIC_EN set with enable low")
+    for what in (bad, late):
+        check(misses, not what, "; ".join(what[:3]) + (f" ({len(what)} in all)" if what else ""))
+    dut._log.info("FABRIC_EN: LOCKED, REACQUIRE (REACQUIRE to LOCKED %.2f us), N 30 -> 31, OFF; "
+                  "%d samples set outside LOCKED, %d late", (t_relock - t_reacq) / 1e6
+                  if t_relock and t_reacq else float("nan"), len(bad), len(late))
     await h.stop()
     assert not misses, "; ".join(misses)

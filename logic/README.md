@@ -30,6 +30,7 @@ Outputs are the control ports of `circuits/eupsa_pll.spice`, inputs its outputs 
 | PRESET | out | VT and C1 tied to VMID |
 | CLR | out | clears and holds pfd_dz's OUTSIDE latch |
 | LOCK | out | the lock bit (STATUS[3]) |
+| FABRIC_EN | out | the fabric clock's gate enable: 1 in LOCKED only (falls as the state leaves LOCKED, REACQUIRE included), from a flop; the output path's gate is not built yet |
 | BUS_ADDR[3:0], BUS_WDATA[7:0], BUS_WE, BUS_RDATA[7:0] | in/out | register bus: writes at CLK_LOGIC's rising edge, reads combinational (valid with the clock stopped) |
 
 ## Registers
@@ -55,7 +56,7 @@ States: 0 OFF, 1 BIAS, 2 SEARCH, 3 FLL, 4 HANDOFF, 5 LOCKED, 6 REACQUIRE, 7 ERRO
 | BIAS | EN | after 79 cycles (1.01 us): SEARCH |
 | SEARCH | EN, PRESET, CLR; B = trial band | 4 binary trials, band 0 counted if none passed; the nearer of b and b + 1; more than 4 counts from 512: ERROR (out of band), else FLL |
 | FLL | EN, FLLEN (DZEN = 0) | OUTSIDE clear for 64 cycles (128 reference cycles): HANDOFF |
-| HANDOFF | EN, FLLEN, DZEN; SSEN after 16 cycles | OUTSIDE clear for 128 cycles (256 reference cycles) with SSEN on: LOCKED |
+| HANDOFF | EN, FLLEN, DZEN; SSEN after 16 cycles | OUTSIDE clear for 128 cycles (256 reference cycles) with SSEN on: LOCKED; an OUTSIDE: back to FLL with DZEN = 0 (REACQUIRE after a loss), the FLL timer running on |
 | LOCKED | EN, FLLEN, DZEN, SSEN; lock bit set | OUTSIDE: REACQUIRE (a second time: SEARCH) |
 | REACQUIRE | as FLL, same band, VT kept | as FLL; its timeout: SEARCH |
 | ERROR | EN, PRESET, CLR | enable low or a new N |
@@ -89,9 +90,9 @@ stand-in in `tests/logic/plant.py` instead.
 
 | figure | value | limit |
 |---|---|---|
-| cocotb tests run / failed | 10 / 0 | failures 0 (`logic_tests`) |
+| cocotb tests run / failed | 13 / 0 | failures 0 (`logic_tests`) |
 | Verilator `--lint-only -Wall` warnings | 0 | 0 |
-| sky130_fd_sc_hd cells after Yosys (tt Liberty) | 864 (159 flops, 8093 um^2) | printed |
+| sky130_fd_sc_hd cells after Yosys (tt Liberty) | 877 (148 flops, 8098 um^2) | printed |
 | cold-start lock time, N = 30 / 31 (model/loop.py) | 19.23 / 19.08 us | 40 us |
 | cold-start lock time, N = 30 / 31 (stand-in plant) | 19.64 / 18.57 us | 40 us |
 | DR-2 counts, d = 0, +-0.5, +-0.85, +-5 %, 3 phases x 4 trials each | all within 512 (1 + d) +- 1 | +- 1 |
@@ -105,10 +106,10 @@ beyond each end band so that its count lands on 515, 516, 517 and 509, 508, 507)
 40 us, by the rule, with the count within 1 of the plant's), `cold_start_n30`, `cold_start_n31`,
 `ref_stop_clears_lock`, `n_change_in_lock`, `loss_of_lock` (REACQUIRE on the same band, then a
 second loss goes to SEARCH), `fll_timeout` (pumps that never reach the loop: the other band once,
-ERROR 24.01 us after the FLL started).
+ERROR 24.01 us after the FLL started), `handoff_slip` (DIV slipped one oscillator period at the first SSEN with ff 125 C's fitted OUTSIDE / dead-zone edges 181 / 206 ps: back to the FLL, LOCKED in the chosen band within 40 us), `handoff_outside_stuck` (OUTSIDE forced whenever DZEN = 1: each HANDOFF ends within 16 cycles, then ERROR with the timeout flag), `fabric_enable` (FABRIC_EN sampled every cycle through cold start, REACQUIRE, a change of N and enable low: never 1 outside LOCKED, never late).
 
 Planted fault `tests/faults/count_by_clk_logic.patch`: the count sampled by CLK_LOGIC. Applied to a
-copy of the tree, the DR-2 test reads 0 - 26 counts for 512 (1 + d), and 9 of the 10 tests fail.
+copy of the tree, the DR-2 test reads 0 - 26 counts for 512 (1 + d), and 12 of the 13 tests fail.
 
 ## Not done here
 
