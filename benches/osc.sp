@@ -14,7 +14,8 @@ osc: vco + coil + buffers A and B + bias; f, amplitude, common mode, K_v, bank s
 * The amplitude still creeps down ~0.4 % between 10 and 35 ns (the bias's VS ladder and the tail settle slowly):
 * the row's margin is meant to hold that.
 * A point whose crossings are not found counts in meas_failures and forces every range figure to fail.
-* VS1..VS3 come from the bias block (replica tracking at each corner); IGM3 (constant-gm) feeds the vco,
+* VS1..VS3 come from the bias block as in eupsa_pll; the vco uses VS2 (replica tracking at each corner) and makes
+* its own slice-1 and slice-3 levels (its header); IGM3 (constant-gm) feeds the vco,
 * IVR1 and IVR2 (V/R) feed buffers A and B, as in eupsa_pll (RV-6).
 
 * ---- include: none (signoff supplies the models and the cells)

@@ -238,3 +238,31 @@ Runs: `signoff sim signoff/eupsa.toml BENCH --corner CORNER`, one bench at one c
 - **The lock bit stayed set for one cycle after the state left LOCKED** (found by n_change_in_lock).
   Cause: its input was the current state. Fix: its input is "stays in LOCKED", so it falls on the
   edge the state leaves.
+- **Hand-off stuck one oscillator period out** (model bench, ff 125 C, band 0's edge). Cause: the
+  FLL handed off while its phase still rang (+132 ps); the sampler took the edge at +201 ps = T_vco,
+  where pfd_dz's OUTSIDE (181 ps) fires but its dead zone (206 ps) stops the FLL, so HANDOFF waited
+  for the 12 us timer and then tried the wrong band. Fix: an OUTSIDE in HANDOFF returns to the FLL
+  with DZEN = 0, under the same timer (tests handoff_slip, handoff_outside_stuck).
+
+## Release 2: the model comparison (model/agreement.py)
+- **The model started from the loop's printed hand-off figures disagreed by 11 - 42 %.** Cause: the
+  loop is still pulling in when the step comes (3 - 6 ps), and freq_error_handoff_ppm averages the
+  10 ns before SSEN while the FLL still moves VT. Fix: the model's start (frequency offset, constant
+  charge a cycle) is estimated from the loop's own samples between the hand-off and the step.
+- **The model's Plant started locked rang +-25 ps every cycle.** Cause: Plant places DIV N cycles
+  after the first REF edge, a near-full-period UP pulse in the first cycle. Fix: the comparison puts
+  DIV on REF's edge (acquire() is not affected: PRESET blocks the FLL there).
+
+## Release 2: the oscillator's K_v over the corners
+- **|K_v| at VT = 0.85 V spread 122 - 172 MHz/V over the corners, and the lowest band's fine range
+  was 86 MHz at ff 125 C.** Cause: the bias's VS1 is clamped at 0.04 - 0.13 V and does not track the
+  lvt threshold, so slice 1 sat about 0.1 V nearer VMID at ss -40 C; with the outer slices inside the
+  swing, |K_v| goes as 1/A, and A spreads 1.03 - 1.30 V (|K_v| A = 176 - 179 once the levels
+  track). Fix: the vco makes slice 1's and slice 3's levels with replica followers on VM-divider taps
+  (VS2 - 0.21 V, VS2 + about 0.43 V), wide enough that VT = 0.85 V lies near both slices' reach;
+  slice 1 is 1.3 x slice 3. Result: 118.9 - 141.6 MHz/V, flat within 2.9 - 12.9 %, fine range at
+  least 91.0 MHz.
+- **An amplitude loop on the tail (not kept).** Cause: a single-ended peak detector on TP/TN against
+  the tank mean plus a VDD fraction compares a peak whose height differs from A/2 (the waveform is
+  asymmetric); its soft transition left A at 0.95 - 1.23 V. Not taken further: holding A would be the
+  root fix (a differential peak detector and an error amplifier settling inside the deck's wait).
