@@ -1,7 +1,9 @@
-sscp: g_m, GM31 ratio, offset, g_m at VT 0.4/1.3 V, leakage and power by DC; charge into VT a cycle against the held SP - SN (real sampler on a 4.6875 GHz sine, PULSE 0.70 ns after each hold edge), its share inside the pulse, and with SP = SN
+sscp: g_m, GM31 ratio, offset, g_m at VT 0.4/1.3 V, leakage, power and g_m R_lpf by DC; charge into VT a cycle against the held SP - SN out to +-300 mV (real sampler on a 4.6875 GHz sine, PULSE 0.70 ns after each hold edge), its share inside the pulse, the linear range, and with SP = SN
 * How. Copy 1 (DC): SP - SN swept +-60 mV about 0.2 V with PULSE high at VT = 0.85 V (g_m, offset,
 * power), with GM31 = 1 (ratio), at VT = 0.4 and 1.3 V (g_m range); PULSE low, VT 0.4 - 1.3 V (leakage
-* into VT, and vd_err_mv, the dummy node's largest distance from VT). Copy 2 (transient): the sampler
+* into VT, and vd_err_mv, the dummy node's largest distance from VT); a copy of the loop filter's R
+* (res_high_po w=1.41 l=17.47, lpf xr1) at 1 V gives rlpf_kohm and gm_r_lpf = g_m R, the product the
+* loop gain follows (kept in step with circuits/lpf.spice by hand). Copy 2 (transient): the sampler
 * tracks an ideal differential sine (common mode 0.2 V, 0.4 V differential peak, 4.6875 GHz = 30 f_ref:
 * the same phase at every hold edge) while REF is high and holds at its fall; PULSE is a source of the
 * pulser's locked width, (7/64) T_ref = 0.70 ns, 150 ps after REF's fall (the pulser's own delay at tt;
@@ -9,12 +11,16 @@ sscp: g_m, GM31 ratio, offset, g_m at VT 0.4/1.3 V, leakage and power by DC; cha
 * runs: the pulser deck judges its width, this deck the pump under the pulse the loop gives it); VT is held at 0.9 V by a source whose current is the charge into VT. One run per sine phase,
 * each integrated over its first reference cycle. The run with the sine's amplitude at 0 holds SP = SN:
 * inject_fc is the magnitude of its charge a cycle (row sscp_injection), inject_signed_fc keeps the sign
-* (positive into VT). The others aim at held SP - SN of -80, -10, +10, +80 mV (a first run finds the
+* (positive into VT). The others aim at held SP - SN of -80, -10, +10, +80 mV and, for the large-signal
+* range, -200, -300, +200, +300 mV (a first run finds the
 * sine's phase at the held zero crossing). tau_ns is PULSE's width at 50 %; window_ns the pump's own
 * window (where its VT and dummy-side gates trade places); q_zero_fc the charge a cycle at the held
 * zero crossing, from the line through the +-10 mV runs. Shares: (q(v) - q(0)) / (g_m v w) at -80 and
 * +80 mV with g_m from copy 1, v the held SP - SN averaged over the window, w the window:
-* q_pulse_ratio_* counts the charge inside the window, q_cycle_ratio_* the whole cycle's. Both copies
+* q_pulse_ratio_* counts the charge inside the window, q_cycle_ratio_* the whole cycle's.
+* linear_range_mv: walking out from 80 mV on each side, the held voltage where the whole cycle's share
+* first leaves 0.9 - 1.1 (a line between the runs either side), the smaller side's; a side inside to
+* its last run reports that run's held voltage (about 290 mV, the deck's reach). Both copies
 * take IB from a `bias` cell of their own (IGM1 to the pump, as in eupsa_pll); the
 * bias cells have their own supply, and the pump's power counts its IB current with the pump.
 
@@ -78,9 +84,12 @@ rt17 r5b 0 30k
 rt18 r6b 0 30k
 rt19 r7b 0 30k
 rt20 ip2 0 30k
+* a copy of the loop filter's R (lpf xr1: res_high_po w=1.41 l=17.47), for g_m R; 1 V across it
+vrl RL 0 1
+xrl RL 0 0 sky130_fd_pr__res_high_po w=1.41 l=17.47
 
 * ---- probes: I(VT) into VT is i(vvt), i(vvt2) (current into the source's + node); IB in vib1
-.save i(vvt) i(vvt2) i(vdd) i(vib1) v(SP) v(CM) v(VDD) v(VT) v(xdut.vd) v(VDD2) v(PULSE2) v(xdut2.on) v(xdut2.onb) v(SP2) v(SN2)
+.save i(vvt) i(vvt2) i(vdd) i(vib1) i(vrl) v(SP) v(CM) v(VDD) v(VT) v(xdut.vd) v(VDD2) v(PULSE2) v(xdut2.on) v(xdut2.onb) v(SP2) v(SN2)
 
 * ---- control
 .control
@@ -94,7 +103,9 @@ let vd = 2*v(sp) - 2*v(cm)
 let g0 = (iv[61] - iv[59])/(vd[61] - vd[59])*1e6
 let off = -iv[60]/(g0*1e-6)*1e3 + vd[60]*1e3
 let pw = -(i(vdd)[60] + i(vib1)[60])*v(vdd)[60]*1e3
+let rl = -1/i(vrl)[60]
 set s_g0 = "$&g0"
+set s_rl = "$&rl"
 set s_off = "$&off"
 set s_pw = "$&pw"
 * GM31 = 1
@@ -145,8 +156,10 @@ if gh > gm_max_uav
   let gm_max_uav = gh
 end
 let power_mw = $s_pw
+let rlpf_kohm = $s_rl/1e3
+let gm_r_lpf = gm_uav*1e-6*$s_rl
 set sgm = "$&gm_uav"
-print gm_uav gm31_ratio offset_mv gm_min_uav gm_max_uav leak_na vd_err_mv power_mw
+print gm_uav gm31_ratio offset_mv gm_min_uav gm_max_uav leak_na vd_err_mv power_mw rlpf_kohm gm_r_lpf
 * ---- transients: one per sine phase; run 0 is the SP = SN run (amplitude 0). Results are kept in a
 * plot of their own (hp), since each tran makes a new current plot.
 setplot new
@@ -155,27 +168,36 @@ let gm = $sgm
 * phases: a first run at -8.44 degrees (near the zero crossing at tt) finds the phase theta0 of the
 * held zero crossing (held = A sin(theta - theta0), A = 0.4 V); four runs then aim at held
 * -80, -10, +10, +80 mV: theta_k = theta0 + asin(v_k / A). Run 7 is that first run (printed too).
-let vaim = vector(5)
+* Runs 8 - 11 aim at -200, -300, +200, +300 mV (large-signal range; runs 1 and 4 give +-80).
+let vaim = vector(12)
 let vaim[1] = -0.08
 let vaim[2] = -0.01
 let vaim[3] = 0.01
 let vaim[4] = 0.08
-let phs = vector(8)
+let vaim[8] = -0.2
+let vaim[9] = -0.3
+let vaim[10] = 0.2
+let vaim[11] = 0.3
+let phs = vector(12)
 let phs[7] = -8.44
-let order = vector(8)
+let order = vector(10)
 let order[1] = 7
 let order[2] = 1
 let order[3] = 2
 let order[4] = 3
 let order[5] = 4
-let held = vector(8)
-let qcyc = vector(8)
-let qpul = vector(8)
-let taus = vector(8)
-let wins = vector(8)
-let okr = unitvec(8)
+let order[6] = 8
+let order[7] = 9
+let order[8] = 10
+let order[9] = 11
+let held = vector(12)
+let qcyc = vector(12)
+let qpul = vector(12)
+let taus = vector(12)
+let wins = vector(12)
+let okr = unitvec(12)
 let j = 0
-while j < 6
+while j < 10
   let k = order[j]
   let a = 0.2
   if k = 0
@@ -188,10 +210,13 @@ while j < 6
     end
     let theta0 = phs[7] - atan(hc/sqrt(1 - hc*hc))*180/pi
     let i6 = 1
-    while i6 < 5
+    while i6 < 12
       let x6 = vaim[i6]/0.4
       let phs[i6] = theta0 + atan(x6/sqrt(1 - x6*x6))*180/pi
       let i6 = i6 + 1
+      if i6 = 5
+        let i6 = 8
+      end
     end
   end
   let ph = phs[k]
@@ -294,8 +319,9 @@ let q_pulse_ratio_pos = 1e9
 let q_pulse_ratio_neg = 1e9
 let q_cycle_ratio_pos = 1e9
 let q_cycle_ratio_neg = 1e9
+let cshare = vector(12)
 let k = 1
-while k < 8
+while k < 12
   let hv = held[k]
   let r1 = (qpul[k] - qp0)/(gm*1e-6*hv*wins[k])
   let r2 = (qcyc[k] - qc0)/(gm*1e-6*hv*wins[k])
@@ -309,7 +335,11 @@ while k < 8
   if k = 3
     let r1 = 1e9
   end
-  if k = 7
+  let cshare[k] = r2
+  if k > 6
+    if k > 7
+      echo "cycle_share_$&k = $&r2"
+    end
     let r1 = 1e9
   end
   if r1 < 1e8
@@ -336,6 +366,55 @@ while k < 8
     let k = 7
   end
 end
+* large-signal range: the cycle's share (q(v) - q_zero)/(g_m v w) at +-80, 200, 300 mV; walking out
+* from 80 mV, the range ends where the share first leaves 0.9 - 1.1, the held voltage there found by a
+* line between the last point inside and the first outside (the share at 0 taken as 1). A side that
+* stays inside to its last run reports that run's held voltage (a lower bound: the deck stops there).
+let linear_range_pos_mv = 0
+let linear_range_neg_mv = 0
+let sides = vector(2)
+let sd = 0
+while sd < 2
+  let pts = vector(3)
+  let pts[0] = 1
+  let pts[1] = 8
+  let pts[2] = 9
+  if sd = 1
+    let pts[0] = 4
+    let pts[1] = 10
+    let pts[2] = 11
+  end
+  let vin = 0
+  let rin = 1
+  let rng = -1
+  let ip = 0
+  while ip < 3
+    let kp = pts[ip]
+    let va = abs(held[kp])
+    let ra = cshare[kp]
+    if rng < 0
+      if abs(ra - 1) > 0.1
+        let lim = 0.9
+        if ra > 1.1
+          let lim = 1.1
+        end
+        let rng = vin + (va - vin)*(lim - rin)/(ra - rin)
+      else
+        let vin = va
+        let rin = ra
+      end
+    end
+    let ip = ip + 1
+  end
+  if rng < 0
+    let rng = vin
+  end
+  let sides[sd] = rng*1e3
+  let sd = sd + 1
+end
+let linear_range_neg_mv = sides[0]
+let linear_range_pos_mv = sides[1]
+let linear_range_mv = vecmin(sides)
 * a failed measure, or no held voltage of one sign, voids the figures (shares -1, injection 1000 fC)
 if q_pulse_ratio_pos > 1e8
   let ok = 0
@@ -348,10 +427,14 @@ if ok = 0
   let q_pulse_ratio_neg = -1
   let q_cycle_ratio_pos = -1
   let q_cycle_ratio_neg = -1
+  let linear_range_mv = 0
+  let linear_range_pos_mv = 0
+  let linear_range_neg_mv = 0
   let inject_fc = 1e3
   echo "a transient measure failed: figures voided"
 end
 print tau_ns window_ns inject_fc inject_signed_fc inject_mv held0_mv q_zero_fc
 print q_pulse_ratio_pos q_pulse_ratio_neg q_cycle_ratio_pos q_cycle_ratio_neg
+print linear_range_mv linear_range_pos_mv linear_range_neg_mv
 .endc
 .end

@@ -21,6 +21,7 @@ Then model_figures(run) fits model/loop.py and returns the figures:
 Usage (outside signoff, tt): python3 model/blocks.py [--ndiv 30]
 """
 import argparse
+import json
 import math
 import pathlib
 import sys
@@ -565,6 +566,72 @@ def model_figures(run, fit=None):
         "model_minutes": fit["minutes"]["total"],
     })
     return out
+
+
+# ---------------------------------------------------------------- the fit as JSON, its drift
+
+FITS = pathlib.Path(__file__).resolve().parent / "fits"     # model/fits/CORNER.json, committed
+
+
+def fit_json(fit, generated=None):
+    """fit_model's dict as JSON text: arrays as lists, N's keys as "30" / "31"; generated, when
+    given, goes first as the key "generated" (the committed copy's header line)."""
+    def plain(x):
+        if isinstance(x, dict):
+            return {str(k): plain(v) for k, v in x.items()}
+        if isinstance(x, (np.ndarray, list, tuple)):
+            return [plain(v) for v in x]
+        if isinstance(x, np.integer):
+            return int(x)
+        if isinstance(x, np.floating):
+            return float(x)
+        return x
+    out = {"generated": generated} if generated else {}
+    out.update(plain(fit))
+    return json.dumps(out, indent=1) + "\n"
+
+
+def fit_from_json(text):
+    """fit_json's text back to fit_model's dict: "30" / "31" keys to ints, lists to arrays; the
+    "generated" header is dropped."""
+    def back(x):
+        if isinstance(x, dict):
+            return {(int(k) if k.isdigit() else k): back(v) for k, v in x.items() if k != "generated"}
+        if isinstance(x, list):
+            return np.array(x, float)
+        return x
+    return back(json.loads(text))
+
+
+def committed_fit(corner):
+    """The committed fit of a corner (model/fits/CORNER.json), or None when there is none."""
+    path = FITS / f"{corner}.json"
+    return fit_from_json(path.read_text()) if path.exists() else None
+
+
+def step_values(fit):
+    """The values the phase-step response depends on, by name: at each N's lock point (the fine
+    curve's preset VT) the pump's g_m (GM31 in at N = 31), the held slope S and the held
+    transfer's peak (where it flattens: the slew limit), |K_v|, C_vt and R_b; and tau, R, C1, C2."""
+    out = {"tau": fit["pulser"]["tau"], "r": fit["lpf"]["r"], "c1": fit["lpf"]["c1"],
+           "c2": fit["lpf"]["c2"]}
+    for n in (30, 31):
+        fine = fit["bands"]["fine"][n]
+        vt_lock, _ = preset_vt(FINE_VT, fine["f"], n * F_REF)
+        lp = linear_loop(fit, n, vt_lock)
+        out.update({f"g_m_n{n}": lp.g_m, f"slope_n{n}": lp.slope, f"kv_n{n}": lp.kv,
+                    f"held_peak_n{n}": float(np.max(np.abs(fit["held"][n]["v"]))),
+                    f"c_vt_n{n}": lp.filt.c_vt, f"r_b_n{n}": lp.filt.r_b})
+    return out
+
+
+def fit_drift(fresh, committed):
+    """Largest relative change of step_values between two fits, |fresh - committed| / |committed|
+    (%), and the name of the value where it lies."""
+    a, b = step_values(fresh), step_values(committed)
+    drift = {k: 100 * abs(a[k] - b[k]) / abs(b[k]) for k in a}
+    worst = max(drift, key=drift.get)
+    return drift[worst], worst, a[worst], b[worst]
 
 
 def main():

@@ -13,6 +13,9 @@ Steps, each a fresh simulation (benches share no results and keep no cache):
      VT = VMID: f(band). The band is the one nearest the target f = N f_ref, as the logic's
      search picks the nearer band (DR-6).
   2. fine curve: the chosen band at several VT: the VT preset by interpolation, K_v there.
+  2a. starting state (start_state): no DC operating point of the whole loop; the bias and pulser
+     settled in their own deck, the oscillator's DC point, the rest brought up in a 20 ns start
+     deck; the pre-run and the lock run start from it (.ic, uic).
   3. pre-run: the whole loop with both pumps off and VT held by its initial condition: the
      divider's edges and buffer A's zero crossings near T_SS fix the reference's phase, so that
      REF's rising edge lands within T_vco/2 of DIV's (inside the dead zone) and REF's falling
@@ -21,11 +24,14 @@ Steps, each a fresh simulation (benches share no results and keep no cache):
      from T_FLL, DZEN = 1 at T_DZ, the sampler's pump at T_SS: the logic's sequence, not the logic
      itself), a 15 ps reference phase step once locked, then the 500 ns frequency window. Figures
      from its waveforms: sampled phase error, fabric-clock frequency, OUTSIDE, supply power.
-Every deck of the bench uses the same largest time step, T_vco / STEPS_PER_CYCLE.
+Every deck of the bench uses the same largest time step, T_vco / STEPS_PER_CYCLE, but the start
+deck (nothing measured: four times it). cpu_*_minutes: each deck's ngspice CPU time (user +
+system), cpu_minutes their sum: the run's cost alone on one thread (RV-7).
 """
 import argparse
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 import time
@@ -50,6 +56,7 @@ PHASE0 = 15e-12             # initial phase error given to the sampler at its ha
 # PFD, no dead zone) while OUTSIDE is watched (CLR falls at T_FLL); DZEN rises at T_DZ, then the
 # sampler's pump (SSEN) at T_SS. OUTSIDE is a latch: set once after T_FLL, it stays set to the end
 # of the run, and then the run is not locked.
+T_START = 20e-9             # the start deck's length: the blocks come up around the bias, s
 T_HOLD = 40e-9              # VT released by the bench, s
 T_FLL = T_HOLD              # FLL on, DZEN = 0, OUTSIDE watched, s
 T_DZ = 46e-9                # DZEN = 1, s
@@ -191,6 +198,7 @@ class Run:
     def __init__(self, ndiv, steps=STEPS_PER_CYCLE):
         self.ndiv = ndiv
         self.steps = steps
+        self.cpu = {}                     # ngspice CPU seconds by deck name
         # largest time step: T_vco / steps at the target frequency, rounded down to 0.01 ps
         self.t_step = np.floor(1.0 / (ndiv * F_REF * steps) * 1e14) / 1e14
         self.dir = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / f"n{ndiv}")
@@ -219,8 +227,13 @@ class Run:
         deck = self.dir / f"{name}.sp"
         deck.write_text(f"* EUPSA loop bench: {name}\n{self.header}\n{self.cells}\n"
                         f".include {ROOT}/circuits/eupsa_pll.spice\n{body}\n.end\n")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir,
                               capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        # CPU time of this deck's ngspice (user + system): the run's cost alone on one thread
+        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        self.cpu[name] = self.cpu.get(name, 0.0) + cpu
         log = proc.stdout + proc.stderr
         (self.dir / f"{name}.log").write_text(log)
         return proc.returncode, log
@@ -233,27 +246,6 @@ class Run:
         if code != 0 or bad:
             sys.stdout.write(log[-3000:])
             raise RuntimeError(f"ngspice failed in {name}: {bad[:3]}")
-
-
-# The operating-point setting of every loop deck: gmin = 1e-10 (0.1 nA a volt on each junction,
-# far below the loop's currents) with 50 gmin steps and 300 iterations lets stepping converge at
-# every corner; with the default gmin it failed at ff and ngspice's transient-operating-point
-# fallback ran for over 20 minutes. One fixed setting, no time limit: the trial below runs the
-# deck for one time step and fails the bench unless gmin or source stepping found the operating
-# point: ngspice's transient fallback, bounded in the decks to 2 ns, leaves the bias in its start-up
-# (at ff -40 C the oscillator then started only after 80 ns, and the pre-run read nonsense).
-OP_SETTING = "gmin=1e-10 gminsteps=50 itl1=300"
-
-
-def choose_op(run, deck):
-    """Check that OP_SETTING's operating point converges by gmin or source stepping, on
-    deck(op_extra, t_stop) run for one time step (so .ic applies as in the real run); returns
-    (0, OP_SETTING)."""
-    code, log = run.run_deck("op0", deck(OP_SETTING, run.t_step))
-    if code != 0 or "rror" in log or "Transient op started" in log:
-        sys.stdout.write(log[-3000:])
-        raise RuntimeError("the loop's operating point did not converge by stepping")
-    return 0, OP_SETTING
 
 
 def bits(value, width):
@@ -313,10 +305,18 @@ def osc_frequencies(run, name, points, t_stop=10e-9, t_meas=4e-9):
     return np.array(freqs), np.array(amps), np.array(cms)
 
 
-def pulser_state(run, t_stop=600e-9):
-    """The pulser's width loop settles in 0.17 - 0.43 us from its start-up state (pulser bench),
-    longer than the lock run's start: this deck (bias, ref_buf and pulser at the corner) runs it
-    to t_stop and returns its two loop nodes, VC and A, for the loop decks' .ic (a settled start)."""
+BIAS_PORTS = {"g1": "igm1", "g2": "igm2", "g3": "igm3", "g4": "igm4", "vmid": "vmid",
+              "s1": "vs1", "s2": "vs2", "s3": "vs3", **{f"r{k}": f"ivr{k}" for k in range(1, 8)}}
+
+
+def settled_state(run, t_stop=600e-9):
+    """The bias's and the pulser's settled state: this deck (bias, ref_buf and pulser at the
+    corner, the bias's other outputs into diode loads) run to t_stop; its last node voltages, named
+    as in the loop (the bias's internal nodes and outputs, the pulser's loop nodes VC and A).
+    The pulser's width loop settles in 0.17 - 0.43 us from its start-up state (pulser bench), the
+    bias's own start-up takes 15 ns at ff -40 C, VMID (Thevenin 22 kOhm into the replica's gate)
+    about 20 ns and VS1..VS3 (10 pF in the vco, 76 kOhm ladder) 0.76 us: all longer than the
+    lock run's start, so the loop decks start from these values (start_state)."""
     body = [f"vdd vdd 0 {run.vdd}",
             f"vref refin 0 PULSE(0 {run.vdd} 1n 50p 50p {T_REF / 2 - 50e-12} {T_REF})",
             "xbias vdd 0 vdd g1 g2 g3 g4 r1 r2 r3 r4 r5 r6 r7 vmid s1 s2 s3 bias",
@@ -324,55 +324,56 @@ def pulser_state(run, t_stop=600e-9):
             "xpul vdd 0 rclk pulse g2 pulser",
             "cpl pulse 0 10f",
             ".options method=trap klu",
-            ".control", "set num_threads=1",
-            f"tran 20p {t_stop} 0 20p",
-            "let vc_end = v(xpul.vc)[length(v(xpul.vc)) - 1]",
-            "let a_end = v(xpul.a)[length(v(xpul.a)) - 1]",
-            "echo \"pulser_vc = $&vc_end\"", "echo \"pulser_a = $&a_end\"", ".endc"]
+            ".control", "set num_threads=1", "set filetype=ascii",
+            f"tran 20p {t_stop} {t_stop - 60e-12:.6e} 20p",
+            "write settled.raw", ".endc"]
     for k, node in enumerate(["g1", "g3", "g4", "r1", "r2", "r3", "r4", "r5", "r6", "r7"]):
         body.append(f"xdl{k} {node} {node} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58")
     run.ngspice("pulser", "\n".join(body))
-    log = (run.dir / "pulser.log").read_text()
-    vals = {}
-    for line in log.splitlines():
-        if line.startswith("pulser_vc =") or line.startswith("pulser_a ="):
-            key, val = line.split("=")
-            vals[key.strip()] = float(val)
-    if len(vals) != 2:
-        raise RuntimeError("the pulser deck printed no settled state")
-    return vals["pulser_vc"], vals["pulser_a"]
+    names, (kinds, values) = read_raw_last(run.dir / "settled.raw")
+    state = {}
+    for name, kind, value in zip(names, kinds, values):
+        name = name[2:-1] if name.startswith("v(") else name
+        if kind != "voltage" or "#" in name:
+            continue
+        if name.startswith("xbias.") or name in ("xpul.vc", "xpul.a"):
+            state["xpll." + name] = value
+        elif name in BIAS_PORTS:
+            state["xpll." + BIAS_PORTS[name]] = value
+    for node in ("xpll.xpul.vc", "xpll.xpul.a", "xpll.vmid", "xpll.vs1", "xpll.xbias.vp"):
+        if node not in state:
+            raise RuntimeError(f"the pulser deck wrote no {node}")
+    return state
 
 
-def converter_state(run):
-    """The divider chain's converter (cml2cmos_div: AC-coupled self-biased inverters, gain at its
-    trip point very high) made gmin and source stepping fail on the whole loop at most corners, and
-    ngspice's transient fallback then ran for over 30 minutes (an oscillator in it). Its internal DC
-    levels do not depend on its inputs (AC-coupled), so this deck solves the cell alone at the corner
-    and the loop decks take its levels as .nodeset hints: stepping then converges (ss 125 C, N = 30:
-    25 s)."""
-    body = "\n".join([f"vdd vdd 0 {run.vdd}", f"vip inp 0 {run.vdd - 0.3}", f"vin inn 0 {run.vdd - 0.3}",
-                      "x1 vdd 0 inp inn out ib cml2cmos_div", "rib ib 0 30k",
-                      f".options {OP_SETTING}", ".control", "set num_threads=1", "op",
-                      "print v(x1.a) v(x1.oa) v(x1.a2) v(x1.oa2) v(out)", ".endc"])
-    run.ngspice("converter", body)
-    vals = {}
-    for line in (run.dir / "converter.log").read_text().splitlines():
-        for node in ("x1.a", "x1.oa", "x1.a2", "x1.oa2", "out"):
-            if line.strip().startswith(f"v({node}) ="):
-                vals[node] = float(line.split("=")[1])
-    if len(vals) != 5:
-        raise RuntimeError("the converter's operating point printed no levels")
-    return (f".nodeset v(xpll.xc2c.a)={vals['x1.a']:.4f} v(xpll.xc2c.oa)={vals['x1.oa']:.4f} "
-            f"v(xpll.xc2c.a2)={vals['x1.a2']:.4f} v(xpll.xc2c.oa2)={vals['x1.oa2']:.4f} "
-            f"v(xpll.ck2)={vals['out']:.4f}")
+def read_raw_last(path):
+    """An ascii ngspice raw file: variable names, their kinds and the last point's values."""
+    text = path.read_text().splitlines()
+    nvar = int(next(l for l in text if l.startswith("No. Variables:")).split(":")[1])
+    k = text.index("Variables:")
+    names, kinds = [], []
+    for line in text[k + 1:k + 1 + nvar]:
+        words = line.split()
+        names.append(words[1])
+        kinds.append(words[2])
+    words = " ".join(text[text.index("Values:") + 1:]).split()
+    npts = len(words) // (nvar + 1)
+    if npts < 1:
+        raise RuntimeError(f"{path}: no values")
+    last = words[(npts - 1) * (nvar + 1) + 1:npts * (nvar + 1)]
+    return names, (kinds, [float(w) for w in last])
 
 
-def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, op_extra="", pulser=None, hints=""):
+def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, state, start=False):
     """The whole loop: eupsa_pll with the band, N, VT's initial condition and REF; with pumps_on
     the hand-off schedule (T_HOLD, T_FLL, T_DZ, T_SS) and the reference phase step at T_PHSTEP;
-    without, VT stays held at vt0 for the whole run (the pre-run)."""
+    without, VT stays held at vt0 for the whole run (the pre-run). It starts from state (.ic, uic:
+    no DC operating point is solved) with VT and C1's plate at vt0, and the tank from a kick.
+    start: the start deck instead (start_state): state holds the supplies and control levels and
+    the bias's and the pulser's settled nodes, REF stays low, no kick, and the deck writes its
+    last time points."""
     t_hold = T_HOLD if pumps_on else t_stop + 1e-9
-    hold = (f"{vt0:.4f}" if pumps_on else
+    hold = (f"{vt0:.4f}" if pumps_on or start else
             f"PWL(0 {vt0:.4f} {T_PRE:.4e} {vt0:.4f} {T_PRE + 100e-12:.4e} {vt0 + DV_PRE:.4f})")
     n = run.ndiv
     p = bits(n - 16, 4)                   # P3 P2 P1 P0
@@ -383,7 +384,9 @@ def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, op_extra="", pulser=N
     ssen = rise_at(T_SS) if pumps_on else "0"
     dzen = rise_at(T_DZ) if pumps_on else "0"
     gm31 = vdd if n == 31 else 0
-    ref = ref_pwl(vdd, ref_delay, t_stop, T_PHSTEP if pumps_on else None, PHSTEP)
+    ref = "0" if start else ref_pwl(vdd, ref_delay, t_stop, T_PHSTEP if pumps_on else None, PHSTEP)
+    clr = (f"{vdd}" if start or not pumps_on else
+           f"PWL(0 {vdd} {T_FLL:.4e} {vdd} {T_FLL + 100e-12:.4e} 0)")
     lines = [f"vdd vdd 0 {vdd}", f"vref refin 0 {ref}"]
     for name, val in zip(["b3", "b2", "b1", "b0"], bits(band, 4)):
         lines.append(f"v{name} {name} 0 {vdd * val}")
@@ -392,24 +395,41 @@ def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, op_extra="", pulser=N
     lines += [f"ven en 0 {vdd}", f"vssen ssen 0 {ssen}", f"vfllen fllen 0 {fllen}",
               f"vdzen dzen 0 {dzen}", f"vgm31 gm31 0 {gm31}", "vpreset preset 0 0",
               "* CLR holds OUTSIDE clear while the chain starts; from T_FLL OUTSIDE is watched",
-              f"vclr clr 0 PWL(0 {vdd} {T_FLL:.4e} {vdd} {T_FLL + 100e-12:.4e} 0)",
+              f"vclr clr 0 {clr}",
               "xpll vdd 0 refin clk en b3 b2 b1 b0 p3 p2 p1 p0 fllen dzen ssen gm31 preset clr "
               "outside clkl div2 eupsa_pll",
               "* fabric clock load (the specification's 200 fF)",
               "cload clk 0 200f",
-              f".ic v(xpll.vt)={vt0:.4f} v(xpll.xlpf.n1)={vt0:.4f}",
-              (f".ic v(xpll.xpul.vc)={pulser[0]:.4f} v(xpll.xpul.a)={pulser[1]:.4f}"
-               if pulser else ""),
-              hints,
-              "* the bench's hold: VT and C1's plate tied to the preset until T_HOLD (a settled start)",
+              "* the starting state (.ic with uic; the sources' own nodes too, so that no capacitor",
+              "* sees a step at t = 0), VT and C1's plate at the preset"]
+    ic = {**state, "xpll.vt": vt0, "xpll.xlpf.n1": vt0, "vhold": vt0}
+    words = [f"v({k})={v:.6g}" for k, v in ic.items()]
+    lines += [".ic " + " ".join(words[k:k + 6]) for k in range(0, len(words), 6)]
+    lines += ["* the bench's hold: VT and C1's plate tied to the preset until T_HOLD (a settled start)",
               f"vhold vhold 0 {hold}",
               f"vhctl hctl 0 PWL(0 1 {t_hold:.4e} 1 {t_hold + 100e-12:.4e} 0)",
               "shold1 vhold xpll.vt hctl 0 swhold",
               "shold2 vhold xpll.xlpf.n1 hctl 0 swhold",
-              ".model swhold sw(vt=0.5 vh=0.1 ron=10 roff=1e12)",
-              "* a 0.2 pC differential kick starts the tank (an .ic on the tank hangs this ngspice)",
+              ".model swhold sw(vt=0.5 vh=0.1 ron=10 roff=1e12)"]
+    if start:
+        lines += ["* the tank held at rest (a bench switch across it): it starts in the loop decks from",
+                  "* their kick, and its swing does not push charge into VS1..VS3 here",
+                  "stank xpll.tp xpll.tn hctl 0 swhold",
+                  ".options method=trap klu", f"""
+.control
+set num_threads=1
+set filetype=ascii
+* the blocks come up around the started bias; nothing is measured on the way, so the step is
+* four times the bench's; the last points written
+tran {4 * run.t_step:.4e} {t_stop} {t_stop - 12 * run.t_step:.6e} {4 * run.t_step:.4e} uic
+write start.raw
+rusage all
+.endc
+"""]
+        return "\n".join(lines)
+    lines += ["* a 0.2 pC differential kick starts the tank (an .ic on the tank hangs this ngspice)",
               "ikick xpll.tp xpll.tn PULSE(0 2m 0 20p 20p 100p 1)",
-              f".options method=trap klu {op_extra}".rstrip()]
+              ".options method=trap klu"]
     vecs = ["v(xpll.vt)", "v(xpll.sp)-v(xpll.sn)", "v(xpll.rclk)", "v(clk)", "i(vdd)",
             "v(xpll.ap)-v(xpll.an)", "v(xpll.div)", "v(outside)"]
     lines.append(".save v(xpll.vt) v(xpll.sp) v(xpll.sn) v(xpll.rclk) v(clk) i(vdd) v(xpll.ap)"
@@ -417,15 +437,79 @@ def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, op_extra="", pulser=N
     lines.append(f"""
 .control
 set num_threads=1
-* ngspice's transient operating point, bounded to 2 ns in 10 ps steps (its default, 10 us,
-* ran for over 30 minutes when stepping failed): with it the op converges by true gmin stepping
-optran 1 1 1 10p 2n 0
-tran {run.t_step} {t_stop} 0 {run.t_step}
+* from the powered-up state (.ic, uic): no DC operating point is solved
+tran {run.t_step} {t_stop} 0 {run.t_step} uic
 wrdata wave.txt {' '.join(vecs)}
 rusage all
 .endc
 """)
     return "\n".join(lines)
+
+
+def vco_dc_state(run, band, vt0):
+    """The oscillator's DC operating point in the band at vt0: the band table's instance (bias,
+    vco, coil, both buffers; its DC point converges at every corner) solved by `op`; its nodes
+    renamed to the loop's. The vco's slow nodes (the tail mirror's gate on 0.8 pF, its V_GS/R
+    loop, the bank's off level VM on 0.2 pF through 200 kOhm: tens of ns) start the loop there."""
+    body = [f"vdd vdd 0 {run.vdd}", osc_instance(0, band, vt0, run.vdd), unused_bias_loads(0),
+            ".options method=trap klu", ".control", "set num_threads=1", "set filetype=ascii",
+            "op", "write vcodc.raw", ".endc"]
+    run.ngspice("vcodc", "\n".join(body))
+    names, (kinds, values) = read_raw_last(run.dir / "vcodc.raw")
+    rename = {"xvco0.": "xpll.xvco.", "xba0.": "xpll.xbufa.", "xbb0.": "xpll.xbufb.",
+              "xcoil0.": "xpll.xcoil."}
+    ports = {"tp0": "xpll.tp", "tn0": "xpll.tn", "ap0": "xpll.ap", "an0": "xpll.an",
+             "bp0": "xpll.bp", "bn0": "xpll.bn"}
+    state = {}
+    for name, kind, value in zip(names, kinds, values):
+        name = name[2:-1] if name.startswith("v(") else name
+        if kind != "voltage" or "#" in name:
+            continue
+        for old, new in rename.items():
+            if name.startswith(old):
+                state[new + name[len(old):]] = value
+        if name in ports:
+            state[ports[name]] = value
+    if "xpll.xvco.pb" not in state:
+        raise RuntimeError("the oscillator's DC point wrote no xvco.pb")
+    return state
+
+
+def start_state(run, band, vt0, settled):
+    """The loop decks' starting state. The whole loop's DC operating point is not solved: gmin
+    and source stepping fail on it at ff -40 C (the matrix goes singular; the free-running CML
+    dividers and the converter's high-gain trip points), and ngspice's transient fallback left
+    the bias in its start-up (the pre-run then read a K_v of 3682 MHz/V). Instead each part comes
+    from where it converges: the bias's and the pulser's settled nodes (settled_state), the
+    oscillator's and its buffers' DC point (vco_dc_state), the sources' levels; every other node
+    starts at zero (uic) in the start deck (loop_deck with start), which runs T_START while the
+    dividers, sampler, pumps and filter come up around them, the tank held at rest. Returns its
+    last node voltages (device-internal nodes left out), with VMID and VS1..VS3 (20 ns, 0.76 us)
+    and the pulser's VC and A (its width loop drifts while REF is low here: A fell from 0.18 to
+    0.04 V at tt, and the loop then pulled in with a slow tail) put back at their settled
+    values; the bias must still be at its settled state, else the run fails."""
+    n = run.ndiv
+    levels = {"vdd": run.vdd, "en": run.vdd, "clr": run.vdd, "gm31": run.vdd if n == 31 else 0.0,
+              "refin": 0.0, "ssen": 0.0, "fllen": 0.0, "dzen": 0.0, "preset": 0.0}
+    for name, val in zip(["b3", "b2", "b1", "b0", "p3", "p2", "p1", "p0"],
+                         bits(band, 4) + bits(n - 16, 4)):
+        levels[name] = run.vdd * val
+    run.ngspice("start", loop_deck(run, band, vt0, 0.0, T_START, False,
+                                   {**levels, **vco_dc_state(run, band, vt0), **settled},
+                                   start=True))
+    names, (kinds, values) = read_raw_last(run.dir / "start.raw")
+    state = {}
+    for name, kind, value in zip(names, kinds, values):
+        name = name[2:-1] if name.startswith("v(") else name
+        if kind == "voltage" and "#" not in name and name != "hctl":   # hctl: a switch's
+            state[name] = value                    # control alone, no matrix element for .ic
+    for node in ("xpll.xbias.vp", "xpll.xbias.vn", "xpll.vmid", "xpll.vs2"):   # not its loads
+        if abs(state.get(node, 99) - settled[node]) > 0.02:
+            raise RuntimeError(f"the bias left its settled state in the start deck: {node} "
+                               f"{state.get(node)} V against {settled[node]:.4f} V")
+    for node in ("xpll.vmid", "xpll.vs1", "xpll.vs2", "xpll.vs3", "xpll.xpul.vc", "xpll.xpul.a"):
+        state[node] = settled[node]       # the slow nodes (20 ns, 0.76 us; the pulser's width
+    return state                          # loop drifts with REF low in the start deck)
 
 
 def main():
@@ -462,15 +546,12 @@ def main():
     #    the target by the loop's own K_v (the FLL's settled state), and the buffer delay, DIV's
     #    edges and buffer A's zero crossings near T_SS, stretched to the target frequency, from
     #    which REF's phase is set.
-    pulser = pulser_state(run)
-    print(f"pulser_vc_v = {pulser[0]:.4f}")
-    hints = converter_state(run)
+    settled = settled_state(run)
+    print(f"pulser_vc_v = {settled['xpll.xpul.vc']:.4f}")
+    state = start_state(run, band, vt0, settled)
+    print(f"start_tank_mv = {abs(state['xpll.tp'] - state['xpll.tn']) * 1e3:.2f}")
     trial = 3e-9
-    op_k, op_extra = choose_op(
-        run, lambda extra, t_stop: loop_deck(run, band, vt0, trial, t_stop, False, extra, pulser,
-                                             hints))
-    print(f"op_setting = {op_k}")
-    run.ngspice("pre", loop_deck(run, band, vt0, trial, T_PRE2, False, op_extra, pulser, hints))
+    run.ngspice("pre", loop_deck(run, band, vt0, trial, T_PRE2, False, state))
     t, (vt, vs, ref, clk, idd, va, div, outside) = read_wrdata(run.dir / "wave.txt")
     half = run.vdd / 2
     ref_fall = crossings(t, ref, half, rising=False)
@@ -506,8 +587,7 @@ def main():
 
     # 4. the lock run
     t0 = time.time()
-    run.ngspice("lock", loop_deck(run, band, vt_lock, ref_delay, T_END, True, op_extra, pulser,
-                                  hints))
+    run.ngspice("lock", loop_deck(run, band, vt_lock, ref_delay, T_END, True, state))
     lock_minutes = (time.time() - t0) / 60
     t, (vt, vs, ref, clk, idd, va, div, outside) = read_wrdata(run.dir / "wave.txt")
     holds = crossings(t, ref, half, rising=False) + 50e-12   # read after the hold has settled
@@ -540,8 +620,30 @@ def main():
     after = (holds >= T_PHSTEP) & (holds <= T_PHSTEP + T_RESP)
     np.savetxt(run.dir / "step_response.txt", np.column_stack([holds[after] - T_PHSTEP, err_ps[after]]),
                header="time after the 15 ps reference phase step (s), sampled phase error (ps)")
+    # the model comparison (model/agreement.py, row model_agreement): the sampled errors from the
+    # hand-off to the step, from which the model's start is estimated, then this corner's committed
+    # fit (model/fits/CORNER.json) run through the same step; no figure when it cannot run
+    before = holds < T_PHSTEP
+    np.savetxt(run.dir / "pull_in.txt", np.column_stack([holds[before] - T_SS, err_ps[before]]),
+               header="time after the hand-off (s), sampled phase error (ps), to the phase step")
+    try:
+        import agreement
+        agree = agreement.step_error_pct(run.dir / "step_response.txt", run.dir / "pull_in.txt",
+                                         run.corner, args.ndiv, slope, float(np.interp(T_SS, t, vt)),
+                                         kv_loop, detail=True)
+        print(f"step_error_pct = {agree['step_error_pct']:.2f}")
+        print(f"step_error_kv_loop_pct = {agree['step_error_kv_loop_pct']:.2f}")
+        print(f"model_kv_mhzv = {agree['kv_mhzv']:.2f}")
+        print(f"model_start_ppm = {agree['start_ppm']:.1f}")
+        print(f"model_start_static_ps = {agree['start_static_ps']:.3f}")
+        print(f"model_pull_in_error_pct = {agree['pull_in_error_pct']:.2f}")
+    except Exception as e:                          # the row model_agreement then has no figure
+        print(f"# step_error_pct: the model comparison did not run: {type(e).__name__}: {e}")
     print(f"step_peak_error_ps = {np.max(np.abs(err_ps[after])):.3f}")
     print(f"lock_run_minutes = {lock_minutes:.2f}")
+    for name, sec in run.cpu.items():
+        print(f"cpu_{name}_minutes = {sec / 60:.2f}")
+    print(f"cpu_minutes = {sum(run.cpu.values()) / 60:.2f}")
     print(f"run_minutes = {(time.time() - start) / 60:.2f}")
 
     from plot_lock import plot_lock
@@ -564,8 +666,18 @@ def model_bench(run, start):
     figs = blocks.model_figures(run, fit)
     for name, value in figs.items():
         print(f"{name} = {value:.6g}")
-    fit_path = run.dir / "fit.pkl"
+    fit_path = run.dir / "fit.pkl"                  # the logic's tests read the pickle
     fit_path.write_bytes(pickle.dumps(fit))
+    # the fit as JSON (model/fits/update.py commits it as model/fits/CORNER.json, which the loop
+    # bench's model comparison uses) and its drift from the committed copy: a stale copy shows
+    (run.dir / "fit.json").write_text(blocks.fit_json(fit))
+    committed = blocks.committed_fit(run.corner)
+    if committed is None:                           # no figure: the drift row fails
+        print(f"# fit_drift_pct: no committed fit model/fits/{run.corner}.json")
+    else:
+        drift, name, fresh, old = blocks.fit_drift(fit, committed)
+        print(f"fit_drift_pct = {drift:.3f}")
+        print(f"# fit drift largest in {name}: {fresh:.6g} now, {old:.6g} committed")
     cases = ["cold_start_n30", "cold_start_n31", "dr6_band_edge"]
     proc = subprocess.run([sys.executable, str(ROOT / "logic" / "run_tests.py"), "--only", "tests",
                            "--cases", ",".join(cases), "--fit", str(fit_path),
@@ -590,6 +702,10 @@ def model_bench(run, start):
     print(f"lock_time_us = {max(lock):.2f}")
     print(f"cold_start_misses = {sum(c in misses for c in cases[:2])}")
     print(f"oob_flag = {int('dr6_band_edge' not in misses)}")
+    # the noise estimate (model/noise.py, about 3 CPU minutes): model.jitter_ps at the larger of
+    # N = 30 and 31, its budget by source, the reference's transfer; noise_spectra.pkl for the plot
+    import noise
+    noise.noise_bench(run, fit)
     print(f"run_minutes = {(time.time() - start) / 60:.2f}")
     return 0
 

@@ -1,0 +1,259 @@
+#!/usr/bin/env python3
+"""EUPSA model against transistors: the loop bench's reference phase step, run on the fitted model.
+
+The loop bench (model/measure.py loop) hands the transistor loop to the sampler at T_SS, lets it
+pull in for T_PULL = 120 ns, delays REF's edges by 15 ps and writes the sampled phase error at each
+hold for 100 ns after it (step_response.txt): e_k = v_k / S_loop, v_k the held SP - SN just after
+the k-th hold and S_loop buffer A's slope at its zero crossing (the bench's held_slope_mvps).
+Here the fitted z-domain model (loop.Plant, values from the committed fit model/fits/CORNER.json)
+runs the same schedule from the same state, one reference period a step, and
+    step_error_pct = 100 * max_k |e_k(transistors) - e_k(model)| / 15 ps
+over the samples after the step, each model sample at the same hold (k-th after the hand-off).
+The model's sampled error is its held voltage over the same S_loop: h(t_e) / S_loop.
+
+The model is nonlinear where the circuit is: the held transfer h(t_e) over one oscillator period
+(it bends well before its peak: at ss 125 C, N = 31 the loop sits 7 - 23 ps past the null, where
+the table's slope is 9.6 mV/ps against S = 11.6 at the null, and it peaks at 0.38 V some 50 ps
+past it; so a large error gets a smaller held voltage than S t_e and the pull-back is slower) and
+the pump's measured charge a cycle against the held voltage q(v) (not g_m v tau), the filter with
+the varactor branch stepped exactly, the dead-zone FLL pump idle.
+
+Where each value of the start and the lock point comes from:
+  the loop run (facts of that run's state, which no block deck measures):
+    VT at the hand-off (the network at rest there; K_v, C_vt and R_b are read there), the first
+    sampled error after the hand-off (the phase then), S_loop (the bench's volts-to-ps), and, from
+    its samples between the hand-off and the step (pull_in.txt), the two values the bench does not
+    print (estimate_start): the oscillator's frequency offset at the hand-off and the held error
+    where the pump's charge a cycle balances (its offset at the lock VT, leakage on VT and the
+    oscillator's slow settling drift: a constant charge a cycle in the model). The printed
+    freq_error_handoff_ppm is not used: it averages the 10 ns before SSEN, while the FLL's last
+    pulses still move VT, and the phase after SSEN does not follow it (ss 125 C, N = 31: +105 ppm
+    printed, the phase moves as at -1 ppm). The step is judged after the pull-in it was fitted on.
+  the fit (the blocks measured at the corner):
+    |K_v| at the hand-off VT (the lock band's fine curve), h(t_e), q(v), tau, PULSE's delay, the
+    GM31 ratio, R, C1, C2, C_vt and R_b at that VT.
+The loop's own K_v from its pre-run (kv_loop) is a measured fact of that run, but taking it would
+hide a disagreement in K_v between model and circuit: the figure uses the fit's; the result with
+kv_loop (start estimated again with it) is returned beside it (step_error_kv_loop_pct).
+Usage, on a loop run's folder (command.log, step_response.txt, and pull_in.txt or else wave.txt):
+    python3 model/agreement.py RUN_FOLDER [--fit FIT.json] [--out FOLDER: pull_in.txt, agreement.png]
+"""
+import argparse
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import blocks                                   # noqa: E402
+import loop                                     # noqa: E402
+from measure import F_REF, T_PHSTEP, T_REF, T_SS, crossings, read_wrdata  # noqa: E402
+
+STEP = 15e-12                   # the bench's reference phase step, s
+
+
+def rising_branch(held):
+    """The held transfer's rising branch through its null: (t_e ascending, v ascending), from the
+    table's minimum to its maximum (one oscillator period, wrapped)."""
+    t, v = np.asarray(held.table_t, float), np.asarray(held.table_v, float)
+    period = (t[-1] - t[0]) * len(t) / (len(t) - 1)
+    i_lo, i_hi = int(np.argmin(v)), int(np.argmax(v))
+    if i_hi < i_lo:
+        i_hi += len(t)
+    idx = np.arange(i_lo, i_hi + 1)
+    tt = t[idx % len(t)] + period * (idx // len(t))
+    vv = v[idx % len(t)]
+    keep = np.concatenate([[True], np.diff(vv) > 0])        # strictly rising points only
+    return tt[keep], vv[keep]
+
+
+def model_plant(fit, ndiv, vt_h, ppm_h, static_v, kv=None):
+    """The fitted Plant at the hand-off: the oscillator a straight line of slope -|K_v| through
+    f = N f_ref (1 + ppm_h) at VG = vt_h; the network at rest at vt_h; the pump's q(v) less
+    q(static_v), so that it holds still at the loop's static held voltage. Returns (plant, |K_v|)."""
+    fine = blocks.fine_bands(fit, ndiv)
+    kv = kv or abs(fine.kv_at(vt_h, 0.05))
+    f_h = ndiv * F_REF * (1 + ppm_h * 1e-6)
+    bands = loop.Bands(f_mid=np.array([f_h + kv * (vt_h - loop.VMID)]), kv=-kv)
+    h = fit["held"][ndiv]
+    sc = fit["sscp"]
+    vl, lp = fit["vtload"], fit["lpf"]
+    plant = loop.Plant(
+        bands=bands,
+        held=loop.HeldTransfer(slope=fit["slope"][ndiv], table_t=h["t_e"], table_v=h["v"]),
+        sampler=loop.SamplerPump(g_m=fit["g_m"], tau=fit["pulser"]["tau"],
+                                 delay=fit["pulser"]["delay"], gm31_ratio=sc["gm31_ratio"],
+                                 table_v=sc["v"],
+                                 table_q=sc["q"] - float(np.interp(static_v, sc["v"], sc["q"]))),
+        fll=loop.FllPump(fit["fll"]["i_up"], fit["fll"]["i_dn"], fit["pfd"]["dz"],
+                         fit["pfd"]["t_outside"]),
+        filt=loop.Filter(lp["r"], lp["c1"], lp["c2"], float(np.interp(vt_h, vl["vt"], vl["r_b"])),
+                         float(np.interp(vt_h, vl["vt"], vl["c_vt"]))))
+    plant.x = np.array([vt_h, vt_h, vt_h, 0.0])
+    return plant, kv
+
+
+def model_response(fit, ndiv, slope_loop, vt_h, e_first, ppm_h, static_ps, n_pre, n_post, kv=None):
+    """The model from the hand-off: the oscillator ppm_h off N f_ref at VT = vt_h, its first hold
+    reading e_first (ps), the pump held still at static_ps; n_pre holds, REF's edges then later by
+    STEP, n_post holds. Returns the sampled errors (ps) before and after the step, each
+    h(t_e) / slope_loop, and |K_v| used."""
+    plant, kv = model_plant(fit, ndiv, vt_h, ppm_h, static_ps * 1e-12 * slope_loop, kv)
+    # the phase at the first REF edge that puts the first hold at t_e with h(t_e) = e_first S_loop
+    t_b, v_b = rising_branch(plant.held)
+    v1 = e_first * 1e-12 * slope_loop
+    if not v_b[0] <= v1 <= v_b[-1]:
+        raise ValueError(f"first sampled error {e_first:.2f} ps lies beyond the held transfer")
+    t_e1 = float(np.interp(v1, v_b, t_b))
+    f = plant.bands.f(0, vt_h)
+    plant.theta = (t_e1 * f - f * T_REF / 2) % 1.0
+    plant.div_at = plant.theta              # DIV on REF's edge: the PFD's pulses stay in its dead zone
+    gm31 = int(ndiv == 31)
+    def hold():
+        plant.step(0, 0, 1, 1, 1, gm31, ndiv)
+        return plant.held_v / slope_loop * 1e12
+    pre = [hold() for _ in range(n_pre)]
+    plant.theta += STEP * plant.bands.f(0, plant.x[2])
+    post = [hold() for _ in range(n_post)]
+    return np.array(pre), np.array(post), kv
+
+
+def estimate_start(fit, ndiv, slope_loop, vt_h, e_pre, kv=None, iterations=8):
+    """The two values of the start that the bench does not measure, from the transistor loop's own
+    samples between the hand-off and the step (e_pre, ps): the oscillator's frequency offset at
+    the hand-off (ppm) and the held error at which the pump's charge a cycle is balanced (ps, the
+    constant charge of the pump's offset at the lock VT, leakage on VT and the oscillator's slow
+    drift). Least squares over e_pre by Gauss-Newton (differences of 5 ppm and 0.2 ps) from
+    (0 ppm, the last sample); the model's dynamics (K_v, S, q(v), filter) stay the fit's.
+    Returns (ppm, static_ps, largest |model - transistors| over e_pre in ps)."""
+    e_pre = np.asarray(e_pre, float)
+    def resid(p):
+        pre, _, _ = model_response(fit, ndiv, slope_loop, vt_h, e_pre[0], p[0], p[1], len(e_pre),
+                                   0, kv)
+        return pre - e_pre
+    p = np.array([0.0, e_pre[-1]])
+    h = np.array([5.0, 0.2])
+    for _ in range(iterations):
+        r = resid(p)
+        jac = np.column_stack([(resid(p + h * np.eye(2)[k]) - r) / h[k] for k in range(2)])
+        dp = np.linalg.lstsq(jac, -r, rcond=None)[0]
+        p = p + dp
+        if abs(dp[0]) < 0.05 and abs(dp[1]) < 0.002:
+            break
+    return float(p[0]), float(p[1]), float(np.max(np.abs(resid(p))))
+
+
+def step_error_pct(step_response_path, pull_in_path, corner, ndiv, slope_loop, vt_handoff,
+                   kv_loop=None, fit=None, detail=False):
+    """100 max |e_transistors - e_model| / 15 ps over the step response, the model fitted at the
+    corner (model/fits/CORNER.json unless fit is given) run from the loop run's hand-off:
+      step_response_path  the loop bench's step_response.txt: time after the step (s), sampled
+                          error (ps), one a reference period
+      pull_in_path        its pull_in.txt: time after the hand-off T_SS (s), sampled error (ps), from
+                          the hand-off to the step (the start is estimated from it: estimate_start)
+      slope_loop          buffer A's slope the bench divides the held voltage by (V/s)
+      vt_handoff          VT at the hand-off (V): the network's state then, where K_v, C_vt, R_b are read
+      kv_loop             the loop's own K_v from its pre-run (Hz/V): a second result beside the fit's
+    With detail, a dict: both figures, both K_v, the estimated start, the model's samples."""
+    if fit is None:
+        fit = blocks.committed_fit(corner)
+        if fit is None:
+            raise FileNotFoundError(f"no committed fit model/fits/{corner}.json")
+    step = np.loadtxt(step_response_path, ndmin=2)
+    pull = np.loadtxt(pull_in_path, ndmin=2)
+    t_tr, e_tr = step[:, 0], step[:, 1]
+    t_pre, e_pre = pull[:, 0], pull[:, 1]
+    if len(t_tr) < 5 or len(t_pre) < 5:
+        raise ValueError("too few samples in the step response or the pull-in")
+    # the samples are the holds one reference period apart from the hand-off on, the step between
+    times = np.concatenate([t_pre, t_tr + T_PHSTEP - T_SS])
+    if np.max(np.abs(np.diff(times) / T_REF - 1)) > 0.02:
+        raise ValueError("the samples are not one a reference period from the hand-off on")
+    out = {"t": t_tr, "transistors": e_tr, "t_pre": t_pre, "transistors_pre": e_pre}
+    for tag, kv in (("", None), ("kv_loop_", kv_loop)):
+        if tag and not kv:
+            continue
+        ppm, static, pre_err = estimate_start(fit, ndiv, slope_loop, vt_handoff, e_pre, kv)
+        pre, post, kv_used = model_response(fit, ndiv, slope_loop, vt_handoff, e_pre[0], ppm, static,
+                                            len(e_pre), len(e_tr), kv)
+        out.update({f"step_error_{tag}pct": float(100 * np.max(np.abs(post - e_tr)) / (STEP * 1e12)),
+                    f"{tag}kv_mhzv": kv_used / 1e6, f"{tag}start_ppm": ppm,
+                    f"{tag}start_static_ps": static,
+                    f"{tag}pull_in_error_pct": 100 * pre_err / (STEP * 1e12),
+                    f"{tag}model_pre": pre, f"{tag}model_post": post})
+    return out if detail else out["step_error_pct"]
+
+
+# ---------------------------------------------------------------- on a finished loop run
+
+def pull_in_from_wave(folder, out):
+    """A loop run from before the bench wrote pull_in.txt: its sampled errors from the hand-off to
+    the step, read from wave.txt as the bench reads them (hold = REF's fall + 50 ps, held / S_loop),
+    written to out; the run's printed figures (command.log) and its corner and N are returned."""
+    folder = pathlib.Path(folder)
+    text = (folder / "command.log").read_text()
+    figs = {k: float(v) for k, v in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.M)}
+    corner, ndiv = re.search(r"corner (\S+), N (\d+)", text).groups()
+    vdd = float(re.search(r"_(\d)v(\d\d)$", corner).expand(r"\1.\2"))
+    t, (vt, vs, ref, *_rest) = read_wrdata(folder / "wave.txt")
+    holds = crossings(t, ref, vdd / 2, rising=False) + 50e-12
+    holds = holds[(holds > T_SS) & (holds < T_PHSTEP)]
+    err = np.interp(holds, t, vs) / (figs["held_slope_mvps"] * 1e9) * 1e12
+    np.savetxt(out, np.column_stack([holds - T_SS, err]),
+               header="time after the hand-off (s), sampled phase error (ps), to the phase step")
+    return corner, int(ndiv), figs
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("run", help="a loop run's folder (command.log, step_response.txt, and "
+                                "pull_in.txt or wave.txt)")
+    ap.add_argument("--fit", help="a fit's JSON (default model/fits/CORNER.json)")
+    ap.add_argument("--out", help="folder for pull_in.txt when read from wave.txt, and the plot")
+    a = ap.parse_args()
+    folder = pathlib.Path(a.run)
+    pull = folder / "pull_in.txt"
+    out = pathlib.Path(a.out) if a.out else folder
+    if pull.exists():
+        text = (folder / "command.log").read_text()
+        figs = {k: float(v) for k, v in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.M)}
+        corner, ndiv = re.search(r"corner (\S+), N (\d+)", text).groups()
+        ndiv = int(ndiv)
+    else:
+        out.mkdir(parents=True, exist_ok=True)
+        pull = out / "pull_in.txt"
+        corner, ndiv, figs = pull_in_from_wave(folder, pull)
+    fit = blocks.fit_from_json(pathlib.Path(a.fit).read_text()) if a.fit else None
+    r = step_error_pct(folder / "step_response.txt", pull, corner, ndiv,
+                       figs["held_slope_mvps"] * 1e9, figs["vt_handoff_v"],
+                       figs["kv_loop_mhzv"] * 1e6, fit, detail=True)
+    print(f"# {corner}, N = {ndiv}, {a.run}")
+    for k in ("step_error_pct", "kv_mhzv", "start_ppm", "start_static_ps", "pull_in_error_pct",
+              "step_error_kv_loop_pct", "kv_loop_kv_mhzv", "kv_loop_start_ppm",
+              "kv_loop_start_static_ps", "kv_loop_pull_in_error_pct"):
+        print(f"{k} = {r[k]:.3f}")
+    for t, e_t, e_m in zip(r["t"], r["transistors"], r["model_post"]):
+        print(f"# {t * 1e9:7.2f} ns  transistors {e_t:7.3f} ps  model {e_m:7.3f} ps")
+    if a.out:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+        fig, ax = plt.subplots(figsize=(5, 3))
+        t_pre = r["t_pre"] - (T_PHSTEP - T_SS)
+        ax.plot(t_pre * 1e9, r["transistors_pre"], "k.", label="transistors")
+        ax.plot(r["t"] * 1e9, r["transistors"], "k.")
+        ax.plot(t_pre * 1e9, r["model_pre"], "r-", label="model (fit's K_v)")
+        ax.plot(r["t"] * 1e9, r["model_post"], "r-")
+        ax.axvline(0, color="0.7", lw=0.8)
+        ax.set_xlabel("time after the 15 ps reference step (ns)")
+        ax.set_ylabel("sampled phase error (ps)")
+        ax.set_title(f"{corner}, N = {ndiv}: step_error {r['step_error_pct']:.1f} %", fontsize=9)
+        ax.legend(fontsize=8)
+        fig.tight_layout()
+        fig.savefig(out / "agreement.png", dpi=100)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -266,3 +266,13 @@ Runs: `signoff sim signoff/eupsa.toml BENCH --corner CORNER`, one bench at one c
   the tank mean plus a VDD fraction compares a peak whose height differs from A/2 (the waveform is
   asymmetric); its soft transition left A at 0.95 - 1.23 V. Not taken further: holding A would be the
   root fix (a differential peak detector and an error amplifier settling inside the deck's wait).
+
+## Release 2: the noise estimate (model/noise.py)
+- **No MOS noise found.** Cause: in the kit's compatibility mode ngspice names MOS noise vectors
+  `onoise.m.X....id` (dot separators) and resistor vectors `onoise_r.X_thermal`; the first parser
+  found no MOS devices, so the white noise came from resistors only. Fix: split_noise_name reads both.
+- **The ISF's kicks clustered in phase.** Cause: the deck runs 0.5 % above N f_ref, which adds
+  8.6 e of a cycle to each kick's phase; with a 1/K step the kicks paired up, with a golden-ratio step
+  the increment fell near 2/3, leaving 0.23 - 0.27 cycle gaps and a 6 % error in the ISF's mean.
+  Fix: the frequency predicted with the 1.005 ratio and the golden-ratio step kept (gaps 0.08 - 0.10
+  cycles); the largest gap is printed and one over 0.3 cycles fails the bench.
