@@ -1,4 +1,7 @@
-* cml2cmos: CML-to-CMOS clock buffer: div4_cml -> CLK_FABRIC (200 fF). (The divider chain has its own, cml2cmos_div: this one is too slow inside the Vaucher loop.)
+* cml2cmos: CML-to-CMOS clock buffer: div4_cml -> fabric_gate -> CLK_FABRIC (200 fF). (The divider chain has its own, cml2cmos_div: this one is too slow inside the Vaucher loop.)
+* Load: since the fabric gate (fabric_gate) went in after it, it drives the gate's input (about 35 fF
+* with wire load), not the 200 fF its driver below was sized for; the driver is left at that size
+* (smaller would save part of its 1.09 mW at tt: not done yet).
 * Ports: VDD VSS INP INN OUT IB (OUT in phase with INP).
 * Sizes from t(20-80 %) = ln(4) R_on C_L <= 150 ps: driver R_on <= 490 ohm into 215 fF at ss;
 * it is sized for ~300 ohm. Gain stages before full swing: lvt, n:p = 1:2.6 (equal current at

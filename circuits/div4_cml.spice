@@ -17,8 +17,9 @@
 * 2) to 0.15 V pk. Range (0.25 V pk a side, bias from the bias cell): divides from 2.5 to 7 GHz at
 * all five corners; at ff/125 C below ~1.5 GHz the ring runs free (both latches open through the
 * slow clock crossing), far below the oscillator's lowest band. With no input it runs free at
-* 1.2-1.9 GHz out (ff/125 C: rests balanced), so the fabric sees a clock before the oscillator
-* starts. Stage 1 has the larger current. No power-down port: with IB = 0 every tail is off and the
+* 1.2-1.9 GHz out (ff/125 C: rests balanced in the div deck; the outpath deck saw it run free at
+* 0.8 GHz there), which fabric_gate keeps from the fabric until the logic's FABRIC_EN (LOCKED).
+* Stage 1 has the larger current. No power-down port: with IB = 0 every tail is off and the
 * outputs sit at VDD.
 .subckt div4_cml VDD VSS INP INN OUTP OUTN IB
 xmb IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror reference: IB = 25 uA at V_GS 0.82 V; L = 0.3 for the tails' output resistance

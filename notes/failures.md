@@ -276,3 +276,19 @@ Runs: `signoff sim signoff/eupsa.toml BENCH --corner CORNER`, one bench at one c
   the increment fell near 2/3, leaving 0.23 - 0.27 cycle gaps and a 6 % error in the ISF's mean.
   Fix: the frequency predicted with the 1.005 ratio and the golden-ratio step kept (gaps 0.08 - 0.10
   cycles); the largest gap is printed and one over 0.3 cycles fails the bench.
+
+## Release 2: the fabric clock's gate (circuits/fabric_gate.spice)
+- **Flop 1 never set (unit deck, ss -40 C).** Cause: the transmission gates' nfets were written
+  drain, source, gate. Fix: drain, gate, source, bulk order on every pass device.
+- **The first pulse's enable arrived 6 ps before CK rose (ss -40 C).** Cause: minimum inverters into
+  5 fF wire loads; the flops' clock lagged CK by 390 ps. Fix: one 1/2 um clock inverter (latch on
+  CK / ckb, flops on ckb / ckd), the latch's output straight into the NAND, flop 2's output
+  buffered: 201 ps of slack in the outpath deck.
+- **Fabric duty +2.9 % at tt.** Cause: the NAND's single 6 um pull-up made OUT's fall 26 - 40 ps
+  slower than its rise. Fix: pull-up 9 um; the edges agree within 3 - 25 ps.
+- **The delayed reset depended on how long FABRIC_EN had been high.** Cause: the RC node charged
+  through R too. Fix: a pfet pulls it to VDD at once while FABRIC_EN = 1.
+- **The outpath deck took 10 minutes.** Cause: device count times 3 ps steps; .if with alterparam
+  cannot split the netlist with the sky130 models. Fix: the phase sweep on the real paths, one
+  static extra gate, a 35 ns ratio window (91 - 124 s).
+- **Crossing counts dropped the last edge** (mean() x length() rounding). Fix: floor(x + 0.5).
