@@ -2,7 +2,7 @@ sscp: g_m, GM31 ratio, offset, g_m at VT 0.4/1.3 V, leakage, power and g_m R_lpf
 * How. Copy 1 (DC): SP - SN swept +-60 mV about 0.2 V with PULSE high at VT = 0.85 V (g_m, offset,
 * power), with GM31 = 1 (ratio), at VT = 0.4 and 1.3 V (g_m range); PULSE low, VT 0.4 - 1.3 V (leakage
 * into VT, and vd_err_mv, the dummy node's largest distance from VT); a copy of the loop filter's R
-* (res_high_po w=1.41 l=17.47, lpf xr1) at 1 V gives rlpf_kohm and gm_r_lpf = g_m R, the product the
+* (res_high_po w=1.41 l=15.94, lpf xr1) at 1 V gives rlpf_kohm and gm_r_lpf = g_m R, the product the
 * loop gain follows (kept in step with circuits/lpf.spice by hand). Copy 2 (transient): the sampler
 * tracks an ideal differential sine (common mode 0.2 V, 0.4 V differential peak, 4.6875 GHz = 30 f_ref:
 * the same phase at every hold edge) while REF is high and holds at its fall; PULSE is a source of the
@@ -84,9 +84,9 @@ rt17 r5b 0 30k
 rt18 r6b 0 30k
 rt19 r7b 0 30k
 rt20 ip2 0 30k
-* a copy of the loop filter's R (lpf xr1: res_high_po w=1.41 l=17.47), for g_m R; 1 V across it
+* a copy of the loop filter's R (lpf xr1: res_high_po w=1.41 l=15.94), for g_m R; 1 V across it
 vrl RL 0 1
-xrl RL 0 0 sky130_fd_pr__res_high_po w=1.41 l=17.47
+xrl RL 0 0 sky130_fd_pr__res_high_po w=1.41 l=15.94
 
 * ---- probes: I(VT) into VT is i(vvt), i(vvt2) (current into the source's + node); IB in vib1
 .save i(vvt) i(vvt2) i(vdd) i(vib1) i(vrl) v(SP) v(CM) v(VDD) v(VT) v(xdut.vd) v(VDD2) v(PULSE2) v(xdut2.on) v(xdut2.onb) v(SP2) v(SN2)

@@ -80,7 +80,7 @@ module eupsa_seq (
 );
   // ---- times in logic cycles (12.8 ns)
   localparam logic [9:0] T_BIAS = 10'd79;  // 1.011 us >= 1 us: the bias core and its start-up
-  localparam logic [9:0] T_PRESET = 10'd48;  // 614 ns: lpf's preset settles its 65 pF in < 0.6 us
+  localparam logic [9:0] T_PRESET = 10'd48;  // 614 ns: the lpf's preset settles C1 (180 pF) within 1 mV in at most 198 ns (lpf bench, five corners)
   localparam logic [9:0] T_BAND = 10'd8;  // 102 ns: a band switch with VT held at VMID
   localparam logic [9:0] T_ARM = 10'd4;  // counter clear released 4 cycles (>= 2 DIV2 edges) before the gate
   localparam logic [9:0] W = 10'd256;  // window: 256 logic cycles, 512 counts on target

@@ -292,3 +292,10 @@ Runs: `signoff sim signoff/eupsa.toml BENCH --corner CORNER`, one bench at one c
   cannot split the netlist with the sky130 models. Fix: the phase sweep on the real paths, one
   static extra gate, a 35 ns ratio window (91 - 124 s).
 - **Crossing counts dropped the last edge** (mean() x length() rounding). Fix: floor(x + 0.5).
+
+## Release 2: the loop filter re-centred (circuits/lpf.spice)
+- **The lpf sized for the old loop-gain spread peaked 2.09 dB at ss -40 C** (DR-5, VT 1.25 V) once
+  the vco's K_v and the sscp's g_m R tracked over the corners. Cause: the pole
+  1/(2 pi R (C2 + C_vt)) at the crossover at the highest-gain corner. Fix: R 3.95 kOhm, C1 180 pF
+  (1.39 dB at DR-5's points, 1.17 dB at the lock points). DR-5's least bandwidth at ff 125 C, VT
+  0.45 V is 3.51 MHz: no R meets both DR-5 rows with today's spread (pending dr5_bandwidth).
