@@ -1,13 +1,13 @@
 * eupsa_pll: the whole loop, included by the decks (never a listed cell).
 * Ports: VDD VSS REF CLK_FABRIC, then the control inputs that the logic will drive (tied by the
-* decks in Release 1): EN B3 B2 B1 B0 P3 P2 P1 P0 FLLEN DZEN SSEN GM31 PRESET CLR, and the
+* decks in Release 1): EN B3 B2 B1 B0 P3 P2 P1 P0 FLLEN DZEN SSEN GM31 PRESET CLR FABRIC_EN, and the
 * outputs to the logic: OUTSIDE CLK_LOGIC DIV2. Division N = 16 + 8 P3 + 4 P2 + 2 P1 + P0.
 * The sampler's polarity (buffer A's TP/TN order) is set so that a positive sampled error
 * sources current into VT, which lowers the frequency: a negative-feedback zero crossing.
 * ref_buf gives REF (rclk), REFB (rclkb, rising after REF falls: the dummy sampler reconnects only
 * after the sampler has opened) and REFBE (rclkbe, an early REFB for the sampler's charge dummies).
 .subckt eupsa_pll VDD VSS REF CLK_FABRIC EN B3 B2 B1 B0 P3 P2 P1 P0 FLLEN DZEN SSEN GM31
-+ PRESET CLR OUTSIDE CLK_LOGIC DIV2
++ PRESET CLR FABRIC_EN OUTSIDE CLK_LOGIC DIV2
 xbias VDD VSS EN igm1 igm2 igm3 igm4 ivr1 ivr2 ivr3 ivr4 ivr5 ivr6 ivr7 vmid vs1 vs2 vs3 bias
 * oscillator and tank
 xvco VDD VSS tp tn vt B3 B2 B1 B0 igm3 vs1 vs2 vs3 vco
@@ -36,5 +36,8 @@ xfcp VDD VSS up dn FLLEN vt ivr7 fll_cp
 xlpf vt VSS PRESET vmid lpf
 * output path: /4 and CML to CMOS into the fabric clock
 xd4 VDD VSS bp bn fp fn ivr5 div4_cml
-xout VDD VSS fp fn CLK_FABRIC ivr6 cml2cmos
+xout VDD VSS fp fn ckf ivr6 cml2cmos
+* the fabric clock's gate: CLK_FABRIC low unless FABRIC_EN = 1 (the logic raises it in LOCKED), so the
+* free-running /4 (up to 1.87 GHz with no input) never reaches the fabric
+xfg VDD VSS ckf FABRIC_EN CLK_FABRIC fabric_gate
 .ends eupsa_pll

@@ -14,8 +14,10 @@ Steps, each a fresh simulation (benches share no results and keep no cache):
      search picks the nearer band (DR-6).
   2. fine curve: the chosen band at several VT: the VT preset by interpolation, K_v there.
   2a. starting state (start_state): no DC operating point of the whole loop; the bias and pulser
-     settled in their own deck, the oscillator's DC point, the rest brought up in a 20 ns start
-     deck; the pre-run and the lock run start from it (.ic, uic).
+     settled in their own deck, the oscillator's and both pumps' DC points, the rest brought up in
+     a 20 ns start deck; the pre-run and the lock run start from it (.ic on every node but the
+     tank's, whose operating point ngspice solves with them clamped). start_check compares it with
+     the whole loop's DC op where that converges (tt, ss 125 C): start_state_max_mv.
   3. pre-run: the whole loop with both pumps off and VT held by its initial condition: the
      divider's edges and buffer A's zero crossings near T_SS fix the reference's phase, so that
      REF's rising edge lands within T_vco/2 of DIV's (inside the dead zone) and REF's falling
@@ -83,7 +85,7 @@ BANDS = 16
 FINE_VT = (0.45, 0.65, 0.85, 1.05, 1.25)
 CELLS = ["bias", "vco", "coil", "cml_buf_a", "cml_buf_b", "sampler", "pulser", "sscp",
          "div23_cml", "div23_tspc", "cml2cmos", "cml2cmos_div", "div4_cml", "ref_buf", "tspc_div2",
-         "pfd_dz", "fll_cp", "lpf"]
+         "pfd_dz", "fll_cp", "lpf", "fabric_gate"]
 
 
 # ---------------------------------------------------------------- waveform arithmetic
@@ -242,7 +244,8 @@ class Run:
         """Run one deck; fail loudly on any ngspice error."""
         code, log = self.run_deck(name, body)
         bad = [l for l in log.splitlines()
-               if l.lower().startswith("error") or "fatal" in l.lower() or "timestep too small" in l]
+               if l.lower().startswith("error") or "fatal" in l.lower() or "timestep too small" in l
+               or "Transient op started" in l]
         if code != 0 or bad:
             sys.stdout.write(log[-3000:])
             raise RuntimeError(f"ngspice failed in {name}: {bad[:3]}")
@@ -336,7 +339,7 @@ def settled_state(run, t_stop=600e-9):
         name = name[2:-1] if name.startswith("v(") else name
         if kind != "voltage" or "#" in name:
             continue
-        if name.startswith("xbias.") or name in ("xpul.vc", "xpul.a"):
+        if name.startswith("xbias.") or name in ("xpul.vc", "xpul.a", "xpul.t"):
             state["xpll." + name] = value
         elif name in BIAS_PORTS:
             state["xpll." + BIAS_PORTS[name]] = value
@@ -364,14 +367,16 @@ def read_raw_last(path):
     return names, (kinds, [float(w) for w in last])
 
 
-def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, state, start=False):
+def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, state, start=False, dcop=None):
     """The whole loop: eupsa_pll with the band, N, VT's initial condition and REF; with pumps_on
     the hand-off schedule (T_HOLD, T_FLL, T_DZ, T_SS) and the reference phase step at T_PHSTEP;
-    without, VT stays held at vt0 for the whole run (the pre-run). It starts from state (.ic, uic:
-    no DC operating point is solved) with VT and C1's plate at vt0, and the tank from a kick.
+    without, VT stays held at vt0 for the whole run (the pre-run). It starts from state (.ic on
+    every node but the tank's: the operating point is solved with them clamped, so the devices'
+    internal nodes start consistent) with VT and C1's plate at vt0, and the tank from a kick.
     start: the start deck instead (start_state): state holds the supplies and control levels and
     the bias's and the pulser's settled nodes, REF stays low, no kick, and the deck writes its
-    last time points."""
+    last time points. dcop (with start: the .nodeset hints): the whole loop's DC operating point
+    under the start deck's holds instead (start_check), written to dcop.raw."""
     t_hold = T_HOLD if pumps_on else t_stop + 1e-9
     hold = (f"{vt0:.4f}" if pumps_on or start else
             f"PWL(0 {vt0:.4f} {T_PRE:.4e} {vt0:.4f} {T_PRE + 100e-12:.4e} {vt0 + DV_PRE:.4f})")
@@ -396,15 +401,22 @@ def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, state, start=False):
               f"vdzen dzen 0 {dzen}", f"vgm31 gm31 0 {gm31}", "vpreset preset 0 0",
               "* CLR holds OUTSIDE clear while the chain starts; from T_FLL OUTSIDE is watched",
               f"vclr clr 0 {clr}",
-              "xpll vdd 0 refin clk en b3 b2 b1 b0 p3 p2 p1 p0 fllen dzen ssen gm31 preset clr "
+              "* FABRIC_EN at 1 from the start: the logic raises it in LOCKED, which this run's window stands for",
+              f"vfen fen 0 {vdd}",
+              "xpll vdd 0 refin clk en b3 b2 b1 b0 p3 p2 p1 p0 fllen dzen ssen gm31 preset clr fen "
               "outside clkl div2 eupsa_pll",
               "* fabric clock load (the specification's 200 fF)",
               "cload clk 0 200f",
-              "* the starting state (.ic with uic; the sources' own nodes too, so that no capacitor",
-              "* sees a step at t = 0), VT and C1's plate at the preset"]
+              "* the starting state, VT and C1's plate at the preset: in the start deck .ic with uic;",
+              "* in the loop decks .ic on every node but the tank's, whose operating point ngspice then",
+              "* solves with those nodes clamped (the devices' internal body nodes, which no .ic reaches,",
+              "* start consistent: with uic they start at 0 V and kick every pfet's drain and source)"]
     ic = {**state, "xpll.vt": vt0, "xpll.xlpf.n1": vt0, "vhold": vt0}
+    if not start:
+        ic = {k: v for k, v in ic.items() if k not in ("xpll.tp", "xpll.tn", "xpll.xcoil.nm")}
     words = [f"v({k})={v:.6g}" for k, v in ic.items()]
-    lines += [".ic " + " ".join(words[k:k + 6]) for k in range(0, len(words), 6)]
+    if dcop is None:
+        lines += [".ic " + " ".join(words[k:k + 6]) for k in range(0, len(words), 6)]
     lines += ["* the bench's hold: VT and C1's plate tied to the preset until T_HOLD (a settled start)",
               f"vhold vhold 0 {hold}",
               f"vhctl hctl 0 PWL(0 1 {t_hold:.4e} 1 {t_hold + 100e-12:.4e} 0)",
@@ -415,7 +427,23 @@ def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, state, start=False):
         lines += ["* the tank held at rest (a bench switch across it): it starts in the loop decks from",
                   "* their kick, and its swing does not push charge into VS1..VS3 here",
                   "stank xpll.tp xpll.tn hctl 0 swhold",
-                  ".options method=trap klu", f"""
+                  "* the pulser's width loop held at its settled VC and A (REF is low here: left free it",
+                  "* drifts, A from 0.18 to 0.04 V in 20 ns at tt)",
+                  f"vpvc pvc 0 {state['xpll.xpul.vc']:.6g}", f"vpa pa 0 {state['xpll.xpul.a']:.6g}",
+                  "spvc pvc xpll.xpul.vc hctl 0 swhold", "spa pa xpll.xpul.a hctl 0 swhold"]
+        if dcop is not None:
+            lines += [f".options method=trap klu {OP_SETTING}", dcop, """
+.control
+set num_threads=1
+set filetype=ascii
+* ngspice's transient operating point bounded to 2 ns (the bench then reports no DC op)
+optran 1 1 1 10p 2n 0
+op
+write dcop.raw
+.endc
+"""]
+            return "\n".join(lines)
+        lines += [".options method=trap klu", f"""
 .control
 set num_threads=1
 set filetype=ascii
@@ -437,8 +465,10 @@ rusage all
     lines.append(f"""
 .control
 set num_threads=1
-* from the powered-up state (.ic, uic): no DC operating point is solved
-tran {run.t_step} {t_stop} 0 {run.t_step} uic
+* from the built state: its operating point with every node but the tank's clamped by .ic
+* (ngspice's transient operating point bounded to 2 ns: the bench fails if it starts)
+optran 1 1 1 10p 2n 0
+tran {run.t_step} {t_stop} 0 {run.t_step}
 wrdata wave.txt {' '.join(vecs)}
 rusage all
 .endc
@@ -483,11 +513,14 @@ def start_state(run, band, vt0, settled):
     from where it converges: the bias's and the pulser's settled nodes (settled_state), the
     oscillator's and its buffers' DC point (vco_dc_state), the sources' levels; every other node
     starts at zero (uic) in the start deck (loop_deck with start), which runs T_START while the
-    dividers, sampler, pumps and filter come up around them, the tank held at rest. Returns its
-    last node voltages (device-internal nodes left out), with VMID and VS1..VS3 (20 ns, 0.76 us)
-    and the pulser's VC and A (its width loop drifts while REF is low here: A fell from 0.18 to
-    0.04 V at tt, and the loop then pulled in with a slow tail) put back at their settled
-    values; the bias must still be at its settled state, else the run fails."""
+    dividers, sampler, pumps and filter come up around them, the tank held at rest and the
+    pulser's VC and A held at their settled values (its width loop drifts while REF is low: A fell
+    from 0.18 to 0.04 V at tt, and the loop then pulled in with a slow tail). Returns its last
+    node voltages (device-internal nodes left out), with VMID and VS1..VS3 (20 ns, 0.76 us) put
+    back at their settled values and both pumps' nodes from their own DC points (block_dc_state,
+    their ports at the start deck's last levels: the sscp's mirror line pb and the fll_cp's DM sat
+    15 - 25 mV and 65 - 112 mV from the whole loop's DC op after the start deck at tt and ss 125 C);
+    the bias must still be at its settled state, else the run fails."""
     n = run.ndiv
     levels = {"vdd": run.vdd, "en": run.vdd, "clr": run.vdd, "gm31": run.vdd if n == 31 else 0.0,
               "refin": 0.0, "ssen": 0.0, "fllen": 0.0, "dzen": 0.0, "preset": 0.0}
@@ -501,15 +534,140 @@ def start_state(run, band, vt0, settled):
     state = {}
     for name, kind, value in zip(names, kinds, values):
         name = name[2:-1] if name.startswith("v(") else name
-        if kind == "voltage" and "#" not in name and name != "hctl":   # hctl: a switch's
-            state[name] = value                    # control alone, no matrix element for .ic
+        if kind == "voltage" and "#" not in name and name not in ("hctl", "pvc", "pa"):
+            state[name] = value     # hctl: a switch's control alone, no matrix element for .ic;
+                                    # pvc, pa: the start deck's holds on the pulser
     for node in ("xpll.xbias.vp", "xpll.xbias.vn", "xpll.vmid", "xpll.vs2"):   # not its loads
         if abs(state.get(node, 99) - settled[node]) > 0.02:
             raise RuntimeError(f"the bias left its settled state in the start deck: {node} "
                                f"{state.get(node)} V against {settled[node]:.4f} V")
-    for node in ("xpll.vmid", "xpll.vs1", "xpll.vs2", "xpll.vs3", "xpll.xpul.vc", "xpll.xpul.a"):
+    for node in ("xpll.vmid", "xpll.vs1", "xpll.vs2", "xpll.vs3", "xpll.xpul.vc", "xpll.xpul.a",
+                 "xpll.xpul.t"):
         state[node] = settled[node]       # the slow nodes (20 ns, 0.76 us; the pulser's width
-    return state                          # loop drifts with REF low in the start deck)
+                                          # loop, held at its settled state in the start deck, and
+                                          # its threshold T: 100 fF on 38 kOhm, 8 mV short at ss)
+    # the pumps' own DC points, their ports at the start deck's last levels (their mirror lines and
+    # dummy nodes settle over tens of ns or, the fll_cp's off, on leakage alone)
+    for cell, inst, ports in PUMP_PORTS:
+        state.update(block_dc_state(run, cell, inst, ports, state))
+    return state
+
+
+# the pumps' ports as nets of the loop (their order in the subcircuit)
+PUMP_PORTS = [("fll_cp", "xfcp", ["vdd", "0", "xpll.up", "xpll.dn", "fllen", "xpll.vt", "xpll.ivr7"]),
+              ("sscp", "xcp", ["vdd", "0", "xpll.sp", "xpll.sn", "xpll.pulse", "ssen", "gm31",
+                               "xpll.vt", "xpll.igm1"])]
+
+
+def block_dc_state(run, cell, inst, ports, state):
+    """One block's DC operating point with each port held by a source at its level in state (as
+    the oscillator's, vco_dc_state; the whole loop's DC op setting, OP_SETTING, so that a node left
+    to leakage, such as the fll_cp's DM while FLLEN = 0, takes the value the whole loop's op gives
+    it); its internal nodes renamed to the loop's (xpll.INST.node)."""
+    lines, pins = [], []
+    for k, net in enumerate(ports):
+        if net == "0":
+            pins.append("0")
+            continue
+        lines.append(f"vp{k} p{k} 0 {state[net]:.6g}")
+        pins.append(f"p{k}")
+    body = lines + [f"x1 {' '.join(pins)} {cell}", f".options klu {OP_SETTING}", ".control",
+                    "set num_threads=1", "set filetype=ascii", "optran 1 1 1 10p 2n 0", "op",
+                    f"write {inst}dc.raw", ".endc"]
+    run.ngspice(f"{inst}dc", "\n".join(body))
+    names, (kinds, values) = read_raw_last(run.dir / f"{inst}dc.raw")
+    out = {}
+    for name, kind, value in zip(names, kinds, values):
+        name = name[2:-1] if name.startswith("v(") else name
+        if kind == "voltage" and "#" not in name and name.startswith("x1."):
+            out[f"xpll.{inst}.{name[3:]}"] = value
+    if not out:
+        raise RuntimeError(f"the {cell} DC point wrote no internal node")
+    return out
+
+
+# The old bench's operating-point setting (before the built start): gmin = 1e-10 with 50 gmin steps
+# and 300 iterations; the whole loop's DC op converges with it at tt and ss 125 C, not at ff -40 C.
+OP_SETTING = "gmin=1e-10 gminsteps=50 itl1=300"
+
+
+def slow_node(name):
+    """"slow": a node where a start state holds charge that the running loop does not reset within
+    a few reference cycles: the bias and its outputs to the analog blocks, the vco (VS1..VS3 on
+    10 pF), the filter, the pulser's width loop (VC, A, its threshold T), the sscp's bias and VD
+    buffer (VD on 0.45 pF), the fll_cp's mirror lines and DM (1 pF), the pfd's VREF and ramps.
+    "chain": the divider chain's bias nodes, which follow the chain's own activity: the CML cells'
+    bias lines and references (200 fF on a diode, ns) and the chain converter's AC-coupled
+    self-bias (100 kOhm x 250 fF = 25 ns). With the tank at rest the CML dividers run free (their
+    clock pairs balanced), so in the start deck these nodes sit where the free-running chain puts
+    them, and in the DC op where its metastable balanced point does; in the loop decks they settle
+    to the clocked chain's levels from either. None: the latches and logic (the DC op leaves them
+    at mid-rail), the sampler's hold nodes and the sscp's input pair (resampled every reference
+    period), the fll_cp's followers (off while FLLEN = 0)."""
+    part = name.split(".")
+    if len(part) < 2 or part[0] != "xpll":
+        return None
+    if len(part) == 2:
+        if part[1] in ("vt", "vmid", "vs1", "vs2", "vs3", "igm1", "igm2", "igm3", "igm4", "ivr1",
+                       "ivr7"):
+            return "slow"
+        return "chain" if part[1] in ("ivr2", "ivr3", "ivr4", "ivr5", "ivr6") else None
+    block, rest = part[1], ".".join(part[2:])
+    if (block in ("xbias", "xvco", "xlpf")
+            or (block == "xpul" and rest in ("vc", "a", "t"))
+            or (block == "xcp" and rest in ("pb", "vd", "n1", "m1", "tn", "tp", "o", "x"))
+            or (block == "xfcp" and rest in ("dm", "ns", "ps", "ng", "pg"))
+            or (block == "xpfd" and rest in ("vref", "cu", "cd", "tpu", "tpd"))):
+        return "slow"
+    if ((block == "xc2c" and rest in ("a", "a2", "xrn.rb", "xrp.rb"))
+            or (block in ("xd0", "xd1") and rest in ("ib", "vref", "ndio"))
+            or (block == "xd4" and rest == "vc") or (block == "xout" and rest in ("na", "nc"))):
+        return "chain"
+    return None
+
+
+def converter_hint(run):
+    """The chain converter's DC levels, solved alone at the corner, as .nodeset hints for the whole
+    loop's DC op (the old bench's route: without them gmin and source stepping failed at most
+    corners). Its levels do not depend on its inputs (AC-coupled)."""
+    body = "\n".join([f"vdd vdd 0 {run.vdd}", f"vip inp 0 {run.vdd - 0.3}", f"vin inn 0 {run.vdd - 0.3}",
+                      "x1 vdd 0 inp inn out ib cml2cmos_div", "rib ib 0 30k",
+                      f".options {OP_SETTING}", ".control", "set num_threads=1", "op",
+                      "print v(x1.a) v(x1.oa) v(x1.a2) v(x1.oa2) v(out)", ".endc"])
+    run.ngspice("converter", body)
+    vals = {}
+    for line in (run.dir / "converter.log").read_text().splitlines():
+        for node in ("x1.a", "x1.oa", "x1.a2", "x1.oa2", "out"):
+            if line.strip().startswith(f"v({node}) ="):
+                vals[node] = float(line.split("=")[1])
+    if len(vals) != 5:
+        raise RuntimeError("the converter's operating point printed no levels")
+    return (f".nodeset v(xpll.xc2c.a)={vals['x1.a']:.4f} v(xpll.xc2c.oa)={vals['x1.oa']:.4f} "
+            f"v(xpll.xc2c.a2)={vals['x1.a2']:.4f} v(xpll.xc2c.oa2)={vals['x1.oa2']:.4f} "
+            f"v(xpll.ck2)={vals['out']:.4f}")
+
+
+def start_check(run, band, vt0, settled, state):
+    """The built start state against the whole loop's DC operating point under the same holds (VT
+    and C1's plate at vt0, the pulser's VC and A at their settled values, the tank at rest, REF low,
+    both pumps off), on the slow nodes and on the chain's bias nodes (slow_node): for each kind
+    the largest difference (V), its node and how many nodes were compared; None where the DC op
+    does not converge by gmin or source stepping (ff -40 C), and then no figure is printed."""
+    hold = {k: settled[k] for k in ("xpll.xpul.vc", "xpll.xpul.a")}
+    (run.dir / "dcop.raw").unlink(missing_ok=True)
+    code, log = run.run_deck("dcop", loop_deck(run, band, vt0, 0.0, T_START, False, hold, start=True,
+                                               dcop=converter_hint(run)))
+    if code != 0 or "Transient op started" in log or not (run.dir / "dcop.raw").exists():
+        return None
+    names, (kinds, values) = read_raw_last(run.dir / "dcop.raw")
+    diffs = {"slow": [], "chain": []}
+    for name, kind, value in zip(names, kinds, values):
+        name = name[2:-1] if name.startswith("v(") else name
+        if kind == "voltage" and slow_node(name) and name in state:
+            diffs[slow_node(name)].append((abs(state[name] - value), name))
+    if not diffs["slow"] or not diffs["chain"]:
+        raise RuntimeError("the DC op and the built state share no slow node")
+    return {k: (*max(v), len(v)) for k, v in diffs.items()}
 
 
 def main():
@@ -550,6 +708,14 @@ def main():
     print(f"pulser_vc_v = {settled['xpll.xpul.vc']:.4f}")
     state = start_state(run, band, vt0, settled)
     print(f"start_tank_mv = {abs(state['xpll.tp'] - state['xpll.tn']) * 1e3:.2f}")
+    check = start_check(run, band, vt0, settled, state)
+    if check is None:
+        print("# start_state_max_mv: the whole loop's DC operating point did not converge here")
+    else:
+        print(f"start_state_max_mv = {check['slow'][0] * 1e3:.2f}")
+        print(f"# start_state_max_node = {check['slow'][1]} (of {check['slow'][2]} slow nodes)")
+        print(f"start_state_chain_max_mv = {check['chain'][0] * 1e3:.2f}")
+        print(f"# start_state_chain_max_node = {check['chain'][1]} (of {check['chain'][2]} nodes)")
     trial = 3e-9
     run.ngspice("pre", loop_deck(run, band, vt0, trial, T_PRE2, False, state))
     t, (vt, vs, ref, clk, idd, va, div, outside) = read_wrdata(run.dir / "wave.txt")
@@ -603,6 +769,11 @@ def main():
     zc = crossings(t, va, 0.0)
     near = zc[(zc > T_SS - 10e-9) & (zc <= T_SS)]
     f_handoff = frequency(near)
+    # and over the last reference period before SSEN: the oscillator carries a ripple at f_ref (the
+    # reference's edges in the loop), which a 10 ns window (1.56 periods) reads as +-100 - 200 ppm
+    # depending on where REF's edges fall in it (tt, N = 30: 10 ns windows alternated by that much
+    # while one-period windows moved smoothly)
+    f_handoff_tref = frequency(zc[(zc > T_SS - T_REF) & (zc <= T_SS)])
     outside_fll = int(np.any(outside[(t > T_FLL + 1e-9) & (t <= T_DZ)] > half))
     print(f"locked = {fig['locked']}")
     print(f"freq_error_ppm = {fig['freq_error_ppm']:.3f}")
@@ -612,6 +783,7 @@ def main():
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"vt_handoff_v = {np.interp(T_SS, t, vt):.4f}")
     print(f"freq_error_handoff_ppm = {(f_handoff - f_target) / f_target * 1e6:.1f}")
+    print(f"freq_error_handoff_tref_ppm = {(f_handoff_tref - f_target) / f_target * 1e6:.1f}")
     print(f"outside_during_fll = {outside_fll}")
     print(f"outside_final = {outside_end}")
     print(f"vt_final_v = {np.mean(vt[window]):.4f}")

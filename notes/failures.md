@@ -299,3 +299,19 @@ Runs: `signoff sim signoff/eupsa.toml BENCH --corner CORNER`, one bench at one c
   1/(2 pi R (C2 + C_vt)) at the crossover at the highest-gain corner. Fix: R 3.95 kOhm, C1 180 pF
   (1.39 dB at DR-5's points, 1.17 dB at the lock points). DR-5's least bandwidth at ff 125 C, VT
   0.45 V is 3.51 MHz: no R meets both DR-5 rows with today's spread (pending dr5_bandwidth).
+
+## Release 2: the loop bench's start
+- **No whole-loop operating point at ff -40 C.** Cause: gmin stepping fails at 1e-4 and source
+  stepping stalls at 39.6 %, KLU reporting a singular matrix; the 2 ns transient fallback left the
+  bias starting up (VMID 0.19 V) and the pre-run read K_v = 3682 MHz/V. Fix: the loop decks start
+  from a built state: the bias and pulser settled in their own deck, the oscillator's DC point,
+  the pumps' own DC points, and a 20 ns start deck with the tank held at rest.
+- **The built start with .ic and uic kicked every pfet.** Cause: uic leaves the devices' internal
+  body nodes at 0 V (no .ic reaches them), so the junctions kicked drains and sources at t = 0 and
+  the oscillator ran up to 200 ppm slow over its first 20 ns; the sources' own nodes left out of
+  .ic had put a 1.8 V step on every capacitor to VDD. Fix: every node but the tank's clamped by
+  .ic without uic (ngspice solves the rest); start_check compares the built state with the whole
+  loop's DC op where it converges: slow nodes within 3.1 mV at tt and 4.6 mV at ss 125 C.
+- **The hand-off frequency error read +-100 - 200 ppm from a 10 ns window.** Cause: the window
+  (1.56 reference periods) reads the oscillator's ripple at f_ref. Fix: a one-period figure
+  (freq_error_handoff_tref_ppm) beside it.
