@@ -30,12 +30,11 @@ rs1n TN1 INN1 10
 rs2p TP2 INP2 10
 rs2n TN2 INN2 10
 * DUT: the bias cell (EN on) feeds IVR1 to the first buffer and IVR2, the same mirror, to the
-* second, and IGM1 to the sscp's input pair below; its other outputs sink into VSS. Two buffers, one a frequency, each with its sampler and
+* second, and IGM1 and IGM2 to the two sscp cells below; its other outputs sink into VSS. Two buffers, one a frequency, each with its sampler and
 * dummy; one ref_buf drives all four samplers (60 fF of switch gates on each of REF and REFB).
 xbias VDDB 0 VDDB IGM1 IGM2 IGM3 IGM4 IVR1 IVR2 IVR3 IVR4 IVR5 IVR6 IVR7 VMID VS1 VS2 VS3 bias
 vib1 IVR1 IB1 0
 vib2 IVR2 IB2 0
-vgo2 IGM2 0 0
 vgo3 IGM3 0 0
 vgo4 IGM4 0 0
 vvo3 IVR3 0 0
@@ -50,21 +49,13 @@ xd1 VDDS 0 OUTP1 OUTN1 REFB REF DP1 DN1 sampler
 xbuf2 VDD2 0 INP2 INN2 OUTP2 OUTN2 IB2 cml_buf_a
 xs2 VDDS 0 OUTP2 OUTN2 REF REFBE SP2 SN2 sampler
 xd2 VDDS 0 OUTP2 OUTN2 REFB REF DP2 DN2 sampler
-* the held nodes' load as in the loop: the sscp's input pair (pfet lvt, w = 2.9, l = 0.35 a side)
-* with its tail fed from IGM1 (the sscp's IB) through a mirror, 2 IGM1 a pair, into diode loads
-xlb IGM1 IGM1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlm lpb IGM1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlpd lpb lpb VDDS VDDS sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xlt1 lt1 lpb VDDS VDDS sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xlt2 lt2 lpb VDDS VDDS sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xl1p la1 SP1 lt1 VDDS sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.35 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xl1n lb1 SN1 lt1 VDDS sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.35 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xl2p la2 SP2 lt2 VDDS sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.35 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xl2n lb2 SN2 lt2 VDDS sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.35 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xk1a la1 la1 0 0 sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.4 nf=11 ad=0.87 as=0.87 pd=9.48 ps=9.48
-xk1b lb1 lb1 0 0 sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.4 nf=11 ad=0.87 as=0.87 pd=9.48 ps=9.48
-xk2a la2 la2 0 0 sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.4 nf=11 ad=0.87 as=0.87 pd=9.48 ps=9.48
-xk2b lb2 lb2 0 0 sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.4 nf=11 ad=0.87 as=0.87 pd=9.48 ps=9.48
+* the held nodes' load as in the loop: the sscp cell itself on each sampler's held nodes (its
+* degenerated input pair on 2 IB tails), EN on, GM31 = 0, PULSE low (the pair conducts all the time;
+* PULSE only steers its output devices' drain), VT held at VMID; IB from IGM1 and IGM2, two outputs
+* of the bias's one constant-gm unit (IGM2 feeds the pulser in the loop, which this deck does not have)
+vvtl VTL 0 0.85
+xp1 VDDS 0 SP1 SN1 0 VDDS 0 VTL IGM1 sscp
+xp2 VDDS 0 SP2 SN2 0 VDDS 0 VTL IGM2 sscp
 * probes
 .save v(VDD1) v(OUTP1) v(OUTN1) v(SP1) v(SN1) v(SP2) v(SN2) v(REF) i(vdd1) i(vib1)
 * control

@@ -105,11 +105,14 @@ rtn tns tn 10
 * (tracking) until about T/2; the hold instants are REF's measured falls
 vin refin 0 pulse({run.vdd} 0 {T_REF / 2} 50p 50p {T_REF / 2 - 50e-12} {T_REF})
 xrb vdd 0 refin ref refb refbe ref_buf
-{bias_cell({"ivr1": "iba"})}
+{bias_cell({"ivr1": "iba", "igm1": "ibs"})}
 xba vdd 0 tp tn ap an iba cml_buf_a
 xs vdd 0 ap an ref refbe sp sn sampler
 xd vdd 0 ap an refb ref dsp dsn sampler
-* the sscp's input pair on SP/SN is a gate load; the wire
+* the held nodes' load as in the loop: the sscp itself (its degenerated input pair on SP/SN), EN on,
+* GM31 = 0, PULSE low (it steers only the output devices' drain), VT held at VMID; then the wire
+vvtl vtl 0 {VMID}
+xcp vdd 0 sp sn 0 vdd 0 vtl ibs sscp
 cwp sp 0 2f
 cwn sn 0 2f
 .options method=trap klu
