@@ -48,7 +48,8 @@ Figures from transistor-level runs of this tree's schematics (no layout yet). Ru
 table: "loop run" is `signoff sim signoff/eupsa.toml loop --corner C --at ndiv=N` of commit
 f11100b's tree (this tree's circuits), one run each, six sharing the 8 cores with block runs;
 "model run" is `signoff sim signoff/eupsa.toml model --corner C` on the circuits of this tree
-(commit f3626cf's, the fits in `model/fits` come from these runs); "block run" is
+(commit 26cb247's, whose held-transfer deck has the sscp on the held nodes; the fits in
+`model/fits` come from these runs); "block run" is
 `signoff sim signoff/eupsa.toml BENCH --corner C` of this tree's cells, one corner at a time;
 "CI 699df22" is `signoff run signoff/eupsa.toml` of `.ci/run` at the previous landing (commit
 699df22), for blocks whose cells and decks have not changed since. The CI run of this tree
@@ -59,64 +60,64 @@ are in `signoff/pending` with their attempts.
 ### Whole loop on transistors (the loop bench; tt, ss 125 C, ff -40 C; N = 30 and 31)
 
 The bench (`model/measure.py loop`) measures the band table and the chosen band's fine curve at the
-corner, the pulser's settled loop and the chain converter's DC levels, then a pre-run with both
-pumps off and VT held (the loop's own frequency and K_v, from which VT's preset and REF's phase
-are set: 15 ps of initial phase error), then the lock run: VT held for 40 ns while the tank starts,
+corner, then builds a settled start with VT held (no whole-loop DC operating point, which ngspice
+does not find at ff -40 C): the bias and pulser settled in their own deck, the oscillator's and the
+pumps' own DC points, and a 20 ns start deck with the tank held at rest; every node but the tank's
+is clamped to that state by .ic. At tt and ss 125 C, where the whole loop's DC op converges, the
+bench compares the two: slow nodes within 3.1 mV (`start_state_max_mv`). A pre-run with both pumps
+off and VT held gives the loop's own frequency and K_v, from which VT's preset and REF's phase are
+set (15 ps of initial phase error); then the lock run: VT held for 40 ns while the tank starts,
 FLL with DZEN = 0 and OUTSIDE watched, DZEN = 1 at 46 ns, SSEN = 1 at 52 ns (the logic's order on a
 fixed schedule, not the logic itself), a 15 ps reference phase step at 172 ns, and the 500 ns
 frequency window to 772 ns. Locked = the sampled phase error settles within 2 ps over the last
-300 ns, the fabric clock is within 20 ppm over the last 500 ns, and OUTSIDE is clear at the end.
+300 ns, the fabric clock (through the fabric gate, FABRIC_EN held at 1) is within 20 ppm over the
+last 500 ns, and OUTSIDE is clear at the end. The step response is compared with the fitted model's
+(`model/agreement.py` on the committed fit of the corner, from the start estimated from the loop's
+own samples before the step): `step_error_pct`, the largest gap as a share of the 15 ps step.
 
-| corner, N | band | locked | fabric clock error (ppm) | settling, last 300 ns (ps) | static error (ps) | power (mW) | VT at hand-off (V), frequency error there (ppm) | run (min) |
-|---|---|---|---|---|---|---|---|---|
-| tt, 30 | 9 | **1** | 8.1 | 0.17 | 0.43 | 29.53 | 0.869, +65 | 21.0 |
-| tt, 31 | 5 | **1** | 10.2 | 0.70 | 2.87 | 29.28 | 0.924, +75 | 21.8 |
-| ss 125 C, 30 | 5 | 0 | 22.2 | 1.15 | 4.75 | 23.83 | 0.776, -53 | 23.6 |
-| ss 125 C, 31 | 2 | **1** | 17.3 | 1.37 | 6.89 | 23.46 | 0.706, +105 | 21.8 |
-| ff -40 C, 30 | 12 | no run | | | | | | |
-| ff -40 C, 31 | 8 | no run | | | | | | |
+| corner, N | band | locked | fabric clock error (ppm) | settling, last 300 ns (ps) | static error (ps) | power (mW) | model's step error (%) | VT at hand-off (V), frequency error over the last reference period (ppm) | CPU minutes |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 30 | 8 | **1** | 3.35 | 0.90 | 3.79 | 30.16 | 2.9 | 0.998, +7.8 | 25.0 |
+| tt, 31 | 5 | **1** | 1.69 | 0.51 | -0.09 | 30.02 | 2.4 | 0.757, +23.4 | 26.6 |
+| ss 125 C, 30 | 4 | **1** | 5.50 | 1.33 | 5.92 | 24.44 | 9.1 | 0.923, +58.3 | 24.8 |
+| ss 125 C, 31 | 1 | 0 | 6.35 | 0.85 | -4.88 | 24.23 | 3.8 | 0.866, +7.3 | 25.5 |
+| ff -40 C, 30 | 12 | **1** | 1.23 | 0.35 | -2.46 | 37.75 | 10.7 | 0.714, +1009 | 26.9 |
+| ff -40 C, 31 | 8 | **1** | 0.65 | 0.25 | -1.49 | 37.16 | 9.0 | 0.769, +54.5 | 27.6 |
 
-ss 125 C, N = 30 settles within 1.15 ps but its phase still drifts through the 500 ns window
-(22.2 ppm against 20): the loop's bandwidth there is 3.5 - 3.6 MHz (model), below the 4 MHz row, and
-the step response and its tail are slow. At ff -40 C the whole loop's operating point is not found
-by gmin or source stepping (the chain's converter and the bias at their high-gain points); ngspice's
-transient fallback leaves the bias starting up, so the bench refuses it: pending, with the cause in
-`notes/failures.md`. In the CI run four of the six loop runs had hung in that fallback (the fixes
-came after it); the figures above are loop runs of this tree (ss 125 C, N = 30 ran before the last
-change to the operating-point handling and to the lpf's preset switches, which are off in the lock
-run; its operating point came from source stepping, which the final bench accepts). OUTSIDE stayed clear through
-every run, and no OUTSIDE was seen during the FLL's DZEN = 0 phase. The first held samples after the
-hand-off read 3 - 8 ps rather than the 15 ps aimed at: the lock run's oscillator runs 50 - 120 ppm
-off the pre-run's, which moves the phase before SSEN.
-
-Limits: locked = 1 and at most 20 ppm (`loop_locks`, `loop_frequency`), power at most 36 mW at tt
-(`power`). The static error is the held voltage over the held slope, without mismatch. Each lock
-run is about 91,000 time points at 25 steps a cycle; RV-7's 10 minutes alone on one thread is not
-shown (pending `loop_run_time`). The comparison with 50 steps a cycle (RV-8) is not shown: the run at
-50 steps (tt, N = 30, the same cells as the 25-step run of 16:00) had not finished after 88 minutes
-and was stopped; what it had printed shows the frequency warping at 25 steps moves the preset VT by
-about 0.12 V (0.989 V at 50 steps against 0.869 V at 25 for the same target): pending
-`steps_per_cycle_comparison`.
+Loop runs of commit f11100b's tree (this tree's circuits), six at once with up to five model runs
+sharing the 8 cores. The model's step error is model/agreement.py on these runs' step responses with
+the committed fits of this tree (the runs themselves printed 3.1 - 11.0 % against the fits made
+before the model's held deck carried the sscp). ss 125 C, N = 31 settles (0.85 ps, 6.3 ppm) but
+OUTSIDE fired during the deck's FLL phase and its latch stays set: the deck hands off on a fixed
+schedule where the logic would re-arm the latch and wait for a quiet count (pending `loop_locks`).
+Power is a tt row (36 mW at most); ff -40 C reads 37.2 - 37.8 mW. The fabric-clock error is met at
+all six. The static error is the held voltage over the held slope, without mismatch. ff -40 C,
+N = 30's hand-off frequency error (+1009 ppm) is over one reference period while the FLL still
+moves VT; it locks. Each lock run is about 92,000 time points at 25 steps a cycle; RV-7's 10 minutes
+alone on one thread is not met (pending `loop_run_time`). The comparison with 50 steps a cycle
+(RV-8) is not shown: a 50-step run (tt, N = 30, earlier circuits) had not finished after 88
+minutes and was stopped; what it had printed shows trap's frequency warping at 25 steps moves the
+preset VT by about 0.12 V: pending `steps_per_cycle_comparison`.
 
 ![lock transient](docs/lock.png)
 
-docs/lock.png: VT, the held SP - SN and the phase error at each hold, tt, N = 30, from its loop run.
+docs/lock.png: VT, the held SP - SN and the phase error at each hold, tt, N = 30, written by that loop run (model/measure.py loop, commit f11100b's tree).
 
 ### Model, detector and logic (five corners)
 
 | figure | limit | tt | ss 125 C | ff -40 C | ss -40 C | ff 125 C | run |
 |---|---|---|---|---|---|---|---|
-| closed-loop -3 dB, N = 30 / 31 (MHz) | 4 - 8 | 5.74 / 5.80 | 4.98 / 4.90 | 6.12 / 5.98 | 5.61 / 5.76 | 4.38 / 4.24 | model runs |
-| peaking, N = 30 / 31 (dB) | <= 1.5 | 0.74 / 0.74 | 1.00 / 0.95 | 0.63 / 0.64 | 1.11 / 1.17 | 0.72 / 0.73 | model runs |
-| -3 dB range and worst peaking, lock point forced to VT 0.45 / 0.85 / 1.25 V (DR-5) | 4 - 8, <= 1.5 | 5.35 - 5.80, 0.77 | 4.36 - 5.00, 1.00 | 5.64 - 6.04, 0.65 | 5.65 - 6.03, 1.39 | **3.51** - 4.39, 0.81 | model runs |
+| closed-loop -3 dB, N = 30 / 31 (MHz) | 4 - 8 | 5.93 / 6.02 | 5.04 / 4.98 | 6.24 / 6.14 | 5.66 / 5.88 | 4.62 / 4.46 | model runs |
+| peaking, N = 30 / 31 (dB) | <= 1.5 | 0.79 / 0.79 | 1.03 / 0.99 | 0.63 / 0.63 | 1.14 / 1.24 | 0.69 / 0.71 | model runs |
+| -3 dB range and worst peaking, lock point forced to VT 0.45 / 0.85 / 1.25 V (DR-5) | 4 - 8, <= 1.5 | 5.57 - 5.99, 0.83 | 4.44 - 5.06, 1.03 | 5.76 - 6.16, 0.64 | 5.73 - 6.09, 1.42 | **3.71** - 4.62, 0.79 | model runs |
 | fitted \|K_v\| at the lock VT, N = 30 / 31 (MHz/V) | printed | 129.3 / 143.6 | 143.6 / 156.7 | 120.6 / 133.3 | 133.8 / 153.2 | 127.2 / 138.2 | model runs |
-| fitted pump g_m (uA/V) / held slope S, N = 30 (mV/ps) | printed | 153 / 13.8 | 122 / 11.7 | 178 / 15.8 | 148 / 12.7 | 131 / 13.5 | model runs |
+| fitted pump g_m (uA/V) / held slope S, N = 30 (mV/ps) | printed | 153 / 14.3 | 123 / 11.8 | 178 / 16.1 | 148 / 12.9 | 136 / 13.7 | model runs |
 | cold-start lock, band search included, N = 30 / 31 (us) | <= 40 | 19.68 / 19.39 | 19.71 / 20.04 | 20.96 / 20.20 | 19.18 / 18.98 | 19.45 / 20.10 | model runs (logic in Icarus on the fitted plant) |
 | out-of-band flag | 1 | 1 | 1 | 1 | 1 | 1 | model runs |
-| jitter, 10 kHz - 78 MHz, N = 30 / 31 (ps rms, estimate) | <= 1.5 (1.2 stretch) | 0.88 / 0.89 | 0.55 / 0.60 | 1.23 / *1.29* | 0.64 / 0.66 | 0.69 / 0.77 | model runs (model/noise.py) |
-| of which the vco's flicker, N = 30 (ps rms) | printed | 0.87 | 0.54 | 1.22 | 0.64 | 0.68 | model runs |
+| jitter, 10 kHz - 78 MHz, N = 30 / 31 (ps rms, estimate) | <= 1.5 (1.2 stretch) | 0.85 / 0.86 | 0.55 / 0.59 | 1.20 / *1.26* | 0.63 / 0.65 | 0.66 / 0.74 | model runs (model/noise.py) |
+| of which the vco's flicker, N = 30 (ps rms) | printed | 0.85 | 0.54 | 1.20 | 0.63 | 0.65 | model runs |
 | open-loop vco phase noise at 1 MHz, N = 30 (dBc/Hz) | printed | -88.2 | -93.6 | -84.5 | -91.3 | -92.2 | model runs |
-| reference spur (dBc) | <= -40 (-45 stretch) | SPURTT | | | SPURSSN40 | | SPURRUN |
+| reference spur (dBc) | <= -40 (-45 stretch) | -71.0 | -71.2 | -71.1 | -69.6 | -70.1 | spur block runs |
 | static phase error, 30 mismatch samples: worst (samples over 5 ps) (ps) | <= 5 | 7.17 (5 of 30 over) | 9.02 (7) | 6.42 (3) | 7.47 (5) | 9.65 (11) | spe block runs |
 | static phase error at VT 0.45 / 1.25 V, no mismatch, magnitude (ps) | <= 5 | 5.8 / 7.9 | 8.7 / 14.3 | 4.8 / 6.3 | 6.0 / 6.5 | 11.7 / 15.8 | spe block runs |
 | logic: tests run / failed; lint warnings; sky130hd cells | 0 failed, 0 warnings | 13 / 0; 0; 877 | | | | | `python3 logic/run_tests.py` |
@@ -125,10 +126,10 @@ The model is the z-domain loop at f_ref (`model/loop.py`): held transfer, dead z
 the filter with the varactor branch stepped exactly over a reference period, fitted at each corner
 to the blocks measured in its own decks (`model/blocks.py`, 9.5 - 10.8 minutes a corner with the
 noise part). The fitted plant also drives the logic's cold-start and band-edge tests. The loop gain
-now spreads 1.83 to 1 over the corners and the DR-5 points (|K_v| 104 - 157 MHz/V, g_m R 0.47 - 0.50):
-every lock-point row is met; DR-5's least bandwidth at ff 125 C with the lock point forced to
-VT 0.45 V is 3.51 MHz (pending). The pump's g_m fitted in the model's deck (the held common mode
-of the real detector, 13 - 21 mV) reads 153 uA/V at tt against the sscp deck's 126: not resolved
+now spreads about 1.8 to 1 over the corners and the DR-5 points (|K_v| 104 - 157 MHz/V, g_m R
+0.47 - 0.50): every lock-point row is met; DR-5's least bandwidth at ff 125 C with the lock point
+forced to VT 0.45 V is 3.71 MHz (pending). The pump's g_m fitted in the model's deck (the held common mode
+of the real detector, 26 - 35 mV) reads 153 uA/V at tt against the sscp deck's 126: not resolved
 (pending `sscp_gm_two_figures`). Each model run compares its fit with the committed one
 (`model/fits`, generated by `model/fits/update.py`): `model.fit_drift_pct`, row `model_fit_current`.
 
@@ -142,7 +143,8 @@ outside the 78 MHz band. The vco's tail reference flicker is 97 % of it.
 
 ![phase noise by source](docs/phase_noise.png)
 
-docs/phase_noise.png: the estimate by source at tt, N = 30, from the tt model run.
+docs/phase_noise.png: the estimate by source at tt, N = 30, from the tt model run on commit f3626cf
+(before the model's held deck carried the sscp: 0.877 ps there, 0.851 now).
 
 ### Oscillator (`osc`, `vtload`; five corners, block runs)
 
@@ -179,10 +181,10 @@ tree for bufa, sscp, lpf and outpath (bench column marked *).
 | bias starts from a 1 us VDD ramp; start-up / settling (us) | 1; <= 1.5 / 1 | 1; 0.87 / 0.58 | | bias |
 | varactor C-V centre from VMID (mV) | +-20 | 17.0 (ss 125 C) | -16.2 - 17.0 | bias |
 | bias off current (uA); power at tt (mW) | <= 1; <= 0.75 | 0.015 (ff 125 C); 0.70 | | bias |
-| buffer A -3 dB with sampler, dummy and pump pair (GHz) | >= 9.76 | **8.53** (ss 125 C) | 8.53 - 15.0 | bufa |
-| held amplitude, 4.6875 / 4.84375 GHz (V) | 0.38 - 0.42 | 0.381 / **0.378** (ss 125 C) | 0.381 - 0.420 | bufa |
-| held slope at the zero crossing (mV/ps), held values at +-20 ps (tt, mV) | printed | 13.6 at tt | +229 / -268 | bufa |
-| sampler R_on x held-node C (ps) | <= 5 | 4.57 (ss 125 C) | 1.80 - 4.57 | bufa |
+| buffer A -3 dB with sampler, dummy and the sscp on the held nodes (GHz) | >= 9.76 | **8.29** (ss 125 C), **9.17** (ss -40 C) | 8.29 - 14.41 | bufa * |
+| held amplitude, 4.6875 / 4.84375 GHz (V) | 0.38 - 0.42 | **0.442** / **0.442** (ff -40 C) | 0.396 - 0.442 (over at tt, ff -40 C, ss -40 C) | bufa * |
+| held slope at the zero crossing (mV/ps), N = 30 | printed | 14.3 at tt | 11.8 - 16.1 | model runs |
+| sampler R_on x held-node C (ps) | <= 5 | 4.77 (ss 125 C) | 1.88 - 4.77 | bufa * |
 | pulse width (ps); loop settling (ns) | 644 - 756; <= 1000 | 712 (ss -40 C); 429 | 706 - 712 | pulser |
 | pump charge a cycle with SP = SN (fC) | <= 2.1 | 1.97 (tt) | 0.71 - 1.97 | sscp * |
 | charge inside the window / g_m v w at +-80 mV | >= 0.95 | **0.930** / **0.945** (ss -40 C) | 0.930 - 1.027 | sscp * |
@@ -206,12 +208,12 @@ tree for bufa, sscp, lpf and outpath (bench column marked *).
 
 ### Run time
 
-The CI run's sign-off took 48 minutes on 8 cores; its simulations add up to about 336
-core-minutes (loop 177, of which four runs hung 40 minutes each in the operating point before the
-fixes of this tree; model 48; spe 27; osc 16; the rest 68) against RV-7's 240. On this tree the
-loop runs take 21 - 24 minutes each on the shared machine. Both budgets are pending
-(`loop_run_time`, `signoff_core_minutes`).
-
+Measured in this tree's runs with the machine shared (CPU minutes, ngspice's user and system time):
+a loop run 24.8 - 27.6 (the lock run 20.2 - 22.1 of it), a model run 10 - 11 wall minutes, an spe
+run 4.3, an osc run 2.2 - 3.1, an outpath run 1.7 - 2.1; the sign-off's simulations add up to
+about 290 core-minutes against RV-7's 240, and the loop run is over its 10 minutes. Both budgets
+are pending (`loop_run_time`, `signoff_core_minutes`). The previous landing's CI run (commit
+699df22) took 48 minutes of sign-off on 8 cores; this tree's CI time is in its report.
 
 ## Blocks
 
