@@ -249,6 +249,11 @@ def split_noise_name(key):
     return name, None
 
 
+# the input every .noise here refers to (1 V AC into 1 kOhm, noiseless) and the control's opening
+NOISE_HEAD = ["vnin nin 0 dc 0 ac 1", "rnin nin 0 1k noisy=0",
+              ".options method=trap", ".control", "set num_threads=1", "set filetype=ascii"]
+
+
 def noise_run(name, out, src, sweep):
     """Control lines: one .noise with per-device parts, written as ascii raw to name.raw."""
     return [f"noise {out} {src} {sweep} 1", "setplot noise1", f"write {name}.raw", "destroy all"]
@@ -349,8 +354,7 @@ def measure_vt_noise(run, band, vt, tag):
             "* VT's DC at the lock VT through 1 Gohm, noiseless",
             f"vvts vts 0 {vt:.4f}", "rvt vts vt 1G noisy=0",
             f"bg vg 0 v = {expr}",
-            "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k noisy=0",
-            ".options method=trap", ".control", "set num_threads=1", "set filetype=ascii"]
+            *NOISE_HEAD]
     body += noise_run(f"vtn_{tag}", "v(vg)", "vnin", f"dec 10 {F_LO / 2:g} {2 * F_HI:g}")
     body.append(".endc")
     run.ngspice(f"vt_noise_{tag}", "\n".join(body))
@@ -370,8 +374,7 @@ def measure_sampler_noise(run, cm, tag):
             "xsm vdd 0 ap an ref refb sp sn sampler",
             "xsd vdd 0 ap an refb ref dsp dsn sampler",
             "cgp sp 0 2f", "cgn sn 0 2f",
-            "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k noisy=0",
-            ".options method=trap", ".control", "set num_threads=1", "set filetype=ascii",
+            *NOISE_HEAD,
             "noise v(sp,sn) vnin dec 10 1k 100G", "print onoise_total",
             "setplot noise1", f"write smp_{tag}.raw", ".endc"]
     run.ngspice(f"sampler_noise_{tag}", "\n".join(body))
@@ -390,8 +393,7 @@ def measure_pump_noise(run, cm, vt, ndiv, tag):
             f"vvt vt 0 {vt:.4f}",
             "xcp vdd 0 sp sn pulse en gm31 vt ibs sscp",
             "hi io 0 vvt 1",
-            "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k noisy=0",
-            ".options method=trap", ".control", "set num_threads=1", "set filetype=ascii"]
+            *NOISE_HEAD]
     body += noise_run(f"pmp_{tag}", "v(io)", "vnin", f"dec 10 {F_LO / 2:g} 200e6")
     body.append(".endc")
     run.ngspice(f"pump_noise_{tag}", "\n".join(body))
