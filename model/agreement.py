@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """EUPSA model against transistors: the loop bench's reference phase step, run on the fitted model.
 
-The loop bench (model/measure.py loop) hands the transistor loop to the sampler at T_SS, lets it
-pull in for T_PULL = 120 ns, delays REF's edges by 15 ps and writes the sampled phase error at each
-hold for 100 ns after it (step_response.txt): e_k = v_k / S_loop, v_k the held SP - SN just after
+The loop bench (model/measure.py loop) hands the transistor loop to the sampler (SSEN, at a time its
+deck's sequence sets: t_ss), lets it pull in for about T_PULL = 64 ns, delays REF's edges by 15 ps
+(at t_step) and writes the sampled phase error at each hold for T_RESP = 64 ns after it
+(step_response.txt): e_k = v_k / S_loop, v_k the held SP - SN just after
 the k-th hold and S_loop buffer A's slope at its zero crossing (the bench's held_slope_mvps).
 Here the fitted z-domain model (loop.Plant, values from the committed fit model/fits/CORNER.json)
 runs the same schedule from the same state, one reference period a step, and
@@ -32,10 +33,9 @@ Where each value of the start and the lock point comes from:
   the fit (the blocks measured at the corner):
     |K_v| at the hand-off VT (the lock band's fine curve), h(t_e), q(v), tau, PULSE's delay, the
     GM31 ratio, R, C1, C2, C_vt and R_b at that VT.
-The loop's own K_v from its pre-run (kv_loop) is a measured fact of that run, but taking it would
-hide a disagreement in K_v between model and circuit: the figure uses the fit's; the result with
-kv_loop (start estimated again with it) is returned beside it (step_error_kv_loop_pct).
-Usage, on a loop run's folder (command.log, step_response.txt, and pull_in.txt or else wave.txt):
+The model's K_v is the fit's, not one the loop run measures: taking the loop's would hide a
+disagreement in K_v between model and circuit.
+Usage, on a loop run's folder (command.log, step_response.txt, pull_in.txt):
     python3 model/agreement.py RUN_FOLDER [--fit FIT.json] [--out FOLDER: pull_in.txt, agreement.png]
 """
 import argparse
@@ -48,7 +48,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import blocks                                   # noqa: E402
 import loop                                     # noqa: E402
-from measure import F_REF, T_PHSTEP, T_REF, T_SS, crossings, read_wrdata  # noqa: E402
+from measure import F_REF, T_REF  # noqa: E402
 
 STEP = 15e-12                   # the bench's reference phase step, s
 
@@ -145,17 +145,17 @@ def estimate_start(fit, ndiv, slope_loop, vt_h, e_pre, kv=None, iterations=8):
 
 
 def step_error_pct(step_response_path, pull_in_path, corner, ndiv, slope_loop, vt_handoff,
-                   kv_loop=None, fit=None, detail=False):
+                   pull_time, fit=None, detail=False):
     """100 max |e_transistors - e_model| / 15 ps over the step response, the model fitted at the
     corner (model/fits/CORNER.json unless fit is given) run from the loop run's hand-off:
       step_response_path  the loop bench's step_response.txt: time after the step (s), sampled
                           error (ps), one a reference period
-      pull_in_path        its pull_in.txt: time after the hand-off T_SS (s), sampled error (ps), from
+      pull_in_path        its pull_in.txt: time after the hand-off (s), sampled error (ps), from
                           the hand-off to the step (the start is estimated from it: estimate_start)
       slope_loop          buffer A's slope the bench divides the held voltage by (V/s)
       vt_handoff          VT at the hand-off (V): the network's state then, where K_v, C_vt, R_b are read
-      kv_loop             the loop's own K_v from its pre-run (Hz/V): a second result beside the fit's
-    With detail, a dict: both figures, both K_v, the estimated start, the model's samples."""
+      pull_time           the step's time after the hand-off (s)
+    With detail, a dict: the figure, K_v, the estimated start, the model's samples."""
     if fit is None:
         fit = blocks.committed_fit(corner)
         if fit is None:
@@ -164,74 +164,40 @@ def step_error_pct(step_response_path, pull_in_path, corner, ndiv, slope_loop, v
     pull = np.loadtxt(pull_in_path, ndmin=2)
     t_tr, e_tr = step[:, 0], step[:, 1]
     t_pre, e_pre = pull[:, 0], pull[:, 1]
-    if len(t_tr) < 5 or len(t_pre) < 5:
+    if len(t_tr) < 5 or len(t_pre) < 3:
         raise ValueError("too few samples in the step response or the pull-in")
     # the samples are the holds one reference period apart from the hand-off on, the step between
-    times = np.concatenate([t_pre, t_tr + T_PHSTEP - T_SS])
+    times = np.concatenate([t_pre, t_tr + pull_time])
     if np.max(np.abs(np.diff(times) / T_REF - 1)) > 0.02:
         raise ValueError("the samples are not one a reference period from the hand-off on")
-    out = {"t": t_tr, "transistors": e_tr, "t_pre": t_pre, "transistors_pre": e_pre}
-    for tag, kv in (("", None), ("kv_loop_", kv_loop)):
-        if tag and not kv:
-            continue
-        ppm, static, pre_err = estimate_start(fit, ndiv, slope_loop, vt_handoff, e_pre, kv)
-        pre, post, kv_used = model_response(fit, ndiv, slope_loop, vt_handoff, e_pre[0], ppm, static,
-                                            len(e_pre), len(e_tr), kv)
-        out.update({f"step_error_{tag}pct": float(100 * np.max(np.abs(post - e_tr)) / (STEP * 1e12)),
-                    f"{tag}kv_mhzv": kv_used / 1e6, f"{tag}start_ppm": ppm,
-                    f"{tag}start_static_ps": static,
-                    f"{tag}pull_in_error_pct": 100 * pre_err / (STEP * 1e12),
-                    f"{tag}model_pre": pre, f"{tag}model_post": post})
+    ppm, static, pre_err = estimate_start(fit, ndiv, slope_loop, vt_handoff, e_pre, None)
+    pre, post, kv_used = model_response(fit, ndiv, slope_loop, vt_handoff, e_pre[0], ppm, static,
+                                        len(e_pre), len(e_tr), None)
+    out = {"t": t_tr, "transistors": e_tr, "t_pre": t_pre, "transistors_pre": e_pre,
+           "step_error_pct": float(100 * np.max(np.abs(post - e_tr)) / (STEP * 1e12)),
+           "kv_mhzv": kv_used / 1e6, "start_ppm": ppm, "start_static_ps": static,
+           "pull_in_error_pct": 100 * pre_err / (STEP * 1e12), "model_pre": pre, "model_post": post}
     return out if detail else out["step_error_pct"]
-
-
-# ---------------------------------------------------------------- on a finished loop run
-
-def pull_in_from_wave(folder, out):
-    """A loop run from before the bench wrote pull_in.txt: its sampled errors from the hand-off to
-    the step, read from wave.txt as the bench reads them (hold = REF's fall + 50 ps, held / S_loop),
-    written to out; the run's printed figures (command.log) and its corner and N are returned."""
-    folder = pathlib.Path(folder)
-    text = (folder / "command.log").read_text()
-    figs = {k: float(v) for k, v in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.M)}
-    corner, ndiv = re.search(r"corner (\S+), N (\d+)", text).groups()
-    vdd = float(re.search(r"_(\d)v(\d\d)$", corner).expand(r"\1.\2"))
-    t, (vt, vs, ref, *_rest) = read_wrdata(folder / "wave.txt")
-    holds = crossings(t, ref, vdd / 2, rising=False) + 50e-12
-    holds = holds[(holds > T_SS) & (holds < T_PHSTEP)]
-    err = np.interp(holds, t, vs) / (figs["held_slope_mvps"] * 1e9) * 1e12
-    np.savetxt(out, np.column_stack([holds - T_SS, err]),
-               header="time after the hand-off (s), sampled phase error (ps), to the phase step")
-    return corner, int(ndiv), figs
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("run", help="a loop run's folder (command.log, step_response.txt, and "
-                                "pull_in.txt or wave.txt)")
+    ap.add_argument("run", help="a loop run's folder (command.log, step_response.txt, pull_in.txt)")
     ap.add_argument("--fit", help="a fit's JSON (default model/fits/CORNER.json)")
-    ap.add_argument("--out", help="folder for pull_in.txt when read from wave.txt, and the plot")
+    ap.add_argument("--out", help="folder for the plot agreement.png")
     a = ap.parse_args()
     folder = pathlib.Path(a.run)
-    pull = folder / "pull_in.txt"
-    out = pathlib.Path(a.out) if a.out else folder
-    if pull.exists():
-        text = (folder / "command.log").read_text()
-        figs = {k: float(v) for k, v in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.M)}
-        corner, ndiv = re.search(r"corner (\S+), N (\d+)", text).groups()
-        ndiv = int(ndiv)
-    else:
-        out.mkdir(parents=True, exist_ok=True)
-        pull = out / "pull_in.txt"
-        corner, ndiv, figs = pull_in_from_wave(folder, pull)
+    text = (folder / "command.log").read_text()
+    figs = {k: float(v) for k, v in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.M)}
+    corner, ndiv = re.search(r"corner (\S+), N (\d+)", text).groups()
+    ndiv = int(ndiv)
     fit = blocks.fit_from_json(pathlib.Path(a.fit).read_text()) if a.fit else None
-    r = step_error_pct(folder / "step_response.txt", pull, corner, ndiv,
-                       figs["held_slope_mvps"] * 1e9, figs["vt_handoff_v"],
-                       figs["kv_loop_mhzv"] * 1e6, fit, detail=True)
+    pull_time = (figs["t_step_ns"] - figs["t_ss_ns"]) * 1e-9
+    r = step_error_pct(folder / "step_response.txt", folder / "pull_in.txt", corner, ndiv,
+                       figs["held_slope_mvps"] * 1e9, figs["vt_handoff_v"], pull_time, fit,
+                       detail=True)
     print(f"# {corner}, N = {ndiv}, {a.run}")
-    for k in ("step_error_pct", "kv_mhzv", "start_ppm", "start_static_ps", "pull_in_error_pct",
-              "step_error_kv_loop_pct", "kv_loop_kv_mhzv", "kv_loop_start_ppm",
-              "kv_loop_start_static_ps", "kv_loop_pull_in_error_pct"):
+    for k in ("step_error_pct", "kv_mhzv", "start_ppm", "start_static_ps", "pull_in_error_pct"):
         print(f"{k} = {r[k]:.3f}")
     for t, e_t, e_m in zip(r["t"], r["transistors"], r["model_post"]):
         print(f"# {t * 1e9:7.2f} ns  transistors {e_t:7.3f} ps  model {e_m:7.3f} ps")
@@ -239,8 +205,10 @@ def main():
         import matplotlib
         matplotlib.use("Agg")
         import matplotlib.pyplot as plt
+        out = pathlib.Path(a.out)
+        out.mkdir(parents=True, exist_ok=True)
         fig, ax = plt.subplots(figsize=(5, 3))
-        t_pre = r["t_pre"] - (T_PHSTEP - T_SS)
+        t_pre = r["t_pre"] - pull_time
         ax.plot(t_pre * 1e9, r["transistors_pre"], "k.", label="transistors")
         ax.plot(r["t"] * 1e9, r["transistors"], "k.")
         ax.plot(t_pre * 1e9, r["model_pre"], "r-", label="model (fit's K_v)")

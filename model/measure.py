@@ -15,17 +15,17 @@ Steps, each a fresh simulation (benches share no results and keep no cache):
   2. fine curve: the chosen band at several VT: the VT preset by interpolation, K_v there.
   2a. starting state (start_state): no DC operating point of the whole loop; the bias and pulser
      settled in their own deck, the oscillator's and both pumps' DC points, the rest brought up in
-     a 20 ns start deck; the pre-run and the lock run start from it (.ic on every node but the
+     a 20 ns start deck; the lock run starts from it (.ic on every node but the
      tank's, whose operating point ngspice solves with them clamped). start_check compares it with
      the whole loop's DC op where that converges (tt, ss 125 C): start_state_max_mv.
-  3. pre-run: the whole loop with both pumps off and VT held by its initial condition: the
-     divider's edges and buffer A's zero crossings near T_SS fix the reference's phase, so that
-     REF's rising edge lands within T_vco/2 of DIV's (inside the dead zone) and REF's falling
-     (hold) edge lands PHASE0 after a rising zero crossing: the initial phase error.
-  4. lock run: the same loop with the hand-off on a fixed schedule in the deck (FLL with DZEN = 0
-     from T_FLL, DZEN = 1 at T_DZ, the sampler's pump at T_SS: the logic's sequence, not the logic
-     itself), a 15 ps reference phase step once locked, then the 500 ns frequency window. Figures
-     from its waveforms: sampled phase error, fabric-clock frequency, OUTSIDE, supply power.
+  3. lock run: the whole loop in one deck whose .control script runs the sequence (below, by
+     the constants): VT held and moved twice to the target frequency by the fine curve's K_v (stops
+     A and B, measured in this run), REF placed on this run's own DIV and buffer A edges at stop B,
+     the hand-off as the logic does it with its counts shortened to one reference period (FLL with
+     DZEN = 0, DZEN = 1, SSEN = 1, an OUTSIDE re-arming the latch and restarting the count: the
+     logic's sequence in the deck, not the logic itself), a 15 ps reference phase step once locked,
+     then the 500 ns frequency window. Figures from its waveforms: sampled phase error,
+     fabric-clock frequency, OUTSIDE, supply power; the model comparison on its step response.
 Every deck of the bench uses the same largest time step, T_vco / STEPS_PER_CYCLE, but the start
 deck (nothing measured: four times it). cpu_*_minutes: each deck's ngspice CPU time (user +
 system), cpu_minutes their sum: the run's cost alone on one thread (RV-7).
@@ -46,34 +46,48 @@ T_REF = 1.0 / F_REF         # 6.4 ns
 VMID = 0.85                 # VT's preset centre, V
 PHASE0 = 15e-12             # initial phase error given to the sampler at its hand-off, inside the
                             # held transfer's linear range (it flattens beyond about 18 ps), s
-# A settled start: the bench holds VT and C1's plate at the preset through a switch until T_HOLD,
-# while the tank starts from its kick (the varactors' mean capacitance under the growing swing draws
-# charge from VT: left free, VT dips by 50 mV and the loop starts 4 MHz off). The hold lasts 40 ns:
-# with VT held, the oscillator's frequency rises 0.6 MHz over its first 40 ns as the tank settles,
-# then 0.4 MHz more over the next 160 ns (measured at tt, band 9, VT = 0.9 V: the varactors'
-# source/drain levels move a little on their 10 pF); the pre-run measures the frequency after it. This stands in for
-# the FLL's settled state; the logic's own acquisition is the model's cold-start row.
-# Then the hand-off, as the logic does it (architecture, Acquisition; RV-4), on a fixed schedule in
-# the deck (the logic itself is not in this run): the FLL pump from T_FLL with DZEN = 0 (a plain
-# PFD, no dead zone) while OUTSIDE is watched (CLR falls at T_FLL); DZEN rises at T_DZ, then the
-# sampler's pump (SSEN) at T_SS. OUTSIDE is a latch: set once after T_FLL, it stays set to the end
-# of the run, and then the run is not locked.
+# The lock run, one deck whose .control script runs the sequence (ngspice stops the transient at
+# each step of it, measures what has run so far, alters the bench's sources and resumes):
+#   0 - T_B   a settled start: VT and C1's plate held by a bench switch, first at the fine curve's
+#             preset, then moved twice by the fine curve's K_v to the target frequency (stop A: the
+#             oscillator over T_A0 - T_A; stop B: its last NB cycles before T_B); CLR high, pumps off;
+#             REF running at the trial phase PHI0. This stands in for the band search and the FLL's
+#             settled state; the logic's own acquisition is the model's cold-start row.
+#   T_B       REF placed on this run's own edges: its rise within half an oscillator period of DIV's
+#             rise and its fall (the hold) PHASE0 after a rising zero crossing of buffer A, predicted
+#             from the last crossing, the last DIV edge and the ref buffer's delay, all measured in
+#             this run (the divider's phase after the kick is this run's own: a separate pre-run put
+#             REF 3 oscillator periods off DIV at ss 125 C, N = 31, and OUTSIDE fired). REF is held low
+#             from its old fall to the new phase's first rise r1: one long low phase, no runt pulse.
+#   r1 + 3T/4 the hand-off as the logic does it, with its counts shortened to one reference period:
+#             CLR falls, FLLEN = 1 with DZEN = 0, VT released; after each period with OUTSIDE clear the
+#             next step (DZEN = 1, then SSEN = 1); an OUTSIDE instead clears DZEN, re-arms the latch
+#             with a 1 ns CLR pulse and restarts the count (the logic: 128 and 16 + 128 periods, a CLR
+#             pulse and the count restarted). After MAX_REARMS the deck gives up: SSEN stays 0.
+#   t_step    REF's edges 15 ps later (at a quarter period after a rising edge, REF flat), T_PULL or
+#             less after SSEN; T_RESP of it recorded; the T_FREQ frequency window T_AFTER after it.
 T_START = 20e-9             # the start deck's length: the blocks come up around the bias, s
-T_HOLD = 40e-9              # VT released by the bench, s
-T_FLL = T_HOLD              # FLL on, DZEN = 0, OUTSIDE watched, s
-T_DZ = 46e-9                # DZEN = 1, s
-T_SS = 52e-9                # SSEN = 1: the sampler's pump takes over, s
-T_PRE = T_SS + 8e-9         # the pre-run's first part (pumps off, VT held at the fine curve's
-                            # preset): its frequency over the last 20 ns, DIV's edge and the zero
-                            # crossings near T_SS
-DV_PRE = 0.03               # then VT held DV_PRE higher for T_PRE2 - T_PRE: the loop's own K_v
-T_PRE2 = T_PRE + 30e-9      # (over 10 - 30 ns after the step: the fine curve's 10 ns instance has other loads)
-T_PULL = 120e-9             # the sampler pulls in from PHASE0 and settles before the step, s
+PHI0 = 1e-9                 # REF's first rise before the placement, s
+T_A0, T_A, NA = 6e-9, 16e-9, 40       # stop A: frequency over NA cycles from T_A0 (the tank's swing
+                                       # has grown by then: the osc deck reads from 4 ns), stop at T_A
+T_B = PHI0 + 4.75 * T_REF   # stop B in the middle of REF's 5th low phase (31.4 ns): DIV has divided
+                            # steadily for at least one period by then at every corner (ss 125 C,
+                            # N = 31: its first regular period ends at 22.7 ns), checked each run
+T_B0, NB = T_B - 5e-9, 20   # stop B's frequency: NB cycles from T_B0
+PHASE0 = 15e-12             # initial phase error given to the sampler at its hand-off, inside the
+                            # held transfer's linear range (it flattens beyond about 18 ps), s
+MAX_REARMS = 3              # OUTSIDE events the deck's sequence re-arms before it gives up
+K_EDGE = 44.8               # REF = VDD/2 (1 + tanh(K sin(2 pi f_ref (t - phi)))): 10 - 90 % in 50 ps
 PHSTEP = 15e-12             # reference phase step once locked (REF's edges later by this), s
-T_PHSTEP = T_SS + T_PULL    # when the step comes, s
+T_PULL = 64e-9              # the sampler pulls in from PHASE0 for ten periods before the step, s
 T_RESP = 100e-9             # the step response recorded for the model comparison, s
+T_AFTER = 150e-9            # from the step to the frequency window: the step's slow tail (the
+                            # loop's zero; ss 125 C, N = 31: 12 ps above the static error decaying
+                            # with about 165 ns) reads as frequency error in the window, 18 ppm
+                            # with the window 64 ns after the step, about 9 ppm with 150 ns
 T_FREQ = 500e-9             # the frequency row's window: the last 500 ns
-T_END = T_PHSTEP + T_RESP + T_FREQ   # lock run length: 772 ns, the least the rows need
+T_END = T_B + 3.75 * T_REF + T_PULL + T_AFTER + T_FREQ   # lock run: 769.4 ns; r1 is at most
+                            # T_REF after T_B and SSEN comes 2.75 T_REF after r1 without re-arms
 T_SETTLE = 300e-9           # lock is judged on the sampled error over the last 300 ns
 SETTLE_PS = 2.0             # loop.locked: sampled phase error settles within 2 ps
 FREQ_PPM = 20.0             # and the fabric clock is within 20 ppm, and OUTSIDE is clear at the end
@@ -133,14 +147,15 @@ def preset_vt(vts, freqs, f_target):
     return vt, kv
 
 
-def lock_figures(t_hold, err_ps, clk_edges, f_target_clk, t_end, outside_end):
+def lock_figures(t_hold, err_ps, clk_edges, f_target_clk, t_end, outside_end, t_ss):
     """Figures of the lock run.
     err_ps: sampled phase error (ps) at each hold instant t_hold.
     settle_ps: largest departure of err_ps from its mean over the last T_SETTLE.
     freq_error_ppm: |f_clk - f_target| / f_target over the last T_FREQ from clk_edges.
     locked: 1 when settle_ps <= SETTLE_PS, freq_error_ppm <= FREQ_PPM and OUTSIDE is clear at
-    the end (outside_end = 0: it never set after T_FLL, being a latch)."""
-    if t_end < T_FREQ + T_SS:
+    the end (outside_end = 0: it never set after the hand-off began, being a latch); t_ss, when
+    SSEN rose, must lie before the frequency window."""
+    if t_end < T_FREQ + t_ss:
         raise ValueError("run shorter than the frequency window")
     t_hold = np.asarray(t_hold, float)
     err_ps = np.asarray(err_ps, float)
@@ -158,29 +173,24 @@ def lock_figures(t_hold, err_ps, clk_edges, f_target_clk, t_end, outside_end):
             "freq_error_ppm": ppm, "f_clk_mhz": f_clk / 1e6}
 
 
-def ref_edges(delay, t_stop, step_at=None, step=0.0):
-    """REF's edge times: rising at delay + k T_REF, falling T_REF/2 later; every edge at or after
-    step_at is later by step (a reference phase step)."""
-    rises = delay + np.arange(0, int(t_stop / T_REF) + 2) * T_REF
-    falls = rises + T_REF / 2
-    if step_at is not None:
-        rises = np.where(rises >= step_at, rises + step, rises)
-        falls = np.where(falls >= step_at, falls + step, falls)
-    return rises[rises < t_stop], falls[falls < t_stop]
-
-
-def ref_pwl(vdd, delay, t_stop, step_at=None, step=0.0, edge=50e-12):
-    """REF as a PWL: 0 until the first rise, edges of `edge` s (as the Release 1 PULSE source)."""
-    rises, falls = ref_edges(delay, t_stop, step_at, step)
-    pts = [(0.0, 0.0)]
-    for r in rises:
-        pts += [(r, 0.0), (r + edge, vdd)]
-    for f in falls:
-        pts += [(f, vdd), (f + edge, 0.0)]
-    pts = sorted(pts)
-    words = [f"{t:.6e} {v:g}" for t, v in pts]
-    lines = [" ".join(words[k:k + 8]) for k in range(0, len(words), 8)]
-    return "PWL(" + "\n+ ".join(lines) + ")"
+def read_events(path):
+    """The lock deck's events.txt: `name = value` lines written by its .control script (seconds,
+    hertz, volts); every stop's values must be there, else the deck did not run its sequence."""
+    ev = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        if "=" in line:
+            key, val = line.split("=", 1)
+            try:
+                ev.setdefault(key.strip(), float(val))
+            except ValueError:
+                raise RuntimeError(f"{path}: unparsed line {line!r}")
+        elif line.strip():
+            raise RuntimeError(f"{path}: unparsed line {line!r}")
+    for key in ("fa", "vt1", "fb", "vt2", "zl", "d1", "d0", "bd", "eps", "phi", "r1", "t_step",
+                "t_fll", "rearms"):
+        if key not in ev:
+            raise RuntimeError(f"{path}: the lock deck's sequence wrote no {key}")
+    return ev
 
 
 def read_wrdata(path):
@@ -367,40 +377,45 @@ def read_raw_last(path):
     return names, (kinds, [float(w) for w in last])
 
 
-def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, state, start=False, dcop=None):
-    """The whole loop: eupsa_pll with the band, N, VT's initial condition and REF; with pumps_on
-    the hand-off schedule (T_HOLD, T_FLL, T_DZ, T_SS) and the reference phase step at T_PHSTEP;
-    without, VT stays held at vt0 for the whole run (the pre-run). It starts from state (.ic on
-    every node but the tank's: the operating point is solved with them clamped, so the devices'
-    internal nodes start consistent) with VT and C1's plate at vt0, and the tank from a kick.
+def loop_deck(run, band, vt0, state, kv=None, start=False, dcop=None):
+    """The whole loop: eupsa_pll with the band, N, VT's initial condition and REF.
+    The lock run (start False): from state (.ic on every node but the tank's: the operating point
+    is solved with them clamped, so the devices' internal nodes start consistent) with VT and C1's
+    plate at vt0, the tank from a kick; its .control script runs the sequence of the module's
+    header (stops A and B, the hand-off, the phase step), with kv the fine curve's |K_v| (Hz/V) for
+    VT's two moves; it writes wave.txt and events.txt (each step's time and measurement).
     start: the start deck instead (start_state): state holds the supplies and control levels and
     the bias's and the pulser's settled nodes, REF stays low, no kick, and the deck writes its
     last time points. dcop (with start: the .nodeset hints): the whole loop's DC operating point
     under the start deck's holds instead (start_check), written to dcop.raw."""
-    t_hold = T_HOLD if pumps_on else t_stop + 1e-9
-    hold = (f"{vt0:.4f}" if pumps_on or start else
-            f"PWL(0 {vt0:.4f} {T_PRE:.4e} {vt0:.4f} {T_PRE + 100e-12:.4e} {vt0 + DV_PRE:.4f})")
     n = run.ndiv
     p = bits(n - 16, 4)                   # P3 P2 P1 P0
     vdd = run.vdd
-    def rise_at(t):
-        return f"PWL(0 0 {t:.4e} 0 {t + 100e-12:.4e} {vdd})"
-    fllen = rise_at(T_FLL) if pumps_on else "0"
-    ssen = rise_at(T_SS) if pumps_on else "0"
-    dzen = rise_at(T_DZ) if pumps_on else "0"
+    half = vdd / 2
     gm31 = vdd if n == 31 else 0
-    ref = "0" if start else ref_pwl(vdd, ref_delay, t_stop, T_PHSTEP if pumps_on else None, PHSTEP)
-    clr = (f"{vdd}" if start or not pumps_on else
-           f"PWL(0 {vdd} {T_FLL:.4e} {vdd} {T_FLL + 100e-12:.4e} 0)")
-    lines = [f"vdd vdd 0 {vdd}", f"vref refin 0 {ref}"]
+    lines = [f"vdd vdd 0 {vdd}"]
+    if start:
+        lines.append("vref refin 0 0")
+    else:
+        lines += [
+            "* REF: VDD/2 (1 + tanh(K sin(2 pi f_ref (t - phi - dph)))), held low before the time TG;",
+            "* phi, TG and the step's time TST (ns, as volts) are set by the .control script at stop B",
+            f"vphi phi 0 {PHI0 * 1e9:g}",
+            "vtg tg 0 0",
+            "vtst tst 0 1e6",
+            f"bdph dph 0 v = {PHSTEP * 1e9:g}*u(time - v(tst)*1e-9)",
+            f"bref refin 0 v = {half:g}*(1 + tanh({K_EDGE:g}*sin({2 * np.pi * F_REF:.10g}*(time - "
+            "(v(phi) + v(dph))*1e-9))))*u(time - v(tg)*1e-9)"]
     for name, val in zip(["b3", "b2", "b1", "b0"], bits(band, 4)):
         lines.append(f"v{name} {name} 0 {vdd * val}")
     for name, val in zip(["p3", "p2", "p1", "p0"], p):
         lines.append(f"v{name} {name} 0 {vdd * val}")
-    lines += [f"ven en 0 {vdd}", f"vssen ssen 0 {ssen}", f"vfllen fllen 0 {fllen}",
-              f"vdzen dzen 0 {dzen}", f"vgm31 gm31 0 {gm31}", "vpreset preset 0 0",
-              "* CLR holds OUTSIDE clear while the chain starts; from T_FLL OUTSIDE is watched",
-              f"vclr clr 0 {clr}",
+    lines += [f"ven en 0 {vdd}",
+              "* the hand-off's controls, set by the .control script (the logic's outputs)",
+              "vssen ssen 0 0", "vfllen fllen 0 0", "vdzen dzen 0 0",
+              f"vgm31 gm31 0 {gm31}", "vpreset preset 0 0",
+              "* CLR holds OUTSIDE clear while the chain starts; from the hand-off OUTSIDE is watched",
+              f"vclr clr 0 {vdd}",
               "* FABRIC_EN at 1 from the start: the logic raises it in LOCKED, which this run's window stands for",
               f"vfen fen 0 {vdd}",
               "xpll vdd 0 refin clk en b3 b2 b1 b0 p3 p2 p1 p0 fllen dzen ssen gm31 preset clr fen "
@@ -408,7 +423,7 @@ def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, state, start=False, d
               "* fabric clock load (the specification's 200 fF)",
               "cload clk 0 200f",
               "* the starting state, VT and C1's plate at the preset: in the start deck .ic with uic;",
-              "* in the loop decks .ic on every node but the tank's, whose operating point ngspice then",
+              "* in the lock deck .ic on every node but the tank's, whose operating point ngspice then",
               "* solves with those nodes clamped (the devices' internal body nodes, which no .ic reaches,",
               "* start consistent: with uic they start at 0 V and kick every pfet's drain and source)"]
     ic = {**state, "xpll.vt": vt0, "xpll.xlpf.n1": vt0, "vhold": vt0}
@@ -417,15 +432,15 @@ def loop_deck(run, band, vt0, ref_delay, t_stop, pumps_on, state, start=False, d
     words = [f"v({k})={v:.6g}" for k, v in ic.items()]
     if dcop is None:
         lines += [".ic " + " ".join(words[k:k + 6]) for k in range(0, len(words), 6)]
-    lines += ["* the bench's hold: VT and C1's plate tied to the preset until T_HOLD (a settled start)",
-              f"vhold vhold 0 {hold}",
-              f"vhctl hctl 0 PWL(0 1 {t_hold:.4e} 1 {t_hold + 100e-12:.4e} 0)",
+    lines += ["* the bench's hold: VT and C1's plate tied to the preset until the hand-off (a settled start)",
+              f"vhold vhold 0 {vt0:.4f}",
+              "vhctl hctl 0 1",
               "shold1 vhold xpll.vt hctl 0 swhold",
               "shold2 vhold xpll.xlpf.n1 hctl 0 swhold",
               ".model swhold sw(vt=0.5 vh=0.1 ron=10 roff=1e12)"]
     if start:
-        lines += ["* the tank held at rest (a bench switch across it): it starts in the loop decks from",
-                  "* their kick, and its swing does not push charge into VS1..VS3 here",
+        lines += ["* the tank held at rest (a bench switch across it): it starts in the lock deck from",
+                  "* its kick, and its swing does not push charge into VS1..VS3 here",
                   "stank xpll.tp xpll.tn hctl 0 swhold",
                   "* the pulser's width loop held at its settled VC and A (REF is low here: left free it",
                   "* drifts, A from 0.18 to 0.04 V in 20 ns at tt)",
@@ -449,7 +464,7 @@ set num_threads=1
 set filetype=ascii
 * the blocks come up around the started bias; nothing is measured on the way, so the step is
 * four times the bench's; the last points written
-tran {4 * run.t_step:.4e} {t_stop} {t_stop - 12 * run.t_step:.6e} {4 * run.t_step:.4e} uic
+tran {4 * run.t_step:.4e} {T_START} {T_START - 12 * run.t_step:.6e} {4 * run.t_step:.4e} uic
 write start.raw
 rusage all
 .endc
@@ -458,22 +473,144 @@ rusage all
     lines += ["* a 0.2 pC differential kick starts the tank (an .ic on the tank hangs this ngspice)",
               "ikick xpll.tp xpll.tn PULSE(0 2m 0 20p 20p 100p 1)",
               ".options method=trap klu"]
-    vecs = ["v(xpll.vt)", "v(xpll.sp)-v(xpll.sn)", "v(xpll.rclk)", "v(clk)", "i(vdd)",
-            "v(xpll.ap)-v(xpll.an)", "v(xpll.div)", "v(outside)"]
     lines.append(".save v(xpll.vt) v(xpll.sp) v(xpll.sn) v(xpll.rclk) v(clk) i(vdd) v(xpll.ap)"
-                 " v(xpll.an) v(xpll.div) v(outside)")
-    lines.append(f"""
+                 " v(xpll.an) v(xpll.div) v(outside) v(ssen) v(refin)")
+    lines.append(lock_control(run, vt0, kv))
+    return "\n".join(lines)
+
+
+# the lock deck's waveforms, in wave.txt's order (read back in main)
+WAVE_VECTORS = ["v(xpll.vt)", "v(xpll.sp)-v(xpll.sn)", "v(xpll.rclk)", "v(clk)", "i(vdd)",
+                "v(xpll.ap)-v(xpll.an)", "v(xpll.div)", "v(outside)", "v(ssen)", "v(refin)"]
+
+
+def lock_control(run, vt0, kv):
+    """The lock deck's .control script: the sequence of the module's header. Every time it uses is
+    measured in this run (ngspice `meas` on the transient so far at each stop); events.txt gets
+    each measurement and each step's time (s), which the bench reads back."""
+    vdd, half, T = run.vdd, run.vdd / 2, T_REF
+    f_t = run.ndiv * F_REF
+    za = "v(xpll.ap)=v(xpll.an)"          # buffer A's zero crossing
+    return f"""
 .control
 set num_threads=1
 * from the built state: its operating point with every node but the tank's clamped by .ic
 * (ngspice's transient operating point bounded to 2 ns: the bench fails if it starts)
 optran 1 1 1 10p 2n 0
-tran {run.t_step} {t_stop} 0 {run.t_step}
-wrdata wave.txt {' '.join(vecs)}
+* ---- stop A: the oscillator at the fine curve's preset, NA cycles from T_A0; VT moved by the
+*      fine curve's K_v to the target frequency (f falls as VT rises)
+stop when time > {T_A:.6e}
+tran {run.t_step} {T_END:.6e} 0 {run.t_step}
+delete all
+meas tran za1 WHEN {za} RISE=1 TD={T_A0:.6e}
+meas tran za2 WHEN {za} RISE={NA + 1} TD={T_A0:.6e}
+let fa = {NA}/(za2 - za1)
+let vt1 = {vt0:.6f} + (fa - {f_t:.8e})/{kv:.6e}
+alter vhold dc = vt1
+echo "fa = $&fa" > events.txt
+echo "vt1 = $&vt1" >> events.txt
+* ---- stop B: the oscillator's frequency again (VT's second move), then REF placed on this run's
+*      edges: the last rising zero crossing zl, DIV's last rise d1 (and the one before, d0), the
+*      ref buffer's delay bd (its output's last fall after REF's); the buffered REF's rise lands
+*      eps after a DIV rise (|eps| within half a period) and its fall, the hold, PHASE0 after a
+*      crossing (rise and fall delays taken alike); phi = REF's new phase
+stop when time > {T_B:.6e}
+resume
+delete all
+meas tran zb1 WHEN {za} RISE=1 TD={T_B0:.6e}
+meas tran zb2 WHEN {za} RISE={NB + 1} TD={T_B0:.6e}
+meas tran zl WHEN {za} RISE=LAST
+meas tran d1 WHEN v(xpll.div)={half:g} RISE=LAST
+let tdp = d1 - {T + 1e-9:.6e}
+meas tran d0 WHEN v(xpll.div)={half:g} RISE=1 TD=$&tdp
+meas tran rf WHEN v(refin)={half:g} FALL=LAST
+meas tran cf WHEN v(xpll.rclk)={half:g} FALL=LAST
+let fb = {NB}/(zb2 - zb1)
+let vt2 = vt1 + (fb - {f_t:.8e})/{kv:.6e}
+alter vhold dc = vt2
+let bd = cf - rf
+let tv = {1 / f_t:.8e}
+let x = zl + {PHASE0:.4e} - d1 - {T / 2:.8e}
+let eps = x - tv*floor(x/tv + 0.5)
+let y = d1 + eps - bd
+let qphi = y - {T:.8e}*floor(y/{T:.8e})
+let r1 = qphi + {T:.8e}*ceil(({T_B:.8e} - qphi)/{T:.8e})
+let phin = qphi*1e9
+alter vphi dc = phin
+let gate = (r1 - {T / 4:.8e})*1e9
+alter vtg dc = gate
+let kst = floor(({T_END - T_FREQ - T_AFTER:.8e} - r1 - {T / 4:.8e})/{T:.8e})
+let qtst = r1 + kst*{T:.8e} + {T / 4:.8e}
+let tstn = qtst*1e9
+alter vtst dc = tstn
+echo "fb = $&fb" >> events.txt
+echo "vt2 = $&vt2" >> events.txt
+echo "zl = $&zl" >> events.txt
+echo "d1 = $&d1" >> events.txt
+echo "d0 = $&d0" >> events.txt
+echo "bd = $&bd" >> events.txt
+echo "eps = $&eps" >> events.txt
+echo "phi = $&qphi" >> events.txt
+echo "r1 = $&r1" >> events.txt
+echo "t_step = $&qtst" >> events.txt
+* ---- the hand-off: CLR falls, FLLEN = 1 with DZEN = 0, VT released; then a step each period
+*      with OUTSIDE clear (DZEN = 1, then SSEN = 1); an OUTSIDE clears DZEN, re-arms the latch and
+*      restarts the count
+let tnext = r1 + {0.75 * T:.8e}
+stop when time > $&tnext
+resume
+delete all
+alter vclr dc = 0
+alter vfllen dc = {vdd:g}
+alter vhctl dc = 0
+echo "t_fll = $&tnext" >> events.txt
+let tchk = tnext + 1e-9
+let tnext = tnext + {T:.8e}
+let st = 1
+let rearms = 0
+while st < 3
+  stop when time > $&tnext
+  resume
+  delete all
+  meas tran om MAX v(outside) FROM=$&tchk TO=$&tnext
+  if om > {half:g}
+    let rearms = rearms + 1
+    echo "t_rearm = $&tnext" >> events.txt
+    alter vdzen dc = 0
+    alter vclr dc = {vdd:g}
+    let tclr = tnext + 1e-9
+    stop when time > $&tclr
+    resume
+    delete all
+    alter vclr dc = 0
+    let tchk = tclr + 1e-9
+    let tnext = tnext + {T:.8e}
+    let st = 1
+    if rearms > {MAX_REARMS}
+      let st = 4
+    end
+  else
+    if st = 1
+      alter vdzen dc = {vdd:g}
+      echo "t_dz = $&tnext" >> events.txt
+      let st = 2
+    else
+      alter vssen dc = {vdd:g}
+      echo "t_ss = $&tnext" >> events.txt
+      let st = 3
+    end
+    let tchk = tnext
+    let tnext = tnext + {T:.8e}
+  end
+end
+echo "rearms = $&rearms" >> events.txt
+if st = 3
+  resume
+end
+wrdata wave.txt {' '.join(WAVE_VECTORS)}
 rusage all
 .endc
-""")
-    return "\n".join(lines)
+"""
 
 
 def vco_dc_state(run, band, vt0):
@@ -527,7 +664,7 @@ def start_state(run, band, vt0, settled):
     for name, val in zip(["b3", "b2", "b1", "b0", "p3", "p2", "p1", "p0"],
                          bits(band, 4) + bits(n - 16, 4)):
         levels[name] = run.vdd * val
-    run.ngspice("start", loop_deck(run, band, vt0, 0.0, T_START, False,
+    run.ngspice("start", loop_deck(run, band, vt0,
                                    {**levels, **vco_dc_state(run, band, vt0), **settled},
                                    start=True))
     names, (kinds, values) = read_raw_last(run.dir / "start.raw")
@@ -655,7 +792,7 @@ def start_check(run, band, vt0, settled, state):
     does not converge by gmin or source stepping (ff -40 C), and then no figure is printed."""
     hold = {k: settled[k] for k in ("xpll.xpul.vc", "xpll.xpul.a")}
     (run.dir / "dcop.raw").unlink(missing_ok=True)
-    code, log = run.run_deck("dcop", loop_deck(run, band, vt0, 0.0, T_START, False, hold, start=True,
+    code, log = run.run_deck("dcop", loop_deck(run, band, vt0, hold, start=True,
                                                dcop=converter_hint(run)))
     if code != 0 or "Transient op started" in log or not (run.dir / "dcop.raw").exists():
         return None
@@ -698,12 +835,8 @@ def main():
     print(f"vt_preset_v = {vt0:.4f}")
     print(f"kv_mhzv = {kv / 1e6:.2f}")
 
-    # 3. pre-run: pumps off, VT held at the fine curve's preset, then DV_PRE higher; REF at a
-    #    trial phase. It gives the loop's own oscillator frequency at both VT (its loads and its
-    #    settled state differ from the fine curve's 10 ns instance: several MHz), so VT is moved to
-    #    the target by the loop's own K_v (the FLL's settled state), and the buffer delay, DIV's
-    #    edges and buffer A's zero crossings near T_SS, stretched to the target frequency, from
-    #    which REF's phase is set.
+    # 3. the starting state: the bias and pulser settled, the oscillator's and the pumps' DC
+    #    points, the start deck; checked against the whole loop's DC op where that converges
     settled = settled_state(run)
     print(f"pulser_vc_v = {settled['xpll.xpul.vc']:.4f}")
     state = start_state(run, band, vt0, settled)
@@ -716,95 +849,91 @@ def main():
         print(f"# start_state_max_node = {check['slow'][1]} (of {check['slow'][2]} slow nodes)")
         print(f"start_state_chain_max_mv = {check['chain'][0] * 1e3:.2f}")
         print(f"# start_state_chain_max_node = {check['chain'][1]} (of {check['chain'][2]} nodes)")
-    trial = 3e-9
-    run.ngspice("pre", loop_deck(run, band, vt0, trial, T_PRE2, False, state))
-    t, (vt, vs, ref, clk, idd, va, div, outside) = read_wrdata(run.dir / "wave.txt")
-    half = run.vdd / 2
-    ref_fall = crossings(t, ref, half, rising=False)
-    src_fall = ref_edges(trial, T_PRE2)[1]
-    buf_delay = float(np.median(ref_fall - src_fall[:len(ref_fall)]))
-    zc = crossings(t, va, 0.0)                      # buffer A's rising zero crossings
-    f_pre = frequency(zc[(zc >= T_PRE - 20e-9) & (zc <= T_PRE)])
-    f_pre2 = frequency(zc[zc >= T_PRE2 - 20e-9])
-    kv_loop = (f_pre - f_pre2) / DV_PRE              # f falls as VT rises
-    if not 0.3 * kv < kv_loop < 3 * kv:
-        raise RuntimeError(f"the pre-run's K_v {kv_loop / 1e6:.1f} MHz/V is far from the fine curve's")
-    vt_lock = vt0 + (f_pre - f_target) / kv_loop
-    zc = zc[zc <= T_PRE]
-    stretch = f_pre / f_target                      # the lock run's edges, from t = 0 (the kick)
-    zc = zc * stretch
-    div_rise = crossings(t, div, half) * stretch
-    slope = float(np.median(np.interp(zc / stretch + 1e-12, t, va)
-                            - np.interp(zc / stretch - 1e-12, t, va))) / 2e-12
-    t_div = div_rise[div_rise > T_SS - 7e-9][0]     # a DIV edge near the hand-off
-    want_fall = t_div + T_REF / 2                   # REF's fall that would put its rise on DIV
-    j = np.argmin(np.abs(zc - want_fall))
-    t_hold = zc[j] + PHASE0                          # the hold edge: PHASE0 after a crossing
-    ref_delay = (t_hold - buf_delay - T_REF / 2) % T_REF
-    if ref_delay < 0.2e-9:
-        ref_delay += T_REF                          # no REF edge at t = 0
-    print(f"pre_run_freq_error_ppm = {(f_pre - f_target) / f_target * 1e6:.1f}")
-    print(f"kv_loop_mhzv = {kv_loop / 1e6:.2f}")
-    print(f"vt_lock_preset_v = {vt_lock:.4f}")
-    print(f"ref_buffer_delay_ps = {buf_delay * 1e12:.1f}")
-    print(f"held_slope_mvps = {slope * 1e-9:.3f}")
-    print(f"initial_phase_error_ps = {PHASE0 * 1e12:.1f}")
-    print(f"initial_ref_div_ps = {(t_hold - T_REF / 2 - t_div) * 1e12:.1f}")
 
-    # 4. the lock run
+    # 4. the lock run: one deck, its sequence in its .control script (the module's header)
     t0 = time.time()
-    run.ngspice("lock", loop_deck(run, band, vt_lock, ref_delay, T_END, True, state))
+    run.ngspice("lock", loop_deck(run, band, vt0, state, kv=kv))
     lock_minutes = (time.time() - t0) / 60
-    t, (vt, vs, ref, clk, idd, va, div, outside) = read_wrdata(run.dir / "wave.txt")
+    ev = read_events(run.dir / "events.txt")
+    t, (vt, vs, ref, clk, idd, va, div, outside, ssen, refin) = read_wrdata(run.dir / "wave.txt")
+    half = run.vdd / 2
+    print(f"freq_error_a_ppm = {(ev['fa'] - f_target) / f_target * 1e6:.1f}")
+    print(f"freq_error_b_ppm = {(ev['fb'] - f_target) / f_target * 1e6:.1f}")
+    print(f"vt_move_a_v = {ev['vt1']:.4f}")
+    print(f"vt_move_b_v = {ev['vt2']:.4f}")
+    # DIV must have divided steadily before the placement: its last period is N oscillator periods
+    div_ppm = ((ev["d1"] - ev["d0"]) * ev["fb"] / args.ndiv - 1) * 1e6
+    print(f"div_period_error_ppm = {div_ppm:.1f}")
+    if abs(div_ppm) > 5000:
+        raise RuntimeError(f"DIV's last period before the placement is {div_ppm:.0f} ppm off N "
+                           "oscillator periods: the divider had not settled at stop B")
+    print(f"ref_buffer_delay_ps = {ev['bd'] * 1e12:.1f}")
+    print(f"placement_eps_ps = {ev['eps'] * 1e12:.1f}")
+    print(f"handoff_rearms = {int(ev['rearms'])}")
+    if "t_ss" not in ev:
+        raise RuntimeError(f"the hand-off gave up after {int(ev['rearms'])} OUTSIDE events: no SSEN")
+    t_ss, t_step = ev["t_ss"], ev["t_step"]
+    print(f"t_fll_ns = {ev['t_fll'] * 1e9:.3f}")
+    print(f"t_ss_ns = {t_ss * 1e9:.3f}")
+    print(f"t_step_ns = {t_step * 1e9:.3f}")
+    print(f"pull_in_ns = {(t_step - t_ss) * 1e9:.2f}")
+    if t_step - t_ss < 4 * T_REF:
+        raise RuntimeError("the hand-off came too late: under four periods of pull-in before the step")
+    # buffer A's slope at its rising zero crossings before the placement (volts to seconds)
+    zc = crossings(t, va, 0.0)
+    near_b = zc[(zc > T_B0) & (zc < T_B)]
+    slope = float(np.median(np.interp(near_b + 1e-12, t, va) - np.interp(near_b - 1e-12, t, va))) / 2e-12
     holds = crossings(t, ref, half, rising=False) + 50e-12   # read after the hold has settled
-    holds = holds[holds > T_SS]
+    holds = holds[holds > t_ss]
     held = sample_at(t, vs, holds)
     err_ps = held / slope * 1e12
     clk_edges = crossings(t, clk, half)
     outside_end = int(outside[-1] > half)
-    fig = lock_figures(holds, err_ps, clk_edges, f_target / 4, t[-1], outside_end)
+    fig = lock_figures(holds, err_ps, clk_edges, f_target / 4, t[-1], outside_end, t_ss)
     window = t >= t[-1] - T_FREQ
     power = -np.trapezoid(idd[window], t[window]) / (t[window][-1] - t[window][0]) * run.vdd
-    # the hand-off: VT and the oscillator's frequency over the 10 ns before SSEN
-    zc = crossings(t, va, 0.0)
-    near = zc[(zc > T_SS - 10e-9) & (zc <= T_SS)]
-    f_handoff = frequency(near)
-    # and over the last reference period before SSEN: the oscillator carries a ripple at f_ref (the
-    # reference's edges in the loop), which a 10 ns window (1.56 periods) reads as +-100 - 200 ppm
-    # depending on where REF's edges fall in it (tt, N = 30: 10 ns windows alternated by that much
-    # while one-period windows moved smoothly)
-    f_handoff_tref = frequency(zc[(zc > T_SS - T_REF) & (zc <= T_SS)])
-    outside_fll = int(np.any(outside[(t > T_FLL + 1e-9) & (t <= T_DZ)] > half))
+    # the hand-off: VT and the oscillator's frequency over the 10 ns before SSEN, and over the last
+    # reference period before it (the oscillator carries a ripple at f_ref, the reference's edges in
+    # the loop, which a 10 ns window of 1.56 periods reads as +-100 - 200 ppm by where REF's edges
+    # fall in it; one-period windows move smoothly)
+    f_handoff = frequency(zc[(zc > t_ss - 10e-9) & (zc <= t_ss)])
+    f_handoff_tref = frequency(zc[(zc > t_ss - T_REF) & (zc <= t_ss)])
+    # REF's rise against DIV's at the first reference edge after SSEN (the PFD's view: both buffered)
+    r_rise = crossings(t, ref, half)
+    d_rise = crossings(t, div, half)
+    r_first = r_rise[r_rise > t_ss][0]
+    ref_div = r_first - d_rise[np.argmin(np.abs(d_rise - r_first))]
     print(f"locked = {fig['locked']}")
     print(f"freq_error_ppm = {fig['freq_error_ppm']:.3f}")
     print(f"settle_ps = {fig['settle_ps']:.3f}")
     print(f"static_error_ps = {fig['static_error_ps']:.3f}")
     print(f"fabric_clock_mhz = {fig['f_clk_mhz']:.4f}")
     print(f"power_mw = {power * 1e3:.2f}")
-    print(f"vt_handoff_v = {np.interp(T_SS, t, vt):.4f}")
+    print(f"held_slope_mvps = {slope * 1e-9:.3f}")
+    print(f"initial_phase_error_ps = {err_ps[0]:.2f}")
+    print(f"initial_ref_div_ps = {ref_div * 1e12:.1f}")
+    print(f"vt_handoff_v = {np.interp(t_ss, t, vt):.4f}")
     print(f"freq_error_handoff_ppm = {(f_handoff - f_target) / f_target * 1e6:.1f}")
     print(f"freq_error_handoff_tref_ppm = {(f_handoff_tref - f_target) / f_target * 1e6:.1f}")
-    print(f"outside_during_fll = {outside_fll}")
     print(f"outside_final = {outside_end}")
     print(f"vt_final_v = {np.mean(vt[window]):.4f}")
     # the step response: sampled phase error from the reference phase step on (the model's
-    # comparison reads this file; loop.step_error_pct comes with the model)
-    after = (holds >= T_PHSTEP) & (holds <= T_PHSTEP + T_RESP)
-    np.savetxt(run.dir / "step_response.txt", np.column_stack([holds[after] - T_PHSTEP, err_ps[after]]),
+    # comparison reads this file), and the samples from the hand-off to the step (from which the
+    # model's start is estimated)
+    after = (holds >= t_step) & (holds <= t_step + T_RESP)
+    np.savetxt(run.dir / "step_response.txt", np.column_stack([holds[after] - t_step, err_ps[after]]),
                header="time after the 15 ps reference phase step (s), sampled phase error (ps)")
-    # the model comparison (model/agreement.py, row model_agreement): the sampled errors from the
-    # hand-off to the step, from which the model's start is estimated, then this corner's committed
-    # fit (model/fits/CORNER.json) run through the same step; no figure when it cannot run
-    before = holds < T_PHSTEP
-    np.savetxt(run.dir / "pull_in.txt", np.column_stack([holds[before] - T_SS, err_ps[before]]),
+    before = holds < t_step
+    np.savetxt(run.dir / "pull_in.txt", np.column_stack([holds[before] - t_ss, err_ps[before]]),
                header="time after the hand-off (s), sampled phase error (ps), to the phase step")
+    # the model comparison (model/agreement.py, row model_agreement): this corner's committed fit
+    # (model/fits/CORNER.json) run through the same schedule; no figure when it cannot run
     try:
         import agreement
         agree = agreement.step_error_pct(run.dir / "step_response.txt", run.dir / "pull_in.txt",
-                                         run.corner, args.ndiv, slope, float(np.interp(T_SS, t, vt)),
-                                         kv_loop, detail=True)
+                                         run.corner, args.ndiv, slope, float(np.interp(t_ss, t, vt)),
+                                         t_step - t_ss, detail=True)
         print(f"step_error_pct = {agree['step_error_pct']:.2f}")
-        print(f"step_error_kv_loop_pct = {agree['step_error_kv_loop_pct']:.2f}")
         print(f"model_kv_mhzv = {agree['kv_mhzv']:.2f}")
         print(f"model_start_ppm = {agree['start_ppm']:.1f}")
         print(f"model_start_static_ps = {agree['start_static_ps']:.3f}")

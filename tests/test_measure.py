@@ -68,14 +68,14 @@ def lock_waves(err_amp_ps, f_clk, ppm, t_end=1.2e-6, tau=100e-9):
 
 def test_a_settled_loop_on_frequency_is_locked():
     holds, err, edges = lock_waves(40, 1.171875e9, 3)
-    fig = measure.lock_figures(holds, err, edges, 1.171875e9, 1.2e-6, 0)
+    fig = measure.lock_figures(holds, err, edges, 1.171875e9, 1.2e-6, 0, 30e-9)
     assert fig["locked"] == 1
     assert fig["freq_error_ppm"] == pytest.approx(3, abs=0.5)
 
 
 def test_a_loop_off_frequency_is_not_locked():
     holds, err, edges = lock_waves(40, 1.171875e9, 100)
-    fig = measure.lock_figures(holds, err, edges, 1.171875e9, 1.2e-6, 0)
+    fig = measure.lock_figures(holds, err, edges, 1.171875e9, 1.2e-6, 0, 30e-9)
     assert fig["locked"] == 0
     assert fig["freq_error_ppm"] == pytest.approx(100, abs=1)
 
@@ -84,14 +84,14 @@ def test_a_loop_still_ringing_is_not_locked():
     holds = np.arange(30e-9, 1.2e-6, 6.4e-9)
     err = 5 * np.sin(2 * np.pi * 3e6 * holds)       # +-5 ps at 3 MHz: not settled within 2 ps
     edges = np.arange(0, 1.2e-6, 1 / 1.171875e9)
-    fig = measure.lock_figures(holds, err, edges, 1.171875e9, 1.2e-6, 0)
+    fig = measure.lock_figures(holds, err, edges, 1.171875e9, 1.2e-6, 0, 30e-9)
     assert fig["locked"] == 0
     assert fig["settle_ps"] > 4
 
 
 def test_a_static_offset_alone_does_not_unlock():
     holds, err, edges = lock_waves(40, 1.171875e9, 0)
-    fig = measure.lock_figures(holds, err + 3.0, edges, 1.171875e9, 1.2e-6, 0)
+    fig = measure.lock_figures(holds, err + 3.0, edges, 1.171875e9, 1.2e-6, 0, 30e-9)
     assert fig["locked"] == 1
     assert fig["static_error_ps"] == pytest.approx(3.0, abs=0.01)
 
@@ -99,27 +99,10 @@ def test_a_static_offset_alone_does_not_unlock():
 def test_lock_figures_refuse_a_short_run():
     holds, err, edges = lock_waves(40, 1.171875e9, 0, t_end=100e-9)
     with pytest.raises(ValueError):
-        measure.lock_figures(holds, err, edges, 1.171875e9, 100e-9, 0)
+        measure.lock_figures(holds, err, edges, 1.171875e9, 100e-9, 0, 30e-9)
 
 
 def test_outside_set_at_the_end_unlocks_a_settled_loop():
     holds, err, edges = lock_waves(40, 1.171875e9, 0)
-    fig = measure.lock_figures(holds, err, edges, 1.171875e9, 1.2e-6, 1)
+    fig = measure.lock_figures(holds, err, edges, 1.171875e9, 1.2e-6, 1, 30e-9)
     assert fig["locked"] == 0
-
-
-def test_reference_phase_step_moves_only_later_edges():
-    rises, falls = measure.ref_edges(1e-9, 40e-9, step_at=20e-9, step=15e-12)
-    period = np.diff(rises)
-    assert np.allclose(period[rises[1:] < 20e-9], measure.T_REF)
-    k = np.nonzero(rises >= 20e-9)[0][0]
-    assert rises[k] - rises[k - 1] == pytest.approx(measure.T_REF + 15e-12, abs=1e-16)
-    assert np.allclose(falls - rises[:len(falls)], measure.T_REF / 2)
-
-
-def test_reference_pwl_is_monotonic_in_time():
-    text = measure.ref_pwl(1.8, 1e-9, 30e-9)
-    nums = [float(x) for x in text.replace("PWL(", "").replace(")", "").replace("\n+", " ").split()]
-    times = nums[0::2]
-    assert all(b > a for a, b in zip(times, times[1:]))
-    assert set(nums[1::2]) == {0.0, 1.8}

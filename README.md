@@ -64,44 +64,55 @@ corner, then builds a settled start with VT held (no whole-loop DC operating poi
 does not find at ff -40 C): the bias and pulser settled in their own deck, the oscillator's and the
 pumps' own DC points, and a 20 ns start deck with the tank held at rest; every node but the tank's
 is clamped to that state by .ic. At tt and ss 125 C, where the whole loop's DC op converges, the
-bench compares the two: slow nodes within 3.1 mV (`start_state_max_mv`). A pre-run with both pumps
-off and VT held gives the loop's own frequency and K_v, from which VT's preset and REF's phase are
-set (15 ps of initial phase error); then the lock run: VT held for 40 ns while the tank starts,
-FLL with DZEN = 0 and OUTSIDE watched, DZEN = 1 at 46 ns, SSEN = 1 at 52 ns (the logic's order on a
-fixed schedule, not the logic itself), a 15 ps reference phase step at 172 ns, and the 500 ns
-frequency window to 772 ns. Locked = the sampled phase error settles within 2 ps over the last
-300 ns, the fabric clock (through the fabric gate, FABRIC_EN held at 1) is within 20 ppm over the
-last 500 ns, and OUTSIDE is clear at the end. The step response is compared with the fitted model's
-(`model/agreement.py` on the committed fit of the corner, from the start estimated from the loop's
-own samples before the step): `step_error_pct`, the largest gap as a share of the 15 ps step.
+bench compares the two (`start_state_max_mv`: slow nodes within 4.3 mV). Then one lock deck, whose
+.control script stops the transient at each step of its sequence, measures what has run so far and
+alters the bench's sources:
+- 0 - 31.4 ns: VT and C1's plate held by a bench switch, moved twice to the target frequency by the
+  fine curve's K_v from the oscillator's own frequency (stops A at 16 ns and B at 31.4 ns);
+- at stop B, REF placed on this run's own edges: the buffered REF's rise within half an oscillator
+  period of DIV's and its fall (the hold) 15 ps after a rising zero crossing of buffer A, from the
+  last DIV edge, the last crossing and the ref buffer's delay measured in the run; REF is held low
+  over one long phase while it moves (no runt pulse);
+- the hand-off as the logic does it, with its counts shortened to one reference period (the logic
+  waits 128 and 16 + 128): CLR falls, FLLEN = 1 with DZEN = 0 and VT released; after each period
+  with OUTSIDE clear the next step, DZEN = 1, then SSEN = 1; an OUTSIDE clears DZEN, re-arms the
+  latch with a 1 ns CLR pulse and restarts the count; after three re-arms the deck gives up (no
+  SSEN, the run fails). It is the logic's sequence in the deck, not the logic itself;
+- a 15 ps reference phase step 61 - 67 ns after SSEN, 100 ns of its response recorded, and the
+  500 ns frequency window from 150 ns after the step (the step's slow tail, the loop's zero, read
+  18 ppm at ss 125 C, N = 31 with the window 64 ns after it) to the end at 769 ns.
 
-| corner, N | band | locked | fabric clock error (ppm) | settling, last 300 ns (ps) | static error (ps) | power (mW) | model's step error (%) | VT at hand-off (V), frequency error over the last reference period (ppm) | CPU minutes |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, 30 | 8 | **1** | 3.35 | 0.90 | 3.79 | 30.16 | 2.9 | 0.998, +7.8 | 25.0 |
-| tt, 31 | 5 | **1** | 1.69 | 0.51 | -0.09 | 30.02 | 2.4 | 0.757, +23.4 | 26.6 |
-| ss 125 C, 30 | 4 | **1** | 5.50 | 1.33 | 5.92 | 24.44 | 9.1 | 0.923, +58.3 | 24.8 |
-| ss 125 C, 31 | 1 | 0 | 6.35 | 0.85 | -4.88 | 24.23 | 3.8 | 0.866, +7.3 | 25.5 |
-| ff -40 C, 30 | 12 | **1** | 1.23 | 0.35 | -2.46 | 37.75 | 10.7 | 0.714, +1009 | 26.9 |
-| ff -40 C, 31 | 8 | **1** | 0.65 | 0.25 | -1.49 | 37.16 | 9.0 | 0.769, +54.5 | 27.6 |
+Locked = the sampled phase error settles within 2 ps over the last 300 ns, the fabric clock
+(through the fabric gate, FABRIC_EN held at 1) is within 20 ppm over the last 500 ns, and OUTSIDE
+is clear at the end. The step response is compared with the fitted model's (`model/agreement.py`
+on the committed fit of the corner, from the start estimated from the loop's own samples before the
+step): `step_error_pct`, the largest gap as a share of the 15 ps step. `tests/test_lock_sequence.py`
+runs the deck's .control script on ideal sources (a sine for buffer A, a square for DIV, a 300 ps
+delay line for the ref buffer, a latch for OUTSIDE): placement, hand-off order, re-arm and give-up.
 
-Loop runs of commit f11100b's tree (this tree's circuits), six at once with up to five model runs
-sharing the 8 cores. The model's step error is model/agreement.py on these runs' step responses with
-the committed fits of this tree (the runs themselves printed 3.1 - 11.0 % against the fits made
-before the model's held deck carried the sscp). ss 125 C, N = 31 settles (0.85 ps, 6.3 ppm) but
-OUTSIDE fired during the deck's FLL phase and its latch stays set: the deck hands off on a fixed
-schedule where the logic would re-arm the latch and wait for a quiet count (pending `loop_locks`).
-Power is a tt row (36 mW at most); ff -40 C reads 37.2 - 37.8 mW. The fabric-clock error is met at
-all six. The static error is the held voltage over the held slope, without mismatch. ff -40 C,
-N = 30's hand-off frequency error (+1009 ppm) is over one reference period while the FLL still
-moves VT; it locks. Each lock run is about 92,000 time points at 25 steps a cycle; RV-7's 10 minutes
-alone on one thread is not met (pending `loop_run_time`). The comparison with 50 steps a cycle
-(RV-8) is not shown: a 50-step run (tt, N = 30, earlier circuits) had not finished after 88
-minutes and was stopped; what it had printed shows trap's frequency warping at 25 steps moves the
-preset VT by about 0.12 V: pending `steps_per_cycle_comparison`.
+| corner, N | band | locked | fabric clock error (ppm) | settling, last 300 ns (ps) | static error (ps) | power (mW) | model's step error (%) | VT at hand-off (V), frequency error over the last reference period (ppm) | re-arms | CPU minutes |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 30 | 8 | **1** | 0.75 | 0.33 | 6.74 | 30.16 | 3.2 | 0.991, +143 | 0 | 17.1 |
+| tt, 31 | 5 | **1** | 0.65 | 0.32 | 2.43 | 30.02 | 4.6 | 0.752, +136 | 0 | 17.3 |
+| ss 125 C, 30 | 4 | **1** | 1.98 | 0.72 | 7.91 | 24.44 | 10.2 | 0.919, +117 | 0 | 15.2 |
+| ss 125 C, 31 | 1 | **1** | 2.47 | 0.93 | 6.65 | 24.10 | 9.0 | 0.864, +104 | 0 | 16.6 |
+| ff -40 C, 30 | 12 | **1** | 3.51 | 0.84 | -0.57 | 37.75 | 9.9 | 0.709, +133 | 0 | 17.5 |
+| ff -40 C, 31 | 8 | **1** | 1.95 | 0.75 | 0.45 | 37.16 | 6.0 | 0.764, +121 | 0 | 18.6 |
 
-![lock transient](docs/lock.png)
+Loop runs of this tree (`signoff sim signoff/eupsa.toml loop --corner C --at ndiv=N`), six at once
+with a seventh process (the 50-step run below) sharing the 8 cores. loop_locks and loop_frequency
+are met at all six, power at tt (36 mW at most; ff -40 C reads 37.2 - 37.8 mW, a tt row). The static
+error is the held voltage over the held slope, without mismatch (the spe bench judges it with
+mismatch). The model's step error is the runs' own print, with the committed fits of this tree.
+Each lock run is about 90,000 time points at 25 steps a cycle (3.9 Newton iterations a point);
+RV-7's 10 minutes alone on one thread is not met (pending `loop_run_time`).
 
-docs/lock.png: VT, the held SP - SN and the phase error at each hold, tt, N = 30, written by that loop run (model/measure.py loop, commit f11100b's tree).
+![lock run at tt, N = 30](docs/lock.png)
+
+docs/lock.png: the tt, N = 30 loop run of the table (`signoff sim signoff/eupsa.toml loop --corner
+tt_27C_1v80 --at ndiv=30`; `make lock` writes it): VT through the bench's two moves and the
+release, then the sampled voltage and phase error from the hand-off, the 15 ps step at 0.116 us
+and the settled loop.
 
 ### Model, detector and logic (five corners)
 

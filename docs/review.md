@@ -39,6 +39,8 @@ ss -40 C / ff 125 C. "The sign-off run" is `signoff run signoff/eupsa.toml` of C
 | part 4 noise | model/noise.py: the ISF from 20 charge kicks with the real loads, the sources from .noise at 12 instants of the cycle, the VT node, sampler and pump from .noise, through the fitted loop | `model` runs at five corners | 0.55 - 1.26 ps rms (at most 1.5), 97 % the vco tail reference's flicker; the 1.2 ps stretch misses at ff -40 C |
 | model_agreement | model/agreement.py runs the committed fit (model/fits) through the loop bench's schedule from the start estimated from the loop's own samples before the step; the loop bench prints loop.step_error_pct; the model bench prints fit_drift_pct against the committed fit | loop runs | see the README's loop table |
 | RV-7 run time | the loop bench prints its CPU minutes by deck; bypass and reltol tried (bypass moved the frequency by 34 MHz: rejected) | loop runs | 16 - 21 CPU minutes a run, the lock run 85 - 87 % of it: not met (pending loop_run_time) |
+| RV-4 the hand-off on a fixed schedule (found in Release 2: ss 125 C, N = 31 did not lock) | one lock deck whose .control script stops the transient at each step: VT moved to the target frequency by the oscillator's own frequency (two stops), REF placed on this run's own DIV edge, buffer A crossings and ref buffer delay, then the logic's sequence with its counts shortened to one reference period: FLL with DZEN = 0, DZEN = 1, SSEN = 1 after each quiet period, an OUTSIDE clearing DZEN, re-arming the latch and restarting the count, giving up after three; the separate pre-run removed (its placement had put REF 636 ps off DIV: the divider's phase after the kick differs between runs) | loop runs at tt, ss 125 C, ff -40 C, both N; tests/test_lock_sequence.py on ideal sources | locked at all six, no re-arm needed, fabric clock 0.65 - 3.51 ppm; the test's re-arm and give-up cases pass |
+| RV-7 run time (this tree) | the pre-run gone, the lock run 769 ns (the frequency window 150 ns after the step: at 64 ns the step's slow tail read 18 ppm) | loop runs | 15.2 - 18.6 CPU minutes a run (was 24.8 - 27.6), the lock run 13.5 - 16.3 of it, with seven processes on the 8 cores: still over 10 (pending loop_run_time) |
 
 ## Review of the architecture (DR-1 to DR-12)
 

@@ -315,3 +315,20 @@ Runs: `signoff sim signoff/eupsa.toml BENCH --corner CORNER`, one bench at one c
 - **The hand-off frequency error read +-100 - 200 ppm from a 10 ns window.** Cause: the window
   (1.56 reference periods) reads the oscillator's ripple at f_ref. Fix: a one-period figure
   (freq_error_handoff_tref_ppm) beside it.
+
+## Release 2: the lock run's sequence in its own deck
+- **ss 125 C, N = 31 did not lock: OUTSIDE fired in the FLL phase and stayed set.** Cause: REF's
+  phase came from a separate pre-run, and the divider's phase after the tank's kick is not the same
+  in two runs: in the lock run DIV rose 636 ps (3 oscillator periods) before the buffered REF, where
+  the pre-run had put them 17 ps apart; the deck's fixed schedule never re-armed the latch. Fix:
+  one lock deck whose .control script stops the transient, measures this run's own DIV edge, buffer
+  A's crossings and the ref buffer's delay, places REF (held low over one long phase, no runt) and
+  runs the hand-off as the logic does, re-arming OUTSIDE's latch and restarting the count; the
+  pre-run is gone (its frequency and VT moves now come from stops A and B of the lock run).
+- **The first placement put the buffered REF 420 ps after DIV.** Cause: REF's source rise was set
+  on DIV, so the ref buffer's 335 ps delay (ss 125 C) came on top. Fix: the source's rise is DIV's
+  minus the measured buffer delay; a test on ideal sources (tests/test_lock_sequence.py) checks
+  the placement, the hand-off order, the re-arm and the give-up.
+- **With the window 64 ns after the phase step, ss 125 C, N = 31 read 18 ppm.** Cause: the step's
+  slow tail (the loop's zero: 12 ps above the static error decaying with about 165 ns) moves the
+  fabric clock's phase inside the frequency window. Fix: 150 ns from the step to the window.
