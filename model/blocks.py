@@ -36,7 +36,9 @@ from measure import (F_REF, T_REF, VMID, Run, bits, choose_band, crossings,  # n
 
 FINE_VT = (0.40, 0.50, 0.65, 0.80, 0.90, 1.05, 1.20, 1.30)   # pairs about 0.45, 0.85 and 1.25 V
 DR5_VT = (0.45, 0.85, 1.25)      # DR-5: the lock point forced to these VT
-HELD_M = 64                      # held transfer: samples over one oscillator period
+HELD_M = 32                      # held transfer: samples over one oscillator period, 6.7 ps apart
+                                 # at N = 30 (at tt the fit is within 1.7 % of 64 samples', which
+                                 # cost twice the deck time)
 PULSER_CYCLES = 125              # pulser run: 0.8 us, past its width loop's settling (<= 0.43 us)
 SSCP_V = (-0.45, -0.35, -0.25, -0.15, -0.08, -0.04, 0.0, 0.04, 0.08, 0.15, 0.25, 0.35, 0.45)
 # (ps, UP 1 / DN -1): OUTSIDE's set point lies near DZ; the pump may pass only beyond a later trip
