@@ -92,9 +92,9 @@ T_SETTLE = 300e-9           # lock is judged on the sampled error over the last 
 SETTLE_PS = 2.0             # loop.locked: sampled phase error settles within 2 ps
 FREQ_PPM = 20.0             # and the fabric clock is within 20 ppm, and OUTSIDE is clear at the end
 STEPS_PER_CYCLE = 25        # largest time step = T_vco / 25 in every deck of this bench (band
-                            # table, pre-run, lock run), so the preset is the loop's own; a run at
-                            # 50 steps a cycle (--steps 50) is compared in the README. The run's
-                            # cost is set by its points: about 5 - 9 ms a point (520 devices)
+                            # table, fine curve, lock run), so the preset is the loop's own; a run
+                            # at 50 steps a cycle (--steps 50) is compared in the README. The run's
+                            # cost is set by its points: about 7 - 17 ms a point (about 600 fets)
 BANDS = 16
 FINE_VT = (0.45, 0.65, 0.85, 1.05, 1.25)
 CELLS = ["bias", "vco", "coil", "cml_buf_a", "cml_buf_b", "sampler", "pulser", "sscp",
@@ -646,7 +646,7 @@ def start_state(run, band, vt0, settled):
     """The loop decks' starting state. The whole loop's DC operating point is not solved: gmin
     and source stepping fail on it at ff -40 C (the matrix goes singular; the free-running CML
     dividers and the converter's high-gain trip points), and ngspice's transient fallback left
-    the bias in its start-up (the pre-run then read a K_v of 3682 MHz/V). Instead each part comes
+    the bias in its start-up (a pre-run of the loop then read a K_v of 3682 MHz/V). Instead each part comes
     from where it converges: the bias's and the pulser's settled nodes (settled_state), the
     oscillator's and its buffers' DC point (vco_dc_state), the sources' levels; every other node
     starts at zero (uic) in the start deck (loop_deck with start), which runs T_START while the

@@ -107,6 +107,14 @@ mismatch). The model's step error is the runs' own print, with the committed fit
 Each lock run is about 90,000 time points at 25 steps a cycle (3.9 Newton iterations a point);
 RV-7's 10 minutes alone on one thread is not met (pending `loop_run_time`).
 
+RV-8's comparison with 50 steps a cycle, tt, N = 30 (`python3 model/measure.py loop --ndiv 30
+--steps 50`, this tree, run beside the six): locked 1 (25 steps: 1), fabric clock 1.68 ppm (0.75),
+settling 0.37 ps (0.33), power 30.28 mW (30.16), model's step error 2.4 % (3.2), held slope 15.88
+mV/ps (15.63). The rows' figures do not move; the lock point does: trap's frequency warping at 25
+steps a cycle lowers the oscillator by about 0.3 % (15 MHz), so the 25-step bench picks band 8 at
+VT 0.99 V where the 50-step one picks band 9 at 0.82 V, and the static error (not a loop row; the
+spe bench judges it) reads 6.74 ps against 2.51. The 50-step run took 26.3 CPU minutes.
+
 ![lock run at tt, N = 30](docs/lock.png)
 
 docs/lock.png: the tt, N = 30 loop run of the table (`signoff sim signoff/eupsa.toml loop --corner
