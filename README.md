@@ -92,24 +92,26 @@ delay line for the ref buffer, a latch for OUTSIDE): placement, hand-off order, 
 
 | corner, N | band | locked | fabric clock error (ppm) | settling, last 300 ns (ps) | static error (ps) | power (mW) | model's step error (%) | VT at hand-off (V), frequency error over the last reference period (ppm) | re-arms | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, 30 | 8 | **1** | 0.75 | 0.33 | 6.74 | 30.16 | 3.2 | 0.991, +143 | 0 | 17.1 |
-| tt, 31 | 5 | **1** | 0.65 | 0.32 | 2.43 | 30.02 | 4.6 | 0.752, +136 | 0 | 17.3 |
-| ss 125 C, 30 | 4 | **1** | 1.98 | 0.72 | 7.91 | 24.44 | 10.2 | 0.919, +117 | 0 | 15.2 |
-| ss 125 C, 31 | 1 | **1** | 2.47 | 0.93 | 6.65 | 24.10 | 9.0 | 0.864, +104 | 0 | 16.6 |
-| ff -40 C, 30 | 12 | **1** | 3.51 | 0.84 | -0.57 | 37.75 | 9.9 | 0.709, +133 | 0 | 17.5 |
-| ff -40 C, 31 | 8 | **1** | 1.95 | 0.75 | 0.45 | 37.16 | 6.0 | 0.764, +121 | 0 | 18.6 |
+| tt, 30 | 8 | **1** | 0.75 | 0.33 | 6.74 | 30.16 | 2.8 | 0.991, +143 | 0 | 17.1 |
+| tt, 31 | 5 | **1** | 0.65 | 0.32 | 2.43 | 30.02 | 4.7 | 0.752, +136 | 0 | 17.3 |
+| ss 125 C, 30 | 4 | **1** | 1.98 | 0.72 | 7.91 | 24.44 | 11.2 | 0.919, +117 | 0 | 15.2 |
+| ss 125 C, 31 | 1 | **1** | 2.47 | 0.93 | 6.65 | 24.10 | 7.4 | 0.864, +104 | 0 | 16.6 |
+| ff -40 C, 30 | 12 | **1** | 3.51 | 0.84 | -0.57 | 37.75 | 9.7 | 0.709, +133 | 0 | 17.5 |
+| ff -40 C, 31 | 8 | **1** | 1.95 | 0.75 | 0.45 | 37.16 | 5.9 | 0.764, +121 | 0 | 18.6 |
 
 Loop runs of this tree (`signoff sim signoff/eupsa.toml loop --corner C --at ndiv=N`), six at once
 with a seventh process (the 50-step run below) sharing the 8 cores. loop_locks and loop_frequency
 are met at all six, power at tt (36 mW at most; ff -40 C reads 37.2 - 37.8 mW, a tt row). The static
 error is the held voltage over the held slope, without mismatch (the spe bench judges it with
-mismatch). The model's step error is the runs' own print, with the committed fits of this tree.
+mismatch). The model's step error is `python3 model/agreement.py RUN` on these runs with this
+tree's committed fits (the 32-sample held transfer); the runs themselves printed 3.2 - 10.2 % against
+the 64-sample fits before.
 Each lock run is about 90,000 time points at 25 steps a cycle (3.9 Newton iterations a point);
 RV-7's 10 minutes alone on one thread is not met (pending `loop_run_time`).
 
 RV-8's comparison with 50 steps a cycle, tt, N = 30 (`python3 model/measure.py loop --ndiv 30
 --steps 50`, this tree, run beside the six): locked 1 (25 steps: 1), fabric clock 1.68 ppm (0.75),
-settling 0.37 ps (0.33), power 30.28 mW (30.16), model's step error 2.4 % (3.2), held slope 15.88
+settling 0.37 ps (0.33), power 30.28 mW (30.16), model's step error 3.2 % (2.8), held slope 15.88
 mV/ps (15.63). The rows' figures do not move; the lock point does: trap's frequency warping at 25
 steps a cycle lowers the oscillator by about 0.3 % (15 MHz), so the 25-step bench picks band 8 at
 VT 0.99 V where the 50-step one picks band 9 at 0.82 V, and the static error (not a loop row; the
@@ -126,15 +128,15 @@ and the settled loop.
 
 | figure | limit | tt | ss 125 C | ff -40 C | ss -40 C | ff 125 C | run |
 |---|---|---|---|---|---|---|---|
-| closed-loop -3 dB, N = 30 / 31 (MHz) | 4 - 8 | 5.93 / 6.02 | 5.04 / 4.98 | 6.24 / 6.14 | 5.66 / 5.88 | 4.62 / 4.46 | model runs |
-| peaking, N = 30 / 31 (dB) | <= 1.5 | 0.79 / 0.79 | 1.03 / 0.99 | 0.63 / 0.63 | 1.14 / 1.24 | 0.69 / 0.71 | model runs |
-| -3 dB range and worst peaking, lock point forced to VT 0.45 / 0.85 / 1.25 V (DR-5) | 4 - 8, <= 1.5 | 5.57 - 5.99, 0.83 | 4.44 - 5.06, 1.03 | 5.76 - 6.16, 0.64 | 5.73 - 6.09, 1.42 | **3.71** - 4.62, 0.79 | model runs |
+| closed-loop -3 dB, N = 30 / 31 (MHz) | 4 - 8 | 5.96 / 5.93 | 5.11 / 4.99 | 6.28 / 6.16 | 5.72 / 5.91 | 4.57 / 4.39 | model runs |
+| peaking, N = 30 / 31 (dB) | <= 1.5 | 0.80 / 0.77 | 1.07 / 0.99 | 0.63 / 0.63 | 1.17 / 1.25 | 0.70 / 0.71 | model runs |
+| -3 dB range and worst peaking, lock point forced to VT 0.45 / 0.85 / 1.25 V (DR-5) | 4 - 8, <= 1.5 | 5.48 - 6.02, 0.84 | 4.45 - 5.13, 1.06 | 5.79 - 6.20, 0.64 | 5.79 - 6.15, 1.45 | **3.65** - 4.57, 0.79 | model runs |
 | fitted \|K_v\| at the lock VT, N = 30 / 31 (MHz/V) | printed | 129.3 / 143.6 | 143.6 / 156.7 | 120.6 / 133.3 | 133.8 / 153.2 | 127.2 / 138.2 | model runs |
-| fitted pump g_m (uA/V) / held slope S, N = 30 (mV/ps) | printed | 153 / 14.3 | 123 / 11.8 | 178 / 16.1 | 148 / 12.9 | 136 / 13.7 | model runs |
+| fitted pump g_m (uA/V) / held slope S, N = 30 (mV/ps) | printed | 153 / 14.4 | 123 / 12.0 | 178 / 16.2 | 148 / 13.0 | 136 / 13.5 | model runs |
 | cold-start lock, band search included, N = 30 / 31 (us) | <= 40 | 19.68 / 19.39 | 19.71 / 20.04 | 20.96 / 20.20 | 19.18 / 18.98 | 19.45 / 20.10 | model runs (logic in Icarus on the fitted plant) |
 | out-of-band flag | 1 | 1 | 1 | 1 | 1 | 1 | model runs |
-| jitter, 10 kHz - 78 MHz, N = 30 / 31 (ps rms, estimate) | <= 1.5 (1.2 stretch) | 0.85 / 0.86 | 0.55 / 0.59 | 1.20 / *1.26* | 0.63 / 0.65 | 0.66 / 0.74 | model runs (model/noise.py) |
-| of which the vco's flicker, N = 30 (ps rms) | printed | 0.85 | 0.54 | 1.20 | 0.63 | 0.65 | model runs |
+| jitter, 10 kHz - 78 MHz, N = 30 / 31 (ps rms, estimate) | <= 1.5 (1.2 stretch) | 0.85 / 0.87 | 0.54 / 0.59 | 1.20 / *1.26* | 0.63 / 0.64 | 0.66 / 0.75 | model runs (model/noise.py) |
+| of which the vco's flicker, N = 30 (ps rms) | printed | 0.84 | 0.53 | 1.20 | 0.62 | 0.66 | model runs |
 | open-loop vco phase noise at 1 MHz, N = 30 (dBc/Hz) | printed | -88.2 | -93.6 | -84.5 | -91.3 | -92.2 | model runs |
 | reference spur (dBc) | <= -40 (-45 stretch) | -71.0 | -71.2 | -71.1 | -69.6 | -70.1 | spur block runs |
 | static phase error, 30 mismatch samples: worst (samples over 5 ps) (ps) | <= 5 | 7.17 (5 of 30 over) | 9.02 (7) | 6.42 (3) | 7.47 (5) | 9.65 (11) | spe block runs |
@@ -143,11 +145,12 @@ and the settled loop.
 
 The model is the z-domain loop at f_ref (`model/loop.py`): held transfer, dead zone, both pumps,
 the filter with the varactor branch stepped exactly over a reference period, fitted at each corner
-to the blocks measured in its own decks (`model/blocks.py`, 9.5 - 10.8 minutes a corner with the
-noise part). The fitted plant also drives the logic's cold-start and band-edge tests. The loop gain
+to the blocks measured in its own decks (`model/blocks.py`, 11.1 - 11.9 wall minutes a corner with
+the noise part, five corners at once beside two other jobs; the held transfer from 32 samples over
+an oscillator period since this tree: at tt the fit is within 1.7 % of 64 samples'). The fitted plant also drives the logic's cold-start and band-edge tests. The loop gain
 now spreads about 1.8 to 1 over the corners and the DR-5 points (|K_v| 104 - 157 MHz/V, g_m R
 0.47 - 0.50): every lock-point row is met; DR-5's least bandwidth at ff 125 C with the lock point
-forced to VT 0.45 V is 3.71 MHz (pending). The pump's g_m fitted in the model's deck (the held common mode
+forced to VT 0.45 V is 3.65 MHz (pending). The pump's g_m fitted in the model's deck (the held common mode
 of the real detector, 26 - 35 mV) reads 153 uA/V at tt against the sscp deck's 126: not resolved
 (pending `sscp_gm_two_figures`). Each model run compares its fit with the committed one
 (`model/fits`, generated by `model/fits/update.py`): `model.fit_drift_pct`, row `model_fit_current`.
@@ -158,12 +161,13 @@ instants of the cycle; the VT node, the sampler and the pump from `.noise`; each
 loop to the fabric clock. The reference is noiseless; its transfer is the closed loop's (the -3 dB
 above). Deterministic jitter from VT's ripple (the spur bench's ripple through K_v) is
 0.04 - 0.05 ps peak to peak (the CI 699df22 spur runs, `python3 model/noise.py --dj-from-spur`),
-outside the 78 MHz band. The vco's tail reference flicker is 97 % of it.
+outside the 78 MHz band. The vco's tail reference flicker is 99 % of the jitter's power at tt
+(99.7 % at ff -40 C).
 
 ![phase noise by source](docs/phase_noise.png)
 
-docs/phase_noise.png: the estimate by source at tt, N = 30, from the tt model run on commit f3626cf
-(before the model's held deck carried the sscp: 0.877 ps there, 0.851 now).
+docs/phase_noise.png: the estimate by source at tt, N = 30, from the tt model run of commit 2149bbb's
+tree (`python3 model/plot_noise.py` on that run's noise_spectra.pkl).
 
 ### Oscillator (`osc`, `vtload`; five corners, block runs)
 

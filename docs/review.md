@@ -25,7 +25,7 @@ ss -40 C / ff 125 C. "The sign-off run" is `signoff run signoff/eupsa.toml` of C
 | RV-8 the bank's off nodes overstress the switches | off level VDD/2 from a divider instead of VDD | `osc` at five corners, `bank_stress_max_v` | 1.79 - 1.94 V (rating 1.98 V; Release 1: about 2.4 V at ff) |
 | RV-8 the sampler's pfets do not conduct | removed; the switch is a 10 um lvt nfet; the header says only what was measured | `bufa` (`track_tau_ps`) | R_on times the held node's capacitance 1.8 - 4.6 ps (limit 5) |
 | RV-8 the osc deck measures while the varactor gates settle | a 10 ns wait after the kick; the gates' remaining offset printed | `osc` | offset 0.5 - 8.3 mV at the measurement |
-| RV-8 the loop bench's 34 steps a cycle | every deck of the loop bench (band table, fine curve, lock run) uses the same largest step, so the preset is the loop's own; 25 steps a cycle to fit the run time; a 50-step run of the same tree shown beside a 25-step one | `model/measure.py loop --steps 50` at tt, N = 30, against the tt, N = 30 loop run | the rows' figures do not move: locked 1 / 1, 1.68 / 0.75 ppm, 30.28 / 30.16 mW, step error 2.4 / 3.2 %; the lock point does (band 9 at 0.82 V against band 8 at 0.99 V: trap's warping at 25 steps, about 0.3 %), and with it the static error without mismatch (2.51 / 6.74 ps), which the spe bench judges |
+| RV-8 the loop bench's 34 steps a cycle | every deck of the loop bench (band table, fine curve, lock run) uses the same largest step, so the preset is the loop's own; 25 steps a cycle to fit the run time; a 50-step run of the same tree shown beside a 25-step one | `model/measure.py loop --steps 50` at tt, N = 30, against the tt, N = 30 loop run | the rows' figures do not move: locked 1 / 1, 1.68 / 0.75 ppm, 30.28 / 30.16 mW, step error 3.2 / 2.8 % (this tree's fits); the lock point does (band 9 at 0.82 V against band 8 at 0.99 V: trap's warping at 25 steps, about 0.3 %), and with it the static error without mismatch (2.51 / 6.74 ps), which the spe bench judges |
 
 ## Release 2, after its first landing: the loop gain, the start, the noise and the comparison
 
