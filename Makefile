@@ -16,8 +16,9 @@ $(VENV)/.done: requirements.txt
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# the lock run at typical: band table, preset, whole transistor loop (at most 10 minutes on one
-# thread); signoff sim's status (non-zero when a row is missed) is the target's, after the plot
+# the lock run at typical: band table, preset, whole transistor loop (about 17 CPU minutes on one
+# thread with the machine shared; RV-7's 10 is not met: signoff/pending loop_run_time); signoff
+# sim's status (non-zero when a row is missed) is the target's, after the plot
 lock: setup
 	signoff sim signoff/eupsa.toml loop --corner $(CORNER) --at ndiv=$(NDIV) --out build/lock; \
 	status=$$?; png=$$(find build/lock -name lock.png | head -1); \

@@ -1,15 +1,22 @@
-bufa: buffer A fed by the bias cell's IVR1, loaded by the sampler, its dummy and the sscp's input pair, REF from ref_buf; AC -3 dB and the tracking time constant, then the held transfer over 32 walking samples at 4.6875 and 4.84375 GHz, each the held value's mean over the pump's window (0.15 - 0.85 ns after REF's fall), with amplitude, zero-crossing slope and values at +-20 ps; buffer power
+bufa: buffer A fed by the bias cell's IVR1, loaded by the sampler, its dummy and the sscp cell, REF from ref_buf; AC -3 dB and the tracking time constant, then the held transfer over 24 walking samples at 4.6875 and 4.84375 GHz, each the held value's mean over the pump's window (0.15 - 0.85 ns after REF's fall), with amplitude, zero-crossing slope and values at +-20 ps from its trigonometric interpolation; buffer power
 * include: nothing (signoff supplies the models and the cells)
 * options
-.options method=trap
+.options method=trap klu
+* KLU: the same figures as the default solver, the factor and solve about 40 % quicker
 * parameters
-* f1, f2: each lock frequency plus fref/32, so that the hold instant walks 1/32 of the oscillator's
-* cycle a reference period: 32 periods hold 32 points of one cycle of the held transfer.
+* f1, f2: each lock frequency plus fref/nw, so that the hold instant walks 1/nw of the oscillator's
+* cycle a reference period: nw periods hold nw points of one cycle of the held transfer.
+* nw = 24 holds the held transfer's harmonics up to the 11th: with 32 samples (tt) the 3rd is 22 mV, the
+* 5th 2.3, the 7th 0.35, the 9th 0.12 and those above the 11th under 0.03 mV (the 24-point interpolation
+* gives the 32-point one's amplitude within 0.02 mV; the slope reads 0.1 - 0.25 % higher, the values at
+* +-20 ps move by at most 0.14 mV). nset = 3: the samples 3 and 35 periods after t = 0 differ by 0.02 mV,
+* the figures from period 3 on match those from period 7 on to 0.0002 mV/ps and 0.01 mV (tt).
 * vpk: 0.575 V a side, 1.15 V diff pk at the tank (the oscillator gives 1.03 - 1.17 V, DR-9).
 .param fref=156.25e6 tref={1/fref}
 .param vcm=0.6 vpk=0.575
-.param f1={4.6875e9 + fref/32} f2={4.84375e9 + fref/32}
-.csparam tref={tref} fref={fref}
+.param nw=24 nset=3
+.param f1={4.6875e9 + fref/nw} f2={4.84375e9 + fref/nw}
+.csparam tref={tref} fref={fref} nw={nw} nset={nset}
 * sources
 vdd1 VDD1 0 {vdd}
 vdd2 VDD2 0 {vdd}
@@ -128,10 +135,12 @@ if ib >= 0
   let track_tau_2f_ps = imag(hinv[ib])/(2*pi*fr[ib])*1e12
 end
 print f3db_ghz track_tau_ps track_tau_2f_ps
-* held transfer: 32 samples from the 7th period on (settled), each the mean of SP - SN over 0.15 -
+* held transfer: nw samples from period nset on (settled), each the mean of SP - SN over 0.15 -
 * 0.85 ns after REF's fall in that period: the held value as the sscp integrates it while PULSE is
-* high. REF's fall is measured once (the first after 7 T) and the later ones are k T after it.
-tran 2p 256n 0 4p
+* high. REF's fall is measured once (the first after nset T) and the later ones are k T after it.
+* The run stops 0.1 ns after period nset + nw ends (the last window closes 2 ns before that).
+let tstop = (nset + nw)*tref + 0.1e-9
+tran 2p $&tstop 0 4p
 let vd1 = v(sp1) - v(sn1)
 let vd2 = v(sp2) - v(sn2)
 let iv1 = i(vdd1)
@@ -140,15 +149,15 @@ let vrf = v(ref)
 linearize vd1 vd2 iv1 vs1 vrf
 let tf7 = -1
 let th = vs1[0]/2
-let t7 = 7*tref
+let t7 = nset*tref
 meas tran tf7 when vrf=$&th fall=1 td=$&t7
 let nt = length(vd1)
-let y1 = vector(32)
-let y2 = vector(32)
+let y1 = vector(nw)
+let y2 = vector(nw)
 let nok = 0
 let k = 0
 if tf7 > 0
-  while k < 32
+  while k < nw
     let i0 = floor((tf7 + k*tref + 150e-12)/2e-12 + 0.5)
     let i1 = floor((tf7 + k*tref + 850e-12)/2e-12 + 0.5)
     if i1 < nt
@@ -159,17 +168,17 @@ if tf7 > 0
     let k = k + 1
   end
 end
-* Sample k sees the oscillator at phase th_k = 2 pi k/32 (mod 2 pi) after sample 0, that is
-* 1/32 of its period later in equivalent time. The held transfer y(th) is read from its
-* trigonometric interpolation through the 32 samples,
-*   y(th) = a0 + sum_h (a_h cos(h th) + b_h sin(h th)),  h = 1..15,
-* which is exact for a held waveform without harmonics above the 15th. On a grid of 3200
+* Sample k sees the oscillator at phase th_k = 2 pi k/nw (mod 2 pi) after sample 0, that is
+* 1/nw of its period later in equivalent time. The held transfer y(th) is read from its
+* trigonometric interpolation through the nw samples,
+*   y(th) = a0 + sum_h (a_h cos(h th) + b_h sin(h th)),  h = 1 .. nh = nw/2 - 1,
+* which is exact for a held waveform without harmonics above the nh-th. On a grid of 3200
 * phases: the rising zero crossing th0 (SP - SN going up), the slope there, dy/dt = dy/dth 2 pi f
-* (mV/ps), and the held values at th0 +- 2 pi f 20 ps. The amplitude is half the peak-to-peak
-* of the samples themselves.
+* (mV/ps), the held values at th0 +- 2 pi f 20 ps, and the amplitude, half the peak-to-peak of y.
+let nh = floor(nw/2) - 1
 let ng = 3200
 let thg = vector(ng)*2*pi/ng
-let thk = vector(32)*2*pi/32
+let thk = vector(nw)*2*pi/nw
 let samp_amp_4p69_v = -1
 let samp_amp_4p84_v = -1
 let slope_4p69_mvps = -1
@@ -180,10 +189,10 @@ let held_p20_4p84_mv = 1e6
 let held_m20_4p84_mv = 1e6
 let ncross_4p69 = 0
 let ncross_4p84 = 0
-if nok = 32
+if nok = nw
   let fq = vector(2)
-  let fq[0] = 4.6875e9 + fref/32
-  let fq[1] = 4.84375e9 + fref/32
+  let fq[0] = 4.6875e9 + fref/nw
+  let fq[1] = 4.84375e9 + fref/nw
   let j = 0
   while j < 2
     if j = 0
@@ -197,7 +206,7 @@ if nok = 32
     let yb = 0*thg + mean(yk)
     let dyg = 0*thg
     let h = 1
-    while h < 16
+    while h <= nh
       let ah = 2*mean(yk*cos(h*thk))
       let bh = 2*mean(yk*sin(h*thk))
       let ya = ya + ah*cos(h*thg) + bh*sin(h*thg)
@@ -227,14 +236,14 @@ if nok = 32
     let vp = mean(yk)
     let vm = mean(yk)
     let h = 1
-    while h < 16
+    while h <= nh
       let ah = 2*mean(yk*cos(h*thk))
       let bh = 2*mean(yk*sin(h*thk))
       let vp = vp + ah*cos(h*(th0 + dth)) + bh*sin(h*(th0 + dth))
       let vm = vm + ah*cos(h*(th0 - dth)) + bh*sin(h*(th0 - dth))
       let h = h + 1
     end
-    let amp = (vecmax(yk) - vecmin(yk))/2
+    let amp = (vecmax(ya) - vecmin(ya))/2
     let slope = sl*2*pi*fq[j]*1e3/1e12
     if j = 0
       let samp_amp_4p69_v = amp
@@ -259,10 +268,13 @@ end
 print samp_amp_4p69_v samp_amp_4p84_v
 print ncross_4p69 slope_4p69_mvps held_p20_4p69_mv held_m20_4p69_mv
 print ncross_4p84 slope_4p84_mvps held_p20_4p84_mv held_m20_4p84_mv
-* buffer power: mean supply current over the 32 sampled periods (44.8 - 249.6 ns)
+* buffer power: mean supply current over the nw sampled periods, nset T to (nset + nw) T (the
+* buffer's current repeats every nw T: f1 nw T is a whole number of cycles)
 let power_mw = -1
-if nt > 124800
-  let power_mw = -mean(iv1[22400,124799])*vs1[0]*1e3
+let p0 = floor(nset*tref/2e-12 + 0.5)
+let p1 = floor((nset + nw)*tref/2e-12 + 0.5) - 1
+if nt > p1
+  let power_mw = -mean(iv1[p0,p1])*vs1[0]*1e3
 end
 print power_mw
 .endc

@@ -5,12 +5,18 @@
 * joins the two sources, so I_SN - I_SP = 2 v / (R_s + 2/g_m1) and, with I(VT) = I_up - 2 (10/11) I_SP,
 * I_up = (10/11)(I_SP + I_SN): g_m = (11/11) 2/(R_s + 2/g_m1) at GM31 = 0, (10/11) of it at GM31 = 1.
 * g_m1 (standard pfet, 10/0.15 at 2 IB) is about 0.4 mS, so 2/g_m1 is a third of R_s + 2/g_m1 and g_m
-* follows 1/R_s: g_m R_lpf (the loop filter's res_high_po) is 0.515 - 0.547 over the five corners
-* (sscp deck; g_m 104 - 149 uA/V) where the undegenerated lvt pair gave 0.431 - 0.618. The largest
+* follows 1/R_s: g_m R_lpf (the loop filter's res_high_po, 3.95 kOhm at tt) is 0.473 - 0.502 over
+* the five corners (sscp deck; g_m 104 - 149 uA/V) where the undegenerated lvt pair gave 0.431 - 0.618. The largest
 * signal current g_m 0.3 V = 39 uA stays under the side's 2 IB except at ss/-40 C (33 uA), where the
 * + side compresses: the charge a cycle stays within 10 % of g_m v w to +-300 mV at four corners and
 * to +140 / -289 mV at ss/-40 C. The cost: twice the standing current for the same g_m, so a
-* mirror's relative mismatch refers to twice the input offset (spe bench spread up at ff/125 C).
+* mirror's relative mismatch refers to twice the input offset: the down device carries 4 IB, so 1 %
+* of error in the down mirror is 5 (ss/-40 C) to 11 mV (ff/125 C) of held offset. Mismatch (spe
+* bench, one device's V_th moved at a time, ff/125 C and ss/-40 C): the down mirror xna : xdo : xdx
+* is 94 % of the locked phase's variance (0.7 - 1.1 ps a mV of V_th difference), the tails and the
+* up device 2 %, the pair 1 %, buffer A and the sampler under 0.1 % (ff/125 C). The mirror can grow
+* neither in area (L = 0.3 is set by its settling at ss/-40 C) nor in V_gs or source degeneration
+* (the pair's drain is at the edge of saturation at ff/125 C): failure notes.
 * Note: why this topology (design review RV-1). The output devices never switch: the down device
 * (a 2:1 copy of side SP's nfet diode) and the up device (a copy of the tails' pfet mirror) conduct all
 * the time, their drains joined at node o. Two transmission gates steer o: to VT while on = PULSE.EN,

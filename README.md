@@ -205,8 +205,8 @@ tree for bufa, sscp, lpf and outpath (bench column marked *).
 | varactor C-V centre from VMID (mV) | +-20 | 17.0 (ss 125 C) | -16.2 - 17.0 | bias |
 | bias off current (uA); power at tt (mW) | <= 1; <= 0.75 | 0.015 (ff 125 C); 0.70 | | bias |
 | buffer A -3 dB with sampler, dummy and the sscp on the held nodes (GHz) | >= 9.76 | **8.29** (ss 125 C), **9.17** (ss -40 C) | 8.29 - 14.41 | bufa * |
-| held amplitude, 4.6875 / 4.84375 GHz (V) | 0.38 - 0.42 | **0.442** / **0.442** (ff -40 C) | 0.396 - 0.442 (over at tt, ff -40 C, ss -40 C) | bufa * |
-| held slope at the zero crossing (mV/ps), N = 30 | printed | 14.3 at tt | 11.8 - 16.1 | model runs |
+| held amplitude, 4.6875 / 4.84375 GHz (V), from the held transfer's interpolation | 0.38 - 0.42 | **0.442** / **0.442** (ff -40 C) | 0.397 - 0.442 (over at tt, ff -40 C, ss -40 C) | bufa * |
+| held slope at the zero crossing (mV/ps), N = 30 | printed | 14.4 at tt | 12.0 - 16.2 | model runs |
 | sampler R_on x held-node C (ps) | <= 5 | 4.77 (ss 125 C) | 1.88 - 4.77 | bufa * |
 | pulse width (ps); loop settling (ns) | 644 - 756; <= 1000 | 712 (ss -40 C); 429 | 706 - 712 | pulser |
 | pump charge a cycle with SP = SN (fC) | <= 2.1 | 1.97 (tt) | 0.71 - 1.97 | sscp * |

@@ -332,3 +332,12 @@ Runs: `signoff sim signoff/eupsa.toml BENCH --corner CORNER`, one bench at one c
 - **With the window 64 ns after the phase step, ss 125 C, N = 31 read 18 ppm.** Cause: the step's
   slow tail (the loop's zero: 12 ps above the static error decaying with about 165 ns) moves the
   fabric clock's phase inside the frequency window. Fix: 150 ns from the step to the window.
+
+## Release 2: the static phase error's cause (spe, mismatch)
+- **The sscp's down mirror sets 94 % of the locked phase's spread.** Found by the spe deck with
+  mismatch off and one device's V_th moved at a time (ff 125 C, ss -40 C): the 2:1 nfet mirror
+  xna : xdo : xdx at L = 0.3 carries 4 IB, 0.7 - 1.1 ps a mV of V_th. Tried: source degeneration
+  of about 1 kOhm (it lifts node da and the pair leaves saturation at ff 125 C: g_m R 0.43,
+  injection 4.8 fC), an hvt pair with a standard-nfet mirror (headroom back, but the tails' V_SD
+  falls at ss -40 C: injection 5.1 - 6.5 fC, pulse gain 0.92), both together (7.8 ps worst). Not
+  fixed: the fix is a pump whose standing current passes no fast mirror (pending static_phase_error).
