@@ -1,8 +1,10 @@
-outpath: sine at buffer B's levels -> div4_cml -> cml2cmos -> fabric_gate -> 200 fF, at 4.6875 GHz and at the supply pair's top, bias from the bias cell: first the divider's input at zero with FABRIC_EN = 0 (highest output level), then driven with FABRIC_EN toggled at 7 phases of each path's cycle (narrowest pulse, partial pulses, latch setup and hold, flop 1 to flop 2), then held at 1 (ratio at the gate's input over >= 35 ns, duty, 20-80 % edges, output levels, supply power, the gate's delay); beside them one gate on a clock stopped high (delayed reset)
+outpath: sine at buffer B's levels -> div4_cml -> cml2cmos -> fabric_gate -> 200 fF, at 4.6875 GHz and at the supply pair's top, bias from the bias cell: first the divider's input at zero with FABRIC_EN = 0 (highest output level), then driven with FABRIC_EN toggled at 7 phases of each path's cycle (narrowest pulse, partial pulses, latch setup and hold, flop 1 to flop 2), then held at 1 (ratio at the gate's input over >= 30 ns, duty, 20-80 % edges, output levels, supply power, the gate's delay); beside them one gate on a clock stopped high (delayed reset)
 * include: none (signoff supplies the models and the cells)
 
 * options
 .options method=trap
+* KLU: the same solution as the default sparse solver, factored faster
+.options klu
 
 * parameters
 * Top test frequency: the corner's highest band + 5 %. Two corners share each supply and the deck
@@ -14,16 +16,24 @@ outpath: sine at buffer B's levels -> div4_cml -> cml2cmos -> fabric_gate -> 200
 .param vcm = {vdd - 0.25}
 * both paths: the divider's input at zero (buffer B's common mode on both sides) and FABRIC_EN = 0
 * until ton = 8 ns, when the sine starts. FABRIC_EN then rises first at ten = 9 ns and toggles on
-* each path with period P = 6 T + T/7 (T the path's output period), high 3 T: its 7 rises and 6
-* falls step by T/7 through the path's clock cycle. After the 7th rise it stays at 1 (from tfix),
-* for the rows measured over the window's end. The rows' window: 35 ns of cml2cmos's output (the
-* gate's input) from 18 ns, so the ratio does not depend on FABRIC_EN.
+* each path with period P = 5 T + T/7 (T the path's output period), high 3 T (two pulses pass), low
+* 2 T + T/7 (flop 2 takes a 0 before flop 1 is set again): its 7 rises and 6 falls step by T/7
+* through the path's clock cycle. After the 7th rise it stays at 1 (from tfix), for the rows
+* measured over the window's end. The rows' window: tw = 30 ns of cml2cmos's output (the gate's
+* input) from 18 ns, so the ratio does not depend on FABRIC_EN; it ends >= 9 ns after the gate's
+* output runs again after the last rise (tfix + 3 T: the gate's power). The run ends 1.5 ns after the
+* window (tstop).
 .param ton = 8n
 .param ten = 9n
 .param t1 = {4/fin}
 .param t2 = {4/ftop}
-.param tfix1 = {ten + 6*(6*t1 + t1/7) + 1n}
-.param tfix2 = {ten + 6*(6*t2 + t2/7) + 1n}
+.param tfix1 = {ten + 6*(5*t1 + t1/7) + 1n}
+.param tfix2 = {ten + 6*(5*t2 + t2/7) + 1n}
+.param tw = 30n
+.param tstop = 51.2n
+* the largest time step: 50 steps a cycle at the top frequency (3.58 - 3.71 ps); the run's cost is
+* its number of points (about 14500)
+.param tmax = {1/(50*ftop)}
 * the stopped clock's gate: a 1.2109375 GHz clock (N = 31) until 3.2 ns, then held high
 .param fsw = 1.2109375e9
 .param tsw = {1/fsw}
@@ -34,15 +44,19 @@ outpath: sine at buffer B's levels -> div4_cml -> cml2cmos -> fabric_gate -> 200
 .csparam ton = {ton}
 .csparam ten = {ten}
 .csparam tfix = {max(tfix1, tfix2)}
+.csparam tfix1 = {tfix1}
+.csparam tw = {tw}
+.csparam tstop = {tstop}
+.csparam tmax = {tmax}
 
-* sources: each path has its own bias cell and supplies, so each block's power reads apart; the
-* bias's mirror output (IVR5 to div4_cml, IVR6 to cml2cmos, as in the loop) is counted with the block
-* it feeds through a 0 V ammeter; the gate on path 1 has its own supply
+* sources: each path has its own supplies, so each block's power reads apart; one bias cell feeds
+* both paths from its identical V/R mirrors (path 1: IVR5 to div4_cml, IVR6 to cml2cmos, as in the
+* loop; path 2: IVR3, IVR4), each counted with the block it feeds through a 0 V ammeter; the gate on
+* path 1 has its own supply
 vbias1 VBI1 0 {vdd}
 vddd1 VDDD1 0 {vdd}
 vddb1 VDDB1 0 {vdd}
 vddg1 VDDG1 0 {vdd}
-vbias2 VBI2 0 {vdd}
 vddd2 VDDD2 0 {vdd}
 vddb2 VDDB2 0 {vdd}
 vdds VDDS 0 {vdd}
@@ -52,14 +66,15 @@ vn1 INN1 0 sin({vcm} 0.25 {fin} {ton} 0 180)
 vp2 INP2 0 sin({vcm} 0.25 {ftop} {ton} 0 0)
 vn2 INN2 0 sin({vcm} 0.25 {ftop} {ton} 0 180)
 * FABRIC_EN of each path (eupsa_ctrl's flop: 100 ps edges), toggling, then held at 1 from tfix
-* (inside a high time)
-vfp1 FP1 0 pulse(0 {vdd} {ten - 50p} 100p 100p {3*t1 - 100p} {6*t1 + t1/7})
+* (inside a high time); the pulse sources stop after their last pulse (7 here, 4 on the stopped
+* clock), so that they set no more breakpoints (each costs a few short steps)
+vfp1 FP1 0 pulse(0 {vdd} {ten - 50p} 100p 100p {3*t1 - 100p} {5*t1 + t1/7} 7)
 bfe1 FEN1 0 v = v(FP1)*u({tfix1} - time) + {vdd}*u(time - {tfix1})
-vfp2 FP2 0 pulse(0 {vdd} {ten - 50p} 100p 100p {3*t2 - 100p} {6*t2 + t2/7})
+vfp2 FP2 0 pulse(0 {vdd} {ten - 50p} 100p 100p {3*t2 - 100p} {5*t2 + t2/7} 7)
 bfe2 FEN2 0 v = v(FP2)*u({tfix2} - time) + {vdd}*u(time - {tfix2})
 * the stopped clock (cml2cmos's output into the gate's ~30 fF has 20-80 % edges of 15 - 30 ps:
-* 40 ps 0-100 % here), held high from 3.2 ns (inside a high phase); its FABRIC_EN is 1 until 4 ns
-vcks CKS 0 pulse(0 {vdd} {tck0} 40p 40p {tsw/2 - 40p} {tsw})
+* 40 ps 0-100 % here), held high from 3.2 ns (inside the 4th high phase); its FABRIC_EN is 1 until 4 ns
+vcks CKS 0 pulse(0 {vdd} {tck0} 40p 40p {tsw/2 - 40p} {tsw} 4)
 bckt CKT 0 v = v(CKS)*u(3.2e-9 - time) + {vdd}*u(time - 3.2e-9)
 vent ENT 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
 
@@ -72,9 +87,8 @@ xd1 VDDD1 0 INP1 INN1 DP1 DN1 IBD1 div4_cml
 xb1 VDDB1 0 DP1 DN1 CK1 IBB1 cml2cmos
 xg1 VDDG1 0 CK1 FEN1 OUT1 fabric_gate
 cl1 OUT1 0 200f
-xbias2 VBI2 0 VBI2 g21 g22 g23 g24 r21 r22 r23 r24 r25 r26 r27 vm2 s21 s22 s23 bias
-vamd2 r25 IBD2 0
-vamb2 r26 IBB2 0
+vamd2 r13 IBD2 0
+vamb2 r14 IBB2 0
 xd2 VDDD2 0 INP2 INN2 DP2 DN2 IBD2 div4_cml
 xb2 VDDB2 0 DP2 DN2 CK2 IBB2 cml2cmos
 xg2 VDDB2 0 CK2 FEN2 OUT2 fabric_gate
@@ -88,25 +102,11 @@ xu13 g13 g13 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.
 xu14 g14 g14 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xu15 r11 r11 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xu16 r12 r12 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu17 r13 r13 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu18 r14 r14 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xu19 r17 r17 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu21 g21 g21 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu22 g22 g22 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu23 g23 g23 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu24 g24 g24 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu25 r21 r21 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu26 r22 r22 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu27 r23 r23 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu28 r24 r24 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu29 r27 r27 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * VS1..VS3 load: the varactor slices' source/drain (about 1 pF each, DC-free)
 cs11 s11 0 1p
 cs12 s12 0 1p
 cs13 s13 0 1p
-cs21 s21 0 1p
-cs22 s22 0 1p
-cs23 s23 0 1p
 * start from an unbalanced state: a perfectly balanced latch pair is a metastable point that
 * only noise would leave; the two paths start from opposite states (m1p/m1n: stage-1 master), so
 * that with no input each divider runs free where it can (the case the gate must hold off)
@@ -121,8 +121,8 @@ cs23 s23 0 1p
 .control
 set num_threads=1
 option method=trap
-* >= 50 steps a cycle at 5.59 GHz (179 ps): 3 ps
-tran 3p 56n 0 3p
+* >= 50 steps a cycle at the top frequency (tmax)
+tran $&tmax $&tstop 0 $&tmax
 let vh = 0.5*vsup
 let v20 = 0.2*vsup
 let v80 = 0.8*vsup
@@ -132,11 +132,12 @@ let ibb_ua = 1e6*mean(i(vamb1))
 echo "ib_div4_ua = $&ibd_ua"
 echo "ib_cml2cmos_ua = $&ibb_ua"
 * cycles counted at the gates' inputs (cml2cmos's outputs: FABRIC_EN toggles until tfix): the
-* first over 35 ns at f_in/4, from 18 ns, 10 ns after the sine starts (the AC couplings and the
-* edge phase are still settling by a few ps: 9e-5 of the ratio at most, at ss/125 C, over 60 ns from
-* 18 ns in the deck before the gate; 35 ns, to hold the deck within 2 minutes, against 1e-3 allowed)
-let k1 = ceil(35e-9*fin/4)
-let k2 = ceil(35e-9*ftop/4)
+* first over tw = 30 ns at f_in/4, from 18 ns, 10 ns after the sine starts (the AC couplings and
+* the edge phase still settle by a fraction of a ps: the ratio reads 4 +- 1e-4 over windows of 14 -
+* 28 ns from 12 - 18 ns at ff/-40 C, against 1e-3 allowed; one cycle missed or added moves it by
+* 1/36). 30 ns: the window must end 9 ns after the gate runs again (its power), the deck within 2 min
+let k1 = ceil(tw*fin/4)
+let k2 = ceil(tw*ftop/4)
 let k1e = k1 + 1
 let k2e = k2 + 1
 * sentinels: a meas that fails leaves these, and the check below prints a failing figure
@@ -294,8 +295,12 @@ if ratio > 0
   let iab = -1
   meas tran idiv avg i(vddd1) from=$&ta1 to=$&tb1 > /dev/null
   meas tran ibuf avg i(vddb1) from=$&ta1 to=$&tb1 > /dev/null
+  * the gate's window must start after its output runs again from FABRIC_EN's last rise (2 - 3
+  * cycles after it), else the figure fails
   let tg1 = tb1 - 9e-9
-  meas tran igat avg i(vddg1) from=$&tg1 to=$&tb1 > /dev/null
+  if tg1 > tfix1 + 3*4/fin
+    meas tran igat avg i(vddg1) from=$&tg1 to=$&tb1 > /dev/null
+  end
   meas tran iad avg i(vamd1) from=$&ta1 to=$&tb1 > /dev/null
   meas tran iab avg i(vamb1) from=$&ta1 to=$&tb1 > /dev/null
   if idiv < 0 & iad > 0
@@ -375,7 +380,7 @@ meas tran tcl when v(ost)=$&vh fall=1 td=4n > /dev/null
 if tcl > 4e-9 & h4 > 0.9*vsup
   let tcl5 = tcl + 0.5e-9
   let pst = 1e3
-  meas tran pst max v(ost) from=$&tcl5 to=56n > /dev/null
+  meas tran pst max v(ost) from=$&tcl5 to=$&tstop > /dev/null
   if pst < 0.1*vsup
     let stop_clear_ns = 1e9*(tcl - 4.05e-9)
   end

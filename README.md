@@ -232,11 +232,14 @@ tree for bufa, sscp, lpf and outpath (bench column marked *).
 ### Run time
 
 Measured in this tree's runs with the machine shared (CPU minutes, ngspice's user and system time):
-a loop run 24.8 - 27.6 (the lock run 20.2 - 22.1 of it), a model run 10 - 11 wall minutes, an spe
-run 4.3, an osc run 2.2 - 3.1, an outpath run 1.7 - 2.1; the sign-off's simulations add up to
-about 290 core-minutes against RV-7's 240, and the loop run is over its 10 minutes. Both budgets
-are pending (`loop_run_time`, `signoff_core_minutes`). The previous landing's CI run (commit
-699df22) took 48 minutes of sign-off on 8 cores; this tree's CI time is in its report.
+a loop run 15.2 - 18.6 (the lock run 13.5 - 16.3 of it; seven processes on the 8 cores), a model
+run 11.1 - 11.9 wall minutes (five at once beside two other jobs), a bufa run 1.0 - 1.5, an outpath
+run 0.8 - 1.2, an osc run 2.2 - 3.1 (still over 2: pending `osc_deck_run_time`), an spe run 4.3.
+The previous landing's CI run (commit 03620c4's tree) spent about 285 core-minutes in the
+sign-off's simulations (the six loop runs 124 of it) and 45 minutes on 8 cores; this tree should
+come to about 230 against RV-7's 240, which the CI run of this tree measures (its report's
+`checks.spec.seconds` and each run folder). A loop run alone on one thread is over RV-7's 10
+minutes (pending `loop_run_time`).
 
 ## Blocks
 

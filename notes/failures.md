@@ -341,3 +341,8 @@ Runs: `signoff sim signoff/eupsa.toml BENCH --corner CORNER`, one bench at one c
   injection 4.8 fC), an hvt pair with a standard-nfet mirror (headroom back, but the tails' V_SD
   falls at ss -40 C: injection 5.1 - 6.5 fC, pulse gain 0.92), both together (7.8 ps worst). Not
   fixed: the fix is a pump whose standing current passes no fast mirror (pending static_phase_error).
+- **bypass=1 in the outpath deck gave a false run at ff -40 C** (off level 11.9 %, every other
+  figure failed) while it cut the device loading by 35 %. Cause: bypassed BSIM4 evaluations (as in
+  the Release 1 pre-run). Fix: no bypass; the deck's time came down by one bias cell for both
+  paths, a largest step of 1/(50 f_top), a shorter FABRIC_EN period and ratio window, pulse sources
+  that stop after their last pulse, and KLU (50 - 69 CPU seconds a corner, was 107 - 125).
