@@ -221,11 +221,11 @@ tree for bufa, sscp, lpf and outpath (bench column marked *).
 | FLL pump up / down over VT 0.4 - 1.3 V (uA) | 105 - 195 | 112.7 (ss 125 C) - 188.2 (ff -40 C) | | fllcp |
 | FLL settle point with DZEN = 0 (ps); idle leakage (nA) | +-60; <= 2 | -29.0; 0.019 | | fllcp |
 | filter R / C1 / C2 at tt (kOhm / pF / pF); preset settling (ns) | printed; <= 1000 | 3.95 / 180.0 / 1.01; 198 (ss 125 C) | 31 - 198 | lpf * |
-| fabric clock /4 at 4.6875 GHz and at the top | 4 +-0.001 | 4.0002 (ss 125 C) | | outpath * |
+| fabric clock /4 at 4.6875 GHz and at the top | 4 +-0.001 | 4.0003 (ss 125 C) | 3.9998 - 4.0003 | outpath * |
 | fabric clock duty (%); 20-80 % rise / fall (ps); rails | 45 - 55; <= 150; within 10 % | 50.84 (ss -40 C); 92.9 / 92.3; 0 % | 48.1 - 50.8 | outpath * |
 | /4 and output buffer power at tt (mW) | <= 5.8 / 2.7 | 4.52 / 1.09 (cml2cmos now drives the gate) | | outpath * |
-| fabric gate: CLK_FABRIC with FABRIC_EN = 0 (% of VDD); narrowest pulse at FABRIC_EN's edges (% of T); partial pulses | <= 10; >= 40; 0 | 0.17; 46.6 (ss -40 C); 0 | | outpath * |
-| fabric gate: latch setup / hold, synchroniser setup (ps); stopped-clock clear (ns); power at tt (mW) | >= 100 / 100, 200; 2 - 12.8; <= 1.4 | 201 / 193, 460; 2.98 - 5.50; 1.21 | | outpath * |
+| fabric gate: CLK_FABRIC with FABRIC_EN = 0 (% of VDD); narrowest pulse at FABRIC_EN's edges (% of T); partial pulses | <= 10; >= 40; 0 | 0.18; 46.7 (ss -40 C); 0 | | outpath * |
+| fabric gate: latch setup / hold, synchroniser setup (ps); stopped-clock clear (ns); power at tt (mW) | >= 100 / 100, 200; 2 - 12.8; <= 1.4 | 201 / 193, 379 (ss -40 C: a sample near flop 1's aperture, finding `outpath_sync_sampling`); 2.98 - 5.50; 1.21 | | outpath * |
 | REFB after REF falls; REFBE before it (ps) | 20 - 60; >= 30 | 23.3; 46.6 (ff -40 C) | 23.3 - 48.4; 46.6 - 81.1 | refpath |
 | REF / REFB 20-80 % edges (ps) | <= 50 | 46.0 (ss 125 C) | | refpath |
 
