@@ -46,10 +46,10 @@ and a gate after cml2cmos holds the fabric clock low until the logic's FABRIC_EN
 
 Figures from transistor-level runs of this tree's schematics (no layout yet). Runs, named in each
 table: "loop run" is `signoff sim signoff/eupsa.toml loop --corner C --at ndiv=N` of commit
-f11100b's tree (this tree's circuits), one run each, six sharing the 8 cores with block runs;
-"model run" is `signoff sim signoff/eupsa.toml model --corner C` on the circuits of this tree
-(commit 26cb247's, whose held-transfer deck has the sscp on the held nodes; the fits in
-`model/fits` come from these runs); "block run" is
+0891995's tree (this tree's circuits and loop bench), one run each, six sharing the 8 cores with a
+seventh process; "model run" is `signoff sim signoff/eupsa.toml model --corner C` of commit
+c03280d's tree (this tree's circuits and model bench, the held transfer from 32 samples; the fits
+in `model/fits` come from these runs, committed in 2149bbb); "block run" is
 `signoff sim signoff/eupsa.toml BENCH --corner C` of this tree's cells, one corner at a time;
 "CI 699df22" is `signoff run signoff/eupsa.toml` of `.ci/run` at the previous landing (commit
 699df22), for blocks whose cells and decks have not changed since. The CI run of this tree
