@@ -16,7 +16,7 @@ $(VENV)/.done: requirements.txt
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# the lock run at typical: band table, preset, whole transistor loop (about 17 CPU minutes on one
+# the lock run at typical: band table, preset, whole transistor loop (15 - 23 CPU minutes on one
 # thread with the machine shared; RV-7's 10 is not met: signoff/pending loop_run_time); signoff
 # sim's status (non-zero when a row is missed) is the target's, after the plot
 lock: setup

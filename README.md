@@ -107,7 +107,8 @@ mismatch). The model's step error is `python3 model/agreement.py RUN` on these r
 tree's committed fits (the 32-sample held transfer); the runs themselves printed 3.2 - 10.2 % against
 the 64-sample fits before.
 Each lock run is about 90,000 time points at 25 steps a cycle (3.9 Newton iterations a point);
-RV-7's 10 minutes alone on one thread is not met (pending `loop_run_time`).
+RV-7's 10 minutes alone on one thread is not met (pending `loop_run_time`). The same six runs in
+the CI run of this tree gave the same figures at 18.8 - 22.8 CPU minutes each.
 
 RV-8's comparison with 50 steps a cycle, tt, N = 30 (`python3 model/measure.py loop --ndiv 30
 --steps 50`, this tree, run beside the six): locked 1 (25 steps: 1), fabric clock 1.68 ppm (0.75),
@@ -231,15 +232,18 @@ tree for bufa, sscp, lpf and outpath (bench column marked *).
 
 ### Run time
 
-Measured in this tree's runs with the machine shared (CPU minutes, ngspice's user and system time):
-a loop run 15.2 - 18.6 (the lock run 13.5 - 16.3 of it; seven processes on the 8 cores), a model
-run 11.1 - 11.9 wall minutes (five at once beside two other jobs), a bufa run 1.0 - 1.5, an outpath
-run 0.8 - 1.2, an osc run 2.2 - 3.1 (still over 2: pending `osc_deck_run_time`), an spe run 4.3.
-The previous landing's CI run (commit 03620c4's tree) spent about 285 core-minutes in the
-sign-off's simulations (the six loop runs 124 of it) and 45 minutes on 8 cores; this tree should
-come to about 230 against RV-7's 240, which the CI run of this tree measures (its report's
-`checks.spec.seconds` and each run folder). A loop run alone on one thread is over RV-7's 10
-minutes (pending `loop_run_time`).
+The CI run of commit 2adbe41's tree (`.ci/run` on a clean clone, empty HOME, 8 cores): `make test`
+44.0 minutes, 275.8 CPU minutes of user time (the sign-off's spec check 1897 s of wall time, its
+faults 721 s). By bench, from the run folders' file times: the six loop runs 123.4 minutes (18.8 -
+22.8 CPU minutes each, as the bench prints), the five model runs 49.7 (9.1 - 11.2 each), spe 20.6,
+osc 12.3, the sscp fault 12.0 (five corners at two at a time), sscp 7.1, outpath 6.1, bufa 6.1, the
+rest about 29: about 267 core-minutes against RV-7's 240, not met (pending `signoff_core_minutes`).
+Against the previous landing's CI (03620c4's tree, about 285): the model runs, the bufa and the
+outpath decks came down by 17 in all; the loop runs did not (124 then): the lock deck has about 11 %
+fewer points than the old pre-run and lock run together, and the CPU minutes of the same deck move by
+about as much with the machine's load (a loop run read 15.2 - 18.6 CPU minutes in development runs
+with seven processes on the 8 cores and 18.8 - 22.8 in CI). A loop run alone on one thread is over
+RV-7's 10 minutes (pending `loop_run_time`).
 
 ## Blocks
 

@@ -40,7 +40,7 @@ ss -40 C / ff 125 C. "The sign-off run" is `signoff run signoff/eupsa.toml` of C
 | model_agreement | model/agreement.py runs the committed fit (model/fits) through the loop bench's schedule from the start estimated from the loop's own samples before the step; the loop bench prints loop.step_error_pct; the model bench prints fit_drift_pct against the committed fit | loop runs | see the README's loop table |
 | RV-7 run time | the loop bench prints its CPU minutes by deck; bypass and reltol tried (bypass moved the frequency by 34 MHz: rejected) | loop runs | 16 - 21 CPU minutes a run, the lock run 85 - 87 % of it: not met (pending loop_run_time) |
 | RV-4 the hand-off on a fixed schedule (found in Release 2: ss 125 C, N = 31 did not lock) | one lock deck whose .control script stops the transient at each step: VT moved to the target frequency by the oscillator's own frequency (two stops), REF placed on this run's own DIV edge, buffer A crossings and ref buffer delay, then the logic's sequence with its counts shortened to one reference period: FLL with DZEN = 0, DZEN = 1, SSEN = 1 after each quiet period, an OUTSIDE clearing DZEN, re-arming the latch and restarting the count, giving up after three; the separate pre-run removed (its placement had put REF 636 ps off DIV: the divider's phase after the kick differs between runs) | loop runs at tt, ss 125 C, ff -40 C, both N; tests/test_lock_sequence.py on ideal sources | locked at all six, no re-arm needed, fabric clock 0.65 - 3.51 ppm; the test's re-arm and give-up cases pass |
-| RV-7 run time (this tree) | the pre-run gone, the lock run 769 ns (the frequency window 150 ns after the step: at 64 ns the step's slow tail read 18 ppm) | loop runs | 15.2 - 18.6 CPU minutes a run (was 24.8 - 27.6), the lock run 13.5 - 16.3 of it, with seven processes on the 8 cores: still over 10 (pending loop_run_time) |
+| RV-7 run time (this tree) | the pre-run gone, the lock run 769 ns (the frequency window 150 ns after the step: at 64 ns the step's slow tail read 18 ppm): about 11 % fewer points than the old pre-run and lock run together | loop runs; the CI run of 2adbe41 | 15.2 - 18.6 CPU minutes a run in development runs with seven processes on the 8 cores, 18.8 - 22.8 in CI (19.8 - 21.9 in the previous landing's CI: the load moves the figure by as much as the cut); still over 10 (pending loop_run_time) |
 | RV-7 block decks over 2 minutes (bufa) | the held transfer from 24 walking samples from the 3rd period (32 from the 7th), read through its trigonometric interpolation (the 32-sample spectrum has nothing above the 11th harmonic over 0.03 mV), the amplitude from the interpolated transfer; KLU | bufa block runs at five corners, old and new deck side by side at tt, ss 125 C, ff -40 C | 61 - 91 CPU seconds a corner (was 99 - 128); -3 dB and tracking unchanged, slope +0.03 - 0.25 %, amplitude +0.1 - 1.4 mV (the samples' peak sat up to 0.48 % under the transfer's) |
 | RV-7 block decks over 2 minutes (outpath) | one bias cell for both paths (each fed by its own V/R mirrors through 0 V ammeters), largest step 1/(50 f_top), FABRIC_EN period 5 T + T/7 (the same 7 rise and 6 fall phases), 30 ns ratio window, pulse sources stopped after their last pulse, KLU | outpath block runs at five corners, old and new deck | 50 - 69 CPU seconds a corner (was 107 - 125); all 16 rows met; figures move by at most 1.3 % of their margin but the ratio (up to 12.6 %) and sync_setup at ss -40 C (470 -> 379 ps, a sample near flop 1's aperture: finding outpath_sync_sampling) |
 | static phase error with mismatch (row static_phase_error, Release 2) | the spread split by device: the spe deck with mismatch off and one device's V_th moved 10 mV at a time (37 devices at ff 125 C, 7 at ss -40 C), weighted by each one's kit sigma; three pump changes tried (mirror degeneration, an hvt pair with a standard-nfet mirror, both) | spe and sscp block runs at ff 125 C and ss -40 C | the sscp's down mirror is 94 % of the variance (0.7 - 1.1 ps a mV); no change kept: each moves the pair out of saturation at ff 125 C or slows the mirror at ss -40 C; worst still 9.65 ps at ff 125 C (pending, with the next step) |
