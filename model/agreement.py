@@ -68,12 +68,12 @@ def rising_branch(held):
     return tt[keep], vv[keep]
 
 
-def model_plant(fit, ndiv, vt_h, ppm_h, static_v, kv=None):
+def model_plant(fit, ndiv, vt_h, ppm_h, static_v):
     """The fitted Plant at the hand-off: the oscillator a straight line of slope -|K_v| through
     f = N f_ref (1 + ppm_h) at VG = vt_h; the network at rest at vt_h; the pump's q(v) less
     q(static_v), so that it holds still at the loop's static held voltage. Returns (plant, |K_v|)."""
     fine = blocks.fine_bands(fit, ndiv)
-    kv = kv or abs(fine.kv_at(vt_h, 0.05))
+    kv = abs(fine.kv_at(vt_h, 0.05))
     f_h = ndiv * F_REF * (1 + ppm_h * 1e-6)
     bands = loop.Bands(f_mid=np.array([f_h + kv * (vt_h - loop.VMID)]), kv=-kv)
     h = fit["held"][ndiv]
@@ -94,12 +94,12 @@ def model_plant(fit, ndiv, vt_h, ppm_h, static_v, kv=None):
     return plant, kv
 
 
-def model_response(fit, ndiv, slope_loop, vt_h, e_first, ppm_h, static_ps, n_pre, n_post, kv=None):
+def model_response(fit, ndiv, slope_loop, vt_h, e_first, ppm_h, static_ps, n_pre, n_post):
     """The model from the hand-off: the oscillator ppm_h off N f_ref at VT = vt_h, its first hold
     reading e_first (ps), the pump held still at static_ps; n_pre holds, REF's edges then later by
     STEP, n_post holds. Returns the sampled errors (ps) before and after the step, each
     h(t_e) / slope_loop, and |K_v| used."""
-    plant, kv = model_plant(fit, ndiv, vt_h, ppm_h, static_ps * 1e-12 * slope_loop, kv)
+    plant, kv = model_plant(fit, ndiv, vt_h, ppm_h, static_ps * 1e-12 * slope_loop)
     # the phase at the first REF edge that puts the first hold at t_e with h(t_e) = e_first S_loop
     t_b, v_b = rising_branch(plant.held)
     v1 = e_first * 1e-12 * slope_loop
@@ -119,7 +119,7 @@ def model_response(fit, ndiv, slope_loop, vt_h, e_first, ppm_h, static_ps, n_pre
     return np.array(pre), np.array(post), kv
 
 
-def estimate_start(fit, ndiv, slope_loop, vt_h, e_pre, kv=None, iterations=8):
+def estimate_start(fit, ndiv, slope_loop, vt_h, e_pre, iterations=8):
     """The two values of the start that the bench does not measure, from the transistor loop's own
     samples between the hand-off and the step (e_pre, ps): the oscillator's frequency offset at
     the hand-off (ppm) and the held error at which the pump's charge a cycle is balanced (ps, the
@@ -129,8 +129,7 @@ def estimate_start(fit, ndiv, slope_loop, vt_h, e_pre, kv=None, iterations=8):
     Returns (ppm, static_ps, largest |model - transistors| over e_pre in ps)."""
     e_pre = np.asarray(e_pre, float)
     def resid(p):
-        pre, _, _ = model_response(fit, ndiv, slope_loop, vt_h, e_pre[0], p[0], p[1], len(e_pre),
-                                   0, kv)
+        pre, _, _ = model_response(fit, ndiv, slope_loop, vt_h, e_pre[0], p[0], p[1], len(e_pre), 0)
         return pre - e_pre
     p = np.array([0.0, e_pre[-1]])
     h = np.array([5.0, 0.2])
@@ -170,9 +169,9 @@ def step_error_pct(step_response_path, pull_in_path, corner, ndiv, slope_loop, v
     times = np.concatenate([t_pre, t_tr + pull_time])
     if np.max(np.abs(np.diff(times) / T_REF - 1)) > 0.02:
         raise ValueError("the samples are not one a reference period from the hand-off on")
-    ppm, static, pre_err = estimate_start(fit, ndiv, slope_loop, vt_handoff, e_pre, None)
+    ppm, static, pre_err = estimate_start(fit, ndiv, slope_loop, vt_handoff, e_pre)
     pre, post, kv_used = model_response(fit, ndiv, slope_loop, vt_handoff, e_pre[0], ppm, static,
-                                        len(e_pre), len(e_tr), None)
+                                        len(e_pre), len(e_tr))
     out = {"t": t_tr, "transistors": e_tr, "t_pre": t_pre, "transistors_pre": e_pre,
            "step_error_pct": float(100 * np.max(np.abs(post - e_tr)) / (STEP * 1e12)),
            "kv_mhzv": kv_used / 1e6, "start_ppm": ppm, "start_static_ps": static,

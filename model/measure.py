@@ -33,6 +33,7 @@ system), cpu_minutes their sum: the run's cost alone on one thread (RV-7).
 import argparse
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -44,8 +45,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 F_REF = 156.25e6            # reference, Hz
 T_REF = 1.0 / F_REF         # 6.4 ns
 VMID = 0.85                 # VT's preset centre, V
-PHASE0 = 15e-12             # initial phase error given to the sampler at its hand-off, inside the
-                            # held transfer's linear range (it flattens beyond about 18 ps), s
 # The lock run, one deck whose .control script runs the sequence (ngspice stops the transient at
 # each step of it, measures what has run so far, alters the bench's sources and resumes):
 #   0 - T_B   a settled start: VT and C1's plate held by a bench switch, first at the fine curve's
@@ -473,8 +472,8 @@ rusage all
     lines += ["* a 0.2 pC differential kick starts the tank (an .ic on the tank hangs this ngspice)",
               "ikick xpll.tp xpll.tn PULSE(0 2m 0 20p 20p 100p 1)",
               ".options method=trap klu"]
-    lines.append(".save v(xpll.vt) v(xpll.sp) v(xpll.sn) v(xpll.rclk) v(clk) i(vdd) v(xpll.ap)"
-                 " v(xpll.an) v(xpll.div) v(outside) v(ssen) v(refin)")
+    saved = [term for vec in WAVE_VECTORS for term in re.findall(r"[vi]\([^)]*\)", vec)]
+    lines.append(".save " + " ".join(saved))
     lines.append(lock_control(run, vt0, kv))
     return "\n".join(lines)
 
