@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 NDIV ?= 30
 CORNER ?= tt_27C_1v80
 
-.PHONY: setup lock test pytest logic signoff tuning clean
+.PHONY: setup lock test pytest logic layout layout-gds layout-plot signoff signoff-vco tuning clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -20,27 +20,42 @@ $(VENV)/.done: requirements.txt
 # +-0.4 T_vco (1.26 - 1.31 us of lock run, 51 - 54 CPU minutes on one thread with the machine
 # shared; RV-7's 10 is not met: signoff/pending loop_run_time); signoff sim's status (non-zero
 # when a row is missed) is the target's, after the plot
-lock: setup
+lock: layout
 	signoff sim signoff/eupsa.toml loop --corner $(CORNER) --at ndiv=$(NDIV) --out build/lock; \
 	status=$$?; png=$$(find build/lock -name lock.png | head -1); \
 	if [ -n "$$png" ]; then cp "$$png" docs/lock.png; else echo "no lock plot was written"; status=1; fi; \
 	exit $$status
 
-# pytest on the scripts, then the whole sign-off; signoff's last line must be PASS or OPEN
-test: setup pytest signoff
+# pytest on the scripts, the drawn core's GDS, the whole sign-off, then the drawn core's own
+# sign-off; each signoff's last line must be PASS or OPEN
+test: setup pytest layout signoff signoff-vco
 pytest:
 	$(PY) -m pytest -q tests
-signoff:
+signoff: layout
 	signoff run signoff/eupsa.toml 2>&1 | tee build/signoff.log
 	@last=$$(tail -n 1 build/signoff.log); echo "last line: $$last"; \
 	case "$$last" in "SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) exit 0;; *) exit 1;; esac
+signoff-vco: layout
+	signoff run signoff/vco.toml 2>&1 | tee build/signoff-vco.log
+	@last=$$(tail -n 1 build/signoff-vco.log); echo "last line: $$last"; \
+	case "$$last" in "SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) exit 0;; *) exit 1;; esac
+
+# the drawn oscillator core (klayout.db shapes; no GDS is committed), Magic's extraction of it with its
+# fingers merged (the netlist the benches simulate), and its plot
+layout: layout-gds
+	signoff extract -D own_extraction= --to build/magic signoff/vco.toml vco
+	$(PY) layout/merge.py build/magic/vco.spice circuits/vco.spice build/extracted/vco_merged.spice
+layout-gds: setup
+	$(PY) layout/vco.py build/layout/vco.gds
+layout-plot: layout
+	$(PY) layout/plot.py build/layout/vco.gds docs/layout.png
 
 # the logic's lint, synthesis and cocotb tests alone (the sign-off's `logic` bench runs the same)
 logic: setup
 	$(PY) logic/run_tests.py
 
 # docs/tuning.png from the osc bench's logs at the three corners (a missed row does not stop the plot)
-tuning: setup
+tuning: layout
 	-signoff sim signoff/eupsa.toml osc --out build/tuning
 	$(PY) model/plot_tuning.py --run build/tuning -o docs/tuning.png
 

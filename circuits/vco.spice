@@ -1,4 +1,4 @@
-* vco: the loop's LC oscillator, 4.41-5.17 GHz at tt in 16 bands; VT tunes within a band (f falls as VT rises).
+* vco: the loop's LC oscillator in 16 bands; VT tunes within a band (f falls as VT rises). Drawn: layout/vco.py (docs/layout.md).
 * Ports: VDD VSS TP TN VT B3 B2 B1 B0 IB VS1 VS2 VS3 FAST (VS1, VS3 unused inside; FAST = 1, the logic's PRESET, high
 * at every band change, bypasses the tail gate's filter).
 * f = 1 / (2 pi sqrt(L_diff C_diff)), L_diff = 1.0 nH, C_diff = 0.95-1.31 pF; A = k (4/pi) I_tail R_p, R_p = 300 ohm
@@ -48,8 +48,8 @@ xmp1 TP TN tail VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=29 as=30.4
 xmp2 TN TP tail VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 ; pair of xmp1
 xmn1 TP TN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; 2 mA at V_GS ~0.72 V, g_m ~ 22 mS at balance (sum 33 mS >= 24.7); sets the tank common mode
 xmn2 TN TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; pair of xmn1
-xcfp TP VSS sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2 ; fixed: puts band 0 at 5.21 GHz (VT = 0.4, tt), so ss/125 C reaches 5.02 and ff/-40 C 4.57 GHz (4.88 and 4.65 needed)
-xcfn TN VSS sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2 ; fixed, TN side
+xcfp TP VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 ; fixed: sets the bands' centre; 19.2 um before the core was drawn, less the ~120 fF (diff) of drawn wiring (docs/layout.md)
+xcfn TN VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 ; fixed, TN side
 * --- fine tuning: three varactor slices a side
 xcc1p TP g1p sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 ; C_c ~1.0 pF = 4.3 C_var,max (slice 1)
 xcc1n TN g1n sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 ; as xcc1p
@@ -115,22 +115,4 @@ xc3n TN c3 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=18.8 ; 8 x LSB
 xs3 a3 B3 c3 VSS sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9 ; 8 x LSB switch
 xr3a a3 b3b VSS sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 k bias
 xr3c c3 b3b VSS sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 k bias
-* --- estimated wiring
-cwtp TP VSS 15f ; wire load
-cwtn TN VSS 15f ; wire load
-cwtl tail VSS 5f ; wire load
-cwg1p g1p VSS 5f ; wire load
-cwg1n g1n VSS 5f ; wire load
-cwg2p g2p VSS 5f ; wire load
-cwg2n g2n VSS 5f ; wire load
-cwg3p g3p VSS 5f ; wire load
-cwg3n g3n VSS 5f ; wire load
-cwa0 a0 VSS 5f ; wire load
-cwc0 c0 VSS 5f ; wire load
-cwa1 a1 VSS 5f ; wire load
-cwc1 c1 VSS 5f ; wire load
-cwa2 a2 VSS 5f ; wire load
-cwc2 c2 VSS 5f ; wire load
-cwa3 a3 VSS 5f ; wire load
-cwc3 c3 VSS 5f ; wire load
 .ends vco

@@ -7,15 +7,18 @@ crossing to the reference's falling edge; a frequency-locked helper with a dead-
 divider near the reference and stays quiet in lock; a SystemVerilog controller searches the band,
 hands the loop from the helper to the sampler and watches lock.
 
-This tree is Release 2 with the second review's repairs (RV-9 to RV-15): every block run at the
-five corners of the locked limits, and once at six crossings of supply, temperature and passives
-(docs/crossings.md); the whole transistor loop at tt, ss 125 C and ff -40 C for both N, started
-from the sampler phases the chip can hand it (+-0.4 of an oscillator period); the logic with its
-tests, from power-up with the filter's preset as measured; the z-domain model fitted at each corner,
-with the noise estimate (the vco's tail now filtered: 0.21 - 0.43 ps) and the comparison against the
-transistor loop's phase-step response; the detector's spur and static-phase-error benches; and a
-gate that keeps the fabric clock low until lock. Not built yet: the phase-error monitor, the layout,
-the logic's flow and the datasheet (Releases 3 and 4).
+This tree is Release 3: the oscillator core drawn. `layout/vco.py` draws the vco cell (the pairs,
+the tail and its filter, the varactor slices, the fixed MIMs, the 4-bit bank) in klayout.db shapes;
+it passes the kit's KLayout rules, Magic's full rules and layout against schematic, and its
+extraction (Magic's, with each device's fingers merged) is the vco in every bench and in the whole
+loop. The coil stays a pi model outside. Everything of Release 2 and the second review's repairs
+stays: every block run at the five corners of the locked limits, and once at six crossings of
+supply, temperature and passives (docs/crossings.md, on the schematic); the whole transistor loop
+at tt, ss 125 C and ff -40 C for both N, started from the sampler phases the chip can hand it
+(+-0.4 of an oscillator period); the logic with its tests; the z-domain model fitted at each
+corner, with the noise estimate and the comparison against the transistor loop's step response;
+the detector's spur and static-phase-error benches; and a gate that keeps the fabric clock low
+until lock. Not built yet: the phase-error monitor, the logic's flow and the datasheet (Release 4).
 
 ## Block diagram (as built: `circuits/eupsa_pll.spice`, `logic/eupsa_ctrl.sv`)
 
@@ -51,18 +54,46 @@ PRESET is high, through BIAS and SEARCH (RV-13; design notes in docs/vco.md).
 
 ## Results
 
-Figures from transistor-level runs of this tree's schematics (no layout yet). Runs, named in each
-table: "loop run" is `signoff sim signoff/eupsa.toml loop --corner C --at ndiv=N` of commit
-eb325b7's tree (this tree's circuits and loop bench), the six at once on the 8 cores; "model run" is
-`signoff sim signoff/eupsa.toml model --corner C` of the same tree (the fits in `model/fits` come
-from these runs, committed in 481bb06); "block run" is `signoff sim signoff/eupsa.toml BENCH
---corner C` of this tree's cells, one corner at a time; "CI 699df22" is `signoff run
-signoff/eupsa.toml` of `.ci/run` at an earlier landing (commit 699df22), for blocks whose cells and
-decks have not changed since; "crossing run" is `signoff sim signoff/crossings.toml BENCH --corner X`
-(docs/crossings.md). The CI run of this tree (`build/signoff/eupsa/report.json`, table
-`spec/table.md`) runs every bench at the five corners again. Corners: tt 27 C 1.8 V / ss 125 C
-1.71 V / ff -40 C 1.89 V / ss -40 C 1.71 V / ff 125 C 1.89 V. Unmet rows are in `signoff/pending`
-with their attempts.
+Figures from transistor-level runs. Since Release 3 the vco in every bench is its drawn layout,
+extracted (`build/extracted/vco_merged.spice`, made by `make layout`); the other blocks are their
+schematics. Runs, named in each table: "drawn-core run" is `signoff sim signoff/eupsa.toml BENCH
+--corner C [--at ndiv=N]` of this tree, for the benches that hold the vco (loop, model, osc, tailf,
+vtload, spur), with the machine's 8 cores shared by 8 - 12 such runs at once; "vcocore run" is
+`signoff sim signoff/vco.toml vcocore --corner C [--schematic]` of this tree; "loop run", "model
+run" and "block run" of commit eb325b7's tree are Release 2's repaired circuits with the vco's
+schematic, and stand for the blocks that do not hold the vco (their cells and decks unchanged
+since); "CI 699df22" is `signoff run signoff/eupsa.toml` of `.ci/run` at an earlier landing, for
+blocks whose cells and decks have not changed since; "crossing run" is `signoff sim
+signoff/crossings.toml BENCH --corner X` (docs/crossings.md, of eb325b7's tree). The CI run of this
+tree (`build/signoff/eupsa/report.json`, table `spec/table.md`) runs every bench at the five corners
+again. Corners: tt 27 C 1.8 V / ss 125 C 1.71 V / ff -40 C 1.89 V / ss -40 C 1.71 V / ff 125 C
+1.89 V. Unmet rows are in `signoff/pending` with their attempts.
+
+### The drawn oscillator core (Release 3; `signoff/vco.toml`, docs/layout.md)
+
+![layout of the vco core](docs/layout.png)
+
+docs/layout.png: the vco cell as `layout/vco.py` draws it (`make layout-plot` of this tree): the
+tank's two MIM columns at the bottom (TP left, TN right; the coil's ports at their lower ends), the
+34 um device channel between them with the pairs, slices, bank and tail, the met3 spines beside
+it, and the resistor strings and bias MIMs above the columns.
+
+| figure | limit | result | run |
+|---|---|---|---|
+| design rules: the kit's KLayout deck / Magic's full rules | no violation | none / none | `signoff run signoff/vco.toml --only drc,lvs,pex,faults` of this tree |
+| layout against schematic (netgen) | match | match | the same |
+| area (um²) | printed | 55,070 (150.7 x 365.3 um), 9,992 of it MIM | the same |
+| wiring on TP / TN (fF, Magic) | printed | 265.3 / 267.0 (the schematic's estimate had been 15 a side) | `make layout` (build/magic/vco.spice) |
+| the planted layout fault (the bit-0 switch's gate bar left unstrapped) | caught | caught by layout against schematic | `signoff run signoff/vco.toml --only faults` |
+| vco_drawn_coverage: least of 4650 - fmin, fmax - 4880, least overlap - 20 (MHz), tt / ss 125 C / ff -40 C / ss -40 C / ff 125 C | >= 0 | 43.1 / 45.3 / 38.8 / 54.6 / 38.6 | vcocore runs (`signoff sim signoff/vco.toml vcocore --corner C`) of this tree |
+
+The band shift, drawn against schematic (the same cell without the schematic's wire-load
+estimates), every band at VT 0.4 and 1.3 V at five corners: every band moved down, by 4.5 - 8.3 % (202 - 478 MHz; the highest bands most, ss -40 C most) (docs/bandshift.md,
+made by `python3 benches/bandshift_table.py` from the vcocore runs). The first extraction had moved
+every band down by 4 - 6 % and the coverage to -24 MHz at tt; the fixed MIMs, cut from 19.2 to
+15.8 um a side, put the bands back where the schematic with its estimate had them (the osc rows
+below). The vcocore deck is the osc deck's measure at the two ends of every band (an 8 ns wait
+after the kick), with the bias cell and buffers A and B on the tank.
 
 ### Whole loop on transistors (the loop bench; tt, ss 125 C, ff -40 C; N = 30 and 31)
 
@@ -107,26 +138,26 @@ OUTSIDE): placement at both signs, hand-off order, re-arm, give-up and the step'
 
 | corner, N | band | locked | fabric clock error (ppm) | settling, last 300 ns (ps) | first hold: phase (ps), held (mV) | pull-in to 2 ps, model's (ns) | static error (ps) | VS1X / VS3X drift (mV) | power (mW) | model's step error (%) | VT (V) and frequency (ppm) at hand-off | re-arms | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 30 | 9 | **1** | 6.39 | 0.64 | +82.7, +359 | 274, 242 | -0.50 | 0.01 / 0.00 | 30.49 | 10.9 | 0.694, -48.8 | 0 | 52.8 |
-| tt, 31 | 5 | **1** | 1.21 | 0.69 | -84.3, -199 | 306, 293 | 5.59 | -0.02 / -0.01 | 30.28 | 6.7 | 0.755, -47.1 | 0 | 55.4 |
-| ss 125 C, 30 | 4 | **1** | 2.94 | 0.36 | +83.1, +344 | 351, 280 | 7.29 | -0.01 / 0.01 | 24.64 | 17.7 | 0.923, -32.6 | 0 | 54.5 |
-| ss 125 C, 31 | 1 | **1** | 3.66 | 0.50 | -85.2, -100 | 300, 409 | 12.41 | 0.00 / 0.00 | 24.31 | 8.5 | 0.865, -31.9 | 0 | 53.1 |
-| ff -40 C, 30 | 12 | **1** | 4.68 | 1.63 | +83.9, +349 | 312, 223 | 1.15 | 0.00 / 0.00 | 38.06 | 11.5 | 0.711, +10.5 | 0 | 57.9 |
-| ff -40 C, 31 | 8 | **1** | 3.77 | 1.22 | -84.0, -269 | 197, 242 | 4.80 | -0.03 / 0.00 | 37.47 | 10.5 | 0.764, -14.5 | 0 | 56.5 |
+| tt, 30 | 9 | **1** | 6.63 | 0.62 | +82.9, +357 | 300, 242 | 0.95 | -0.01 / 0.00 | 30.40 | 14.3 | 0.703, -36.7 | 0 | 58.4 |
+| tt, 31 | 5 | **1** | 0.35 | 0.61 | -84.5, -196 | 325, 300 | 5.72 | -0.02 / 0.00 | 30.17 | 9.8 | 0.701, -54.3 | 0 | 61.0 |
+| ss 125 C, 30 | 5 | **1** | 5.67 | 0.35 | +83.0, +345 | 338, 280 | 1.81 | -0.01 / 0.01 | 24.66 | 17.4 | 0.741, -37.2 | 0 | 60.0 |
+| ss 125 C, 31 | 1 | **1** | 6.25 | 0.36 | -85.3, -99 | 306, 415 | 14.72 | 0.02 / 0.02 | 24.23 | 7.6 | 0.926, -31.7 | 0 | 59.0 |
+| ff -40 C, 30 | 11 | **1** | 6.33 | 1.03 | +85.1, +325 | 229, 178 | 5.76 | -0.01 / 0.02 | 37.67 | 18.1 | 1.000, +50.2 | 0 | 58.6 |
+| ff -40 C, 31 | 7 | **1** | 6.05 | 1.17 | -83.0, -285 | 210, 242 | 8.81 | -0.01 / 0.00 | 37.39 | 8.9 | 0.864, +25.5 | 0 | 59.0 |
 
-Loop runs of eb325b7's tree (`signoff sim signoff/eupsa.toml loop --corner C --at ndiv=N`), six at
-once on the 8 cores. loop_locks, loop_frequency and model_agreement (at most 20 %) are met at all
-six, power at tt (36 mW at most; ff -40 C reads 37.5 - 38.1 mW, a tt row). From +-0.4 T_vco every
-run captured with no OUTSIDE and no re-arm; the held value starts at the held transfer's flat top
-(100 - 359 mV), outside its linear range, and the pull-in to 2 ps takes 197 - 351 ns. The tt, N = 30
-pull-in is slower than the model's (pending finding `sscp_charge_vt_free`). The frequency at the
-hand-off is -49 to +11 ppm, read from the tank over two whole reference periods. The static error
-(not a loop row; the spe bench judges it) reads up to 12.4 ps, against -1.18 / +0.80 / -1.11 ps in
-the spe deck at N = 31 and the same lock VT: VT still rises 5 - 12 mV/us to the end of every run,
-and the bank's off level VM, which the bench starts from the oscillator at rest, was seen to take
-about 1 us to settle after the tank starts; open as `loop_static_error_gap`. Each lock run is about
-1.1 us at 25 steps a cycle, 50 - 54 CPU minutes; RV-7's 10 minutes alone on one thread is not met
-(pending `loop_run_time`).
+Drawn-core loop runs of this tree (`signoff sim signoff/eupsa.toml loop --corner C --at ndiv=N`, the
+vco extracted), six at once with two to six other runs on the 8 cores; the static error uses the
+held slope of the fits committed before this tree's model runs (eb325b7's). loop_locks,
+loop_frequency and model_agreement (at most 20 %) are met at all six, power at tt (36 mW at most;
+ff -40 C reads 37.4 - 37.7 mW, a tt row). From +-0.4 T_vco every run captured with no OUTSIDE and
+no re-arm; the pull-in to 2 ps takes 210 - 338 ns. The drawn core moved the lock bands by at most
+one (ss 125 C, N = 30: 4 -> 5; ff -40 C: 12 -> 11 and 8 -> 7) against the schematic's runs of
+eb325b7's tree; the model's step error at ff -40 C, N = 30 is 18.1 % against 11.5 % there (20 % at
+most). The static error (not a loop row; the spe bench judges it) reads up to 14.7 ps: VT still
+ramps at the end of every run (open as `loop_static_error_gap`). Each lock run is about 1.1 us at
+25 steps a cycle, 55 - 58 CPU minutes of the 58 - 61; RV-7's 10 minutes alone on one thread is not
+met (pending `loop_run_time`). The same runs on eb325b7's tree (the vco's schematic with its wire-load
+estimates) read 52.8 - 57.9 CPU minutes with six at once.
 
 RV-8's comparison with 50 steps a cycle (Release 2's tree, commit 0891995, tt, N = 30; `python3
 model/measure.py loop --ndiv 30 --steps 50`): the rows' figures did not move (locked 1 at both,
@@ -137,9 +168,9 @@ the lock point did: trap's frequency warping at 25 steps a cycle lowers the osci
 ![lock run at tt, N = 30](docs/lock.png)
 
 docs/lock.png: the tt, N = 30 loop run of the table (`signoff sim signoff/eupsa.toml loop --corner
-tt_27C_1v80 --at ndiv=30` of eb325b7's tree; `make lock` writes it): VT through the bench's two
-moves and the release, then the sampled voltage from the hand-off (first hold +359 mV at +82.7 ps),
-the pull-in, the 15 ps step at 0.449 us and the settled loop. The phase panel is the held voltage
+tt_27C_1v80 --at ndiv=30` of this tree, the drawn core; `make lock` writes it): VT through the
+bench's two moves and the release, then the sampled voltage from the hand-off (first hold +357 mV at
++82.9 ps), the pull-in, the 15 ps step at 0.462 us and the settled loop. The phase panel is the held voltage
 over the held slope, so it reads true only within the held transfer's linear range (about +-20 ps):
 the first periods, on the flat top, read about 25 ps.
 
@@ -273,25 +304,24 @@ The crossing runs of the same blocks are in docs/crossings.md.
 
 ### Run time
 
-Development runs of eb325b7's tree, on this machine's 8 cores shared: a loop run 52.8 - 57.9 CPU
-minutes (the lock deck 50 - 54 of it, about 1.1 us at 25 steps a cycle), a model run 23 - 24 wall
-minutes on one thread, the osc deck 5.5 - 8.0 CPU minutes a corner, an spe mismatch sample 11.7 -
-12.4 s. With the rest, the sign-off's simulation is about 530 core-minutes against RV-7's 240, and a
-loop run alone is over its 10 minutes: not met (pending `loop_run_time`, `signoff_core_minutes`,
-`osc_deck_run_time`, `spe_sample_time`). The CI run of commit 5f5ef60 (`.ci/run` on a clean clone,
-empty HOME, 8 cores; later commits change documents and the crossings' table script) took 5378 s: the spec check
-4243 s, the planted faults 1075 s; its six loop runs read 49.5 - 56.7 CPU minutes and printed every
-other figure of the development loop runs unchanged (their printed lines compared), as did its model
-runs but for the fit drift. The lock runs grew with RV-10's start at +-0.4 T_vco and
-the step that waits for the pull-in (769 ns before, 1.10 - 1.18 us now). A CI machine with 2 cores
-would need about 4.5 hours for this sign-off: over CI's 120 minutes.
+Drawn-core runs of this tree, on this machine's 8 cores shared by 8 - 12 runs: a loop run 58.4 -
+61.0 CPU minutes (the lock deck 55 - 58 of it, about 1.1 us at 25 steps a cycle), the osc deck 13.3
+- 13.8 CPU minutes a corner, the vcocore deck 3.4 - 4.1; runs of eb325b7's tree (the vco's
+schematic): a loop run 52.8 - 57.9, a model run 23 - 24 wall minutes on one thread, osc 5.5 - 8.0, an
+spe mismatch sample 11.7 - 12.4 s. The drawn core costs its benches more: its extraction keeps the
+75 resistor segments and 593 wiring capacitors (docs/layout.md). With the rest, the sign-off's
+simulation is about 600 core-minutes against RV-7's 240, and a loop run alone is over its 10
+minutes: not met (pending `loop_run_time`, `signoff_core_minutes`, `osc_deck_run_time`,
+`vcocore_run_time`, `spe_sample_time`). The CI run of commit 5f5ef60 (the vco's schematic; `.ci/run`
+on a clean clone, empty HOME, 8 cores) took 5378 s, the CI run of 89ef776 4463 s. A CI machine with
+2 cores would need over 5 hours for this sign-off: over CI's 120 minutes.
 
 ## Blocks
 
 | block | what it is | file | bench |
 |---|---|---|---|
 | bias | beta multiplier with start-up, V/R reference, VMID, varactor replica levels | circuits/bias.spice | bias |
-| vco | complementary LC core, lvt pfet tail from a constant-gm and V_GS/R mix with band-scaled segments, its gate filtered by R_f C_f (about 208 kOhm, 4 pF: pole 0.11 - 0.19 MHz) with a bypass while FAST (= PRESET), three AC-coupled varactor slices (slice 2 on the bias's VS2, slices 1 and 3 on levels from replica followers in the vco, each on 1 pF), 4-bit MIM bank with off level VDD/2 (design notes: docs/vco.md) | circuits/vco.spice | osc, vtload, tailf |
+| vco | complementary LC core, lvt pfet tail from a constant-gm and V_GS/R mix with band-scaled segments, its gate filtered by R_f C_f (about 208 kOhm, 4 pF: pole 0.11 - 0.19 MHz) with a bypass while FAST (= PRESET), three AC-coupled varactor slices (slice 2 on the bias's VS2, slices 1 and 3 on levels from replica followers in the vco, each on 1 pF), 4-bit MIM bank with off level VDD/2 (design notes: docs/vco.md); drawn by layout/vco.py, its extraction in every bench (docs/layout.md) | circuits/vco.spice, layout/vco.py | osc, vtload, tailf; vcocore (signoff/vco.toml) |
 | coil | pi model, L_diff 1 nH, Q = 10 at 4.77 GHz | circuits/coil.spice | osc |
 | cml_buf_a | buffer A, pfet pair, to the sampler | circuits/cml_buf_a.spice | bufa |
 | sampler | lvt nfet sampler with half-size charge dummies, Cs 25 fF a side; its dummy is the same cell on REFB | circuits/sampler.spice | bufa |
@@ -324,11 +354,13 @@ Verilator and Yosys, and **`signoff`**, the project's sign-off tool. Only signof
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list
 (`signoff/pending`).
 
-    make lock    # the main job: the lock run at tt, N = 30 (NDIV=31 for the other), prints its figures, writes docs/lock.png
-    make test    # pytest on the scripts, then `signoff run signoff/eupsa.toml` (must end PASS or OPEN)
+    make lock    # the main job: the drawn core built and extracted, then the lock run at tt, N = 30 (NDIV=31 for the other); prints its figures, writes docs/lock.png
+    make test    # pytest on the scripts, the drawn core, `signoff run signoff/eupsa.toml`, then `signoff run signoff/vco.toml` (each must end PASS or OPEN)
 
 `.ci/run` runs `make test`. Both make a Python venv in build/venv from requirements.txt (numpy,
-matplotlib, pytest, cocotb). `make logic` runs the logic's lint, synthesis and cocotb tests alone.
+matplotlib, pytest, cocotb, klayout) and build the vco's GDS and extraction (`make layout`: layout/vco.py,
+`signoff extract`, layout/merge.py; no GDS is committed). `make logic` runs the logic's lint,
+synthesis and cocotb tests alone; `make layout-plot` writes docs/layout.png.
 
 ## What is not done
 
@@ -339,4 +371,6 @@ ends, DR-5's bandwidth at ff 125 C), the misses at the crossings that are not ro
 injection, the oscillator's K_v, stress and fine range, the tt power rows with the kit's resistors
 low), the findings left open (the loop runs' static error against the spe deck's, the vco's tail
 current with EN low, the preset level's current), the run-time budgets, the second review's RV-12
-and RV-15, the monitor (Release 4), the layout (Release 3), the flow and the datasheet (Release 4).
+and RV-15, the monitor, the flow and the datasheet (Release 4). Of Release 3: the bank's bits are
+drawn as one MIM of binary-weighted area each, not yet as binary-weighted unit MIMs
+(`vco_bank_unit_mims`), and the crossing runs have not been repeated on the drawn core.

@@ -9,6 +9,23 @@ loop and model benches, run through `signoff sim ... loop|model --corner C --at 
 `logic/run_tests.py` (the logic bench). Corners in the order tt / ss 125 C / ff -40 C /
 ss -40 C / ff 125 C. "The sign-off run" is `signoff run signoff/eupsa.toml` of CI.
 
+## Release 3: the oscillator core drawn
+
+The specification's Release 3 ("Draw the oscillator core with its switched bank by a klayout.db
+script. Extract it, return it to the loop, and report the band shift") and RV-8's remark on C2.
+Runs of this tree: `make layout`; `signoff run signoff/vco.toml` (the drawn core's own sign-off);
+`signoff sim signoff/vco.toml vcocore --corner C [--schematic]` (vcocore runs); `signoff sim
+signoff/eupsa.toml BENCH --corner C [--at ndiv=N]` with the drawn core extracted (drawn-core runs).
+
+| item | what was done | run | result |
+|---|---|---|---|
+| the core and its bank drawn by a klayout.db script | `layout/vco.py`: shapes only; the tank's MIM columns mirrored about the axis, the pairs interdigitated (the pfets in two rows, common centroid), the bank's bits binary-weighted MIMs; every port labelled on metal in the top cell (docs/layout.md) | `signoff run signoff/vco.toml --only drc,lvs,pex,faults` | design rules: no violation (KLayout deck and Magic's full rules); layout against schematic: match; 150.7 x 365.3 um |
+| extracted and returned to the loop | Magic's extraction with each device's fingers merged (`layout/merge.py`), set as `extracted` for the vco in signoff/eupsa.toml and signoff/vco.toml; the schematic's wire-load estimates removed | drawn-core runs | every bench that holds the vco simulates the extraction (osc, vtload, tailf, spur, model, loop) |
+| the band shift | the vcocore deck on the schematic and on the extraction, every band at VT 0.4 and 1.3 V, five corners; the fixed MIMs re-centred (19.2 -> 15.8 um) after the first extraction had moved the bands down 4 - 6 % | vcocore runs | docs/bandshift.md: every band down by 4.5 - 8.3 % (202 - 478 MHz) against the schematic without the wiring estimate |
+| the drawn core's coverage (row vco_drawn_coverage) | vcocore deck: least of 4650 - fmin, fmax - 4880, least overlap - 20 | vcocore runs | 43.1 / 45.3 / 38.8 / 54.6 / 38.6 MHz (at least 0) |
+| RV-8: C2 is only in the varactor branch, so extracting the vco moves the filter | VT's wiring in the drawn core is 81 fF (Magic), beside the lpf's C2 of 1 pF and the branch's 4.3 - 5.3 pF | the extraction; model and loop drawn-core runs | RV8RESULT |
+| a planted layout fault | `tests/faults/vco_switch_gate_open.patch`: the bit-0 switch's gate bar left unstrapped | `signoff run signoff/vco.toml --only faults` | caught by layout against schematic |
+
 ## Second review of the built design (RV-9 to RV-15)
 
 Runs of commit eb325b7's tree: block runs and model runs at the five corners, the six loop runs (tt,

@@ -13,6 +13,10 @@ A = k (4/pi) I_tail R_p, R_p = 300 Ohm (f / 4.77 GHz)^2 from the coil's Q = 10, 
 4.25 GHz). Complementary cross-coupled pairs reuse the tail current twice and hold the tank's common
 mode near V_GS,n (about 0.6 V).
 
+The core is drawn (Release 3, docs/layout.md): its wiring puts about 265 fF more on each tank node
+than the schematic's 15 fF estimate, and the fixed MIMs were cut from 19.2 to 15.8 um a side so that
+the bands sit where the schematic had them (docs/bandshift.md).
+
 ## Tail
 I_ref = 2/3 IB (IB is the bias's constant-gm IGM3, 16.4 - 40.7 uA, least at ss -40 C) + I_x = V_GS/R_x
 (a self-biased V_GS/R loop in the cell, started by IB, largest where IB is least), so I_ref falls to

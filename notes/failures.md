@@ -427,3 +427,32 @@ Runs: `signoff sim signoff/eupsa.toml BENCH --corner CORNER`, one bench at one c
   at rest; VM takes about 1 us to settle once the tank swings and the filter's node creeps with its
   1 us time constant, so VT is still ramping (5 - 12 mV/us) when the error is read. Not mended in
   this issue (pending `loop_static_error_gap`).
+
+## Release 3: the oscillator core drawn (layout/vco.py)
+- **The drawn core's bands fell 4 - 6 %** (tt: highest band 5174 -> 4856 MHz, lowest 4408 -> 4231 MHz;
+  coverage margin -24 MHz). Cause: Magic's extraction puts 265 fF of wiring on TP and 267 fF on TN
+  against the schematic's 15 fF estimate: the MIM plates' fringe, the pair's rails over the tail's
+  strips, TP to TN. Fix: the fixed MIMs cut from 19.2 to 15.8 um a side (about 120 fF differential);
+  the bands came back within a few MHz of the schematic's (docs/bandshift.md).
+- **The drawn core ran 2.2 times the schematic's time** in the vcocore deck (Magic writes one device
+  a finger: 465 transistors for 49). Fix: the project's extraction (layout/merge.py) joins each
+  device's fingers into one multi-finger device, as the schematic writes it; what remains (1.7 -
+  2 times) is the strings' 75 resistor segments and the wiring capacitors on them.
+- **The model bench could not find the varactor slices** in the drawn core (noise.py reads them by
+  name, and the tailf deck probes xmt and the segments by name; Magic numbers its devices). Fix: the
+  project's extraction names every device as the schematic does (layout/merge.py).
+- **The tail stepped 0.33 % when the bypass opened** (tailf at tt, row tail_filter_fast_fall, at
+  most 0.2 %; 0.057 % on the schematic). Cause: FAST's met2 ran beside pf's and pb's to the same
+  spine band (1.8 fF into pf, 10 fF into pb), which the bypass pair's charge balance did not hold.
+  Fix: FAST leaves its devices toward the other band: 0.1 fF into each, 0.118 % at tt.
+- **The coverage row could never pass with the side cells listed in signoff/vco.toml.** Cause: a row
+  fails while any cell of its bench has no layout. Fix: the vcocore deck includes the bias, coil and
+  buffer cells itself; the configuration lists the drawn cell alone.
+- **The planted layout fault's build failed instead of LVS.** Cause: `signoff extract` (part of
+  `make layout`) refuses a layout that does not match its schematic. Fix: the fault rebuilds the GDS
+  alone (`make layout-gds`).
+- **Design rules while drawing**: neighbouring precision resistors 1.5 um apart broke rpm's 0.84 um
+  spacing (now one rpm region over close neighbours); two met2 pads of one net 0.075 um apart at a
+  spine, and two via2 fields of one net overlapping (now one field and a met2 join); a MIM tab
+  0.075 um from another terminal's met2 (a MIM now moves up until its tab clears every terminal on
+  its side). The script's own check (selfcheck) names such meetings of two nets before LVS does.
