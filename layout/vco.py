@@ -511,23 +511,29 @@ class Block:
         return sx
 
 
+def stacked_mim(d, blk, side, tside, y, w, l, top, bot):
+    """One MIM at the inner edge XC from height y up, moved up until its bottom plate's tab (below
+    the cap) and that tab's met2 clear the terminals on side tside; the tab is a terminal of the
+    bottom net. Returns the cap's base height and its top plate."""
+    while any(s == tside and b[1] < y - 0.4 and b[3] > y - 1.5 for n, s, b, lay in blk.terms):
+        y += 0.25
+    x = -XC - w if side == "L" else XC
+    t, b = mim(d, x, y, w, l, top, bot)
+    tx = (-XC - 2.4, -XC - 0.2) if side == "L" else (XC + 0.2, XC + 2.4)
+    tab = (tx[0], y - 1.3, tx[1], y - 0.2)
+    d.box("m3", *tab, bot)
+    stack(d, "m2", "m3", tab[0], tab[1], tab[2], tab[1] + 0.7, bot)
+    blk.term(bot, tside, (tab[0], tab[1], tab[2], tab[1] + 0.7))
+    return y, t
+
+
 def column(d, blk, side, caps, y0):
     """A tank column: MIMs stacked at the inner edge XC, the tank net's met4 spine over the inner
-    4 um of their top plates, each bottom plate by a tab below the cap and met2 to its spine.
-    A cap moves up until its tab's met2 clears the terminals of the rows on its side."""
+    4 um of their top plates (every tank MIM has the tank net on top)."""
     tank = "TP" if side == "L" else "TN"
     y = y0
     for w, l, bot in caps:
-        tside = "L" if bot == "VSS" else side
-        while any(s == tside and b[1] < y - 0.4 and b[3] > y - 1.5 for n, s, b, lay in blk.terms):
-            y += 0.25
-        x = -XC - w if side == "L" else XC
-        mim(d, x, y, w, l, tank, bot)
-        tx = (-XC - 2.4, -XC - 0.2) if side == "L" else (XC + 0.2, XC + 2.4)
-        tab = (tx[0], y - 1.3, tx[1], y - 0.2)
-        d.box("m3", *tab, bot)
-        stack(d, "m2", "m3", tab[0], tab[1], tab[2], tab[1] + 0.7, bot)
-        blk.term(bot, tside, (tab[0], tab[1], tab[2], tab[1] + 0.7))
+        y, t = stacked_mim(d, blk, side, "L" if bot == "VSS" else side, y, w, l, tank, bot)
         y += l + 2.9
     ytop = y - 2.9
     xsp = (-XC - 4.0, -XC - 0.195) if side == "L" else (XC + 0.195, XC + 4.0)
@@ -536,20 +542,11 @@ def column(d, blk, side, caps, y0):
 
 
 def capcol(d, blk, side, caps, y0):
-    """Bias MIMs stacked at the inner edge XC above the tank: top plate to its spine in met4,
-    bottom plate by a tab and met2; a cap moves up until its tab clears the rows' terminals."""
+    """Bias MIMs stacked at the inner edge XC above the tank, each top plate to its spine in met4."""
     y = y0
     for w, l, top, bot in caps:
-        while any(s == side and b[1] < y - 0.4 and b[3] > y - 1.5 for n, s, b, lay in blk.terms):
-            y += 0.25
-        x = -XC - w if side == "L" else XC
-        t, b = mim(d, x, y, w, l, top, bot)
+        y, t = stacked_mim(d, blk, side, side, y, w, l, top, bot)
         blk.term(top, side, t, "m4")
-        tx = (-XC - 2.4, -XC - 0.2) if side == "L" else (XC + 0.2, XC + 2.4)
-        tab = (tx[0], y - 1.3, tx[1], y - 0.2)
-        d.box("m3", *tab, bot)
-        stack(d, "m2", "m3", tab[0], tab[1], tab[2], tab[1] + 0.7, bot)
-        blk.term(bot, side, (tab[0], tab[1], tab[2], tab[1] + 0.7))
         y += l + 2.9
     return y - 2.9
 

@@ -425,6 +425,9 @@ def device_group(name):
     n = name.lower()
     parts = n.split(".")
     inst = parts[2] if len(parts) > 2 else ""
+    head, _, tail = inst.rpartition("_")
+    if head and tail.isdigit():
+        inst = head                   # a drawn resistor's segment (xrf_3) belongs to its resistor (xrf)
     if "xcoil" in parts:
         return "coil"
     if "xvco" not in parts:

@@ -80,7 +80,8 @@ it, and the resistor strings and bias MIMs above the columns.
 
 | figure | limit | result | run |
 |---|---|---|---|
-| design rules: the kit's KLayout deck / Magic's full rules | no violation | none / none | `signoff run signoff/vco.toml --only drc,lvs,pex,faults` of this tree |
+| `signoff run signoff/vco.toml` (design rules, layout against schematic, extraction, the coverage row at five corners, the planted fault) | PASS or OPEN | SIGNOFF PASS, 5 minutes on 8 cores | `signoff run signoff/vco.toml` of this tree |
+| design rules: the kit's KLayout deck / Magic's full rules | no violation | none / none | the same |
 | layout against schematic (netgen) | match | match | the same |
 | area (um²) | printed | 55,070 (150.7 x 365.3 um), 9,992 of it MIM | the same |
 | wiring on TP / TN (fF, Magic) | printed | 265.3 / 267.0 (the schematic's estimate had been 15 a side) | `make layout` (build/magic/vco.spice) |
@@ -178,18 +179,18 @@ the first periods, on the flat top, read about 25 ps.
 
 | figure | limit | tt | ss 125 C | ff -40 C | ss -40 C | ff 125 C | run |
 |---|---|---|---|---|---|---|---|
-| closed-loop -3 dB, N = 30 / 31 (MHz) | 4 - 8 | 6.02 / 5.96 | 5.08 / 4.97 | 6.33 / 6.17 | 5.66 / 5.89 | 4.55 / 4.41 | model runs |
-| peaking, N = 30 / 31 (dB) | <= 1.5 | 0.79 / 0.78 | 1.05 / 0.98 | 0.63 / 0.63 | 1.13 / 1.23 | 0.70 / 0.71 | model runs |
-| -3 dB range and worst peaking, lock point forced to VT 0.45 / 0.85 / 1.25 V (DR-5) | 4 - 8, <= 1.5 | 5.56 - 5.90, 0.80 | 4.52 - 5.11, 1.05 | 5.83 - 6.14, 0.64 | 5.73 - 6.19, 1.46 | **3.63** - 4.56, 0.80 | model runs |
-| fitted \|K_v\| at the lock VT, N = 30 / 31 (MHz/V) | printed | 130.4 / 144.5 | 143.0 / 156.4 | 121.8 / 133.6 | 132.5 / 152.7 | 126.7 / 138.7 | model runs |
-| fitted pump g_m (uA/V) / held slope S, N = 30 (mV/ps) | printed | 153 / 14.4 | 123 / 11.9 | 178 / 16.2 | 148 / 13.0 | 136 / 13.5 | model runs |
-| cold-start lock from power-up (C1 at 0 V), band search included, N = 30 / 31 (us) | <= 40 | 20.33 / 18.89 | 19.76 / 19.35 | 20.95 / 21.05 | 19.60 / 20.18 | 21.23 / 19.96 | model runs (logic in Icarus on the fitted plant) |
-| out-of-band flag | 1 | 1 | 1 | 1 | 1 | 1 | model runs |
-| jitter, 10 kHz - 78 MHz, N = 30 / 31 (ps rms, estimate) | <= 1.5 (1.2 stretch; the project's goal 0.6) | 0.280 / 0.297 | 0.216 / 0.234 | 0.398 / 0.428 | 0.210 / 0.213 | 0.269 / 0.306 | model runs (model/noise.py) |
-| share of the jitter's power, N = 31: the tail's flicker / the tail filter's resistor / the tail devices' low-frequency thermal noise / the VT node (%) | printed | 54 / 20 / 16 / 5 | 39 / 16 / 14 / 17 | 61 / 20 / 16 / 1 | 52 / 21 / 11 / 8 | 47 / 17 / 21 / 7 | model runs |
-| open-loop vco phase noise at 1 MHz, N = 30 (dBc/Hz) | printed | -101.7 | -107.3 | -96.8 | -105.6 | -103.7 | model runs |
-| model run time (wall minutes, one thread) / fit drift against model/fits (%) | 3 (drift) | 23.5 / 0.00 | 23.1 / 0.00 | 24.4 / 0.00 | 23.4 / 0.00 | 23.5 / 0.00 | model runs; the drift from the CI run of 5f5ef60 (the committed fits are the model runs') |
-| reference spur (dBc) | <= -40 (-45 stretch) | -70.8 | -71.1 | -70.7 | -69.4 | -70.2 | spur block runs |
+| closed-loop -3 dB, N = 30 / 31 (MHz) | 4 - 8 | 5.80 / 5.61 | 4.87 / 4.82 | 5.67 / 5.72 | 5.55 / 5.50 | 4.35 / 4.20 | model drawn-core runs |
+| peaking, N = 30 / 31 (dB) | <= 1.5 | 0.84 / 0.82 | 1.05 / 1.05 | 0.68 / 0.68 | 1.22 / 1.21 | 0.74 / 0.75 | model drawn-core runs |
+| -3 dB range and worst peaking, lock point forced to VT 0.45 / 0.85 / 1.25 V (DR-5) | 4 - 8, <= 1.5 | 5.51 - 5.75, 0.88 | 4.42 - 4.87, 1.09 | 5.75 - 6.03, 0.68 | 5.44 - 6.00, **1.53** | **3.57** - 4.39, 0.82 | model drawn-core runs |
+| fitted \|K_v\| at the lock VT, N = 30 / 31 (MHz/V) | printed | 126.3 / 136.6 | 137.2 / 152.7 | 109.7 / 123.7 | 131.1 / 142.5 | 122.0 / 132.8 | model drawn-core runs |
+| fitted pump g_m (uA/V) / held slope S, N = 30 (mV/ps) | printed | 153 / 14.4 | 123 / 11.9 | 178 / 16.1 | 148 / 13.0 | 136 / 13.5 | model drawn-core runs |
+| cold-start lock from power-up (C1 at 0 V), band search included, N = 30 / 31 (us) | <= 40 | 20.26 / 20.01 | 20.04 / 18.89 | 21.45 / 19.88 | 20.29 / 19.88 | 19.69 / 20.01 | model drawn-core runs (logic in Icarus on the fitted plant) |
+| out-of-band flag | 1 | 1 | 1 | 1 | 1 | 1 | model drawn-core runs |
+| jitter, 10 kHz - 78 MHz, N = 30 / 31 (ps rms, estimate) | <= 1.5 (1.2 stretch; the project's goal 0.6) | 0.259 / 0.292 | 0.204 / 0.226 | 0.407 / 0.412 | 0.185 / 0.213 | 0.263 / 0.298 | model drawn-core runs (model/noise.py) |
+| share of the jitter's power, N = 31: the tail's flicker / the tail filter's resistor and the tail devices' low-frequency thermal noise (together; see below) / the VT node (%) | printed | 54 / 36 / 5 | 38 / 29 / 18 | 62 / 35 / 1 | 53 / 32 / 8 | 47 / 38 / 8 | model drawn-core runs |
+| open-loop vco phase noise at 1 MHz, N = 30 (dBc/Hz) | printed | -102.9 | -108.4 | -97.8 | -107.2 | -104.5 | model drawn-core runs |
+| model run time (wall minutes, one thread, five at once) / fit drift against the fits committed before these runs (%) | 3 (drift) | 25.9 / 8.6 | 25.9 / 6.8 | 27.7 / 9.9 | 26.6 / 7.2 | 26.4 / 8.4 | model drawn-core runs; model/fits now holds these runs' fits |
+| reference spur (dBc) | <= -40 (-45 stretch) | -71.3 | -71.8 | -72.0 | -68.8 | -72.3 | spur drawn-core runs |
 | static phase error, 30 mismatch samples: worst (samples over 5 ps) (ps) | <= 5 | 7.17 (5 of 30 over) | 9.02 (7) | 6.42 (3) | 7.47 (5) | 9.65 (11) | spe block runs of Release 2's tree (its cells unchanged since) |
 | static phase error at VT 0.45 / 1.25 V, no mismatch, magnitude (ps) | <= 5 | 5.8 / 7.9 | 8.7 / 14.3 | 4.8 / 6.3 | 6.0 / 6.5 | 11.7 / 15.8 | spe block runs |
 | static phase error at N = 31 with GM31, at the loop runs' lock VT, no mismatch (ps) | <= 5 | -1.18 | +0.80 | -1.11 | -0.18 | -0.42 | the CI run of 5f5ef60 (spe at lockvt = 1) |
@@ -198,10 +199,11 @@ the first periods, on the flat top, read about 25 ps.
 The model is the z-domain loop at f_ref (`model/loop.py`): held transfer, dead zone, both pumps,
 the filter with the varactor branch stepped exactly over a reference period, and the preset's
 first-order approach (the lpf deck's 70.2 ns at tt), fitted at each corner to the blocks measured in
-its own decks (`model/blocks.py`; a model run takes 23 - 24 minutes, 6 of them the noise part). The
-fitted plant also drives the logic's cold-start and band-edge tests. The loop gain spreads about
-1.8 to 1 over the corners and the DR-5 points (|K_v| 104 - 160 MHz/V): every lock-point row is met;
-DR-5's least bandwidth at ff 125 C with the lock point forced to VT 0.45 V is 3.63 MHz (pending).
+its own decks (`model/blocks.py`; a model run of the drawn core takes 26 - 28 minutes with five at
+once). The fitted plant also drives the logic's cold-start and band-edge tests. With the drawn core
+every lock-point row is met; DR-5's least bandwidth at ff 125 C with the lock point forced to VT
+0.45 V is 3.57 MHz (3.63 on the schematic) and its worst peaking at ss -40 C 1.53 dB (1.46 on the
+schematic): both pending (`dr5_bandwidth`, `dr5_peaking`).
 The pump's g_m fitted in the model's deck (the held common mode of the real detector, 26 - 35 mV)
 reads 153 uA/V at tt against the sscp deck's 126: not resolved (pending `sscp_gm_two_figures`).
 Each model run compares its fit with the committed one (`model/fits`, generated by
@@ -217,32 +219,44 @@ is 0.078 - 0.095 ps peak to peak (`python3 model/noise.py --dj-from-spur` on the
 eb325b7's tree, VT ripple 623 - 775 uV at f_ref), outside the 78 MHz band. Before the tail's gate filter (RV-13) the tail reference's flicker was 99 %
 of the jitter's power and the estimate 0.54 - 1.26 ps; with R_f C_f's pole at 0.11 - 0.19 MHz it is
 37 - 61 %, and the filter's own resistor, whose thermal noise the filter passes below its pole, 15 -
-21 %: the estimate is 0.21 - 0.43 ps, within the project's goal of 0.6 ps at every corner and N.
+21 % (eb325b7's runs): the estimate is 0.21 - 0.43 ps, within the project's goal of 0.6 ps at every
+corner and N; on the drawn core 0.18 - 0.41 ps. In the drawn-core runs the tail filter's resistor
+is counted with the tail devices' low-frequency thermal noise (29 - 38 % together): R_f is drawn as
+segments xrf_1 ... xrf_15, which model/noise.py's grouping by instance name did not yet know; it
+does now (the CI run of this tree prints the split).
 
 ![phase noise by source](docs/phase_noise.png)
 
 docs/phase_noise.png: the estimate by source at tt, N = 30, from the tt model run of eb325b7's tree
 (`python3 model/plot_noise.py` on that run's noise_spectra.pkl; the title names the run).
 
-### Oscillator (`osc`, `vtload`, `tailf`; five corners, block runs of eb325b7's tree)
+### Oscillator (`osc`, `vtload`, `tailf`; five corners; the drawn core)
 
 | figure | limit | tt | ss 125 C | ff -40 C | ss -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
-| lowest frequency of any band (GHz) | <= 4.65 | 4.408 | 4.235 | 4.537 | 4.410 | 4.371 |
-| highest frequency of any band (GHz) | >= 4.88 | 5.174 | 4.989 | 5.294 | 5.288 | 5.006 |
-| least overlap of adjacent bands (MHz) | >= 20 | 63.1 | 63.7 | 59.8 | 72.7 | 59.2 |
-| least amplitude, any band and VT (V diff pk) | >= 1.0 | 1.136 | 1.013 | 1.195 | 1.024 | 1.257 |
-| least fine range of a band (MHz) | >= 90 | 99.7 | 97.0 | 99.4 | 110.8 | 90.9 |
-| \|K_v\| at VT 0.85 V in the lock band (MHz/V) | 117 - 143 | 129.0 | 141.4 | 119.7 | 131.7 | 126.0 |
-| \|K_v\| spread over VT 0.5 - 1.2 V (%) | <= 20 | 4.1 | 4.0 | 9.6 | 14.0 | 9.7 |
-| vco power (mW) | <= 7.2 at tt | 7.18 | 6.10 | 8.96 | 4.94 | 10.87 |
-| worst bank switch stress (V) | <= 1.98 | 1.865 | 1.791 | 1.936 | 1.805 | 1.923 |
-| R_b pole seen at VT (MHz) | >= 40 | 58.1 | 44.8 | 75.9 | 48.0 | 71.0 |
-| tail gate filter's pole (kHz) | <= 400 | 145 | 113 | 185 | 125 | 169 |
-| tail settled within 0.1 % from EN with the PRESET bypass (ns) | <= 1000 | 316 | 453 | 218 | 299 | 294 |
-| tail current's step when the bypass opens (%) | <= 0.2 | 0.057 | 0.044 | 0.066 | 0.083 | 0.068 |
-| varactor levels VS1X / VS3X settled to 0.5 mV after the tank starts (ns) | <= 100 | 50 | 65 | 40 | 75 | 35 |
-| tail current with EN low (mA) | printed (finding `vco_power_down`) | 1.20 | 1.01 | 1.47 | 0.95 | 1.43 |
+| lowest frequency of any band (GHz) | <= 4.65 | 4.425 | 4.272 | 4.536 | 4.447 | 4.369 |
+| highest frequency of any band (GHz) | >= 4.88 | 5.149 | 4.995 | 5.240 | 5.295 | 4.957 |
+| least overlap of adjacent bands (MHz) | >= 20 | 63.3 | 65.5 | 58.9 | 74.9 | 58.8 |
+| least amplitude, any band and VT (V diff pk) | >= 1.0 | 1.134 | 1.012 | 1.190 | 1.027 | 1.249 |
+| least fine range of a band (MHz) | >= 90 | 98.2 | 97.2 | 96.4 | 110.6 | **88.2** |
+| \|K_v\| at VT 0.85 V in the lock band (MHz/V) | 117 - 143 | 124.4 | 138.9 | **113.3** | 129.8 | 121.1 |
+| \|K_v\| spread over VT 0.5 - 1.2 V (%) | <= 20 | 3.8 | 4.0 | 7.7 | 16.0 | 7.9 |
+| vco power (mW) | <= 7.2 at tt | 7.10 | 6.03 | 8.85 | 4.89 | 10.64 |
+| worst bank switch stress (V) | <= 1.98 | 1.867 | 1.793 | 1.940 | 1.808 | 1.926 |
+| R_b pole seen at VT (MHz) | >= 40 | 55.8 | 43.2 | 72.5 | 46.2 | 67.9 |
+| tail gate filter's pole (kHz) | <= 400 | 129 | 101 | 163 | 111 | 149 |
+| tail settled within 0.1 % from EN with the PRESET bypass (ns) | <= 1000 | 344 | 485 | 240 | 326 | 315 |
+| tail current's step when the bypass opens (%) | <= 0.2 | 0.118 | 0.094 | 0.144 | 0.149 | 0.146 |
+| varactor levels VS1X / VS3X settled to 0.5 mV after the tank starts (ns) | <= 100 | 55 | 65 | 40 | 75 | 40 |
+| tail current with EN low (mA) | printed (finding `vco_power_down`) | 1.13 | 0.95 | 1.38 | 0.90 | 1.36 |
+
+osc, vtload and tailf drawn-core runs of this tree (`signoff sim signoff/eupsa.toml BENCH --corner
+C`, the vco extracted). On the drawn core two locked rows miss at one corner each: |K_v| at ff -40 C
+(113.3 MHz/V, 117 at least) and the fine range at ff 125 C (88.2 MHz, 90 at least); the slice gates'
+wiring to ground shrinks the slices' share of the tank (pending `osc_kv_mid`, `osc_fine_range`). The
+bypass's step grew from 0.04 - 0.08 % to 0.09 - 0.15 % (FAST's wiring kept apart from pf and pb: it
+had read 0.33 % at tt with them side by side). The figures in the next paragraph are of the
+schematic's runs (eb325b7's tree); docs/tuning.png is of the drawn core.
 
 The tail's gate filter (RV-13) is R_f, about 208 kOhm of res_high_po, and C_f, 4 pF of MIM to
 VDD, between the reference's gate and the 148-unit tail; a transmission gate on FAST (= PRESET)
@@ -255,7 +269,7 @@ the varactor gates, and 80 ns at each K_v point for the levels; it measures 8 cy
 a cycle. The crossing runs (docs/crossings.md) miss K_v, its spread and the bank's stress at ss -40 C
 1.89 V, the fine range at ff 125 C with res and cap high, and the lowest frequency (4.653 GHz) at
 ss -40 C 1.71 V with them low (pending `osc_crossings`). docs/tuning.png: every band at every
-corner, from the osc block runs of eb325b7's tree (`python3 model/plot_tuning.py LOGS`). Design
+corner, from the osc drawn-core runs of this tree (`python3 model/plot_tuning.py LOGS`). Design
 notes: docs/vco.md.
 
 ![tuning curves](docs/tuning.png)
@@ -306,7 +320,7 @@ The crossing runs of the same blocks are in docs/crossings.md.
 
 Drawn-core runs of this tree, on this machine's 8 cores shared by 8 - 12 runs: a loop run 58.4 -
 61.0 CPU minutes (the lock deck 55 - 58 of it, about 1.1 us at 25 steps a cycle), the osc deck 13.3
-- 13.8 CPU minutes a corner, the vcocore deck 3.4 - 4.1; runs of eb325b7's tree (the vco's
+- 15.7 CPU minutes a corner, the vcocore deck 3.4 - 4.1; runs of eb325b7's tree (the vco's
 schematic): a loop run 52.8 - 57.9, a model run 23 - 24 wall minutes on one thread, osc 5.5 - 8.0, an
 spe mismatch sample 11.7 - 12.4 s. The drawn core costs its benches more: its extraction keeps the
 75 resistor segments and 593 wiring capacitors (docs/layout.md). With the rest, the sign-off's
