@@ -26,6 +26,10 @@ lock: layout
 	if [ -n "$$png" ]; then cp "$$png" docs/lock.png; else echo "no lock plot was written"; status=1; fi; \
 	exit $$status
 
+# a signoff log's last line must be SIGNOFF PASS or SIGNOFF OPEN
+last_line_pass_or_open = @last=$$(tail -n 1 $(1)); echo "last line: $$last"; \
+	case "$$last" in "SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) exit 0;; *) exit 1;; esac
+
 # pytest on the scripts, the drawn core's GDS, the whole sign-off, then the drawn core's own
 # sign-off; each signoff's last line must be PASS or OPEN
 test: setup pytest layout signoff signoff-vco
@@ -33,12 +37,10 @@ pytest:
 	$(PY) -m pytest -q tests
 signoff: layout
 	signoff run signoff/eupsa.toml 2>&1 | tee build/signoff.log
-	@last=$$(tail -n 1 build/signoff.log); echo "last line: $$last"; \
-	case "$$last" in "SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) exit 0;; *) exit 1;; esac
+	$(call last_line_pass_or_open,build/signoff.log)
 signoff-vco: layout
 	signoff run signoff/vco.toml 2>&1 | tee build/signoff-vco.log
-	@last=$$(tail -n 1 build/signoff-vco.log); echo "last line: $$last"; \
-	case "$$last" in "SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) exit 0;; *) exit 1;; esac
+	$(call last_line_pass_or_open,build/signoff-vco.log)
 
 # the drawn oscillator core (klayout.db shapes; no GDS is committed), Magic's extraction of it with its
 # fingers merged (the netlist the benches simulate), and its plot

@@ -228,21 +228,6 @@ def res(d, x, y, w, lb, xhigh=False):
     return heads
 
 
-def res_chain(d, x, y, w, total, n, pitch, xhigh=False):
-    """total um of resistor as n equal straight segments side by side, joined head to head
-    in m1 (a serpentine of straight bodies). Returns the chain's two end heads."""
-    segs = [g(total / n)] * (n - 1)
-    segs.append(g(total - sum(segs)))
-    hs = [res(d, x + i * pitch, y, w, segs[i], xhigh) for i in range(n)]
-    for i in range(n - 1):
-        k = 1 if i % 2 == 0 else 0            # join tops, then bottoms
-        a, b = hs[i][k], hs[i + 1][k]
-        yy = a[3] - 0.4 if k == 1 else a[1]
-        d.box("m1", a[0], yy, b[2], yy + 0.4)
-    end = hs[-1][1] if (n - 1) % 2 == 0 else hs[-1][0]
-    return hs[0][0], end
-
-
 def res_string(d, x, y, w, parts, pitch, xhigh=False):
     """Resistors in series as one serpentine of straight segments: parts = [(total, n)], each
     part n equal segments; heads joined alternately top and bottom, so a part with an even n
@@ -291,7 +276,6 @@ XD = 17.0          # devices lie within |x| <= XD
 SP = (17.6, 0.8)   # spines (vertical met3 0.5 wide, one net each over a span of y) from |x| = 17.6, 0.8 um apart
 NSP = 21           # spine places a side (the last ends 1.4 um inside the MIM columns)
 XC = 36.0          # inner edge of the tank's MIM columns
-CW = 22.5          # column width (the coupling MIMs)
 WIDE = {"VDD": 2, "VSS": 2, "tail": 2}   # spine places taken by the supply and tail spines
 
 
@@ -363,7 +347,7 @@ class Block:
         at = {"low": (0.0, 0.5), "mid": (0.8, 1.3), "high": (1.605, 2.105)}
         for c in items:
             n = c.get("n", 1)
-            h0, h1 = res_chain(d, c["x"], y0, c["w"], c["total"], n, 1.0) if n > 1 else res(d, c["x"], y0, c["w"], c["total"])
+            (h0, _), (h1, _) = res_string(d, c["x"], y0, c["w"], [(c["total"], n)], 1.0)
             for h, net, side, lev in zip((h0, h1), c["ends"], c["sides"], c["levels"]):
                 yy = (h[1] + at[lev][0], h[1] + at[lev][1])
                 cuts(d, "via1", h[0], yy[0], h[2], yy[1], net)
