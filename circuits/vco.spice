@@ -51,10 +51,10 @@ xmn2 TN TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.0
 xcfp TP VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 ; fixed: sets the bands' centre; 19.2 um before the core was drawn, less the ~120 fF (diff) of drawn wiring (docs/layout.md)
 xcfn TN VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 ; fixed, TN side
 * --- fine tuning: three varactor slices a side
-xcc1p TP g1p sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 ; C_c ~1.0 pF = 4.3 C_var,max (slice 1)
+xcc1p TP g1p sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 ; C_c ~1.0 pF = 4.1 C_var,max (slice 1)
 xcc1n TN g1n sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 ; as xcc1p
-xv1p vs1x g1p vs1x VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=1 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 ; lvt at VS1X (VS2 - 0.21 V): carries the low end of the window (VT 0.4-0.7 V); 1.3 x slice 3 (at equal widths the low end fell ~15 % short); C_var ~85-235 fF
-xv1n vs1x g1n vs1x VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=1 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 ; as xv1p
+xv1p vs1x g1p vs1x VSS sky130_fd_pr__nfet_01v8_lvt w=29.12 l=1 nf=7 ad=4.826 as=4.826 pd=35.6 ps=35.6 ; lvt at VS1X (VS2 - 0.21 V): carries the low end of the window (VT 0.4-0.7 V); 1.3 x slice 3 (at equal widths the low end fell ~15 % short); 28 -> 29.12 (+4 %) with slice 3 for the drawn core's fine range (ff 125 C 88.2 -> 91.1 MHz with the unit bank); C_var ~90-245 fF
+xv1n vs1x g1n vs1x VSS sky130_fd_pr__nfet_01v8_lvt w=29.12 l=1 nf=7 ad=4.826 as=4.826 pd=35.6 ps=35.6 ; as xv1p
 xrb1p g1p VT VSS sky130_fd_pr__res_high_po w=0.69 l=3.8 ; R_b ~2.5 k: 1/(2 pi R_b (C_c + C_var)) ~50 MHz at tt, ~41 MHz at ss (cap and res high)
 xrb1n g1n VT VSS sky130_fd_pr__res_high_po w=0.69 l=3.8 ; as xrb1p
 xcc2p TP g2p sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 ; C_c ~90 fF >= 5 C_var,max (slice 2)
@@ -63,10 +63,10 @@ xv2p VS2 g2p VS2 VSS sky130_fd_pr__nfet_01v8 w=1.75 l=1 nf=1 ad=0.5075 as=0.5075
 xv2n VS2 g2n VS2 VSS sky130_fd_pr__nfet_01v8 w=1.75 l=1 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 ; as xv2p
 xrb2p g2p VT VSS sky130_fd_pr__res_high_po w=0.35 l=26 ; R_b ~25 k: pole ~60 MHz
 xrb2n g2n VT VSS sky130_fd_pr__res_high_po w=0.35 l=26 ; as xrb2p
-xcc3p TP g3p sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 ; C_c ~1.0 pF = 5.6 C_var,max (slice 3)
+xcc3p TP g3p sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 ; C_c ~1.0 pF = 5.3 C_var,max (slice 3)
 xcc3n TN g3n sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 ; as xcc3p
-xv3p vs3x g3p vs3x VSS sky130_fd_pr__nfet_01v8 w=22.0 l=1 nf=7 ad=3.646 as=3.646 pd=27.46 ps=27.46 ; standard Vt at VS3X (VS2 + 0.39-0.47 V): carries the high end (VT 1.0-1.3 V); C_var ~65-180 fF
-xv3n vs3x g3n vs3x VSS sky130_fd_pr__nfet_01v8 w=22.0 l=1 nf=7 ad=3.646 as=3.646 pd=27.46 ps=27.46 ; as xv3p
+xv3p vs3x g3p vs3x VSS sky130_fd_pr__nfet_01v8 w=22.89 l=1 nf=7 ad=3.793 as=3.793 pd=28.48 ps=28.48 ; standard Vt at VS3X (VS2 + 0.39-0.47 V): carries the high end (VT 1.0-1.3 V); 22 -> 22.89 (+4 %) with slice 1; C_var ~70-185 fF
+xv3n vs3x g3n vs3x VSS sky130_fd_pr__nfet_01v8 w=22.89 l=1 nf=7 ad=3.793 as=3.793 pd=28.48 ps=28.48 ; as xv3p
 xrb3p g3p VT VSS sky130_fd_pr__res_high_po w=0.69 l=3.8 ; R_b ~2.5 k, as xrb1p
 xrb3n g3n VT VSS sky130_fd_pr__res_high_po w=0.69 l=3.8 ; as xrb3p
 xcs1 vs1x VSS sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 ; 1 pF: holds VS1X against the slices' 2f channel current (10-17 mV pp left; the oscillating level within 0.3 mV of rest); xf1's 1/g_m C of 9-20 ns settles it (was 10 pF behind ~110 kOhm: ~1 us)
@@ -86,32 +86,32 @@ xf1s vs1x IB VSS VSS sky130_fd_pr__nfet_01v8 w=5.04 l=6.9 nf=12 ad=0.7308 as=0.8
 xrv1 VDD vm VSS sky130_fd_pr__res_xhigh_po w=0.35 l=82 ; ~0.6 MOhm a leg, 1.5 uA; VM's noise does not reach the tank (the kit's xhigh_po body carries no noise in ngspice: no matter here)
 xrv2 vm VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=82 ; VM = VDD/2, the off level of the bank's inner nodes
 xcvm vm VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF: holds VM against the inner nodes' 2f common-mode current through the 20 k
-* --- coarse bank: bit k = MIM (TP) - nfet switch - MIM (TN), weight 2^k
+* --- coarse bank: bit k = MIM (TP) - nfet switch - MIM (TN), weight 2^k: each MIM 2^k unit MIMs (m = 2^k), as drawn
 xi0p b0b B0 vm VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bit inverter, high level VM = VDD/2: the off nodes sit mid-rail (RV-8); lvt passes VM with 0.9 V of drive
 xi0n b0b B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bit inverter
-xc0p TP a0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 ; LSB ~44 fF a side: ~19 fF diff through the switch, ~42 MHz a code at 4.7 GHz
-xc0n TN c0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 ; LSB, TN side
+xc0p TP a0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 ; LSB: one unit MIM of 4.6 um, ~45 fF a side (15 units hold the bank's total near that of one plate a bit; 4.7 um units added 4 % and cost 1.4 % of the ss 125 C amplitude): ~19 fF diff through the switch, ~42 MHz a code at 4.7 GHz
+xc0n TN c0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 ; LSB, TN side
 xs0 a0 B0 c0 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; R_on ~ 20 ohm: Q of the bit ~ 80 at 4.3 GHz (switch loss cost 8% of the ss amplitude at half this width)
 xr0a a0 b0b VSS sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 k to Bk_bar: DC of the bit's inner node
 xr0c c0 b0b VSS sky130_fd_pr__res_high_po w=0.35 l=20 ; as xr0a
 xi1p b1b B1 vm VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bit inverter, high level VM = VDD/2: the off nodes sit mid-rail (RV-8); lvt passes VM with 0.9 V of drive
 xi1n b1b B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bit inverter
-xc1p TP a1 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=9.4 ; 2 x LSB
-xc1n TN c1 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=9.4 ; 2 x LSB
+xc1p TP a1 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 m=2 ; 2 x LSB as 2 units: perimeter and fringe scale with the weight
+xc1n TN c1 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 m=2 ; 2 x LSB
 xs1 a1 B1 c1 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 2 x LSB switch, same Q
 xr1a a1 b1b VSS sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 k bias
 xr1c c1 b1b VSS sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 k bias
 xi2p b2b B2 vm VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bit inverter, high level VM = VDD/2: the off nodes sit mid-rail (RV-8); lvt passes VM with 0.9 V of drive
 xi2n b2b B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bit inverter
-xc2p TP a2 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4 ; 4 x LSB
-xc2n TN c2 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4 ; 4 x LSB
+xc2p TP a2 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 m=4 ; 4 x LSB, 4 units
+xc2n TN c2 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 m=4 ; 4 x LSB
 xs2 a2 B2 c2 VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; 4 x LSB switch
 xr2a a2 b2b VSS sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 k bias
 xr2c c2 b2b VSS sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 k bias
 xi3p b3b B3 vm VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bit inverter, high level VM = VDD/2: the off nodes sit mid-rail (RV-8); lvt passes VM with 0.9 V of drive
 xi3n b3b B3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bit inverter
-xc3p TP a3 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=18.8 ; 8 x LSB
-xc3n TN c3 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=18.8 ; 8 x LSB
+xc3p TP a3 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 m=8 ; 8 x LSB, 8 units
+xc3n TN c3 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 m=8 ; 8 x LSB
 xs3 a3 B3 c3 VSS sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9 ; 8 x LSB switch
 xr3a a3 b3b VSS sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 k bias
 xr3c c3 b3b VSS sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 k bias

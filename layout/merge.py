@@ -9,7 +9,8 @@ length between the same two nets become one device of their summed width, nf the
 their summed junction areas and perimeters, the form the schematic uses, under the name of the
 schematic's device with those nets. A resistor drawn as a string of straight segments keeps its
 segments, named after the schematic's resistor with their place in the string (xrf_1 ... xrf_15);
-a MIM takes the name of the schematic's MIM on the same two nets with its size. Every wiring
+a MIM takes the name of the schematic's MIM on the same two nets with its size, and a bank bit's
+unit MIMs (the schematic's m) that name with their number (xc3p_1 ... xc3p_8). Every wiring
 capacitor stays as Magic wrote it. A device with no schematic match is an error. Generated file:
 its first line says so.
 """
@@ -41,7 +42,7 @@ def schematic_names(sch):
         elif "__res_" in t[4]:
             res[(t[4], float(p["w"]), frozenset((t[1], t[2])))] = t[0]
         elif "cap_mim" in t[3]:
-            mim[(t[1], t[2], float(p["w"]), float(p["l"]))] = t[0]
+            mim[(t[1], t[2], float(p["w"]), float(p["l"]))] = (t[0], int(p.get("m", 1)))
     return mos, res, mim
 
 
@@ -101,13 +102,20 @@ def merge(lines, sch):
         for i, j in enumerate(chain):
             s = segs[j]
             out.append(" ".join(["%s_%d" % (res_name[rkey], i + 1) if len(chain) > 1 else res_name[rkey]] + s[1:]) + "\n")
+    units = collections.defaultdict(list)
     for t in devs:
         if len(t) > 3 and "cap_mim" in t[3]:
             p = params(t[4:])
             mkey = (t[1], t[2], float(p["w"]), float(p["l"]))
             if mkey not in mim_name:
                 raise SystemExit("merge: no schematic MIM %s" % (mkey,))
-            out.append(" ".join([mim_name[mkey]] + t[1:]) + "\n")
+            units[mkey].append(t)
+    for mkey, ts in units.items():
+        name, m = mim_name[mkey]
+        if len(ts) != m:
+            raise SystemExit("merge: %d drawn units for %s, m=%d in the schematic" % (len(ts), name, m))
+        for i, t in enumerate(ts):
+            out.append(" ".join(["%s_%d" % (name, i + 1) if m > 1 else name] + t[1:]) + "\n")
     # everything else as Magic wrote it (the subckt lines and the wiring capacitors)
     body = []
     for ln in lines:

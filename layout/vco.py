@@ -271,6 +271,26 @@ def mim(d, x, y, w, l, top=None, bot=None):
     return top, bot
 
 
+UGAP = 0.9         # between the unit MIMs of a bank bit (capm spacing 0.84)
+U = 4.6            # the bank's unit MIM, a side (as the schematic's xc0p)
+
+
+def mim_units(d, x, y, w, l, nx, ny, top, bot):
+    """A bank bit: nx by ny unit MIMs w x l on one met3 bottom plate, each unit's met4 top plate
+    joined across the gap to the unit beside it (the column's spine lies over the inner units). Each
+    unit is the same shape, so the bits' ratios hold with the plates' perimeter and fringe (one
+    plate of 2^k units' area has less of both). Returns the grid's outer box."""
+    W, L = nx * w + (nx - 1) * UGAP, ny * l + (ny - 1) * UGAP
+    d.box("m3", x - 0.2, y - 0.2, x + W + 0.2, y + L + 0.2, bot)
+    for i in range(nx):
+        for j in range(ny):
+            ux, uy = x + i * (w + UGAP), y + j * (l + UGAP)
+            mim(d, ux, uy, w, l, top, bot)
+            if i:                        # met4 bridge across the gap to the unit beside it
+                d.box("m4", ux - UGAP - 0.195, uy + l / 2 - 1.0, ux + 0.195, uy + l / 2 + 1.0, top)
+    return x, y, x + W, y + L
+
+
 # ---- the block ------------------------------------------------------------------------------------
 XD = 17.0          # devices lie within |x| <= XD
 SP = (17.6, 0.8)   # spines (vertical met3 0.5 wide, one net each over a span of y) from |x| = 17.6, 0.8 um apart
@@ -495,14 +515,20 @@ class Block:
         return sx
 
 
-def stacked_mim(d, blk, side, tside, y, w, l, top, bot):
-    """One MIM at the inner edge XC from height y up, moved up until its bottom plate's tab (below
-    the cap) and that tab's met2 clear the terminals on side tside; the tab is a terminal of the
-    bottom net. Returns the cap's base height and its top plate."""
+def stacked_mim(d, blk, side, tside, y, w, l, top, bot, units=None):
+    """One MIM (or a bank bit's grid of units = (nx, ny) unit MIMs w x l) at the inner edge XC from
+    height y up, moved up until its bottom plate's tab (below the cap) and that tab's met2 clear the
+    terminals on side tside; the tab is a terminal of the bottom net. Returns the cap's base height
+    and its top plate (the grid's outer box for units)."""
     while any(s == tside and b[1] < y - 0.4 and b[3] > y - 1.5 for n, s, b, lay in blk.terms):
         y += 0.25
-    x = -XC - w if side == "L" else XC
-    t, b = mim(d, x, y, w, l, top, bot)
+    if units:
+        W = units[0] * w + (units[0] - 1) * UGAP
+        x = -XC - W if side == "L" else XC
+        t = mim_units(d, x, y, w, l, units[0], units[1], top, bot)
+    else:
+        x = -XC - w if side == "L" else XC
+        t, b = mim(d, x, y, w, l, top, bot)
     tx = (-XC - 2.4, -XC - 0.2) if side == "L" else (XC + 0.2, XC + 2.4)
     tab = (tx[0], y - 1.3, tx[1], y - 0.2)
     d.box("m3", *tab, bot)
@@ -516,9 +542,9 @@ def column(d, blk, side, caps, y0):
     4 um of their top plates (every tank MIM has the tank net on top)."""
     tank = "TP" if side == "L" else "TN"
     y = y0
-    for w, l, bot in caps:
-        y, t = stacked_mim(d, blk, side, "L" if bot == "VSS" else side, y, w, l, tank, bot)
-        y += l + 2.9
+    for w, l, bot, *units in caps:
+        y, t = stacked_mim(d, blk, side, "L" if bot == "VSS" else side, y, w, l, tank, bot, units or None)
+        y += (t[3] - t[1] if units else l) + 2.9
     ytop = y - 2.9
     xsp = (-XC - 4.0, -XC - 0.195) if side == "L" else (XC + 0.195, XC + 4.0)
     d.box("m4", xsp[0], y0 + 0.195, xsp[1], ytop - 0.195, tank)
@@ -564,8 +590,8 @@ def build(path):
     A, B = "TN", "TP"      # gate nets of the pair's halves A (drain TP) and B (drain TN)
     # --- tank columns: the large MIMs nearest the pair, the bank's above
     capsP = [(15.8, 15.8, "VSS"), (22.5, 22.5, "g1p"), (22.5, 22.5, "g3p"), (6.7, 6.7, "g2p"),
-             (9.4, 18.8, "a3"), (9.4, 9.4, "a2"), (4.7, 9.4, "a1"), (4.7, 4.7, "a0")]
-    capsN = [(w, l, n.replace("p", "n").replace("a", "c") if n != "VSS" else n) for w, l, n in capsP]
+             (U, U, "a3", 2, 4), (U, U, "a2", 2, 2), (U, U, "a1", 2, 1), (U, U, "a0", 1, 1)]
+    capsN = [(w, l, n.replace("p", "n").replace("a", "c") if n != "VSS" else n, *u) for w, l, n, *u in capsP]
     # --- channel rows, bottom up
     blk.y = 0.0
     # cross-coupled nfets: A halves gate TN / drain TP, interdigitated in pairs of fingers
@@ -580,7 +606,7 @@ def build(path):
         sdp = ["tail" if k % 2 == 0 else dp[gp[k - 1]] for k in range(41)]
         blk.row([dict(typ="plvt", wf=5, l=0.35, gates=gp, sd=sdp, rails=[first, "tail", other], side="L")])
     # varactor slices beside their coupling MIMs: gates from the MIMs, sources and drains at their level
-    for lev, typ, wf, nf, tag in (("vs1x", "nlvt", 4, 7, "1"), ("vs3x", "n", 3.145, 7, "3"), ("VS2", "n", 1.75, 1, "2")):
+    for lev, typ, wf, nf, tag in (("vs1x", "nlvt", 4.16, 7, "1"), ("vs3x", "n", 3.27, 7, "3"), ("VS2", "n", 1.75, 1, "2")):
         blk.row([dict(typ=typ, wf=wf, l=1, gates=["g%sp" % tag] * nf, sd=[lev] * (nf + 1), rails=[lev], side="L"),
                  dict(typ=typ, wf=wf, l=1, gates=["g%sn" % tag] * nf, sd=[lev] * (nf + 1), rails=[lev], side="R", sides={lev: "L"})])
     # R_b: VT to each slice's gate

@@ -8,7 +8,8 @@ divider near the reference and stays quiet in lock; a SystemVerilog controller s
 hands the loop from the helper to the sampler and watches lock.
 
 This tree is Release 3: the oscillator core drawn. `layout/vco.py` draws the vco cell (the pairs,
-the tail and its filter, the varactor slices, the fixed MIMs, the 4-bit bank) in klayout.db shapes;
+the tail and its filter, the varactor slices, the fixed MIMs, the 4-bit bank in binary-weighted
+unit MIMs) in klayout.db shapes;
 it passes the kit's KLayout rules, Magic's full rules and layout against schematic, and its
 extraction (Magic's, with each device's fingers merged) is the vco in every bench and in the whole
 loop. The coil stays a pi model outside. Everything of Release 2 and the second review's repairs
@@ -37,8 +38,8 @@ until lock. Not built yet: the phase-error monitor, the logic's flow and the dat
  bias: beta multiplier + start-up (IGM1..4, constant-gm), V/R reference (IVR1..7), VMID, VS1..VS3
 ```
 
-The loop filter is R = 3.95 kOhm in series with C1 = 180 pF (0.090 mm^2 of MIM), with C2 = 1 pF of
-its own; the oscillator's varactor branch (4.3 - 5.3 pF through R_b = 490 - 680 Ohm) sits beside it.
+The loop filter is R = 3.95 kOhm in series with C1 = 180 pF (0.090 mm^2 of MIM), with C2 = 0.5 pF of
+its own (1 pF until DR-5's peaking on the drawn core, below); the oscillator's varactor branch (4.3 - 5.3 pF through R_b = 490 - 680 Ohm) sits beside it.
 The architecture's R = 6 kOhm and C1 = 60 pF with no C2 peaked over 2 dB in the z-domain model once
 the held slope (RV-2) and a C2 in the lpf (RV-8) were in; the filter was re-centred again once the
 loop gain tracked over the corners (below): see `circuits/lpf.spice` and `docs/review.md`.
@@ -58,7 +59,8 @@ Figures from transistor-level runs. Since Release 3 the vco in every bench is it
 extracted (`build/extracted/vco_merged.spice`, made by `make layout`); the other blocks are their
 schematics. Runs, named in each table: "drawn-core run" is `signoff sim signoff/eupsa.toml BENCH
 --corner C [--at ndiv=N]` of this tree, for the benches that hold the vco (loop, model, osc, tailf,
-vtload, spur), with the machine's 8 cores shared by 8 - 12 such runs at once; "vcocore run" is
+vtload, spur; and lpf, whose C2 this tree changed), with the machine's 8 cores shared by eight runs
+at once; "vcocore run" is
 `signoff sim signoff/vco.toml vcocore --corner C [--schematic]` of this tree; "loop run", "model
 run" and "block run" of commit eb325b7's tree are Release 2's repaired circuits with the vco's
 schematic, and stand for the blocks that do not hold the vco (their cells and decks unchanged
@@ -80,17 +82,19 @@ it, and the resistor strings and bias MIMs above the columns.
 
 | figure | limit | result | run |
 |---|---|---|---|
-| `signoff run signoff/vco.toml` (design rules, layout against schematic, extraction, the coverage row at five corners, the planted fault) | PASS or OPEN | SIGNOFF PASS, 5 minutes on 8 cores | `signoff run signoff/vco.toml` of this tree |
+| `signoff run signoff/vco.toml` (design rules, layout against schematic, extraction, the coverage row at five corners, the planted fault) | PASS or OPEN | SIGNOFF PASS, 6 minutes on 8 cores (three loop runs beside it) | `signoff run signoff/vco.toml` of this tree |
 | design rules: the kit's KLayout deck / Magic's full rules | no violation | none / none | the same |
 | layout against schematic (netgen) | match | match | the same |
-| area (um²) | printed | 55,070 (150.7 x 365.3 um), 9,992 of it MIM | the same |
-| wiring on TP / TN (fF, Magic) | printed | 265.3 / 267.0 (the schematic's estimate had been 15 a side) | `make layout` (build/magic/vco.spice) |
+| area (um²) | printed | 55,111 (150.7 x 365.6 um), 9,964 of it MIM | the same |
+| wiring on TP / TN (fF, Magic) | printed | 270.0 / 271.6 (the schematic's estimate had been 15 a side) | `make layout` (build/magic/vco.spice) |
 | the planted layout fault (the bit-0 switch's gate bar left unstrapped) | caught | caught by layout against schematic | `signoff run signoff/vco.toml --only faults` |
-| vco_drawn_coverage: least of 4650 - fmin, fmax - 4880, least overlap - 20 (MHz), tt / ss 125 C / ff -40 C / ss -40 C / ff 125 C | >= 0 | 43.1 / 45.3 / 38.8 / 54.6 / 38.6 | vcocore runs (`signoff sim signoff/vco.toml vcocore --corner C`) of this tree |
+| vco_drawn_coverage: least of 4650 - fmin, fmax - 4880, least overlap - 20 (MHz), tt / ss 125 C / ff -40 C / ss -40 C / ff 125 C | >= 0 | 43.9 / 43.6 / 41.8 / 52.4 / 41.5 | `signoff run signoff/vco.toml` of this tree (its vcocore deck) |
 
 The band shift, drawn against schematic (the same cell without the schematic's wire-load
-estimates), every band at VT 0.4 and 1.3 V at five corners: every band moved down, by 4.5 - 8.3 % (202 - 478 MHz; the highest bands most, ss -40 C most) (docs/bandshift.md,
-made by `python3 benches/bandshift_table.py` from the vcocore runs). The first extraction had moved
+estimates), every band at VT 0.4 and 1.3 V at five corners: every band moved down, by 4.6 - 8.3 %
+(203 - 477 MHz; the highest bands most, ss -40 C most) (docs/bandshift.md, made by `python3
+benches/bandshift_table.py` from the vcocore runs with `--schematic` and the vcocore deck of
+`signoff run signoff/vco.toml`, both of this tree). The first extraction had moved
 every band down by 4 - 6 % and the coverage to -24 MHz at tt; the fixed MIMs, cut from 19.2 to
 15.8 um a side, put the bands back where the schematic with its estimate had them (the osc rows
 below). The vcocore deck is the osc deck's measure at the two ends of every band (an 8 ns wait
@@ -139,26 +143,26 @@ OUTSIDE): placement at both signs, hand-off order, re-arm, give-up and the step'
 
 | corner, N | band | locked | fabric clock error (ppm) | settling, last 300 ns (ps) | first hold: phase (ps), held (mV) | pull-in to 2 ps, model's (ns) | static error (ps) | VS1X / VS3X drift (mV) | power (mW) | model's step error (%) | VT (V) and frequency (ppm) at hand-off | re-arms | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 30 | 9 | **1** | 6.63 | 0.62 | +82.9, +357 | 300, 242 | 0.95 | -0.01 / 0.00 | 30.40 | 14.3 | 0.703, -36.7 | 0 | 58.4 |
-| tt, 31 | 5 | **1** | 0.35 | 0.61 | -84.5, -196 | 325, 300 | 5.72 | -0.02 / 0.00 | 30.17 | 9.8 | 0.701, -54.3 | 0 | 61.0 |
-| ss 125 C, 30 | 5 | **1** | 5.67 | 0.35 | +83.0, +345 | 338, 280 | 1.81 | -0.01 / 0.01 | 24.66 | 17.4 | 0.741, -37.2 | 0 | 60.0 |
-| ss 125 C, 31 | 1 | **1** | 6.25 | 0.36 | -85.3, -99 | 306, 415 | 14.72 | 0.02 / 0.02 | 24.23 | 7.6 | 0.926, -31.7 | 0 | 59.0 |
-| ff -40 C, 30 | 11 | **1** | 6.33 | 1.03 | +85.1, +325 | 229, 178 | 5.76 | -0.01 / 0.02 | 37.67 | 18.1 | 1.000, +50.2 | 0 | 58.6 |
-| ff -40 C, 31 | 7 | **1** | 6.05 | 1.17 | -83.0, -285 | 210, 242 | 8.81 | -0.01 / 0.00 | 37.39 | 8.9 | 0.864, +25.5 | 0 | 59.0 |
+| tt, 30 | 8 | **1** | 4.63 | 0.45 | +83.9, +348 | 300, 261 | 5.03 | -0.02 / 0.00 | 30.32 | 11.6 | 0.927, +7.6 | 0 | 43.1 |
+| tt, 31 | 4 | **1** | 2.88 | 0.65 | -83.6, -205 | 223, 306 | 10.49 | -0.01 / 0.01 | 30.08 | 6.9 | 0.942, -15.4 | 0 | 41.1 |
+| ss 125 C, 30 | 4 | **1** | 3.19 | 0.56 | +82.8, +345 | 351, 293 | 8.60 | -0.00 / 0.02 | 24.57 | 15.6 | 0.960, -41.7 | 0 | 45.5 |
+| ss 125 C, 31 | 1 | **1** | 3.24 | 0.37 | -85.4, -98 | 300, 408 | 12.60 | 0.01 / -0.00 | 24.24 | 8.8 | 0.875, -35.1 | 0 | 48.0 |
+| ff -40 C, 30 | 11 | **1** | 4.36 | 0.80 | +85.0, +326 | 325, 178 | 5.99 | -0.03 / 0.01 | 37.66 | 12.8 | 1.014, +46.2 | 0 | 51.3 |
+| ff -40 C, 31 | 7 | **1** | 5.54 | 1.20 | -83.1, -285 | 204, 242 | 8.57 | -0.01 / -0.01 | 37.39 | 4.8 | 0.865, +24.6 | 0 | 47.7 |
 
 Drawn-core loop runs of this tree (`signoff sim signoff/eupsa.toml loop --corner C --at ndiv=N`, the
-vco extracted), six at once with two to six other runs on the 8 cores; the static error uses the
-held slope of the fits committed before this tree's model runs (eb325b7's). loop_locks,
-loop_frequency and model_agreement (at most 20 %) are met at all six, power at tt (36 mW at most;
-ff -40 C reads 37.4 - 37.7 mW, a tt row). From +-0.4 T_vco every run captured with no OUTSIDE and
-no re-arm; the pull-in to 2 ps takes 210 - 338 ns. The drawn core moved the lock bands by at most
-one (ss 125 C, N = 30: 4 -> 5; ff -40 C: 12 -> 11 and 8 -> 7) against the schematic's runs of
-eb325b7's tree; the model's step error at ff -40 C, N = 30 is 18.1 % against 11.5 % there (20 % at
-most). The static error (not a loop row; the spe bench judges it) reads up to 14.7 ps: VT still
-ramps at the end of every run (open as `loop_static_error_gap`). Each lock run is about 1.1 us at
-25 steps a cycle, 55 - 58 CPU minutes of the 58 - 61; RV-7's 10 minutes alone on one thread is not
-met (pending `loop_run_time`). The same runs on eb325b7's tree (the vco's schematic with its wire-load
-estimates) read 52.8 - 57.9 CPU minutes with six at once.
+vco extracted with the bank in unit MIMs and the lpf's C2 at 0.5 pF), three at once beside the five
+model runs, then three beside the block runs; the step error compares with this tree's fits
+(model/fits, from the model runs). loop_locks, loop_frequency and model_agreement (at most 20 %) are
+met at all six, power at tt (36 mW at most; ff -40 C reads 37.4 - 37.7 mW, a tt row). From +-0.4
+T_vco every run captured with no OUTSIDE and no re-arm; the pull-in to 2 ps takes 204 - 351 ns. The
+lock bands moved by at most one against the previous landing's drawn-core runs (tt, N = 30: 9 -> 8;
+tt, N = 31: 5 -> 4; ss 125 C, N = 30: 5 -> 4): the unit bank and the wider slices moved the bands by
+a few MHz, enough to move the search's pick by one where the target sits near a band's edge. The static error (not a loop row; the spe bench judges it) reads 5.0 - 12.6 ps: VT still
+ramps at the end of every run (open as `loop_static_error_gap`). Each lock run is 1.01 - 1.18 us at
+25 steps a cycle, 39 - 48 CPU minutes of the 41 - 51; RV-7's 10 minutes alone on one thread is not
+met (pending `loop_run_time`). The previous landing's runs, with six to twelve runs at once on the 8
+cores, read 58 - 61 CPU minutes: the CPU time of a run grows with the machine's load.
 
 RV-8's comparison with 50 steps a cycle (Release 2's tree, commit 0891995, tt, N = 30; `python3
 model/measure.py loop --ndiv 30 --steps 50`): the rows' figures did not move (locked 1 at both,
@@ -170,8 +174,8 @@ the lock point did: trap's frequency warping at 25 steps a cycle lowers the osci
 
 docs/lock.png: the tt, N = 30 loop run of the table (`signoff sim signoff/eupsa.toml loop --corner
 tt_27C_1v80 --at ndiv=30` of this tree, the drawn core; `make lock` writes it): VT through the
-bench's two moves and the release, then the sampled voltage from the hand-off (first hold +357 mV at
-+82.9 ps), the pull-in, the 15 ps step at 0.462 us and the settled loop. The phase panel is the held voltage
+bench's two moves and the release, then the sampled voltage from the hand-off (first hold +348 mV at
++83.9 ps), the pull-in, the 15 ps step at 0.475 us and the settled loop. The phase panel is the held voltage
 over the held slope, so it reads true only within the held transfer's linear range (about +-20 ps):
 the first periods, on the flat top, read about 25 ps.
 
@@ -179,18 +183,18 @@ the first periods, on the flat top, read about 25 ps.
 
 | figure | limit | tt | ss 125 C | ff -40 C | ss -40 C | ff 125 C | run |
 |---|---|---|---|---|---|---|---|
-| closed-loop -3 dB, N = 30 / 31 (MHz) | 4 - 8 | 5.80 / 5.61 | 4.87 / 4.82 | 5.67 / 5.72 | 5.55 / 5.50 | 4.35 / 4.20 | model drawn-core runs |
-| peaking, N = 30 / 31 (dB) | <= 1.5 | 0.84 / 0.82 | 1.05 / 1.05 | 0.68 / 0.68 | 1.22 / 1.21 | 0.74 / 0.75 | model drawn-core runs |
-| -3 dB range and worst peaking, lock point forced to VT 0.45 / 0.85 / 1.25 V (DR-5) | 4 - 8, <= 1.5 | 5.51 - 5.75, 0.88 | 4.42 - 4.87, 1.09 | 5.75 - 6.03, 0.68 | 5.44 - 6.00, **1.53** | **3.57** - 4.39, 0.82 | model drawn-core runs |
-| fitted \|K_v\| at the lock VT, N = 30 / 31 (MHz/V) | printed | 126.3 / 136.6 | 137.2 / 152.7 | 109.7 / 123.7 | 131.1 / 142.5 | 122.0 / 132.8 | model drawn-core runs |
+| closed-loop -3 dB, N = 30 / 31 (MHz) | 4 - 8 | 5.84 / 5.77 | 5.10 / 5.00 | 5.82 / 5.87 | 6.05 / 5.68 | 4.46 / 4.27 | model drawn-core runs |
+| peaking, N = 30 / 31 (dB) | <= 1.5 | 0.73 / 0.72 | 0.99 / 0.93 | 0.64 / 0.64 | 1.21 / 1.06 | 0.71 / 0.72 | model drawn-core runs |
+| -3 dB range and worst peaking, lock point forced to VT 0.45 / 0.85 / 1.25 V (DR-5) | 4 - 8, <= 1.5 | 5.71 - 6.04, 0.81 | 4.58 - 5.13, 1.01 | 5.91 - 6.17, 0.64 | 5.55 - 6.22, 1.37 | **3.69** - 4.48, 0.78 | model drawn-core runs |
+| fitted \|K_v\| at the lock VT, N = 30 / 31 (MHz/V) | printed | 126.4 / 139.8 | 143.7 / 157.2 | 112.5 / 126.8 | 143.6 / 145.8 | 125.4 / 135.5 | model drawn-core runs |
 | fitted pump g_m (uA/V) / held slope S, N = 30 (mV/ps) | printed | 153 / 14.4 | 123 / 11.9 | 178 / 16.1 | 148 / 13.0 | 136 / 13.5 | model drawn-core runs |
-| cold-start lock from power-up (C1 at 0 V), band search included, N = 30 / 31 (us) | <= 40 | 20.26 / 20.01 | 20.04 / 18.89 | 21.45 / 19.88 | 20.29 / 19.88 | 19.69 / 20.01 | model drawn-core runs (logic in Icarus on the fitted plant) |
+| cold-start lock from power-up (C1 at 0 V), band search included, N = 30 / 31 (us) | <= 40 | 20.18 / 20.18 | 20.29 / 19.13 | 21.41 / 19.87 | 20.27 / 20.28 | 19.58 / 23.44 | model drawn-core runs (logic in Icarus on the fitted plant) |
 | out-of-band flag | 1 | 1 | 1 | 1 | 1 | 1 | model drawn-core runs |
-| jitter, 10 kHz - 78 MHz, N = 30 / 31 (ps rms, estimate) | <= 1.5 (1.2 stretch; the project's goal 0.6) | 0.259 / 0.292 | 0.204 / 0.226 | 0.407 / 0.412 | 0.185 / 0.213 | 0.263 / 0.298 | model drawn-core runs (model/noise.py) |
-| share of the jitter's power, N = 31: the tail's flicker / the tail filter's resistor and the tail devices' low-frequency thermal noise (together; see below) / the VT node (%) | printed | 54 / 36 / 5 | 38 / 29 / 18 | 62 / 35 / 1 | 53 / 32 / 8 | 47 / 38 / 8 | model drawn-core runs |
-| open-loop vco phase noise at 1 MHz, N = 30 (dBc/Hz) | printed | -102.9 | -108.4 | -97.8 | -107.2 | -104.5 | model drawn-core runs |
-| model run time (wall minutes, one thread, five at once) / fit drift against the fits committed before these runs (%) | 3 (drift) | 25.9 / 8.6 | 25.9 / 6.8 | 27.7 / 9.9 | 26.6 / 7.2 | 26.4 / 8.4 | model drawn-core runs; model/fits now holds these runs' fits |
-| reference spur (dBc) | <= -40 (-45 stretch) | -71.3 | -71.8 | -72.0 | -68.8 | -72.3 | spur drawn-core runs |
+| jitter, 10 kHz - 78 MHz, N = 30 / 31 (ps rms, estimate) | <= 1.5 (1.2 stretch; the project's goal 0.6) | 0.266 / 0.283 | 0.201 / 0.220 | 0.395 / 0.401 | 0.163 / 0.202 | 0.256 / 0.290 | model drawn-core runs (model/noise.py) |
+| share of the jitter's power, N = 31: the tail's flicker / the tail filter's resistor (low-frequency thermal) / the tail devices' low-frequency thermal noise / the VT node (%) | printed | 54 / 19 / 16 / 5 | 38 / 16 / 13 / 19 | 62 / 20 / 15 / 1 | 53 / 20 / 11 / 9 | 47 / 17 / 20 / 8 | model drawn-core runs |
+| open-loop vco phase noise at 1 MHz, N = 30 (dBc/Hz) | printed | -102.6 | -108.2 | -97.8 | -107.8 | -104.5 | model drawn-core runs |
+| model run time (wall minutes, one thread, five at once) / fit drift against the fits committed before these runs (%) | 3 (drift) | 18.7 / 49.5 | 18.7 / 49.4 | 19.9 / 49.7 | 18.8 / 49.4 | 19.0 / 49.7 | model drawn-core runs (the drift is C2's halving); model/fits now holds these runs' fits |
+| reference spur (dBc) | <= -40 (-45 stretch) | -69.9 | -69.8 | -70.6 | -69.7 | -71.2 | spur drawn-core runs |
 | static phase error, 30 mismatch samples: worst (samples over 5 ps) (ps) | <= 5 | 7.17 (5 of 30 over) | 9.02 (7) | 6.42 (3) | 7.47 (5) | 9.65 (11) | spe block runs of Release 2's tree (its cells unchanged since) |
 | static phase error at VT 0.45 / 1.25 V, no mismatch, magnitude (ps) | <= 5 | 5.8 / 7.9 | 8.7 / 14.3 | 4.8 / 6.3 | 6.0 / 6.5 | 11.7 / 15.8 | spe block runs |
 | static phase error at N = 31 with GM31, at the loop runs' lock VT, no mismatch (ps) | <= 5 | -1.18 | +0.80 | -1.11 | -0.18 | -0.42 | the CI run of 5f5ef60 (spe at lockvt = 1) |
@@ -199,11 +203,12 @@ the first periods, on the flat top, read about 25 ps.
 The model is the z-domain loop at f_ref (`model/loop.py`): held transfer, dead zone, both pumps,
 the filter with the varactor branch stepped exactly over a reference period, and the preset's
 first-order approach (the lpf deck's 70.2 ns at tt), fitted at each corner to the blocks measured in
-its own decks (`model/blocks.py`; a model run of the drawn core takes 26 - 28 minutes with five at
+its own decks (`model/blocks.py`; a model run of the drawn core takes 19 - 20 minutes with five at
 once). The fitted plant also drives the logic's cold-start and band-edge tests. With the drawn core
-every lock-point row is met; DR-5's least bandwidth at ff 125 C with the lock point forced to VT
-0.45 V is 3.57 MHz (3.63 on the schematic) and its worst peaking at ss -40 C 1.53 dB (1.46 on the
-schematic): both pending (`dr5_bandwidth`, `dr5_peaking`).
+every lock-point row is met. DR-5's worst peaking had read 1.53 dB at ss -40 C (1.46 on the
+schematic): the pole 1/(2 pi R (C2 + C_vt)) sat near the crossover, and the lpf's own C2, cut from
+1 to 0.5 pF, brings it to 1.37 dB. Its least bandwidth, at ff 125 C with the lock point forced to VT
+0.45 V, is 3.69 MHz (3.57 with C2 at 1 pF; pending `dr5_bandwidth`).
 The pump's g_m fitted in the model's deck (the held common mode of the real detector, 26 - 35 mV)
 reads 153 uA/V at tt against the sscp deck's 126: not resolved (pending `sscp_gm_two_figures`).
 Each model run compares its fit with the committed one (`model/fits`, generated by
@@ -220,10 +225,9 @@ eb325b7's tree, VT ripple 623 - 775 uV at f_ref), outside the 78 MHz band. Befor
 of the jitter's power and the estimate 0.54 - 1.26 ps; with R_f C_f's pole at 0.11 - 0.19 MHz it is
 37 - 61 %, and the filter's own resistor, whose thermal noise the filter passes below its pole, 15 -
 21 % (eb325b7's runs): the estimate is 0.21 - 0.43 ps, within the project's goal of 0.6 ps at every
-corner and N; on the drawn core 0.18 - 0.41 ps. In the drawn-core runs the tail filter's resistor
-is counted with the tail devices' low-frequency thermal noise (29 - 38 % together): R_f is drawn as
-segments xrf_1 ... xrf_15, which model/noise.py's grouping by instance name did not yet know; it
-does now (the CI run of this tree prints the split).
+corner and N; on the drawn core 0.16 - 0.40 ps, with the tail filter's resistor at 16 - 20 % and the
+tail devices' low-frequency thermal noise at 11 - 20 % (model drawn-core runs; R_f is drawn as
+segments xrf_1 ... xrf_15, which model/noise.py groups with their resistor).
 
 ![phase noise by source](docs/phase_noise.png)
 
@@ -234,26 +238,29 @@ docs/phase_noise.png: the estimate by source at tt, N = 30, from the tt model ru
 
 | figure | limit | tt | ss 125 C | ff -40 C | ss -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
-| lowest frequency of any band (GHz) | <= 4.65 | 4.425 | 4.272 | 4.536 | 4.447 | 4.369 |
-| highest frequency of any band (GHz) | >= 4.88 | 5.149 | 4.995 | 5.240 | 5.295 | 4.957 |
-| least overlap of adjacent bands (MHz) | >= 20 | 63.3 | 65.5 | 58.9 | 74.9 | 58.8 |
-| least amplitude, any band and VT (V diff pk) | >= 1.0 | 1.134 | 1.012 | 1.190 | 1.027 | 1.249 |
-| least fine range of a band (MHz) | >= 90 | 98.2 | 97.2 | 96.4 | 110.6 | **88.2** |
-| \|K_v\| at VT 0.85 V in the lock band (MHz/V) | 117 - 143 | 124.4 | 138.9 | **113.3** | 129.8 | 121.1 |
-| \|K_v\| spread over VT 0.5 - 1.2 V (%) | <= 20 | 3.8 | 4.0 | 7.7 | 16.0 | 7.9 |
-| vco power (mW) | <= 7.2 at tt | 7.10 | 6.03 | 8.85 | 4.89 | 10.64 |
-| worst bank switch stress (V) | <= 1.98 | 1.867 | 1.793 | 1.940 | 1.808 | 1.926 |
-| R_b pole seen at VT (MHz) | >= 40 | 55.8 | 43.2 | 72.5 | 46.2 | 67.9 |
+| lowest frequency of any band (GHz) | <= 4.65 | 4.420 | 4.256 | 4.540 | 4.429 | 4.373 |
+| highest frequency of any band (GHz) | >= 4.88 | 5.142 | 4.987 | 5.234 | 5.286 | 4.952 |
+| least overlap of adjacent bands (MHz) | >= 20 | 64.1 | 63.8 | 61.9 | 72.6 | 61.6 |
+| least amplitude, any band and VT (V diff pk) | >= 1.0 | 1.133 | 1.008 | 1.189 | 1.022 | 1.248 |
+| least fine range of a band (MHz) | >= 90 | 100.8 | 99.3 | 99.3 | 112.8 | 91.1 |
+| \|K_v\| at VT 0.85 V in the lock band (MHz/V) | 117 - 143 | 127.3 | 142.5 | **116.0** | 130.7 | 125.4 |
+| \|K_v\| spread over VT 0.5 - 1.2 V (%) | <= 20 | 4.8 | 3.4 | 9.2 | 17.3 | 8.5 |
+| vco power (mW) | <= 7.2 at tt | 7.10 | 6.03 | 8.85 | 4.89 | 10.63 |
+| worst bank switch stress (V) | <= 1.98 | 1.868 | 1.795 | 1.939 | 1.810 | 1.926 |
+| R_b pole seen at VT (MHz) | >= 40 | 55.6 | 43.1 | 72.2 | 46.1 | 67.6 |
 | tail gate filter's pole (kHz) | <= 400 | 129 | 101 | 163 | 111 | 149 |
-| tail settled within 0.1 % from EN with the PRESET bypass (ns) | <= 1000 | 344 | 485 | 240 | 326 | 315 |
+| tail settled within 0.1 % from EN with the PRESET bypass (ns) | <= 1000 | 344 | 486 | 240 | 326 | 315 |
 | tail current's step when the bypass opens (%) | <= 0.2 | 0.118 | 0.094 | 0.144 | 0.149 | 0.146 |
 | varactor levels VS1X / VS3X settled to 0.5 mV after the tank starts (ns) | <= 100 | 55 | 65 | 40 | 75 | 40 |
 | tail current with EN low (mA) | printed (finding `vco_power_down`) | 1.13 | 0.95 | 1.38 | 0.90 | 1.36 |
 
 osc, vtload and tailf drawn-core runs of this tree (`signoff sim signoff/eupsa.toml BENCH --corner
-C`, the vco extracted). On the drawn core two locked rows miss at one corner each: |K_v| at ff -40 C
-(113.3 MHz/V, 117 at least) and the fine range at ff 125 C (88.2 MHz, 90 at least); the slice gates'
-wiring to ground shrinks the slices' share of the tank (pending `osc_kv_mid`, `osc_fine_range`). The
+C`, the vco extracted). On the drawn core the slice gates' wiring to ground (about 25 fF each)
+shrank the slices' share of the tank: the fine range at ff 125 C read 88.2 MHz and |K_v| at ff -40 C
+113.3 MHz/V. Slices 1 and 3, 4 % wider, meet the fine range (91.1 MHz); |K_v| still misses at ff
+-40 C (116.0, 117 at least) with ss 125 C at 142.5 (143 at most): the spread over the corners is as
+wide as the row's window (pending `osc_kv_mid`, with its attempts). The bank's bits are unit MIMs of
+4.6 um (2^k a bit), which hold the bank's total near that of the plates they replace. The
 bypass's step grew from 0.04 - 0.08 % to 0.09 - 0.15 % (FAST's wiring kept apart from pf and pb: it
 had read 0.33 % at tt with them side by side). The figures in the next paragraph are of the
 schematic's runs (eb325b7's tree); docs/tuning.png is of the drawn core.
@@ -278,7 +285,8 @@ notes: docs/vco.md.
 
 Runs: CI 699df22 for bias, pulser, pfd, fllcp and refpath (cells and decks unchanged since); block
 runs of Release 2's tree for bufa and sscp (unchanged since; bench column marked *); block runs of
-eb325b7's tree for lpf, tailf, div and outpath (marked +), whose cells or decks this issue changed.
+eb325b7's tree for tailf, div and outpath (marked +), whose cells or decks the second review's
+repairs changed; lpf block runs of this tree (marked #: C2 0.5 pF).
 The crossing runs of the same blocks are in docs/crossings.md.
 
 | figure | limit | worst (corner) | range | bench |
@@ -303,9 +311,9 @@ The crossing runs of the same blocks are in docs/crossings.md.
 | dead zone (ps); pump pulse inside it (ps) | <= 350; <= 1 | 318.8 (ss -40 C); 0.003 | | pfd |
 | FLL pump up / down over VT 0.4 - 1.3 V (uA) | 105 - 195 | 112.7 (ss 125 C) - 188.2 (ff -40 C) | | fllcp |
 | FLL settle point with DZEN = 0 (ps); idle leakage (nA) | +-60; <= 2 | -29.0; 0.019 | | fllcp |
-| filter R / C1 / C2 at tt (kOhm / pF / pF) | printed | 3.95 / 180.0 / 1.01 | | lpf + |
-| preset from the vpre level, C1 from 0 V and from 1.3 V, VMID from the bias cell: settling to 1 mV (ns) | <= 1000 (the logic's 1011 ns) | 770 (ss -40 C) | 332 - 770 | lpf + |
-| largest IVR droop while PRESET acts (%); VPRE - VMID (mV); VT's step at release (mV); preset switch leakage (nA) | <= 2; +-10; +-5; <= 1 | 2.4e-5; 6.0 (ff 125 C); -0.38 (ff 125 C); 0.21 (125 C) | -3.0 - 6.0; -0.19 - -0.38 | lpf + |
+| filter R / C1 / C2 at tt (kOhm / pF / pF) | printed | 3.95 / 180.0 / 0.51 | | lpf # |
+| preset from the vpre level, C1 from 0 V and from 1.3 V, VMID from the bias cell: settling to 1 mV (ns) | <= 1000 (the logic's 1011 ns) | 768 (ss -40 C) | 332 - 768 | lpf # |
+| largest IVR droop while PRESET acts (%); VPRE - VMID (mV); VT's step at release (mV); preset switch leakage (nA) | <= 2; +-10; +-5; <= 1 | 2.4e-5; 6.0 (ff 125 C); -0.38 (ff 125 C); 0.21 (125 C) | -3.0 - 6.0; -0.19 - -0.38 | lpf # |
 | vco tail gate filter: pole (kHz); settled within 0.1 % with the PRESET bypass (ns) | <= 400; <= 1000 | 185 (ff -40 C); 453 (ss 125 C) | 113 - 185; 218 - 453 | tailf + |
 | tail current's step when the bypass opens (%); band change settled in the window (%); varactor levels settled to 0.5 mV (ns) | <= 0.2; <= 0.1; <= 100 | 0.083 (ss -40 C); 0.027 (ff 125 C); 75 (ss -40 C) | | tailf + |
 | fabric clock /4 at 4.6875 GHz and at the top | 4 +-0.001 | 4.0003 (ss 125 C) | 3.9998 - 4.0003 | outpath + |
@@ -318,16 +326,17 @@ The crossing runs of the same blocks are in docs/crossings.md.
 
 ### Run time
 
-Drawn-core runs of this tree, on this machine's 8 cores shared by 8 - 12 runs: a loop run 58.4 -
-61.0 CPU minutes (the lock deck 55 - 58 of it, about 1.1 us at 25 steps a cycle), the osc deck 13.3
-- 15.7 CPU minutes a corner, the vcocore deck 3.4 - 4.1; runs of eb325b7's tree (the vco's
-schematic): a loop run 52.8 - 57.9, a model run 23 - 24 wall minutes on one thread, osc 5.5 - 8.0, an
-spe mismatch sample 11.7 - 12.4 s. The drawn core costs its benches more: its extraction keeps the
-75 resistor segments and 593 wiring capacitors (docs/layout.md). With the rest, the sign-off's
-simulation is about 600 core-minutes against RV-7's 240, and a loop run alone is over its 10
-minutes: not met (pending `loop_run_time`, `signoff_core_minutes`, `osc_deck_run_time`,
-`vcocore_run_time`, `spe_sample_time`). The CI run of commit 5f5ef60 (the vco's schematic; `.ci/run`
-on a clean clone, empty HOME, 8 cores) took 5378 s, the CI run of 89ef776 4463 s. A CI machine with
+Drawn-core runs of this tree, on this machine's 8 cores shared by eight runs: a loop run 41.1 -
+51.3 CPU minutes (the lock deck 39 - 48 of it, 1.01 - 1.18 us at 25 steps a cycle), a model run 18.7
+- 19.9 wall minutes on one thread, the osc deck 11.9 - 13.8 CPU minutes a corner, the vcocore deck
+4.1 - 4.7 (tt, ff -40 C); the previous landing's drawn-core runs, with 8 - 12 runs at once, read
+58 - 61 for a loop run, and the CPU time of a run grows with the load; runs of eb325b7's tree (the
+vco's schematic): osc 5.5 - 8.0, an spe mismatch sample 11.7 - 12.4 s. The drawn core costs its
+benches more: its extraction keeps the 75 resistor segments and 604 wiring capacitors
+(docs/layout.md). With the rest, the sign-off's simulation is about 520 core-minutes against
+RV-7's 240, and a loop run alone is over its 10 minutes: not met (pending `loop_run_time`,
+`signoff_core_minutes`, `osc_deck_run_time`, `vcocore_run_time`, `spe_sample_time`). The CI run of
+3986519 (`.ci/run` on a clean clone, empty HOME, 8 cores) took 5326 s. A CI machine with
 2 cores would need over 5 hours for this sign-off: over CI's 120 minutes.
 
 ## Blocks
@@ -347,7 +356,7 @@ on a clean clone, empty HOME, 8 cores) took 5378 s, the CI run of 89ef776 4463 s
 | div23_tspc | Vaucher /2/3 cell in TSPC (two in the chain) | circuits/div23_tspc.spice | div |
 | pfd_dz | tri-state PFD; dead zone from a held RC ramp and a clocked comparator, OUTSIDE latch (DR-4) | circuits/pfd_dz.spice | pfd, pfdstop |
 | fll_cp | 150 uA steered pump of the frequency-locked helper, idle node held at VT | circuits/fll_cp.spice | fllcp |
-| lpf | R = 3.95 kOhm + C1 = 180 pF, C2 = 1 pF, PRESET ties VT and C1 to VPRE | circuits/lpf.spice | lpf |
+| lpf | R = 3.95 kOhm + C1 = 180 pF, C2 = 0.5 pF, PRESET ties VT and C1 to VPRE | circuits/lpf.spice | lpf |
 | vpre | the preset's own level: a res_high_po divider at 17/36 VDD, 330 Ohm, on only while PRESET | circuits/vpre.spice | lpf |
 | div4_cml | two CML /2 stages to the fabric clock | circuits/div4_cml.spice | outpath |
 | cml2cmos | CML to CMOS, into the fabric gate | circuits/cml2cmos.spice | outpath |
@@ -381,10 +390,9 @@ synthesis and cocotb tests alone; `make layout-plot` writes docs/layout.png.
 Everything not met or not built is listed, with its figure or reason, in `signoff/pending`, which CI
 prints: the block rows still missed at some corners (buffer A's bandwidth and held amplitude, the
 pump's pulse gain and range at ss -40 C, the static phase error with mismatch and at the window's
-ends, DR-5's bandwidth at ff 125 C), the misses at the crossings that are not rows (the pump's
+ends, DR-5's bandwidth at ff 125 C, the drawn oscillator's K_v at ff -40 C), the misses at the crossings that are not rows (the pump's
 injection, the oscillator's K_v, stress and fine range, the tt power rows with the kit's resistors
 low), the findings left open (the loop runs' static error against the spe deck's, the vco's tail
 current with EN low, the preset level's current), the run-time budgets, the second review's RV-12
-and RV-15, the monitor, the flow and the datasheet (Release 4). Of Release 3: the bank's bits are
-drawn as one MIM of binary-weighted area each, not yet as binary-weighted unit MIMs
-(`vco_bank_unit_mims`), and the crossing runs have not been repeated on the drawn core.
+and RV-15, the monitor, the flow and the datasheet (Release 4). Of Release 3: the crossing runs
+have not been repeated on the drawn core.

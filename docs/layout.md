@@ -8,7 +8,8 @@ two ports are the labels TP and TN at the lower ends of the tank's two MIM colum
 builds `build/layout/vco.gds` (never committed), Magic's extraction of it and the project's
 netlist from that extraction; `make layout-plot` writes `docs/layout.png` from the built GDS.
 
-Figures on this page come from the tree that adds this file, unless a line names another run.
+Figures on this page come from `make layout` of this tree (the bank in unit MIMs, the slices 4 %
+wider), unless a line names another run.
 
 ## Floor plan
 
@@ -18,9 +19,9 @@ Figures on this page come from the tree that adds this file, unless a line names
 
 | | |
 |---|---|
-| cell | 150.7 x 365.3 um, 55,070 um² (`signoff run signoff/vco.toml`: vco.area_um2) |
-| MIM | 9,992 um² of cap_mim_m3_1 (18 % of the cell) |
-| devices | 49 transistors (465 drawn fingers), 75 straight poly resistor segments, 29 MIMs |
+| cell | 150.7 x 365.6 um, 55,111 um² (`signoff run signoff/vco.toml`: vco.area_um2) |
+| MIM | 9,964 um² of cap_mim_m3_1 (18 % of the cell) |
+| devices | 49 transistors (465 drawn fingers), 75 straight poly resistor segments, 47 MIM plates (the schematic's 29 MIMs, the bank's 8 as 30 unit MIMs) |
 
 From the bottom up:
 
@@ -30,6 +31,13 @@ From the bottom up:
   largest MIMs (fixed, then the slice-1 and slice-3 coupling MIMs) sit at the bottom, next to
   the pairs and the coil's ports; the bank's MIMs above them, largest bit first. Each bottom
   plate (met3) leaves by a tab under its MIM and met2 toward the centre.
+- **The bank's bits in unit MIMs.** Bit k is 2^k unit MIMs of 4.6 x 4.6 um (the schematic's
+  xc0p - xc3n with m = 2^k) on one met3 bottom plate, in a grid two units wide (8 units: 2 x 4),
+  0.9 um apart, each unit's met4 top plate bridged to the one beside it. With one plate of 2^k
+  units' area a bit, the plates' perimeter (and the kit's perimeter term and Magic's fringe with it)
+  grew only as 2^(k/2); as units, both grow as 2^k, so the bits' ratios hold. The 15 units of 4.6 um
+  hold the bank's total near that of the plates of 4.7 um a unit area they replace (units of 4.7 um
+  added 4 % and cost 1.4 % of the amplitude at ss 125 C, below the locked 1 V).
 - **The device channel** (34 um wide, between the columns). Rows of one or two devices, each row
   on its own substrate or well tap strip: the nfet pair (32 fingers, halves interdigitated in
   pairs of fingers), the pfet pair in two rows of 40 fingers with the second row's halves swapped
@@ -51,15 +59,15 @@ How the plan serves the tank:
   tank current's path runs over 4 um met4 spines, not through the channel. The bank's switches
   sit beside their MIMs; each switch's a and c rails leave toward their own column.
 - **Symmetry.** The columns are mirror images; the slices and the bank's resistors are drawn in
-  mirrored pairs; the pairs' halves are interleaved. Magic's extraction reads TP 265.3 fF of
-  wiring against TN's 267.0 fF, g1p / g1n 72.6 / 72.1 fF, g3p / g3n 70.0 / 68.0 fF, a3 / c3
-  55.6 / 52.6 fF; the spines are placed by their spans, not mirrored, so the small nets differ
+  mirrored pairs; the pairs' halves are interleaved. Magic's extraction reads TP 270.0 fF of
+  wiring against TN's 271.6 fF, g1p / g1n 73.0 / 72.4 fF, g3p / g3n 70.0 / 68.0 fF, a3 / c3
+  59.6 / 56.6 fF; the spines are placed by their spans, not mirrored, so the small nets differ
   by up to 4 fF (g2p / g2n 20.7 / 17.1 fF).
-- **Wiring capacitance on the tank.** Of TP's 265 fF: 61 fF to VSS (largely the fringe of the
+- **Wiring capacitance on the tank.** Of TP's 270 fF: 61 fF to VSS (largely the fringe of the
   fixed MIM's plates and the spine's), 37 fF to the tail (the pair's TP rails over the tail's
   strips), 15 fF to VDD, 26 fF to TN, 89 fF to the slice-1 and slice-3 gates (the fringe
-  between each coupling MIM's plates, in parallel with that MIM) and 32 fF to the bank's inner
-  nodes. The schematic's estimate had been 15 fF a side. Against the schematic the drawn core's
+  between each coupling MIM's plates, in parallel with that MIM) and 36 fF to the bank's inner
+  nodes (19.3 / 9.7 / 4.9 / 2.4 fF to a3 - a0: binary, as the units are). The schematic's estimate had been 15 fF a side. Against the schematic the drawn core's
   bands fell by 4 % (lowest band) to 6 % (highest band) at tt. The fixed MIMs were cut from
   19.2 to 15.8 um a side (737 to 507 fF) to take that back: the bands then land within a few
   MHz of where the schematic had them (band shift table below).
@@ -72,7 +80,8 @@ Magic extracts one transistor a finger, under numbers of its own: 465 for the ce
 width, nf their count and their summed junction areas, the form the schematic uses; every device
 named as the schematic names it (so the benches' probes such as @m.xdut.xmt... and the noise
 estimate's device groups still find them; a resistor's straight segments are xrf_1 ... xrf_15);
-every resistor segment, MIM and all 593 of Magic's wiring capacitors (2,885 fF) as Magic wrote them.
+every resistor segment, MIM and all 604 of Magic's wiring capacitors (2,898 fF) as Magic wrote them;
+a bank bit's unit MIMs keep the schematic MIM's name with their number (xc3p_1 ... xc3p_8).
 signoff checks that it matches the schematic and holds at least half of Magic's capacitance (it
 holds all of it).
 

@@ -456,3 +456,21 @@ Runs: `signoff sim signoff/eupsa.toml BENCH --corner CORNER`, one bench at one c
   spine, and two via2 fields of one net overlapping (now one field and a met2 join); a MIM tab
   0.075 um from another terminal's met2 (a MIM now moves up until its tab clears every terminal on
   its side). The script's own check (selfcheck) names such meetings of two nets before LVS does.
+- **The bank's bits as unit MIMs cost the amplitude at ss 125 C.** Units of 4.7 um (the old LSB's
+  plate) raised the bank by 4 %: a bit's plate perimeter, with the kit's perimeter term and
+  Magic's fringe, now grows as 2^k instead of 2^(k/2). The lowest bands fell and the least amplitude
+  at ss 125 C went from 1.012 to 0.998 V (locked at least 1.0; osc drawn-core runs). Fix: the unit
+  is 4.6 um, so 15 units hold about the old total (1.008 V).
+- **The drawn core's fine range at ff 125 C (88.2 MHz, at least 90) and |K_v| at ff -40 C (113.3,
+  117 - 143).** Cause: each slice-1 and slice-3 gate carries about 25 fF of wiring to ground (its
+  coupling MIM's bottom plate over the substrate 17 - 19 fF, the rest the level's spine) beside
+  C_var 90 - 245 fF, so the slices' share of the tank fell. Fix for the fine range: slices 1 and 3
+  4 % wider (91.1 MHz). Not fixed for |K_v|: its spread over the corners (1.23 : 1) is wider
+  than the row's window (1.22 : 1). Widening the slices moves every corner by about the same
+  share, so at ff -40 C it reads 116.0 against ss 125 C's 142.5 (pending `osc_kv_mid`).
+- **DR-5's peaking at ss -40 C read 1.53 dB on the drawn core** (at most 1.5; 1.46 on the
+  schematic). Cause: the pole 1/(2 pi R (C2 + C_vt)) sits near the crossover, and the drawn core's
+  K_v and held slope moved the crossover toward it. Fix: the lpf's own C2 cut from 1 to 0.5 pF.
+  A sweep of R, C1 and C2 on the fits then committed (`loop.bandwidth_peaking` at DR-5's forced
+  VTs; a few lines not kept in the tree) read 1.30 dB with the least bandwidth 3.54 against
+  3.57 MHz. The model runs with the unit bank and the wider slices read 1.37 dB and 3.69 MHz.
