@@ -143,17 +143,19 @@ OUTSIDE): placement at both signs, hand-off order, re-arm, give-up and the step'
 
 | corner, N | band | locked | fabric clock error (ppm) | settling, last 300 ns (ps) | first hold: phase (ps), held (mV) | pull-in to 2 ps, model's (ns) | static error (ps) | VS1X / VS3X drift (mV) | power (mW) | model's step error (%) | VT (V) and frequency (ppm) at hand-off | re-arms | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 30 | 8 | **1** | 4.63 | 0.45 | +83.9, +348 | 300, 261 | 5.03 | -0.02 / 0.00 | 30.32 | 11.6 | 0.927, +7.6 | 0 | 43.1 |
-| tt, 31 | 4 | **1** | 2.88 | 0.65 | -83.6, -205 | 223, 306 | 10.49 | -0.01 / 0.01 | 30.08 | 6.9 | 0.942, -15.4 | 0 | 41.1 |
-| ss 125 C, 30 | 4 | **1** | 3.19 | 0.56 | +82.8, +345 | 351, 293 | 8.60 | -0.00 / 0.02 | 24.57 | 15.6 | 0.960, -41.7 | 0 | 45.5 |
-| ss 125 C, 31 | 1 | **1** | 3.24 | 0.37 | -85.4, -98 | 300, 408 | 12.60 | 0.01 / -0.00 | 24.24 | 8.8 | 0.875, -35.1 | 0 | 48.0 |
+| tt, 30 | 8 | **1** | 4.63 | 0.45 | +83.9, +348 | 300, 248 | 5.03 | -0.02 / 0.00 | 30.32 | 14.7 | 0.927, +7.6 | 0 | 43.1 |
+| tt, 31 | 4 | **1** | 2.88 | 0.65 | -83.6, -205 | 223, 293 | 10.49 | -0.01 / 0.01 | 30.08 | 8.0 | 0.942, -15.4 | 0 | 41.1 |
+| ss 125 C, 30 | 4 | **1** | 3.19 | 0.56 | +82.8, +345 | 351, 280 | 8.60 | -0.00 / 0.02 | 24.57 | 19.5 | 0.960, -41.7 | 0 | 45.5 |
+| ss 125 C, 31 | 1 | **1** | 3.24 | 0.37 | -85.4, -98 | 300, 409 | 12.60 | 0.01 / -0.00 | 24.24 | 8.8 | 0.875, -35.1 | 0 | 48.0 |
 | ff -40 C, 30 | 11 | **1** | 4.36 | 0.80 | +85.0, +326 | 325, 178 | 5.99 | -0.03 / 0.01 | 37.66 | 12.8 | 1.014, +46.2 | 0 | 51.3 |
 | ff -40 C, 31 | 7 | **1** | 5.54 | 1.20 | -83.1, -285 | 204, 242 | 8.57 | -0.01 / -0.01 | 37.39 | 4.8 | 0.865, +24.6 | 0 | 47.7 |
 
 Drawn-core loop runs of this tree (`signoff sim signoff/eupsa.toml loop --corner C --at ndiv=N`, the
 vco extracted with the bank in unit MIMs and the lpf's C2 at 0.5 pF), three at once beside the five
-model runs, then three beside the block runs; the step error compares with this tree's fits
-(model/fits, from the model runs). loop_locks, loop_frequency and model_agreement (at most 20 %) are
+model runs, then three beside the block runs. The model's columns (its pull-in and the step error)
+are those of the CI run of 9e39544, which compared with this tree's fits (model/fits, from the model
+runs): the first three development runs started before those fits were written and read 6.9 - 15.6 %
+against the older ones; the transistor loop's figures of the CI run equal the development runs'. loop_locks, loop_frequency and model_agreement (at most 20 %) are
 met at all six, power at tt (36 mW at most; ff -40 C reads 37.4 - 37.7 mW, a tt row). From +-0.4
 T_vco every run captured with no OUTSIDE and no re-arm; the pull-in to 2 ps takes 204 - 351 ns. The
 lock bands moved by at most one against the previous landing's drawn-core runs (tt, N = 30: 9 -> 8;
@@ -336,7 +338,8 @@ benches more: its extraction keeps the 75 resistor segments and 604 wiring capac
 (docs/layout.md). With the rest, the sign-off's simulation is about 520 core-minutes against
 RV-7's 240, and a loop run alone is over its 10 minutes: not met (pending `loop_run_time`,
 `signoff_core_minutes`, `osc_deck_run_time`, `vcocore_run_time`, `spe_sample_time`). The CI run of
-3986519 (`.ci/run` on a clean clone, empty HOME, 8 cores) took 5326 s. A CI machine with
+3986519 (`.ci/run` on a clean clone, empty HOME, 8 cores) took 5326 s; that of 9e39544 took 6921 s,
+with other test runs beside it in its first half hour, near CI's 120 minutes. A CI machine with
 2 cores would need over 5 hours for this sign-off: over CI's 120 minutes.
 
 ## Blocks

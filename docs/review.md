@@ -23,7 +23,7 @@ signoff/eupsa.toml BENCH --corner C [--at ndiv=N]` with the drawn core extracted
 | extracted and returned to the loop | Magic's extraction with each device's fingers merged and every device named as in the schematic (`layout/merge.py`; a bank bit's units numbered), set as `extracted` for the vco in signoff/eupsa.toml and signoff/vco.toml; the schematic's wire-load estimates removed; slices 1 and 3 4 % wider for the drawn core's fine range | drawn-core runs | every bench that holds the vco simulates the extraction (osc, vtload, tailf, spur, model, loop); the six loop runs lock, fabric clock 2.9 - 5.5 ppm, power at tt 30.3 / 30.1 mW; the fine range at ff 125 C 91.1 MHz (88.2 before the slices were widened); osc misses K_v at ff -40 C (116.0, at least 117; ss 125 C reads 142.5, at most 143): pending `osc_kv_mid` |
 | the band shift | the vcocore deck on the schematic and on the extraction, every band at VT 0.4 and 1.3 V, five corners; the fixed MIMs re-centred (19.2 -> 15.8 um) after the first extraction had moved the bands down 4 - 6 % | vcocore runs with `--schematic`; `signoff run signoff/vco.toml` | docs/bandshift.md: every band down by 4.6 - 8.3 % (203 - 477 MHz) against the schematic without the wiring estimate |
 | the drawn core's coverage (row vco_drawn_coverage) | vcocore deck: least of 4650 - fmin, fmax - 4880, least overlap - 20 | `signoff run signoff/vco.toml` | 43.9 / 43.6 / 41.8 / 52.4 / 41.5 MHz (at least 0) |
-| RV-8: C2 is only in the varactor branch, so extracting the vco moves the filter | VT's wiring in the drawn core is 81 fF (Magic), beside the lpf's own C2 and the branch's 4.3 - 5.3 pF; C2 cut from 1 to 0.5 pF once DR-5's peaking read 1.53 dB at ss -40 C on the drawn core (the pole 1/(2 pi R (C2 + C_vt)) near the crossover) | the extraction; lpf block runs, model and loop drawn-core runs | C2 0.45 - 0.57 pF (lpf runs); the drawn-core model runs: closed-loop -3 dB 4.27 - 6.05 MHz, peaking at most 1.21 dB, DR-5's worst peaking 1.37 dB (met) and least bandwidth 3.69 MHz (pending); the loop runs' model agreement 4.8 - 15.6 % (20 % at most) |
+| RV-8: C2 is only in the varactor branch, so extracting the vco moves the filter | VT's wiring in the drawn core is 81 fF (Magic), beside the lpf's own C2 and the branch's 4.3 - 5.3 pF; C2 cut from 1 to 0.5 pF once DR-5's peaking read 1.53 dB at ss -40 C on the drawn core (the pole 1/(2 pi R (C2 + C_vt)) near the crossover) | the extraction; lpf block runs, model and loop drawn-core runs | C2 0.45 - 0.57 pF (lpf runs); the drawn-core model runs: closed-loop -3 dB 4.27 - 6.05 MHz, peaking at most 1.21 dB, DR-5's worst peaking 1.37 dB (met) and least bandwidth 3.69 MHz (pending); the loop runs' model agreement 4.8 - 19.5 % (20 % at most; the CI run of 9e39544) |
 | a planted layout fault | `tests/faults/vco_switch_gate_open.patch`: the bit-0 switch's gate bar left unstrapped | `signoff run signoff/vco.toml --only faults` | caught by layout against schematic |
 
 ## Second review of the built design (RV-9 to RV-15)
