@@ -13,7 +13,7 @@
 .subckt lpf VT VSS PRESET VPRE
 xr1 VT n1 VSS sky130_fd_pr__res_high_po w=1.41 l=15.94 ; R = 3.95 kOhm: 0.230 kOhm/um of l (4.30 kOhm at l = 17.47, 5.02 at 20.6 in the lpf deck) less 1.53 um
 xc1 n1 VSS sky130_fd_pr__cap_mim_m3_1 w=299.85 l=299.85 ; C1 = 180 pF: (w + 0.15 um)^2 x 2 fF/um^2 (0.090 mm^2); the zero 1/(2 pi R C1) at 224 kHz
-xc2 VT VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 ; C2 = 0.5 pF: (w + 0.15 um)^2 x 2 fF/um^2; the filter's own C2 (RV-8); 1 pF peaked 1.53 dB at ss -40 C on the drawn core, 0.5 pF 1.30 (model sweep on the fits)
+xc2 VT VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 ; C2 = 0.5 pF: (w + 0.15 um)^2 x 2 fF/um^2; the filter's own C2 (RV-8); 0.5 pF for DR-5's peaking on the drawn core (1.37 dB at ss -40 C in the model runs; 1 pF read 1.53)
 xs1 VT PRESET VPRE VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 pd=16.58 as=4.64 ps=33.16 ; preset VT: lvt for V_GS 0.86 V cold; w with C1 (8 um had 90 pF), drain (one strip) on VT
 xs2 n1 PRESET VPRE VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=6 ad=6.96 pd=49.74 as=9.28 ps=66.32 ; preset C1's plate n1 (180 pF): lvt as xs1; w=48 so that C1 from 1.3 V, the switch saturated, settles to 1 mV within 1000 ns at ss (w=16: 1057 ns)
 .ends lpf

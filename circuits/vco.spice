@@ -53,7 +53,7 @@ xcfn TN VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 ; fixed, TN side
 * --- fine tuning: three varactor slices a side
 xcc1p TP g1p sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 ; C_c ~1.0 pF = 4.1 C_var,max (slice 1)
 xcc1n TN g1n sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 ; as xcc1p
-xv1p vs1x g1p vs1x VSS sky130_fd_pr__nfet_01v8_lvt w=29.12 l=1 nf=7 ad=4.826 as=4.826 pd=35.6 ps=35.6 ; lvt at VS1X (VS2 - 0.21 V): carries the low end of the window (VT 0.4-0.7 V); 1.3 x slice 3 (at equal widths the low end fell ~15 % short); 28 -> 29.12 (+4 %) with slice 3 for the drawn core's fine range (ff 125 C 88.2 -> 91.1 MHz with the unit bank); C_var ~90-245 fF
+xv1p vs1x g1p vs1x VSS sky130_fd_pr__nfet_01v8_lvt w=29.12 l=1 nf=7 ad=4.826 as=4.826 pd=35.6 ps=35.6 ; lvt at VS1X (VS2 - 0.21 V): carries the low end of the window (VT 0.4-0.7 V); 1.3 x slice 3 (at equal widths the low end fell ~15 % short); +4 % with slice 3 for the drawn core's fine range at ff 125 C (its slice gates' wiring to ground); C_var ~90-245 fF
 xv1n vs1x g1n vs1x VSS sky130_fd_pr__nfet_01v8_lvt w=29.12 l=1 nf=7 ad=4.826 as=4.826 pd=35.6 ps=35.6 ; as xv1p
 xrb1p g1p VT VSS sky130_fd_pr__res_high_po w=0.69 l=3.8 ; R_b ~2.5 k: 1/(2 pi R_b (C_c + C_var)) ~50 MHz at tt, ~41 MHz at ss (cap and res high)
 xrb1n g1n VT VSS sky130_fd_pr__res_high_po w=0.69 l=3.8 ; as xrb1p
@@ -65,7 +65,7 @@ xrb2p g2p VT VSS sky130_fd_pr__res_high_po w=0.35 l=26 ; R_b ~25 k: pole ~60 MHz
 xrb2n g2n VT VSS sky130_fd_pr__res_high_po w=0.35 l=26 ; as xrb2p
 xcc3p TP g3p sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 ; C_c ~1.0 pF = 5.3 C_var,max (slice 3)
 xcc3n TN g3n sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 ; as xcc3p
-xv3p vs3x g3p vs3x VSS sky130_fd_pr__nfet_01v8 w=22.89 l=1 nf=7 ad=3.793 as=3.793 pd=28.48 ps=28.48 ; standard Vt at VS3X (VS2 + 0.39-0.47 V): carries the high end (VT 1.0-1.3 V); 22 -> 22.89 (+4 %) with slice 1; C_var ~70-185 fF
+xv3p vs3x g3p vs3x VSS sky130_fd_pr__nfet_01v8 w=22.89 l=1 nf=7 ad=3.793 as=3.793 pd=28.48 ps=28.48 ; standard Vt at VS3X (VS2 + 0.39-0.47 V): carries the high end (VT 1.0-1.3 V); +4 % with slice 1; C_var ~70-185 fF
 xv3n vs3x g3n vs3x VSS sky130_fd_pr__nfet_01v8 w=22.89 l=1 nf=7 ad=3.793 as=3.793 pd=28.48 ps=28.48 ; as xv3p
 xrb3p g3p VT VSS sky130_fd_pr__res_high_po w=0.69 l=3.8 ; R_b ~2.5 k, as xrb1p
 xrb3n g3n VT VSS sky130_fd_pr__res_high_po w=0.69 l=3.8 ; as xrb3p
@@ -89,7 +89,7 @@ xcvm vm VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF: holds VM against the 
 * --- coarse bank: bit k = MIM (TP) - nfet switch - MIM (TN), weight 2^k: each MIM 2^k unit MIMs (m = 2^k), as drawn
 xi0p b0b B0 vm VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bit inverter, high level VM = VDD/2: the off nodes sit mid-rail (RV-8); lvt passes VM with 0.9 V of drive
 xi0n b0b B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bit inverter
-xc0p TP a0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 ; LSB: one unit MIM of 4.6 um, ~45 fF a side (15 units hold the bank's total near that of one plate a bit; 4.7 um units added 4 % and cost 1.4 % of the ss 125 C amplitude): ~19 fF diff through the switch, ~42 MHz a code at 4.7 GHz
+xc0p TP a0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 ; LSB: one unit MIM, ~45 fF a side (4.6 um so that 15 units hold the bank's total near that of the plates they replaced: failure notes, Release 3): ~19 fF diff through the switch, ~42 MHz a code at 4.7 GHz
 xc0n TN c0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 ; LSB, TN side
 xs0 a0 B0 c0 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; R_on ~ 20 ohm: Q of the bit ~ 80 at 4.3 GHz (switch loss cost 8% of the ss amplitude at half this width)
 xr0a a0 b0b VSS sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 k to Bk_bar: DC of the bit's inner node

@@ -275,12 +275,17 @@ UGAP = 0.9         # between the unit MIMs of a bank bit (capm spacing 0.84)
 U = 4.6            # the bank's unit MIM, a side (as the schematic's xc0p)
 
 
+def span(n, w):
+    """The extent of n unit MIMs of side w in a row, UGAP apart."""
+    return n * w + (n - 1) * UGAP
+
+
 def mim_units(d, x, y, w, l, nx, ny, top, bot):
     """A bank bit: nx by ny unit MIMs w x l on one met3 bottom plate, each unit's met4 top plate
     joined across the gap to the unit beside it (the column's spine lies over the inner units). Each
     unit is the same shape, so the bits' ratios hold with the plates' perimeter and fringe (one
     plate of 2^k units' area has less of both). Returns the grid's outer box."""
-    W, L = nx * w + (nx - 1) * UGAP, ny * l + (ny - 1) * UGAP
+    W, L = span(nx, w), span(ny, l)
     d.box("m3", x - 0.2, y - 0.2, x + W + 0.2, y + L + 0.2, bot)
     for i in range(nx):
         for j in range(ny):
@@ -523,8 +528,7 @@ def stacked_mim(d, blk, side, tside, y, w, l, top, bot, units=None):
     while any(s == tside and b[1] < y - 0.4 and b[3] > y - 1.5 for n, s, b, lay in blk.terms):
         y += 0.25
     if units:
-        W = units[0] * w + (units[0] - 1) * UGAP
-        x = -XC - W if side == "L" else XC
+        x = -XC - span(units[0], w) if side == "L" else XC
         t = mim_units(d, x, y, w, l, units[0], units[1], top, bot)
     else:
         x = -XC - w if side == "L" else XC

@@ -35,9 +35,9 @@ From the bottom up:
   xc0p - xc3n with m = 2^k) on one met3 bottom plate, in a grid two units wide (8 units: 2 x 4),
   0.9 um apart, each unit's met4 top plate bridged to the one beside it. With one plate of 2^k
   units' area a bit, the plates' perimeter (and the kit's perimeter term and Magic's fringe with it)
-  grew only as 2^(k/2); as units, both grow as 2^k, so the bits' ratios hold. The 15 units of 4.6 um
-  hold the bank's total near that of the plates of 4.7 um a unit area they replace (units of 4.7 um
-  added 4 % and cost 1.4 % of the amplitude at ss 125 C, below the locked 1 V).
+  grew only as 2^(k/2); as units, both grow as 2^k, so the bits' ratios hold. The unit is 4.6 um so
+  that the 15 units hold the bank's total near that of the plates they replace (the failure notes,
+  Release 3).
 - **The device channel** (34 um wide, between the columns). Rows of one or two devices, each row
   on its own substrate or well tap strip: the nfet pair (32 fingers, halves interdigitated in
   pairs of fingers), the pfet pair in two rows of 40 fingers with the second row's halves swapped
@@ -67,7 +67,8 @@ How the plan serves the tank:
   fixed MIM's plates and the spine's), 37 fF to the tail (the pair's TP rails over the tail's
   strips), 15 fF to VDD, 26 fF to TN, 89 fF to the slice-1 and slice-3 gates (the fringe
   between each coupling MIM's plates, in parallel with that MIM) and 36 fF to the bank's inner
-  nodes (19.3 / 9.7 / 4.9 / 2.4 fF to a3 - a0: binary, as the units are). The schematic's estimate had been 15 fF a side. Against the schematic the drawn core's
+  nodes (19.3 / 9.7 / 4.9 / 2.4 fF to a3 - a0: binary, as the units are). The schematic's
+  estimate had been 15 fF a side. Against the schematic the drawn core's
   bands fell by 4 % (lowest band) to 6 % (highest band) at tt. The fixed MIMs were cut from
   19.2 to 15.8 um a side (737 to 507 fF) to take that back: the bands then land within a few
   MHz of where the schematic had them (band shift table below).
