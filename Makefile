@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 NDIV ?= 30
 CORNER ?= tt_27C_1v80
 
-.PHONY: setup lock test pytest logic layout layout-gds layout-plot signoff signoff-vco tuning clean
+.PHONY: setup lock lock-corners test pytest logic layout layout-gds layout-plot signoff signoff-vco tuning clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -17,14 +17,25 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # the lock run at typical: band table, preset, whole transistor loop from the first hold at
-# +-0.4 T_vco (1.26 - 1.31 us of lock run, 51 - 54 CPU minutes on one thread with the machine
-# shared; RV-7's 10 is not met: signoff/pending loop_run_time); signoff sim's status (non-zero
+# +-0.4 T_vco (about 1.17 us of lock run; 58 CPU minutes on one thread in make lock-corners' run,
+# six at once; RV-7's 10 is not met: signoff/pending loop_run_time); signoff sim's status (non-zero
 # when a row is missed) is the target's, after the plot
 lock: layout
 	signoff sim signoff/eupsa.toml loop --corner $(CORNER) --at ndiv=$(NDIV) --out build/lock; \
 	status=$$?; png=$$(find build/lock -name lock.png | head -1); \
 	if [ -n "$$png" ]; then cp "$$png" docs/lock.png; else echo "no lock plot was written"; status=1; fi; \
 	exit $$status
+
+# the whole transistor loop at the loop rows' corners and both N (the sign-off's loop bench runs
+# it at tt, N = 30 only, and the two runs elsewhere): 53.6 - 60.9 CPU minutes a run, six at once;
+# docs/lock-corners.md records each run, failures too
+lock-corners: layout
+	-EUPSA_LOOP=whole signoff sim signoff/eupsa.toml loop --corner tt_27C_1v80,ss_125C_1v71,ff_n40C_1v89 \
+		--at ndiv=30,31 --out build/lock-corners > build/lock-corners.log 2>&1
+	$(PY) benches/lock_table.py build/lock-corners > build/lock-corners.md
+	{ echo "# The whole transistor loop at the loop rows' corners"; echo; \
+	  echo "Written by \`make lock-corners\` (benches/lock_table.py) from its runs of $$(git describe --always --dirty) (a "-dirty" tree had uncommitted changes)."; \
+	  echo; cat build/lock-corners.md; } > docs/lock-corners.md
 
 # a signoff log's last line must be SIGNOFF PASS or SIGNOFF OPEN
 last_line_pass_or_open = @last=$$(tail -n 1 $(1)); echo "last line: $$last"; \

@@ -249,5 +249,7 @@ if length(ioff) = 1
   let off_ua = ioff
 end
 echo "off_ua = $&off_ua"
+* the deck's CPU time so far, this corner (README, run time)
+shell sh $ROOT/benches/cpu_minutes.sh
 .endc
 .end

@@ -277,5 +277,7 @@ if nt > p1
   let power_mw = -mean(iv1[p0,p1])*vs1[0]*1e3
 end
 print power_mw
+* the deck's CPU time so far, this corner (README, run time)
+shell sh $ROOT/benches/cpu_minutes.sh
 .endc
 .end

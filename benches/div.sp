@@ -246,5 +246,7 @@ echo "ib_cml_ua = $&ib_cml_ua"
 echo "ib_c2c_ua = $&ib_c2c_ua"
 echo "c2c_delay_ps = $&c2c_delay_ps"
 echo "c2c_delay_max_ps = $&c2c_delay_max_ps"
+* the deck's CPU time so far, this corner (README, run time)
+shell sh $ROOT/benches/cpu_minutes.sh
 .endc
 .end

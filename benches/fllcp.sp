@@ -232,5 +232,7 @@ echo "dz0_offset_ps = $&offs"
 let q0fc = q0*1e15
 echo "dz0_q0_fc = $&q0fc"
 echo "info: idle supply current at VT 0.85 V, uA, the bias block and the detector's divider included: $&idd"
+* the deck's CPU time so far, this corner (README, run time)
+shell sh $ROOT/benches/cpu_minutes.sh
 .endc
 .end

@@ -254,5 +254,7 @@ echo "r_kohm = $&rk"
 echo "c1_pf = $&c1p"
 echo "c2_pf = $&c2p"
 echo "preset_leak_na = $&leak"
+* the deck's CPU time so far, this corner (README, run time)
+shell sh $ROOT/benches/cpu_minutes.sh
 .endc
 .end

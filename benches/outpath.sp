@@ -545,5 +545,7 @@ end
 echo "latch_setup_ps = $&latch_setup_ps"
 echo "latch_hold_ps = $&latch_hold_ps"
 echo "sync_setup_ps = $&sync_setup_ps"
+* the deck's CPU time so far, this corner (README, run time)
+shell sh $ROOT/benches/cpu_minutes.sh
 .endc
 .end

@@ -373,5 +373,7 @@ echo "false_sets = $&falses"
 echo "dz0_gain_small = $&gsmall"
 echo "dz0_gain_large = $&glarge"
 echo "power_mw = $&pmw"
+* the deck's CPU time so far, this corner (README, run time)
+shell sh $ROOT/benches/cpu_minutes.sh
 .endc
 .end

@@ -46,5 +46,7 @@ if vecmax(after) gt 0
 end
 echo "outside_set = $&outside_set"
 echo "stop_to_outside_ns = $&stop_to_outside_ns"
+* the deck's CPU time so far, this corner (README, run time)
+shell sh $ROOT/benches/cpu_minutes.sh
 .endc
 .end

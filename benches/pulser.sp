@@ -95,5 +95,7 @@ let tp0 = tend - 5*tref
 meas tran iavg avg i(vdd) from=$&tp0 to=$&tend
 let power_mw = -iavg*vdd0*1e3
 print power_mw
+* the deck's CPU time so far, this corner (README, run time)
+shell sh $ROOT/benches/cpu_minutes.sh
 .endc
 .end

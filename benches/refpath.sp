@@ -172,5 +172,7 @@ echo "refb_rise_ps = $&refb_rise_ps"
 echo "refb_fall_ps = $&refb_fall_ps"
 echo "div2_ratio = $&div2_ratio"
 echo "power_mw = $&power_mw"
+* the deck's CPU time so far, this corner (README, run time)
+shell sh $ROOT/benches/cpu_minutes.sh
 .endc
 .end

@@ -331,5 +331,7 @@ let held1_mv = held[1]*1e3
 let q1_fc = qcyc[1]*1e15
 print ndiv vt_v hold_lag_ps held0_mv held1_mv q1_fc dp_ps dqdv_fc_mv newton_mv loop_gain
 print held_lock_mv slope_mvps spe_signed_ps static_phase_error_ps
+* the deck's CPU time so far, this corner (README, run time)
+shell sh $ROOT/benches/cpu_minutes.sh
 .endc
 .end

@@ -465,5 +465,7 @@ if ok = 0
 end
 print kv_mhzv vt_lock_v vt_ripple_uv vt_ripple_2_uv vt_ripple_3_uv
 print spur_1_dbc spur_2_dbc spur_3_dbc ref_spur_dbc
+* the deck's CPU time so far, this corner (README, run time)
+shell sh $ROOT/benches/cpu_minutes.sh
 .endc
 .end

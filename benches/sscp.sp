@@ -436,5 +436,7 @@ end
 print tau_ns window_ns inject_fc inject_signed_fc inject_mv held0_mv q_zero_fc
 print q_pulse_ratio_pos q_pulse_ratio_neg q_cycle_ratio_pos q_cycle_ratio_neg
 print linear_range_mv linear_range_pos_mv linear_range_neg_mv
+* the deck's CPU time so far, this corner (README, run time)
+shell sh $ROOT/benches/cpu_minutes.sh
 .endc
 .end

@@ -322,5 +322,7 @@ echo "vs3x_shift_mv = $s12"
 echo "vs1x_ripple_mv = $s13"
 echo "vs3x_ripple_mv = $s14"
 echo "amp_v = $s15"
+* the deck's CPU time so far, this corner (README, run time)
+shell sh $ROOT/benches/cpu_minutes.sh
 .endc
 .end

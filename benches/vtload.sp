@@ -106,5 +106,7 @@ echo "c_vt_vt04_pf = $&clo"
 echo "c_vt_vt13_pf = $&chi"
 echo "rb_pole_vt04_mhz = $&flo"
 echo "rb_pole_vt13_mhz = $&fhi"
+* the deck's CPU time so far, this corner (README, run time)
+shell sh $ROOT/benches/cpu_minutes.sh
 .endc
 .end

@@ -7,12 +7,14 @@ ngspice's time grows with the fingers, and the benches and the noise estimate re
 schematic names (@m.xdut.xmt..., the slices xv1p...). Fingers with the same model, gate, bulk and
 length between the same two nets become one device of their summed width, nf the finger count and
 their summed junction areas and perimeters, the form the schematic uses, under the name of the
-schematic's device with those nets. A resistor drawn as a string of straight segments keeps its
-segments, named after the schematic's resistor with their place in the string (xrf_1 ... xrf_15);
-a MIM takes the name of the schematic's MIM on the same two nets with its size, and a bank bit's
-unit MIMs (the schematic's m) that name with their number (xc3p_1 ... xc3p_8). Every wiring
-capacitor stays as Magic wrote it. A device with no schematic match is an error. Generated file:
-its first line says so.
+schematic's device with those nets, drain and source in the schematic's order (a finger drawn the
+other way round joins with its areas swapped; the benches' [id] probes keep the schematic's sign).
+A resistor drawn as a string of straight segments keeps its segments, named after the schematic's
+resistor with their place in the string (xrf_1 ... xrf_15); a MIM takes the name of the schematic's
+MIM on the same two nets with its size, and a bank bit's unit MIMs (the schematic's m) that name
+with their number (xc3p_1 ... xc3p_8). Every wiring capacitor stays as Magic wrote it. A device
+with no schematic match, of a kind this script does not know, or outside the vco cell is an error,
+never dropped. Generated file: its first line says so.
 """
 import collections
 import os
@@ -32,13 +34,13 @@ def cell(lines, name="vco"):
 
 
 def schematic_names(sch):
-    """Keys of the schematic's devices: transistors by (model, gate, bulk, l, {drain, source}),
-    resistors by (family, {ends}), MIMs by (top, bottom, w, l)."""
+    """Keys of the schematic's devices: transistors by (model, gate, bulk, l, {drain, source}) (name
+    and drain), resistors by (family, {ends}), MIMs by (top, bottom, w, l) (name and m)."""
     mos, res, mim = {}, {}, {}
     for t in sch:
         p = params(t)
         if "fet" in t[5] if len(t) > 5 else False:
-            mos[(t[5], t[2], t[4], float(p["l"]), frozenset((t[1], t[3])))] = t[0]
+            mos[(t[5], t[2], t[4], float(p["l"]), frozenset((t[1], t[3])))] = (t[0], t[1])
         elif "__res_" in t[4]:
             res[(t[4], float(p["w"]), frozenset((t[1], t[2])))] = t[0]
         elif "cap_mim" in t[3]:
@@ -46,9 +48,28 @@ def schematic_names(sch):
     return mos, res, mim
 
 
+def kind(t):
+    """A device line's kind: 'mos', 'res', 'mim' or None (not one this script knows)."""
+    if len(t) > 5 and "fet" in t[5]:
+        return "mos"
+    if len(t) > 4 and "__res_" in t[4]:
+        return "res"
+    if len(t) > 3 and "cap_mim" in t[3]:
+        return "mim"
+    return None
+
+
 def merge(lines, sch):
     ports, devs = cell(lines)
     mos_name, res_name, mim_name = schematic_names(sch)
+    for t in devs:
+        if kind(t) is None:
+            raise SystemExit("merge: %s is no transistor, resistor or MIM this script knows: %s" % (t[0], " ".join(t)))
+    # the output drops every device line of the file and writes devs' back: one not in devs would vanish
+    written = collections.Counter(t[0] for t in (ln.split() for ln in lines) if t and t[0][0] in "Xx")
+    stray = sorted((written - collections.Counter(t[0] for t in devs)).elements())
+    if stray:
+        raise SystemExit("merge: device lines outside .subckt vco (or indented): %s" % " ".join(stray))
     groups, order = {}, []
     for t in devs:
         if len(t) > 5 and "fet" in t[5]:
@@ -71,8 +92,12 @@ def merge(lines, sch):
         if key not in mos_name:
             raise SystemExit("merge: no schematic transistor for %s %s g=%s b=%s l=%g" % (key[0], sorted(key[4]), key[1], key[2], key[3]))
         gp = groups[key]
+        name, drain = mos_name[key]
+        if gp["d"] != drain:                     # the schematic's drain first, its areas with it
+            for x, y in (("d", "s"), ("ad", "as"), ("pd", "ps")):
+                gp[x], gp[y] = gp[y], gp[x]
         out.append("%s %s %s %s %s %s w=%.4g l=%g nf=%d ad=%.5g as=%.5g pd=%.5g ps=%.5g\n" % (
-            mos_name[key], gp["d"], key[1], gp["s"], key[2], key[0], gp["w"], key[3], gp["nf"],
+            name, gp["d"], key[1], gp["s"], key[2], key[0], gp["w"], key[3], gp["nf"],
             gp["ad"], gp["as"], gp["pd"], gp["ps"]))
     # resistor segments: strings through nodes that only two segments touch
     segs = [t for t in devs if len(t) > 4 and "__res_" in t[4]]

@@ -6,9 +6,10 @@ the first hold +-0.4 T_vco from a zero crossing (RV-10), lets it pull in until t
 settled within 2 ps (its deck's test), delays REF's edges by 15 ps (at t_step) and writes the
 sampled phase error at each hold for T_RESP = 100 ns after it (step_response.txt):
 e_k = v_k / S, v_k the held SP - SN just after the k-th hold and S the held transfer's slope (the
-bench's held_slope_mvps: the committed fit's, for the corner and N). Here the fitted z-domain model
-(loop.Plant, values from the committed fit model/fits/CORNER.json) runs the same schedule from the
-settled state before the step, one reference period a step, and
+bench's held_slope_mvps, from the run's own held-transfer deck). Here the fitted z-domain model
+(loop.Plant, values from the fit the loop bench made in the same run; from the command line, the
+run folder's fit.json or, without --fit, the committed fit model/fits/CORNER.json) runs the same
+schedule from the settled state before the step, one reference period a step, and
     step_error_pct = 100 * max_k |e_k(transistors) - e_k(model)| / 15 ps
 over the samples after the step, each model sample at the same hold (k-th after the hand-off).
 The model's sampled error is its held voltage over the same S: h(t_e) / S.
@@ -147,7 +148,8 @@ def estimate_start(fit, ndiv, slope_loop, vt_h, e_pre, iterations=8):
 def step_error_pct(step_response_path, pull_in_path, corner, ndiv, slope_loop, vt_start,
                    pull_time, fit=None, detail=False, n_pre=N_PRE):
     """100 max |e_transistors - e_model| / 15 ps over the step response, the model fitted at the
-    corner (model/fits/CORNER.json unless fit is given) run from the loop run's settled state:
+    corner (the loop bench passes its own; model/fits/CORNER.json when fit is None) run from the
+    loop run's settled state:
       step_response_path  the loop bench's step_response.txt: time after the step (s), sampled
                           error (ps), one a reference period
       pull_in_path        its pull_in.txt: time after the hand-off (s), sampled error (ps), from

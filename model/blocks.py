@@ -35,15 +35,23 @@ from measure import (F_REF, T_REF, VMID, Run, bits, choose_band, crossings,  # n
                      osc_frequencies, preset_vt, read_wrdata)
 
 FINE_VT = (0.40, 0.50, 0.65, 0.80, 0.90, 1.05, 1.20, 1.30)   # pairs about 0.45, 0.85 and 1.25 V
+FINE_STOP, FINE_MEAS = 30e-9, 25e-9   # fine curves: each VT's run, read from (s)
 DR5_VT = (0.45, 0.85, 1.25)      # DR-5: the lock point forced to these VT
 HELD_M = 32                      # held transfer: samples over one oscillator period, 6.7 ps apart
                                  # at N = 30 (at tt the fit is within 1.7 % of 64 samples', which
                                  # cost twice the deck time)
-PULSER_CYCLES = 125              # pulser run: 0.8 us, past its width loop's settling (<= 0.43 us)
+PULSER_CYCLES = 60               # pulser run: 0.38 us from VC and A near their settled levels (at
+                                 # 0.31 us the width was within 0.011 ps of the 0.8 us run's from
+                                 # VC = 0 at tt and ss 125 C; it moved 0.01 and 0.10 ps over the
+                                 # last 10 periods there)
+PULSER_VC0 = 0.76                # V: VC's start (it settles at 0.70 - 0.83 V), A's at 7/64 VDD
+PULSER_SETTLED = 0.2e-12         # s: the last 3 widths' mean within this of the 3 ten periods before
+SSCP_CYCLES = 2                  # sscp cases: the charge of the last of these cycles
 SSCP_V = (-0.45, -0.35, -0.25, -0.15, -0.08, -0.04, 0.0, 0.04, 0.08, 0.15, 0.25, 0.35, 0.45)
 # (ps, UP 1 / DN -1): OUTSIDE's set point lies near DZ; the pump may pass only beyond a later trip
 PFD_COARSE = ((0, 1), (150, 1), (250, 1), (350, 1), (500, 1), (700, 1), (900, 1), (500, -1), (900, -1))
-PFD_FINE = 7                     # runs splitting the coarse bracket of OUTSIDE's set point in 8
+PFD_FINE = 3                     # halvings of the coarse bracket of OUTSIDE's set point (to 1/8)
+PFD_CYCLES = 2                   # pfd cases: the width in the last of these cycles, OUTSIDE at its end
 PFD_STEPS = ("5p", "4p", "3p")   # largest steps tried in turn on a pfd case that stops early
 BIAS_PORTS = ["igm1", "igm2", "igm3", "igm4", "ivr1", "ivr2", "ivr3", "ivr4", "ivr5", "ivr6", "ivr7"]
 
@@ -78,17 +86,20 @@ def integrate(t, i, t0, t1):
 
 # ---------------------------------------------------------------- decks
 
-def measure_bands(run):
-    """Band table at VMID, and the fine curves of the bands N = 30 and 31 pick (nearer band). The
-    fine curves (K_v, the lock VT) are read 55 - 60 ns after the tank's start: the vco's slice levels
-    VS1X and VS3X take the start as a charge step and settle within 0.5 mV in 35 - 75 ns (tailf
-    deck), 2 - 9 mV off at 5 - 10 ns (K_v up to 5 % off); the band table (counts) does not need it."""
+def measure_bands(run, ndivs=(30, 31)):
+    """Band table at VMID, and the fine curves of the bands each N of ndivs picks (nearer band). The
+    fine curves (K_v, the lock VT) are read over [FINE_MEAS, FINE_STOP], 25 - 30 ns after the
+    tank's start: the vco's slice levels VS1X and VS3X take the start as a charge step (2 - 9 mV at
+    5 - 10 ns) that their followers settle in 35 - 75 ns (tailf deck). On 60 ns runs at tt and
+    ff 125 C (model bench) this window gave |K_v| at the lock VT and at DR-5's VTs within 1.1 % of
+    the 55 - 60 ns window's and the lock VT within 1.5 mV; two windows after 45 ns differ by up to
+    0.8 % (the window's own spread). The band table (counts) does not need the levels settled."""
     f_mid, amp, cm = osc_frequencies(run, "mb_bands", [(b, VMID) for b in range(16)], t_meas=5e-9)
     out = {"f_mid": f_mid, "amp": amp, "cm": cm, "fine": {}}
-    for n in (30, 31):
+    for n in ndivs:
         band = choose_band(f_mid, n * F_REF)
-        f, a, c = osc_frequencies(run, f"mb_fine{n}", [(band, v) for v in FINE_VT], t_stop=60e-9,
-                                  t_meas=55e-9)
+        f, a, c = osc_frequencies(run, f"mb_fine{n}", [(band, v) for v in FINE_VT], t_stop=FINE_STOP,
+                                  t_meas=FINE_MEAS)
         out["fine"][n] = {"band": band, "f": f, "amp": a, "cm": c}
     return out
 
@@ -98,8 +109,11 @@ def measure_held(run, ndiv, amp, cm):
     f = N f_ref + f_ref / M; hold edges at REF's measured falls (ref_buf on a square); the held SP - SN averaged over
     [t_h + 0.1 ns, t_h + 0.6 ns] (inside the pump's pulse); t_e = t_h mod (1/f), wrapped."""
     f = ndiv * F_REF + F_REF / HELD_M
-    settle = 4
-    t_stop = (HELD_M + settle + 1) * T_REF
+    # the first holds left out: each hold less the hold at its phase 32 periods on was 2 - 13 mV,
+    # <= 0.4, 0.12, 0.05 and 0.02 mV for the 1st - 5th holds (model runs at tt and ff 125 C); the
+    # run ends 1 ns after the last hold (its window ends 0.6 ns after it)
+    settle = 3
+    t_stop = (settle + HELD_M - 0.5) * T_REF + 1e-9
     step = tran_step(f)
     body = f"""
 vdd vdd 0 {run.vdd}
@@ -150,8 +164,10 @@ wrdata mb_held{ndiv}.txt v(sp)-v(sn) v(sp)+v(sn) v(ref)
 
 def measure_pulser(run):
     """tau: PULSE's width at VDD/2 over the last 3 of PULSER_CYCLES REF falls, and its delay after
-    REF's fall. The pulser holds tau by a loop that settles in 0.17 - 0.43 us from start-up (its
-    header): the width is read after PULSER_CYCLES periods, not at the first pulses."""
+    REF's fall. The pulser holds tau by a loop that settles in 0.17 - 0.43 us from VC = 0 (its
+    header); here the loop starts near its settled point (.ic on VC and A, the operating point
+    solved about them) and the width must have settled: the mean of the last 3 within
+    PULSER_SETTLED of the mean of the 3 ten periods earlier, else the bench fails."""
     t_stop = PULSER_CYCLES * T_REF
     body = f"""
 vdd vdd 0 {run.vdd}
@@ -159,6 +175,7 @@ vref ref 0 pulse({run.vdd} 0 {T_REF / 2} 50p 50p {T_REF / 2 - 50e-12} {T_REF})
 {bias_cell({"igm2": "ibp"})}
 xp vdd 0 ref pulse ibp pulser
 cw pulse 0 5f
+.ic v(xp.vc)={PULSER_VC0} v(xp.a)={7 / 64 * run.vdd:.4f}
 .save v(pulse) v(ref)
 .options method=trap
 .control
@@ -175,7 +192,7 @@ wrdata mb_pulser.txt v(pulse) v(ref)
     if len(rf) < PULSER_CYCLES - 2:
         raise RuntimeError("pulser: the run stopped early")
     widths, delays = [], []
-    for t_r in rf[-4:-1]:
+    for t_r in np.concatenate([rf[-14:-11], rf[-4:-1]]):
         u = up[up > t_r]
         if not len(u):
             raise RuntimeError("pulser: no PULSE after REF's fall")
@@ -184,13 +201,18 @@ wrdata mb_pulser.txt v(pulse) v(ref)
             raise RuntimeError("pulser: PULSE does not end")
         widths.append(d[0] - u[0])
         delays.append(u[0] - t_r)
-    return {"tau": float(np.mean(widths)), "delay": float(np.mean(delays))}
+    if abs(np.mean(widths[3:]) - np.mean(widths[:3])) > PULSER_SETTLED:
+        raise RuntimeError(f"pulser: the width moved {(np.mean(widths[3:]) - np.mean(widths[:3])) * 1e12:.3f}"
+                           " ps over the last 10 periods: not settled")
+    return {"tau": float(np.mean(widths[3:])), "delay": float(np.mean(delays[3:]))}
 
 
 def measure_sscp(run, cm, vt, tau, delay):
-    """q(v): charge into VT in the 3rd cycle with SP - SN = v about the held common mode cm, VT
+    """q(v): charge into VT in the 2nd cycle with SP - SN = v about the held common mode cm, VT
     held at vt, PULSE a logic pulse of the pulser's measured width tau, delay after REF's fall
-    (the pulser's own loop takes 0.4 us to settle: it is measured apart); GM31 = 1 at +-0.08 V."""
+    (the pulser's own loop takes 0.4 us to settle: it is measured apart); GM31 = 1 at +-0.08 V.
+    The 3rd cycle's charge differs from the 2nd's by at most 0.04 fC of 50 (model runs at tt and
+    ff 125 C that ran three cycles)."""
     body = [f"""
 vdd vdd 0 {run.vdd}
 vpul pulse 0 pulse(0 {run.vdd} {T_REF / 2 + delay - 15e-12:.4e} 30p 30p {tau - 30e-12:.4e} {T_REF})
@@ -208,13 +230,13 @@ set num_threads=1"""]
     cases = [(v, 0) for v in SSCP_V] + [(-0.08, 1), (0.08, 1)]
     for k, (v, g31) in enumerate(cases):
         body += [f"alter vdp dc = {v / 2}", f"alter vg31 dc = {run.vdd * g31}",
-                 f"tran 5p {3 * T_REF} 0 5p", f"wrdata mb_sscp_{k}.txt i(vvt)", "destroy all"]
+                 f"tran 5p {SSCP_CYCLES * T_REF} 0 5p", f"wrdata mb_sscp_{k}.txt i(vvt)", "destroy all"]
     body.append(".endc")
     run.ngspice("mb_sscp", "\n".join(body))
     q = []
     for k in range(len(cases)):
         t, (i,) = read_wrdata(run.dir / f"mb_sscp_{k}.txt")
-        q.append(integrate(t, i, 2 * T_REF, 3 * T_REF))
+        q.append(integrate(t, i, (SSCP_CYCLES - 1) * T_REF, SSCP_CYCLES * T_REF))
     n = len(SSCP_V)
     q = np.array(q)
     ratio = (q[SSCP_V.index(0.08)] - q[SSCP_V.index(-0.08)]) / (q[n + 1] - q[n])
@@ -256,13 +278,15 @@ wrdata mb_fll.txt i(vvt)
 
 def measure_pfd(run, name, cases):
     """pfd_dz with DZEN = 1, one run a case (dt ps, 1: REF first, UP / -1: DIV first, DN), DIV's
-    edges altered: the UP (DN) width in the 3rd cycle (the integral of v(UP) / VDD) and OUTSIDE at
-    its end; CLR high for the first 2 ns. Rows (signed dt in s, width in s, OUTSIDE).
+    edges altered: the UP (DN) width in the 2nd cycle (the integral of v(UP) / VDD) and OUTSIDE at
+    its end; CLR high for the first 2 ns. Rows (signed dt in s, width in s, OUTSIDE). In model runs
+    at tt and ff 125 C that ran three cycles the 3rd cycle's width was the 2nd's within 0.02 ps and
+    OUTSIDE the same at both ends, in every case.
     Some delays stop ngspice on "timestep too small" at a REF edge (the same deck passes with
     the largest step 1 ps smaller or the delay 0.5 ps off): a case that stops early is run again
     at the next of PFD_STEPS, a fixed list, and fails when none reaches the end."""
     v = run.vdd
-    t_stop = 3e-9 + 3 * T_REF
+    t_stop = 3e-9 + PFD_CYCLES * T_REF
     def div_pulse(d):
         return f"{0} {v} {d:.4e} 50p 50p {T_REF / 2 - 50e-12:.4e} {T_REF:.4e}"
     done = {}
@@ -299,7 +323,7 @@ def measure_pfd(run, name, cases):
             break
     if todo:
         raise RuntimeError(f"pfd: cases {[cases[k] for k in todo]} stopped early at every step")
-    t0, t1 = 3e-9 + 2 * T_REF - 1e-9, 3e-9 + 3 * T_REF - 1e-9
+    t0, t1 = 3e-9 + (PFD_CYCLES - 1) * T_REF - 1e-9, 3e-9 + PFD_CYCLES * T_REF - 1e-9
     rows = []
     for k, (dt, sgn) in enumerate(cases):
         t, (up, dn, out) = done[k]
@@ -421,8 +445,10 @@ def zero_slope(x, y, y0=0.0, span=12e-12):
     return float(x0), float(slope)
 
 
-def fit_model(run):
-    """Every deck, then the model's values. Returns a dict of the measured and fitted values."""
+def fit_model(run, ndivs=(30, 31)):
+    """Every deck, then the model's values. Returns a dict of the measured and fitted values. ndivs:
+    the N whose fine curve and held transfer are measured (the model bench both, the loop bench its
+    own); the pump's common mode and vtload's band are the first's."""
     t0 = time.time()
     fit = {"minutes": {}}
     def timed(key, fn, *args):
@@ -430,24 +456,27 @@ def fit_model(run):
         out = fn(*args)
         fit["minutes"][key] = (time.time() - t) / 60
         return out
-    bands = timed("bands", measure_bands, run)
+    bands = timed("bands", measure_bands, run, ndivs)
     fit["bands"] = bands
-    n0 = bands["fine"][30]
+    n0 = bands["fine"][ndivs[0]]
     k_mid = FINE_VT.index(0.80)
     fit["held"] = {}
-    for n in (30, 31):
+    for n in ndivs:
         fine = bands["fine"][n]
         amp = float(np.mean(fine["amp"][k_mid:k_mid + 2]))
         cm = float(np.mean(fine["cm"][k_mid:k_mid + 2]))
         fit["held"][n] = timed(f"held{n}", measure_held, run, n, amp, cm)
     fit["pulser"] = timed("pulser", measure_pulser, run)
-    fit["sscp"] = timed("sscp", measure_sscp, run, fit["held"][30]["cm"], VMID,
+    fit["sscp"] = timed("sscp", measure_sscp, run, fit["held"][ndivs[0]]["cm"], VMID,
                         fit["pulser"]["tau"], fit["pulser"]["delay"])
     fit["fll"] = timed("fll", measure_fllcp, run, VMID)
     rows = timed("pfd", measure_pfd, run, "mb_pfd", PFD_COARSE)
-    lo, hi = outside_bracket(rows)
-    fine = [(round((lo + (hi - lo) * (k + 1) / (PFD_FINE + 1)) * 1e12, 1), 1) for k in range(PFD_FINE)]
-    rows += timed("pfd_fine", measure_pfd, run, "mb_pfdf", fine)
+    # OUTSIDE's set point: the coarse bracket halved PFD_FINE times, one case a run
+    t = time.time()
+    for k in range(PFD_FINE):
+        lo, hi = outside_bracket(rows)
+        rows += measure_pfd(run, f"mb_pfdf{k}", [(round(0.5 * (lo + hi) * 1e12, 1), 1)])
+    fit["minutes"]["pfd_fine"] = (time.time() - t) / 60
     fit["pfd"] = fit_pfd(rows)
     fit["vtload"] = timed("vtload", measure_vtload, run, n0["band"])
     fit["lpf"] = timed("lpf", measure_lpf, run)
@@ -458,7 +487,7 @@ def fit_model(run):
     fit["v_null"] = v_null
     fit["g_m"] = dqdv / fit["pulser"]["tau"]
     fit["t_lock"], fit["slope"] = {}, {}
-    for n in (30, 31):
+    for n in ndivs:
         fit["t_lock"][n], fit["slope"][n] = zero_slope(fit["held"][n]["t_e"], fit["held"][n]["v"], v_null)
     fit["minutes"]["total"] = (time.time() - t0) / 60
     return fit

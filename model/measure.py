@@ -279,13 +279,15 @@ def read_wrdata(path):
 class Run:
     """Where and how this run simulates: header, cells, folder, corner."""
 
-    def __init__(self, ndiv, steps=STEPS_PER_CYCLE):
+    def __init__(self, ndiv, steps=STEPS_PER_CYCLE, sub=None):
         self.ndiv = ndiv
         self.steps = steps
         self.cpu = {}                     # ngspice CPU seconds by deck name
         # largest time step: T_vco / steps at the target frequency, rounded down to 0.01 ps
         self.t_step = np.floor(1.0 / (ndiv * F_REF * steps) * 1e14) / 1e14
         self.dir = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / f"n{ndiv}")
+        if sub:                           # a run of its own inside the bench's folder
+            self.dir = self.dir / sub
         self.dir.mkdir(parents=True, exist_ok=True)
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
         self.corner = os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80")
@@ -449,7 +451,8 @@ def read_raw_last(path):
     return names, (kinds, [float(w) for w in last])
 
 
-def loop_deck(run, band, vt0, state, kv=None, s_held=None, start=False, dcop=None):
+def loop_deck(run, band, vt0, state, kv=None, s_held=None, start=False, dcop=None,
+              top="eupsa_pll", osc=None, ph0=None, cycles=None):
     """The whole loop: eupsa_pll with the band, N, VT's initial condition and REF.
     The lock run (start False): from state (.ic on every node but the tank's: the operating point
     is solved with them clamped, so the devices' internal nodes start consistent) with VT and C1's
@@ -460,13 +463,19 @@ def loop_deck(run, band, vt0, state, kv=None, s_held=None, start=False, dcop=Non
     start: the start deck instead (start_state): state holds the supplies and control levels and
     the bias's and the pulser's settled nodes, REF stays low, no kick, and the deck writes its
     last time points. dcop (with start: the .nodeset hints): the whole loop's DC operating point
-    under the start deck's holds instead (start_check), written to dcop.raw."""
+    under the start deck's holds instead (start_check), written to dcop.raw.
+    top: eupsa_pll (the whole transistor loop) or settle_pll (the settling run: the oscillator and
+    the dividers behavioural, osc the osc_bhv cell that settle_osc wrote). ph0: the first hold's
+    phase after buffer A's rising crossing (s; phase0(N) unless given). cycles: the ten-cycle run
+    (lock_control)."""
     n = run.ndiv
     p = bits(n - 16, 4)                   # P3 P2 P1 P0
     vdd = run.vdd
     half = vdd / 2
     gm31 = vdd if n == 31 else 0
     lines = [f"vdd vdd 0 {vdd}"]
+    if top == "settle_pll":
+        lines += [f".include {ROOT}/benches/settle_pll.spice", osc]
     if start:
         lines.append("vref refin 0 0")
     else:
@@ -494,7 +503,7 @@ def loop_deck(run, band, vt0, state, kv=None, s_held=None, start=False, dcop=Non
               "* FABRIC_EN at 1 from the start: the logic raises it in LOCKED, which this run's window stands for",
               f"vfen fen 0 {vdd}",
               "xpll vdd 0 refin clk en b3 b2 b1 b0 p3 p2 p1 p0 fllen dzen ssen gm31 preset clr fen "
-              "outside clkl div2 eupsa_pll",
+              f"outside clkl div2 {top}",
               "* fabric clock load (the specification's 200 fF)",
               "cload clk 0 200f",
               "* the starting state, VT and C1's plate at the preset: in the start deck .ic with uic;",
@@ -502,6 +511,15 @@ def loop_deck(run, band, vt0, state, kv=None, s_held=None, start=False, dcop=Non
               "* solves with those nodes clamped (the devices' internal body nodes, which no .ic reaches,",
               "* start consistent: with uic they start at 0 V and kick every pfet's drain and source)"]
     ic = {**state, "xpll.vt": vt0, "xpll.xlpf.n1": vt0, "vhold": vt0}
+    if top == "settle_pll":
+        # the behavioural cell's state: its phase and the varactor branch's node; the nodes its
+        # sources drive, and the band, N and FABRIC_EN inputs it leaves unconnected, take no .ic
+        ic = {k: v for k, v in ic.items() if not k.startswith("xpll.xosc.")
+              and k not in ("xpll.div", "clk", "fen", "b3", "b2", "b1", "b0", "p3", "p2", "p1", "p0")}
+        if start:
+            ic.update({"xpll.xosc.ph": 0.0, "xpll.xosc.vg": vt0})
+        else:
+            ic.update({k: state[k] for k in ("xpll.xosc.ph", "xpll.xosc.vg")})
     if not start:
         ic = {k: v for k, v in ic.items() if k not in ("xpll.tp", "xpll.tn", "xpll.xcoil.nm")}
     words = [f"v({k})={v:.6g}" for k, v in ic.items()]
@@ -545,26 +563,38 @@ rusage all
 .endc
 """]
         return "\n".join(lines)
-    lines += ["* a 0.2 pC differential kick starts the tank (an .ic on the tank hangs this ngspice)",
-              "ikick xpll.tp xpll.tn PULSE(0 2m 0 20p 20p 100p 1)",
-              ".options method=trap klu"]
-    saved = [term for vec in WAVE_VECTORS for term in re.findall(r"[vi]\([^)]*\)", vec)]
+    if top == "eupsa_pll":
+        lines += ["* a 0.2 pC differential kick starts the tank (an .ic on the tank hangs this ngspice)",
+                  "ikick xpll.tp xpll.tn PULSE(0 2m 0 20p 20p 100p 1)"]
+    lines.append(".options method=trap klu")
+    saved = [term for vec in wave_vectors(top) for term in re.findall(r"[vi]\([^)]*\)", vec)]
     lines.append(".save " + " ".join(saved))
-    lines.append(lock_control(run, vt0, kv, s_held))
+    lines.append(lock_control(run, vt0, kv, s_held, top, ph0, cycles))
     return "\n".join(lines)
 
 
-# the lock deck's waveforms, in wave.txt's order (read back in main)
+# the lock deck's waveforms, in wave.txt's order (read back in main); the last two are the
+# varactor slices' levels (eupsa_pll) or the behavioural cell's phase and varactor node (settle_pll)
 WAVE_VECTORS = ["v(xpll.vt)", "v(xpll.sp)-v(xpll.sn)", "v(xpll.rclk)", "v(clk)", "i(vdd)",
                 "v(xpll.ap)-v(xpll.an)", "v(xpll.div)", "v(outside)", "v(ssen)", "v(refin)",
                 "v(xpll.tp)-v(xpll.tn)", "v(xpll.xvco.vs1x)", "v(xpll.xvco.vs3x)"]
 
 
-def lock_control(run, vt0, kv, s_held):
+def wave_vectors(top):
+    if top == "settle_pll":
+        return WAVE_VECTORS[:-2] + ["v(xpll.xosc.ph)", "v(xpll.xosc.vg)"]
+    return WAVE_VECTORS
+
+
+def lock_control(run, vt0, kv, s_held, top="eupsa_pll", ph0=None, cycles=None):
     """The lock deck's .control script: the sequence of the module's header. Every time it uses is
     measured in this run (ngspice `meas` on the transient so far at each stop); events.txt gets
     each measurement and each step's time (s), which the bench reads back. kv: the fine curve's
-    |K_v| (Hz/V) for VT's two moves; s_held: the held transfer's slope (V/s) for the pull-in's test."""
+    |K_v| (Hz/V) for VT's two moves; s_held: the held transfer's slope (V/s) for the pull-in's test.
+    ph0: the first hold's phase after buffer A's rising crossing (s), phase0(N) unless given.
+    cycles (the ten-cycle run, started in lock): no pull-in test; the step at the first quarter
+    period after REF's rise 2 periods after SSEN, the run's end `cycles` periods after SSEN."""
+    ph0 = phase0(run.ndiv) if ph0 is None else ph0
     vdd, half, T = run.vdd, run.vdd / 2, T_REF
     n = run.ndiv
     f_t = n * F_REF
@@ -614,7 +644,7 @@ let bdf = cf - rf
 let bdr = cr - rr
 let tv = {1 / f_t:.8e}
 let rb = d1 + {DIV_LEAD:.4e}
-let x = zl + {phase0(n):.6e} - rb - {T / 2:.8e}
+let x = zl + {ph0:.6e} - rb - {T / 2:.8e}
 let eps = x - tv*floor(x/tv + 0.5)
 let skew = eps + bdr - bdf
 let cdu = -sin({np.pi * F_REF:.10e}*skew)
@@ -699,6 +729,20 @@ echo "rearms = $&rearms" >> events.txt
 *      passed (3) or a failed measure (5) end the run with no step
 let endst = 0
 let tend = tnext
+if st = 3 & {int(cycles is not None)} = 1
+  let tc = tss + {2 * T:.8e}
+  let endst = 1
+  let kst = ceil((tc - r1 - {T / 4:.8e})/{T:.8e})
+  let qtst = r1 + kst*{T:.8e} + {T / 4:.8e}
+  let tstn = qtst*1e9
+  alter vtst dc = tstn
+  echo "t_check = $&tc" >> events.txt
+  echo "t_step = $&qtst" >> events.txt
+  let tend = tss + {(cycles or 0) * T:.8e}
+  stop when time > $&tend
+  resume
+  let st = 5
+end
 if st = 3
   let tc = tss + {T_PRESTEP:.6e}
   let lim = {PRESTEP_PS * 1e-12 * s_held:.6e}
@@ -773,7 +817,7 @@ if st = 3
 end
 echo "end_state = $&endst" >> events.txt
 echo "t_end = $&tend" >> events.txt
-wrdata wave.txt {' '.join(WAVE_VECTORS)}
+wrdata wave.txt {' '.join(wave_vectors(top))}
 rusage all
 .endc
 """
@@ -808,7 +852,45 @@ def vco_dc_state(run, band, vt0):
     return state
 
 
-def start_state(run, band, vt0, settled):
+def settle_osc(fine_vt, fine_f, amp, cm, r_b, c_vt, ndiv, vdd):
+    """settle_pll's behavioural cell (osc_bhv) from this run's own measurements at the corner:
+        f(VG)    the lock band's fine curve (piecewise linear through the measured points, the end
+                 segments carried on), VG the varactor branch's node behind R_b and C_vt (vtload)
+        ph       the phase beyond f0 t in cycles: d ph / dt = f(VG) - f0, f0 = N f_ref
+        TP - TN  amp sin(2 pi (f0 t + ph)) about cm: the held deck's sine at the tank's amplitude
+        DIV      VDD/2 (1 + tanh(K sin(2 pi (f0 t + ph) / N))): rises as the tank's phase passes a
+                 whole multiple of N cycles (the /N chain with no delay), REF's 50 ps edges
+        CLK      the same at N = 4 (the /4 output path), 30 ps edges."""
+    f0 = ndiv * F_REF
+    vts = np.asarray(fine_vt, float)
+    df = np.asarray(fine_f, float) - f0
+    lo = df[0] - (df[1] - df[0]) / (vts[1] - vts[0]) * (vts[0] + 1.0)
+    hi = df[-1] + (df[-1] - df[-2]) / (vts[-1] - vts[-2]) * (3.0 - vts[-1])
+    pts = [(-1.0, lo), *zip(vts, df), (3.0, hi)]
+    pwl = ", ".join(f"{v:.4f}, {d * 1e-9:.9e}" for v, d in pts)
+    arg = f"6.283185307179586*({f0:.10e}*time + v(ph))"
+    k_clk = 2.2 / (30e-12 * 2 * np.pi * f0 / 4)
+    return f"""
+.subckt osc_bhv TP TN VT DIV CLK VSS
+* the varactor branch seen at VT (this run's vtload deck): R_b into C_vt
+rvb VT vg {r_b:.1f}
+cvg vg VSS {c_vt:.4e}
+* the phase beyond f0 t, in cycles: 1 nF integrating (f(VG) - f0) nA
+bph VSS ph i = pwl(v(vg), {pwl})
+cph ph VSS 1n
+* the tank at the fine curve's amplitude and common mode, through 10 ohm (buffer A's gates load it)
+btp tps VSS v = {cm:.5f} + {amp / 2:.5f}*sin({arg})
+btn tns VSS v = {cm:.5f} - {amp / 2:.5f}*sin({arg})
+rtp tps TP 10
+rtn tns TN 10
+* /N and /4
+bdiv DIV VSS v = {vdd / 2:g}*(1 + tanh({K_EDGE:g}*sin({arg}/{ndiv})))
+bclk CLK VSS v = {vdd / 2:g}*(1 + tanh({k_clk:.3f}*sin({arg}/4)))
+.ends osc_bhv
+"""
+
+
+def start_state(run, band, vt0, settled, top="eupsa_pll", osc=None):
     """The loop decks' starting state. The whole loop's DC operating point is not solved: gmin
     and source stepping fail on it at ff -40 C (the matrix goes singular; the free-running CML
     dividers and the converter's high-gain trip points), and ngspice's transient fallback left
@@ -830,9 +912,12 @@ def start_state(run, band, vt0, settled):
     for name, val in zip(["b3", "b2", "b1", "b0", "p3", "p2", "p1", "p0"],
                          bits(band, 4) + bits(n - 16, 4)):
         levels[name] = run.vdd * val
-    run.ngspice("start", loop_deck(run, band, vt0,
-                                   {**levels, **vco_dc_state(run, band, vt0), **settled},
-                                   start=True))
+    vco_dc = vco_dc_state(run, band, vt0)
+    if top == "settle_pll":                # buffer A's DC point alone: the rest is behavioural
+        vco_dc = {k: v for k, v in vco_dc.items()
+                  if k.startswith("xpll.xbufa.") or k in ("xpll.ap", "xpll.an")}
+    run.ngspice("start", loop_deck(run, band, vt0, {**levels, **vco_dc, **settled},
+                                   start=True, top=top, osc=osc))
     names, (kinds, values) = read_raw_last(run.dir / "start.raw")
     state = {}
     for name, kind, value in zip(names, kinds, values):
@@ -973,6 +1058,11 @@ def start_check(run, band, vt0, settled, state):
     return {k: (*max(v), len(v)) for k, v in diffs.items()}
 
 
+WHOLE = ("tt_27C_1v80", 30)  # the whole transistor run's corner and N (the main job, make lock); at
+                             # the other corners and N the two runs (the settling run, ten cycles)
+TEN_CYCLES = 10              # the transistor run started in lock: reference periods after SSEN
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("what", choices=["loop", "model"])
@@ -980,55 +1070,110 @@ def main():
     ap.add_argument("--steps", type=int, default=STEPS_PER_CYCLE,
                     help="largest time step as steps a cycle (the comparison run uses 50)")
     ap.add_argument("--plot", help="write the lock plot here as well")
+    ap.add_argument("--whole", action="store_true",
+                    help="the whole transistor run at this corner and N (make lock-corners)")
+    ap.add_argument("--two", action="store_true", help="the two runs, also at tt N = 30")
     args = ap.parse_args()
     start = time.time()
     run = Run(args.ndiv, args.steps)
     if args.what == "model":
         return model_bench(run, start)
+    # EUPSA_LOOP=whole or two (make lock-corners) chooses as --whole and --two do under signoff sim
+    mode = os.environ.get("EUPSA_LOOP", "")
+    if mode not in ("", "whole", "two"):
+        raise SystemExit(f"EUPSA_LOOP={mode}: whole or two")
+    whole = args.whole or mode == "whole" or (
+        (run.corner, args.ndiv) == WHOLE and not args.two and mode != "two")
     f_target = args.ndiv * F_REF
     print(f"# loop bench, corner {run.corner}, N {args.ndiv}, folder {run.dir}")
+    if whole:
+        print("# run: the whole transistor loop from the preset state to lock, the step and the "
+              "frequency window (lock/)")
+    else:
+        print("# runs: the settling run (settle/: the oscillator and the dividers behavioural, fitted "
+              "to this run's own oscillator decks; every other block on transistors) gives locked, "
+              "freq_error_ppm, step_error_pct and the pull-in figures; the ten-cycle run (ten/: the "
+              "whole loop on transistors started in lock) gives the tr_ figures and power_mw")
     print(f"steps_per_cycle = {1 / (f_target * run.t_step):.1f}")
 
-    # 1. band table at VT = VMID
-    table, _, _ = osc_frequencies(run, "bands", [(b, VMID) for b in range(BANDS)])
-    for b, f in enumerate(table):
+    # 1. this run's own block measurements (model/blocks.py, as the model bench): the band table,
+    #    the fine curves, the held slope and the model comparison's fit (RV-16: no committed result)
+    import blocks
+    fit = blocks.fit_model(run, (args.ndiv,))
+    # kept in the run folder for model/agreement.py --fit (the comparison's plot, sample by sample)
+    (run.dir / "fit.json").write_text(blocks.fit_json(fit))
+    for b, f in enumerate(fit["bands"]["f_mid"]):
         print(f"band_{b:02d}_ghz = {f / 1e9:.5f}")
-    band = choose_band(table, f_target)
-    # 2. fine curve in that band, VT preset and K_v there
-    fine, _, _ = osc_frequencies(run, "fine", [(band, vt) for vt in FINE_VT])
-    vt0, kv = preset_vt(FINE_VT, fine, f_target)
+    band = choose_band(fit["bands"]["f_mid"], f_target)
+    fine = fit["bands"]["fine"][args.ndiv]
+    if fine["band"] != band:
+        raise RuntimeError(f"the fit's fine curve is of band {fine['band']}, not {band}")
+    vt0, kv = preset_vt(blocks.FINE_VT, fine["f"], f_target)
+    s_held = float(fit["slope"][args.ndiv])
     print(f"band = {band}")
     print(f"vt_preset_v = {vt0:.4f}")
     print(f"kv_mhzv = {kv / 1e6:.2f}")
-
-    # 3. the starting state: the bias and pulser settled, the oscillator's and the pumps' DC
-    #    points, the start deck; checked against the whole loop's DC op where that converges
+    print(f"held_slope_mvps = {s_held * 1e-9:.3f}")
     settled = settled_state(run)
     print(f"pulser_vc_v = {settled['xpll.xpul.vc']:.4f}")
-    state = start_state(run, band, vt0, settled)
-    print(f"start_tank_mv = {abs(state['xpll.tp'] - state['xpll.tn']) * 1e3:.2f}")
-    check = start_check(run, band, vt0, settled, state)
-    if check is None:
-        print("# start_state_max_mv: the whole loop's DC operating point did not converge here")
-    else:
-        print(f"start_state_max_mv = {check['slow'][0] * 1e3:.2f}")
-        print(f"# start_state_max_node = {check['slow'][1]} (of {check['slow'][2]} slow nodes)")
-        print(f"start_state_chain_max_mv = {check['chain'][0] * 1e3:.2f}")
-        print(f"# start_state_chain_max_node = {check['chain'][1]} (of {check['chain'][2]} nodes)")
 
-    # 4. the lock run: one deck, its sequence in its .control script (the module's header); the
-    #    pull-in's test and every sampled error at the held transfer's slope, the committed fit's
-    #    for this corner and N (the model bench's held deck: RV-2, RV-11)
-    import blocks
-    fit = blocks.committed_fit(run.corner)
-    if fit is None:
-        raise RuntimeError(f"no committed fit model/fits/{run.corner}.json: no held slope")
-    s_held = float(fit["slope"][args.ndiv])
+    if whole:
+        # 2. the starting state, checked against the whole loop's DC op where that converges
+        state = start_state(run, band, vt0, settled)
+        print(f"start_tank_mv = {abs(state['xpll.tp'] - state['xpll.tn']) * 1e3:.2f}")
+        check = start_check(run, band, vt0, settled, state)
+        if check is None:
+            print("# start_state_max_mv: the whole loop's DC operating point did not converge here")
+        else:
+            print(f"start_state_max_mv = {check['slow'][0] * 1e3:.2f}")
+            print(f"# start_state_max_node = {check['slow'][1]} (of {check['slow'][2]} slow nodes)")
+            print(f"start_state_chain_max_mv = {check['chain'][0] * 1e3:.2f}")
+            print(f"# start_state_chain_max_node = {check['chain'][1]} (of {check['chain'][2]} nodes)")
+        # 3. the lock run
+        lock_run(run, "eupsa_pll", band, vt0, kv, s_held, fit, state, args.plot)
+    else:
+        # 2. the settling run: settle_pll, its oscillator fitted to this run's decks at the lock VT
+        vl = fit["vtload"]
+        amp = float(np.interp(vt0, blocks.FINE_VT, fine["amp"]))
+        cm = float(np.interp(vt0, blocks.FINE_VT, fine["cm"]))
+        osc = settle_osc(blocks.FINE_VT, fine["f"], amp, cm, float(np.interp(vt0, vl["vt"], vl["r_b"])),
+                         float(np.interp(vt0, vl["vt"], vl["c_vt"])), args.ndiv, run.vdd)
+        print(f"settle_amp_v = {amp:.4f}")
+        print(f"settle_cm_v = {cm:.4f}")
+        rs = Run(args.ndiv, args.steps, sub="settle")
+        state = start_state(rs, band, vt0, settled, "settle_pll", osc)
+        lock = lock_run(rs, "settle_pll", band, vt0, kv, s_held, fit, state, args.plot, osc=osc)
+        # 3. ten reference cycles on transistors, started in lock: the hold at the settling run's
+        #    lock phase, the step 2 periods after SSEN
+        rt = Run(args.ndiv, args.steps, sub="ten")
+        state = start_state(rt, band, vt0, settled)
+        ph0 = lock.get("lock_phase", 0.0)
+        print(f"tr_start_phase_ps = {ph0 * 1e12:.2f}")
+        ten_cycles(rt, band, vt0, kv, s_held, fit, state, ph0)
+        for sub in (rs, rt):
+            for name, sec in sub.cpu.items():
+                run.cpu[f"{sub.dir.name}_{name}"] = sec
+    for name, sec in run.cpu.items():
+        print(f"cpu_{name}_minutes = {sec / 60:.2f}")
+    print(f"cpu_minutes = {sum(run.cpu.values()) / 60:.2f}")
+    print(f"run_minutes = {(time.time() - start) / 60:.2f}")
+    return 0
+
+
+def lock_run(run, top, band, vt0, kv, s_held, fit, state, plot=None, osc=None):
+    """The lock run (one deck, its sequence in lock_control) of top from state, and its figures:
+    the hand-off, the pull-in, loop.locked's test, the frequency window, the model comparison on the
+    step response (this run's fit), and, for the whole transistor loop, the supply power and the
+    varactor levels' drift. Returns {"lock_phase": the holds' phase after buffer A's rising crossing
+    over the last T_SETTLE (s)} when the run stepped."""
+    import agreement
+    n = run.ndiv
+    f_target = n * F_REF
     t0 = time.time()
-    run.ngspice("lock", loop_deck(run, band, vt0, state, kv=kv, s_held=s_held))
+    run.ngspice("lock", loop_deck(run, band, vt0, state, kv=kv, s_held=s_held, top=top, osc=osc))
     lock_minutes = (time.time() - t0) / 60
     ev = read_events(run.dir / "events.txt")
-    (t, (vt, vs, ref, clk, idd, va, div, outside, ssen, refin, tank, vs1x, vs3x)
+    (t, (vt, vs, ref, clk, idd, va, div, outside, ssen, refin, tank, w1, w2)
      ) = read_wrdata(run.dir / "wave.txt")
     half = run.vdd / 2
     print(f"freq_error_a_ppm = {(ev['fa'] - f_target) / f_target * 1e6:.1f}")
@@ -1036,7 +1181,7 @@ def main():
     print(f"vt_move_a_v = {ev['vt1']:.4f}")
     print(f"vt_move_b_v = {ev['vt2']:.4f}")
     # DIV must have divided steadily before the placement: its last period is N oscillator periods
-    div_ppm = ((ev["d1"] - ev["d0"]) * ev["fb"] / args.ndiv - 1) * 1e6
+    div_ppm = ((ev["d1"] - ev["d0"]) * ev["fb"] / n - 1) * 1e6
     print(f"div_period_error_ppm = {div_ppm:.1f}")
     if abs(div_ppm) > 5000:
         raise RuntimeError(f"DIV's last period before the placement is {div_ppm:.0f} ppm off N "
@@ -1053,7 +1198,6 @@ def main():
     t_ss = ev["t_ss"]
     print(f"t_fll_ns = {ev['t_fll'] * 1e9:.3f}")
     print(f"t_ss_ns = {t_ss * 1e9:.3f}")
-    print(f"held_slope_mvps = {s_held * 1e-9:.3f}")
     # buffer A's continuous slope at its rising zero crossings before the placement (printed beside
     # the held slope; RV-2: it is not the held transfer's)
     zc = crossings(t, va, 0.0)
@@ -1072,7 +1216,7 @@ def main():
     tv = 1 / f_target
     x = edges[0] - zc[zc < edges[0]][-1]
     phase_first = x - tv * np.round(x / tv)
-    f_handoff = whole_period_frequency(crossings(t, tank, 0.0), t_ss - 2 * T_REF, 2 * args.ndiv)
+    f_handoff = whole_period_frequency(crossings(t, tank, 0.0), t_ss - 2 * T_REF, 2 * n)
     ppm_handoff = (f_handoff - f_target) / f_target * 1e6
     r_rise = crossings(t, ref, half)
     d_rise = crossings(t, div, half)
@@ -1081,14 +1225,13 @@ def main():
     vt_handoff = float(np.interp(t_ss, t, vt))
     print(f"first_held_mv = {held[0] * 1e3:.2f}")
     print(f"first_hold_phase_ps = {phase_first * 1e12:.2f}")
-    print(f"# first hold's target phase0 = {phase0(args.ndiv) * 1e12:.2f} ps (at the placement)")
+    print(f"# first hold's target phase0 = {phase0(n) * 1e12:.2f} ps (at the placement)")
     print(f"div_minus_ref_ps = {div_ref * 1e12:.1f}")
     print(f"vt_handoff_v = {vt_handoff:.4f}")
     print(f"freq_error_handoff_ppm = {ppm_handoff:.1f}")
     # the fitted model's pull-in from the same start (printed, not a row)
     try:
-        import agreement
-        mp = agreement.model_pull_in(fit, args.ndiv, s_held, vt_handoff, held[0], phase_first,
+        mp = agreement.model_pull_in(fit, n, s_held, vt_handoff, held[0], phase_first,
                                      ppm_handoff, div_ref, holds[0] - t_ss)
         if mp["settled"] is None:
             print("# model_pull_in_ns: the model did not settle within 2000 periods")
@@ -1101,6 +1244,7 @@ def main():
     except Exception as e:
         print(f"# model_pull_in_ns: the model's pull-in did not run: {type(e).__name__}: {e}")
     outside_end = int(outside[-1] > half)
+    out = {}
     if end != 1:
         # the pull-in set OUTSIDE (2) or did not settle by T_PULL_MAX (3): no step, not locked
         why = {2: "OUTSIDE set during the pull-in", 3: "not settled within 2 ps by T_PULL_MAX"}[end]
@@ -1116,24 +1260,31 @@ def main():
         clk_edges = crossings(t, clk, half)
         fig = lock_figures(holds, err_ps, clk_edges, f_target / 4, t[-1], outside_end, t_ss)
         window = t >= t[-1] - T_FREQ
-        power = -np.trapezoid(idd[window], t[window]) / (t[window][-1] - t[window][0]) * run.vdd
         print(f"locked = {fig['locked']}")
         print(f"freq_error_ppm = {fig['freq_error_ppm']:.3f}")
         print(f"settle_ps = {fig['settle_ps']:.3f}")
         print(f"static_error_ps = {fig['static_error_ps']:.3f}")
         print(f"static_held_mv = {fig['static_error_ps'] * s_held * 1e-9:.2f}")
         print(f"fabric_clock_mhz = {fig['f_clk_mhz']:.4f}")
-        print(f"power_mw = {power * 1e3:.2f}")
         print(f"outside_final = {outside_end}")
         print(f"vt_final_v = {np.mean(vt[window]):.4f}")
-        # the varactor levels' drift over the judged 300 ns: each level's mean over the last
-        # reference period less its mean over the period that ends T_SETTLE earlier (RV-11)
-        for name, v in (("vs1x", vs1x), ("vs3x", vs3x)):
-            late = t >= t[-1] - T_REF
-            early = (t >= t[-1] - T_SETTLE - T_REF) & (t < t[-1] - T_SETTLE)
-            drift = np.trapezoid(v[late], t[late]) / np.ptp(t[late]) - \
-                np.trapezoid(v[early], t[early]) / np.ptp(t[early])
-            print(f"{name}_drift_mv = {drift * 1e3:.2f}")
+        # the holds' phase after buffer A's rising crossing over the judged window (the ten-cycle
+        # run's start)
+        last = edges[edges >= t[-1] - T_SETTLE]
+        ph = np.array([e - zc[zc < e][-1] for e in last])
+        out["lock_phase"] = float(np.mean(ph - tv * np.round(ph / tv)))
+        print(f"lock_hold_phase_ps = {out['lock_phase'] * 1e12:.2f}")
+        if top == "eupsa_pll":
+            power = -np.trapezoid(idd[window], t[window]) / (t[window][-1] - t[window][0]) * run.vdd
+            print(f"power_mw = {power * 1e3:.2f}")
+            # the varactor levels' drift over the judged 300 ns: each level's mean over the last
+            # reference period less its mean over the period that ends T_SETTLE earlier (RV-11)
+            for name, v in (("vs1x", w1), ("vs3x", w2)):
+                late = t >= t[-1] - T_REF
+                early = (t >= t[-1] - T_SETTLE - T_REF) & (t < t[-1] - T_SETTLE)
+                drift = np.trapezoid(v[late], t[late]) / np.ptp(t[late]) - \
+                    np.trapezoid(v[early], t[early]) / np.ptp(t[early])
+                print(f"{name}_drift_mv = {drift * 1e3:.2f}")
         # the step response: sampled phase error from the reference phase step on (the model's
         # comparison reads this file), and the samples from the hand-off to the step (whose last
         # N_PRE, the settled loop, are the model's start)
@@ -1146,12 +1297,11 @@ def main():
                    header="time after the hand-off (s), sampled phase error (ps), to the phase step")
         vt_pre = float(np.interp(holds[before][-N_PRE], t, vt))
         print(f"vt_pre_step_v = {vt_pre:.4f}")
-        # the model comparison (model/agreement.py, row model_agreement): this corner's committed
-        # fit run through the same schedule from the settled loop; no figure when it cannot run
+        # the model comparison (model/agreement.py, row model_agreement): this run's own fit run
+        # through the same schedule from the settled loop; no figure when it cannot run
         try:
-            import agreement
             agree = agreement.step_error_pct(run.dir / "step_response.txt", run.dir / "pull_in.txt",
-                                             run.corner, args.ndiv, s_held, vt_pre, t_step - t_ss,
+                                             run.corner, n, s_held, vt_pre, t_step - t_ss,
                                              fit=fit, detail=True)
             print(f"step_error_pct = {agree['step_error_pct']:.2f}")
             print(f"model_kv_mhzv = {agree['kv_mhzv']:.2f}")
@@ -1161,20 +1311,87 @@ def main():
         except Exception as e:                      # the row model_agreement then has no figure
             print(f"# step_error_pct: the model comparison did not run: {type(e).__name__}: {e}")
         print(f"step_peak_error_ps = {np.max(np.abs(err_ps[after])):.3f}")
+        if top == "eupsa_pll":                      # the divider's count and the first corrections
+            first_corrections(t, vt, vs, ref, div, tank, t_ss, t_step, s_held, fit, n, half)
     print(f"lock_run_ns = {t[-1] * 1e9:.1f}")
     print(f"lock_run_minutes = {lock_minutes:.2f}")
-    for name, sec in run.cpu.items():
-        print(f"cpu_{name}_minutes = {sec / 60:.2f}")
-    print(f"cpu_minutes = {sum(run.cpu.values()) / 60:.2f}")
-    print(f"run_minutes = {(time.time() - start) / 60:.2f}")
 
     from plot_lock import plot_lock
-    title = f"loop bench, {run.corner}, N = {args.ndiv}"
+    what = "whole transistor loop" if top == "eupsa_pll" else "settling run"
+    title = f"loop bench, {run.corner}, N = {n}, {what}"
     marks = {"SSEN": t_ss, **({"step": t_step} if t_step else {})}
     plot_lock(run.dir / "lock.png", t, vt, held, holds, err_ps, title, marks)
-    if args.plot:
-        plot_lock(pathlib.Path(args.plot), t, vt, held, holds, err_ps, title, marks)
-    return 0
+    if plot:
+        plot_lock(pathlib.Path(plot), t, vt, held, holds, err_ps, title, marks)
+    return out
+
+
+def first_corrections(t, vt, vs, ref, div, tank, t_ss, t_step, s_held, fit, n, half):
+    """The tr_ figures of a transistor run with a reference phase step at t_step: the divider's
+    count (DIV's last period over the tank's period, rounded, against N), the held value's
+    change at the first hold after the step, and the pump's VT jump after each of the first three
+    holds after it less the mean jump of the two holds before it (the corrections: with REF later
+    both must be positive, the loop's negative feedback); tr_corrections_right counts the three
+    corrections of the right sign, 0 when the held value moved the wrong way."""
+    # DIV's last period in the tank's periods over it (their median), rounded: DIV's rise can lie
+    # within a picosecond of a tank crossing (ff -40 C, N = 30: 0.13 and 1.25 ps in a whole run of
+    # make lock-corners), where counting the crossings between two rises read 29 and 31 in turn
+    d_rise = crossings(t, div, half)
+    zt = crossings(t, tank, 0.0)
+    inside = zt[(zt > d_rise[-2]) & (zt <= d_rise[-1])]
+    if len(inside) < 3:
+        raise RuntimeError("too few tank crossings in DIV's last period")
+    ratio = (d_rise[-1] - d_rise[-2]) / float(np.median(np.diff(inside)))
+    count = int(round(ratio))
+    print(f"tr_div_ratio = {ratio:.4f}")
+    print(f"tr_div_count = {count}")
+    print(f"tr_div_count_error = {abs(count - n)}")
+    holds = crossings(t, ref, half, rising=False)
+    holds = holds[holds > t_ss - T_REF]
+    held = sample_at(t, vs, holds + HOLD_READ)
+    pre, post = holds < t_step, holds >= t_step
+    if pre.sum() < 2 or post.sum() < 4:
+        raise RuntimeError("too few holds about the step for the first corrections")
+    # VT's jump over each hold's pump pulse: VT after the pulse less VT at the hold
+    after_pulse = fit["pulser"]["delay"] + fit["pulser"]["tau"] + 0.3e-9
+    jump = sample_at(t, vt, holds + after_pulse) - sample_at(t, vt, holds)
+    base_held = float(np.mean(held[pre][-2:]))
+    base_jump = float(np.mean(jump[pre][-2:]))
+    d_held = held[post][0] - base_held
+    corr = jump[post][:3] - base_jump
+    print(f"tr_held_before_mv = {base_held * 1e3:.2f}")
+    print(f"tr_step_held_change_mv = {d_held * 1e3:.2f}")
+    print(f"# the step's held change at the held slope: {PHSTEP * s_held * 1e3:.2f} mV")
+    for k, c in enumerate(corr):
+        print(f"tr_correction_{k + 1}_mv = {c * 1e3:.3f}")
+    print(f"tr_corrections_right = {int(d_held > 0) * int(np.sum(corr > 0))}")
+
+
+def ten_cycles(run, band, vt0, kv, s_held, fit, state, ph0):
+    """TEN_CYCLES reference periods of the whole transistor loop after SSEN, started in lock (VT
+    moved to the target at stops A and B, the first hold at ph0 after buffer A's rising crossing,
+    the hand-off in one period a step), a PHSTEP reference phase step 2 periods after SSEN. Prints
+    (tr_ figures): the divider's count (DIV's last period over the tank's period, rounded, against
+    N), the held value's change at the first hold after the step, the pump's VT jump after
+    each of the first three holds after it less the jump before the step (the corrections: both
+    must be positive for a later REF, the loop's negative feedback), and the supply power over the
+    ten periods (first_corrections)."""
+    n = run.ndiv
+    half = run.vdd / 2
+    run.ngspice("lock", loop_deck(run, band, vt0, state, kv=kv, s_held=s_held, ph0=ph0,
+                                  cycles=TEN_CYCLES))
+    ev = read_events(run.dir / "events.txt")
+    if int(ev["end_state"]) != 1 or "t_step" not in ev:
+        raise RuntimeError("the ten-cycle run did not reach its step (events.txt end_state)")
+    (t, (vt, vs, ref, clk, idd, va, div, outside, ssen, refin, tank, w1, w2)
+     ) = read_wrdata(run.dir / "wave.txt")
+    t_ss, t_step = ev["t_ss"], ev["t_step"]
+    first_corrections(t, vt, vs, ref, div, tank, t_ss, t_step, s_held, fit, n, half)
+    print(f"tr_outside_final = {int(outside[-1] > half)}")
+    window = t >= t_ss
+    power = -np.trapezoid(idd[window], t[window]) / (t[window][-1] - t[window][0]) * run.vdd
+    print(f"power_mw = {power * 1e3:.2f}")
+    print(f"tr_run_ns = {t[-1] * 1e9:.1f}")
 
 
 def model_bench(run, start):
@@ -1182,7 +1399,10 @@ def model_bench(run, start):
     z-domain loop fitted to them (model/loop.py) and its figures printed; then the logic
     (eupsa_ctrl in Icarus, cocotb) runs against the plant fitted here: the cold start through the
     band search at N = 30 and 31 (lock_time_us, the larger) and the DR-6 band-edge test, whose
-    references beyond both end bands must raise the out-of-band flag (oob_flag = 1 when it passes)."""
+    references beyond both end bands must raise the out-of-band flag (oob_flag = 1 when it passes).
+    Last, its cost in CPU minutes (user + system): cpu_<deck>_minutes each deck's ngspice,
+    cpu_minutes their sum, cpu_logic_minutes the logic's tests, cpu_python_minutes this script,
+    cpu_total_minutes all of it (RV-19 asks at most 6 a corner)."""
     import pickle
     import blocks
     fit = blocks.fit_model(run)
@@ -1191,8 +1411,8 @@ def model_bench(run, start):
         print(f"{name} = {value:.6g}")
     fit_path = run.dir / "fit.pkl"                  # the logic's tests read the pickle
     fit_path.write_bytes(pickle.dumps(fit))
-    # the fit as JSON (model/fits/update.py commits it as model/fits/CORNER.json, which the loop
-    # bench's model comparison uses) and its drift from the committed copy: a stale copy shows
+    # the fit as JSON (model/fits/update.py commits it as model/fits/CORNER.json, the drift row's
+    # reference; the loop bench measures its own) and its drift from the committed copy
     (run.dir / "fit.json").write_text(blocks.fit_json(fit))
     committed = blocks.committed_fit(run.corner)
     if committed is None:                           # no figure: the drift row fails
@@ -1202,9 +1422,12 @@ def model_bench(run, start):
         print(f"fit_drift_pct = {drift:.3f}")
         print(f"# fit drift largest in {name}: {fresh:.6g} now, {old:.6g} committed")
     cases = ["cold_start_n30", "cold_start_n31", "dr6_band_edge"]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     proc = subprocess.run([sys.executable, str(ROOT / "logic" / "run_tests.py"), "--only", "tests",
                            "--cases", ",".join(cases), "--fit", str(fit_path),
                            "--out", str(run.dir / "logic")], capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    logic_cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     (run.dir / "logic.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0:
         sys.stdout.write(proc.stdout[-2000:] + proc.stderr[-2000:])
@@ -1225,10 +1448,21 @@ def model_bench(run, start):
     print(f"lock_time_us = {max(lock):.2f}")
     print(f"cold_start_misses = {sum(c in misses for c in cases[:2])}")
     print(f"oob_flag = {int('dr6_band_edge' not in misses)}")
-    # the noise estimate (model/noise.py, about 3 CPU minutes): model.jitter_ps at the larger of
+    # the noise estimate (model/noise.py, 4.3 CPU minutes at tt): model.jitter_ps at the larger of
     # N = 30 and 31, its budget by source, the reference's transfer; noise_spectra.pkl for the plot
     import noise
     noise.noise_bench(run, fit)
+    # the run's cost: each deck's ngspice CPU, their sum, the logic's tests (Python, cocotb and
+    # Icarus) and the whole run (this Python and every process it waited for), user + system
+    for name, sec in run.cpu.items():
+        print(f"cpu_{name}_minutes = {sec / 60:.3f}")
+    print(f"cpu_minutes = {sum(run.cpu.values()) / 60:.2f}")
+    print(f"cpu_logic_minutes = {logic_cpu / 60:.2f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_python_minutes = {(own.ru_utime + own.ru_stime) / 60:.2f}")
+    total = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+                for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    print(f"cpu_total_minutes = {total / 60:.2f}")
     print(f"run_minutes = {(time.time() - start) / 60:.2f}")
     return 0
 

@@ -1,4 +1,4 @@
-"""benches/bandshift_table.py: the drawn core's band shift from two vcocore runs' logs."""
+"""benches/bandshift_table.py: the drawn core's band shift from two vcocore runs' logs (the osc deck's figures)."""
 import pathlib
 import sys
 
@@ -12,11 +12,12 @@ def write_run(root, scale, drop=None):
     for c in bandshift_table.CORNERS:
         d = root / "spec" / "vcocore" / c
         d.mkdir(parents=True)
-        lines = ["fmin_mhz = %g" % (4400 * scale), "fmax_mhz = %g" % (5150 * scale),
+        # the osc deck's names: GHz, and a band's ends by VT (lo = VT 0.4 V, the high frequency end)
+        lines = ["fmin_ghz = %g" % (4.400 * scale), "fmax_ghz = %g" % (5.150 * scale),
                  "overlap_min_mhz = 60", "margin_mhz = 40"]
         for k in range(16):
-            for x, f in (("hi", 5150 - 40 * k), ("lo", 5010 - 40 * k)):
-                name = "f%d_%s_mhz" % (k, x)
+            for x, f in (("lo", 5.150 - 0.040 * k), ("hi", 5.010 - 0.040 * k)):
+                name = "f_b%02d_%s_ghz" % (k, x)
                 if name != drop:
                     lines.append("%s = %g" % (name, f * scale))
         (d / "run.log").write_text("\n".join(lines) + "\n")
@@ -33,6 +34,6 @@ def test_shift_in_percent(tmp_path):
 
 
 def test_missing_band_end_fails(tmp_path):
-    write_run(tmp_path / "s", 1.0, drop="f7_lo_mhz")
+    write_run(tmp_path / "s", 1.0, drop="f_b07_hi_ghz")
     with pytest.raises(SystemExit):
         bandshift_table.figures(str(tmp_path / "s"), "tt_27C_1v80")

@@ -76,12 +76,12 @@ vs3 vs3x 0 0.75
 """
 
 
-def run_sequence(tmp_path, n=30, trigger="0", held="0"):
+def run_sequence(tmp_path, n=30, trigger="0", held="0", **kw):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH: the sequence test cannot run")
     run = StandInRun(tmp_path, n)
     deck = ("* the lock deck's sequence on a stand-in\n" + stand_in(n, trigger, held)
-            + measure.loop_deck(run, 5, 0.85, {}, kv=130e6, s_held=S_HELD) + "\n.end\n")
+            + measure.loop_deck(run, 5, 0.85, {}, kv=130e6, s_held=S_HELD, **kw) + "\n.end\n")
     (tmp_path / "seq.sp").write_text(deck)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     proc = subprocess.run(["ngspice", "-b", "seq.sp"], cwd=tmp_path, capture_output=True, text=True,
@@ -186,3 +186,19 @@ def test_outside_that_stays_makes_the_deck_give_up(tmp_path):
     assert ev["rearms"] == measure.MAX_REARMS + 1
     assert "t_ss" not in ev and ev["end_state"] == 0
     assert np.max(w["ssen"]) < 0.9
+
+
+def test_the_ten_cycle_run_steps_two_periods_after_ssen(tmp_path):
+    # the ten-cycle run (cycles = 10), its first hold at ph0: no pull-in test; the step at the first
+    # quarter period after REF's rise 2 periods after SSEN, the end 10 periods after SSEN
+    ph0 = -12e-12
+    ev, t, w = run_sequence(tmp_path, ph0=ph0, cycles=measure.TEN_CYCLES)
+    assert ev["end_state"] == 1
+    assert ev["t_check"] == pytest.approx(ev["t_ss"] + 2 * measure.T_REF, abs=1e-12)
+    assert 0 < ev["t_step"] - ev["t_check"] <= measure.T_REF
+    assert t[-1] == pytest.approx(ev["t_ss"] + measure.TEN_CYCLES * measure.T_REF, abs=0.1e-9)
+    zc = measure.crossings(t, w["ap_an"], 0.0)
+    holds = measure.crossings(t, w["rclk"], 0.9, rising=False)
+    x = holds[holds > ev["r1"]][0] - zc[0]
+    t_osc = 1 / f_osc(30)
+    assert x - t_osc * np.round(x / t_osc) == pytest.approx(ph0, abs=1.5e-12)

@@ -102,84 +102,74 @@ after the kick), with the bias cell and buffers A and B on the tank.
 
 ### Whole loop on transistors (the loop bench; tt, ss 125 C, ff -40 C; N = 30 and 31)
 
-The bench (`model/measure.py loop`) measures the band table and the chosen band's fine curve at the
-corner, then builds a settled start with VT held (no whole-loop DC operating point, which ngspice
-does not find at ff -40 C): the bias and pulser settled in their own deck, the oscillator's and the
-pumps' own DC points, and a 20 ns start deck with the tank held at rest; every node but the tank's
-is clamped to that state by .ic (PRESET is low throughout: the run begins after the preset). Then
-one lock deck, whose .control script stops the transient at each step of its sequence, measures
-what has run so far and alters the bench's sources:
-- 0 - 31.4 ns: VT and C1's plate held by a bench switch, moved twice to the target frequency by the
-  fine curve's K_v from the oscillator's own frequency (stops A at 16 ns and B at 31.4 ns);
-- at stop B, REF placed on this run's own edges so that the sampler's first hold lands 0.4 of an
-  oscillator period after a rising zero crossing of buffer A at N = 30 and 0.4 before one at N = 31
-  (RV-10: the chip hands the sampler any phase within half a period, so every corner runs both
-  signs), with DIV leading REF by 22 ps, the FLL's own settle point (REF's rise and fall placed
-  apart by a duty skew); from the last DIV edge, the last crossing and the ref buffer's delay
-  measured in the run; REF is held low over one long phase while it moves (no runt pulse);
-- the hand-off as the logic does it, with its counts shortened to one reference period (the logic
-  waits 128 and 16 + 128): CLR falls, FLLEN = 1 with DZEN = 0 and VT released; after each period
-  with OUTSIDE clear the next step, DZEN = 1, then SSEN = 1; an OUTSIDE clears DZEN, re-arms the
-  latch with a 1 ns CLR pulse and restarts the count; after three re-arms the deck gives up (no
-  SSEN, the run fails). It is the logic's sequence in the deck, not the logic itself;
-- the pull-in: the sampled phase error is read each period; once it has stayed within a 2 ps band
-  over 16 periods the 15 ps reference phase step comes, its response is recorded for 100 ns, and
-  the 500 ns frequency window starts 150 ns after the step. The run is as long as that needs
-  (1.10 - 1.18 us).
+The specification's closed loop, with its two runs where a whole transistor run would take over 30
+minutes a corner. The loop bench (`model/measure.py loop`) first measures its own blocks at the
+corner (RV-16: it reads no result of another run): the band table, the lock band's fine curve, the
+held transfer and its slope, the pulser, the pump, the FLL pump, the PFD's set point, the varactor
+branch and the lpf (`model/blocks.py`, the model bench's decks, for this N only; kept as fit.json in
+the run folder). Then:
+- **tt, N = 30: the whole transistor run** (the main job, `make lock`): `eupsa_pll` from the preset
+  state to lock, the step and the frequency window, as described below.
+- **every other corner and N: the two runs.** The settling run (`settle/`, top
+  `benches/settle_pll.spice`): the oscillator and the dividers behavioural, fitted to this run's own
+  decks at the lock VT (f(VG) the fine curve, piecewise linear, on a phase integrator; the tank a
+  sine at the fine curve's amplitude and common mode; R_b and C_vt from the vtload deck; DIV the
+  phase over N, CLK over four), every other block on transistors (buffer A, the samplers, the
+  pulser, the pump, the ref buffer, the logic clock's dividers, pfd_dz, fll_cp, vpre, the lpf), run
+  through the same deck sequence as the whole run from the hand-off at +-0.4 T_vco to settled lock,
+  the step and the frequency window: it gives `locked`, the fabric clock's error, the model's step
+  error and the pull-in figures. Ten reference cycles (`ten/`): the whole loop on transistors,
+  started in lock (the first hold at the settling run's lock phase), the 15 ps step two periods
+  after SSEN: it gives the divider's count (DIV's last period over the tank's, rounded; row
+  `loop_divider_count`), the pump's first three corrections after the step, each of which must push
+  VT the way the step asks (row `loop_first_corrections`), and the supply power over the ten cycles.
+- **`make lock-corners`**: the whole transistor run at all six (corner, N), outside CI;
+  docs/lock-corners.md records each run, failures too.
 
-Locked = the sampled phase error settles within 2 ps over the last 300 ns, the fabric clock
-(through the fabric gate, FABRIC_EN held at 1) is within 20 ppm over the last 500 ns, and OUTSIDE
-is clear at the end. Printed beside the rows: the first held value and its phase, the pull-in time
-to within 2 ps (from SSEN to the first period after which the phase stays within 2 ps of its mean
-over the 16 periods before the step), the
-model's pull-in from the same first hold (`model/agreement.py` on the committed fit), the
-oscillator's frequency at the hand-off (from the tank over whole reference periods), the drift of
-the varactor levels VS1X and VS3X over the last 300 ns, and the static error (the held value over
-the fit's held slope). The step response is compared with the fitted model's from the start
-estimated from the loop's own samples before the step: `step_error_pct`, the largest gap as a
-share of the 15 ps step. `tests/test_lock_sequence.py` runs the deck's .control script on ideal
-sources (a sine for buffer A, a square for DIV, a 300 ps delay line for the ref buffer, a latch for
-OUTSIDE): placement at both signs, hand-off order, re-arm, give-up and the step's wait.
+The whole run's sequence (one lock deck; its .control script stops the transient at each step,
+measures what has run so far and alters the bench's sources): 0 - 31.4 ns VT and C1's plate held by
+a bench switch and moved twice to the target frequency by the fine curve's K_v from the oscillator's
+own frequency; at stop B REF placed on this run's own edges so that the sampler's first hold lands
+0.4 of an oscillator period after a rising zero crossing of buffer A at N = 30 and 0.4 before one at
+N = 31 (RV-10), with DIV leading REF by the FLL's settle point; the hand-off as the logic does it,
+with its counts shortened to one reference period (FLLEN with DZEN = 0, DZEN = 1, SSEN = 1; an
+OUTSIDE re-arms, three re-arms give up); the pull-in until the sampled error has stayed within a
+2 ps band over 16 periods; the 15 ps reference step, 100 ns of its response, and the 500 ns
+frequency window 150 ns later. Locked = the sampled phase error settles within 2 ps over the last
+300 ns, the fabric clock is within 20 ppm over the last 500 ns, and OUTSIDE is clear at the end. The
+model's step error (`step_error_pct`, row model_agreement) is the largest gap between the step
+response and the fitted model's from the same settled state, as a share of the step.
+`tests/test_lock_sequence.py` runs the deck's .control script on ideal sources (placement at both
+signs, hand-off order, re-arm, give-up, the step's wait, and the ten-cycle mode's step two periods
+after SSEN).
 
-| corner, N | band | locked | fabric clock error (ppm) | settling, last 300 ns (ps) | first hold: phase (ps), held (mV) | pull-in to 2 ps, model's (ns) | static error (ps) | VS1X / VS3X drift (mV) | power (mW) | model's step error (%) | VT (V) and frequency (ppm) at hand-off | re-arms | CPU minutes |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 30 | 8 | **1** | 4.63 | 0.45 | +83.9, +348 | 300, 248 | 5.03 | -0.02 / 0.00 | 30.32 | 14.7 | 0.927, +7.6 | 0 | 43.1 |
-| tt, 31 | 4 | **1** | 2.88 | 0.65 | -83.6, -205 | 223, 293 | 10.49 | -0.01 / 0.01 | 30.08 | 8.0 | 0.942, -15.4 | 0 | 41.1 |
-| ss 125 C, 30 | 4 | **1** | 3.19 | 0.56 | +82.8, +345 | 351, 280 | 8.60 | -0.00 / 0.02 | 24.57 | 19.5 | 0.960, -41.7 | 0 | 45.5 |
-| ss 125 C, 31 | 1 | **1** | 3.24 | 0.37 | -85.4, -98 | 300, 409 | 12.60 | 0.01 / -0.00 | 24.24 | 8.8 | 0.875, -35.1 | 0 | 48.0 |
-| ff -40 C, 30 | 11 | **1** | 4.36 | 0.80 | +85.0, +326 | 325, 178 | 5.99 | -0.03 / 0.01 | 37.66 | 12.8 | 1.014, +46.2 | 0 | 51.3 |
-| ff -40 C, 31 | 7 | **1** | 5.54 | 1.20 | -83.1, -285 | 204, 242 | 8.57 | -0.01 / -0.01 | 37.39 | 4.8 | 0.865, +24.6 | 0 | 47.7 |
+| corner, N | run | locked | fabric clock error (ppm) | settling, last 300 ns (ps) | first hold: phase (ps), held (mV) | pull-in to 2 ps, model's (ns) | static error (ps) | model's step error (%) | divider's count | first corrections (mV) | power (mW) | CPU minutes |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 31 | two runs | **1** | 1.74 | 0.49 | -83.4, -200 | 300, 293 | 2.52 | 6.1 | 31 | +7.03, +6.62, +6.23 | 30.07 | 32.5 |
+| ss 125 C, 30 | two runs | **1** | 3.79 | 0.55 | +84.0, +338 | 236, 281 | 0.50 | 19.2 | 30 | +5.91, +5.71, +5.54 | 24.54 | 29.2 |
+| ff -40 C, 31 | two runs | **1** | 1.54 | 0.82 | -83.3, -262 | 287, 191 | 0.83 | 5.2 | 31 | +9.34, +8.69, +7.93 | 37.41 | 34.6 |
 
-Drawn-core loop runs of this tree (`signoff sim signoff/eupsa.toml loop --corner C --at ndiv=N`, the
-vco extracted with the bank in unit MIMs and the lpf's C2 at 0.5 pF), three at once beside the five
-model runs, then three beside the block runs. The model's columns (its pull-in and the step error)
-are those of the CI run of 9e39544, which compared with this tree's fits (model/fits, from the model
-runs): the first three development runs started before those fits were written and read 6.9 - 15.6 %
-against the older ones; the transistor loop's figures of the CI run equal the development runs'. loop_locks, loop_frequency and model_agreement (at most 20 %) are
-met at all six, power at tt (36 mW at most; ff -40 C reads 37.4 - 37.7 mW, a tt row). From +-0.4
-T_vco every run captured with no OUTSIDE and no re-arm; the pull-in to 2 ps takes 204 - 351 ns. The
-lock bands moved by at most one against the previous landing's drawn-core runs (tt, N = 30: 9 -> 8;
-tt, N = 31: 5 -> 4; ss 125 C, N = 30: 5 -> 4): the unit bank and the wider slices moved the bands by
-a few MHz, enough to move the search's pick by one where the target sits near a band's edge. The static error (not a loop row; the spe bench judges it) reads 5.0 - 12.6 ps: VT still
-ramps at the end of every run (open as `loop_static_error_gap`). Each lock run is 1.01 - 1.18 us at
-25 steps a cycle, 39 - 48 CPU minutes of the 41 - 51; RV-7's 10 minutes alone on one thread is not
-met (pending `loop_run_time`). The previous landing's runs, with six to twelve runs at once on the 8
-cores, read 58 - 61 CPU minutes: the CPU time of a run grows with the machine's load.
-
-RV-8's comparison with 50 steps a cycle (Release 2's tree, commit 0891995, tt, N = 30; `python3
-model/measure.py loop --ndiv 30 --steps 50`): the rows' figures did not move (locked 1 at both,
-fabric clock 1.68 against 0.75 ppm, settling 0.37 against 0.33 ps, power 30.28 against 30.16 mW);
-the lock point did: trap's frequency warping at 25 steps a cycle lowers the oscillator by about
-0.3 % (15 MHz), so the 25-step bench can pick a neighbouring band. Not repeated on this tree.
+Development runs of this tree (`signoff sim signoff/eupsa.toml loop --corner C --at ndiv=N`, three at
+once beside other runs on the 8 cores); the figures of the settling run but the last four columns,
+which are the ten cycles' (power: a tt row; ff -40 C reads 37.4 mW). CI runs all six (corner, N)
+again: its figures are in `build/signoff/eupsa/spec/table.md`. The settling run's static error is
+0.5 - 2.5 ps against 5 - 12.6 ps in the whole runs: its behavioural oscillator does not drift
+(finding `loop_static_error_gap`). Whole runs (`make lock-corners`, docs/lock-corners.md, six at
+once): all six lock, 0.66 - 5.59 ppm, the model's step error 6.2 - 15.1 % but **21.4 % at ss 125 C,
+N = 30**, over its 20 % (the settling run there reads 19.2 %; pending `model_agreement_margin`), 53.6
+- 60.9 CPU minutes each. Their ff -40 C, N = 30 run printed a divider count of 29: DIV's rises lay
+within 1.3 ps of a tank crossing, where counting crossings between two rises read 29 and 31 in turn;
+that run's DIV period is 29.992 tank periods, and the bench now rounds that ratio (the table is as
+the runs printed it). RV-7's 10 minutes alone for a whole run is still not met (pending
+`loop_run_time`).
 
 ![lock run at tt, N = 30](docs/lock.png)
 
-docs/lock.png: the tt, N = 30 loop run of the table (`signoff sim signoff/eupsa.toml loop --corner
-tt_27C_1v80 --at ndiv=30` of this tree, the drawn core; `make lock` writes it): VT through the
-bench's two moves and the release, then the sampled voltage from the hand-off (first hold +348 mV at
-+83.9 ps), the pull-in, the 15 ps step at 0.475 us and the settled loop. The phase panel is the held voltage
-over the held slope, so it reads true only within the held transfer's linear range (about +-20 ps):
-the first periods, on the flat top, read about 25 ps.
+docs/lock.png: the tt, N = 30 whole transistor run of `make lock-corners` (docs/lock-corners.md;
+`make lock` writes the same plot): VT through the bench's two moves and the release, then the
+sampled voltage from the hand-off (first hold +348 mV at +83.9 ps), the pull-in, the 15 ps step at
+0.488 us and the settled loop. The phase panel is the held voltage over the held slope, so it
+reads true only within the held transfer's linear range (about +-20 ps).
 
 ### Model, detector and logic (five corners)
 

@@ -79,8 +79,9 @@ Magic extracts one transistor a finger, under numbers of its own: 465 for the ce
 `layout/merge.py` writes the project's extraction (`build/extracted/vco_merged.spice`, set as
 `extracted` in both configurations): the fingers of a device joined into one device of their summed
 width, nf their count and their summed junction areas, the form the schematic uses; every device
-named as the schematic names it (so the benches' probes such as @m.xdut.xmt... and the noise
-estimate's device groups still find them; a resistor's straight segments are xrf_1 ... xrf_15);
+named as the schematic names it, a transistor's drain and source in the schematic's order (so the
+benches' probes such as @m.xdut.xmt...[id] and the noise estimate's device groups still find them,
+with the schematic's sign; a resistor's straight segments are xrf_1 ... xrf_15);
 every resistor segment, MIM and all 604 of Magic's wiring capacitors (2,898 fF) as Magic wrote them;
 a bank bit's unit MIMs keep the schematic MIM's name with their number (xc3p_1 ... xc3p_8).
 signoff checks that it matches the schematic and holds at least half of Magic's capacitance (it

@@ -80,7 +80,47 @@ to 1 pF: 1/(g_m C) is 9 - 20 ns, and the levels settle within 0.5 mV 35 - 75 ns 
 lock run. The bank's off level VM has a string of its own (two res_xhigh_po legs, 1.5 uA): on one
 string with the followers' taps, the bank's rectified current into VM moved VC1 and VC3 by 5 - 10 mV as
 the tank started. Because the levels now move within tens of ns of a start, short benches read later:
-the osc deck's six K_v points after 80 ns, the model bench's fine curves at 55 - 60 ns.
+the osc deck's six K_v points after 50 ns (below), the model bench's fine curves at 25 - 30 ns (blocks.measure_bands says why).
+
+## The osc deck's waits
+The osc deck (benches/osc.sp) starts each point from the DC point with a 0.2 pC kick and reads 8 cycles
+after a wait. Three things move after the start: the swing, which is full within about 1 ns; the
+varactor gates, which the growing swing pumps about 0.08 V below VT and which come back through R_b with
+about 3 ns; and the slices' levels VS1X and VS3X, which take the start as a charge step and settle with
+their followers' 1/(g_m C) of 9 - 20 ns. Figures below: K_v-wait runs, hand decks made from the osc
+deck's run folder (the same netlist and models) that run the six K_v points to 80 ns and read the 8
+cycles from 6, 7, 8, 10, 15, 20, 30, 40, 50, 60, 70 and 80 ns; at tt in band 9 (the osc deck's K_v
+band there), at ss 125 C in band 6, ff -40 C band 13 and ss -40 C band 11 (bands near each corner's
+lock band).
+
+Band points: 10 ns. There the frequency still reads 1.5 - 2.1 MHz above its value at 80 ns, the
+amplitude 0.15 % (tt), 0.24 % (ss 125 C), 0.05 % (ff -40 C) and 0.50 % (ss -40 C) above it, and the
+tt band's range over VT 0.5 - 1.2 V 0.4 MHz wider. A shorter wait reads all three higher (at 8 ns:
+f 0.2 - 0.7 MHz, the amplitude 0.05 - 0.2 %, the tt range 0.8 MHz more), on the two rows with the
+least margin (the amplitude at ss 125 C, the fine range at ff 125 C), so the wait stays at 10 ns and
+the deck prints how far the K_v band's amplitude falls from 10 ns to the K_v wait
+(amp_creep_kv_pct).
+
+K_v points: 50 ns (80 ns before). |K_v| at 0.85 V (mid) and the spread of the five secants, by the
+reading's start:
+
+| start | tt mid / spread | ss 125 C | ff -40 C | ss -40 C | largest f offset from 80 ns |
+|---|---|---|---|---|---|
+| 40 ns | 127.93 / 5.06 % | 139.00 / 3.00 % | 114.79 / 8.34 % | 128.50 / 17.38 % | 0.47 MHz |
+| 50 ns | 127.57 / 5.06 % | 138.64 / 3.31 % | 114.57 / 8.49 % | 128.00 / 17.18 % | 0.30 MHz |
+| 60 ns | 127.57 / 4.95 % | 138.79 / 3.26 % | 114.21 / 9.86 % | 128.00 / 16.79 % | 0.24 MHz |
+| 80 ns | 127.29 / 4.40 % | 138.79 / 4.09 % | 114.64 / 8.42 % | 127.79 / 16.80 % | - |
+
+At 50 ns the mid value lies within 0.3 MHz/V of 80 ns's and the spread within 0.8 points; two runs of
+the same 80 ns points whose transients stop at different times differ by up to 0.35 MHz/V in a secant
+(the step sequence moves f by a few tens of kHz), so that is about the figures' own resolution.
+
+Not taken: the six K_v points in one transient with VT stepped. A 0.14 V step moves VS1X by about
+12 mV within 5 ns (the slices' rectified channel charge changes with VT), half of which is still there
+25 ns later (tt, band 8), so a stepped sweep reads K_v with the levels' memory of the previous VT: in band 9 at tt, read 20 ns after
+each step, sweeping up gave 127.9 / 129.8 / 128.2 / 126.4 / 127.7 MHz/V and sweeping down 132.3 /
+130.6 / 125.8 / 123.8 / 127.0, against 131.1 / 130.5 / 127.3 / 124.9 / 127.7 from separate starts
+(mid: +0.9 and -1.5), more than the margins of the K_v rows at ss 125 C and ff -40 C.
 
 ## Coarse bank
 Code k = 8 B3 + 4 B2 + 2 B1 + B0 puts MIM-nfet-MIM bits across the tank, so f falls as k rises (code 0 is

@@ -441,6 +441,14 @@ Runs: `signoff sim signoff/eupsa.toml BENCH --corner CORNER`, one bench at one c
 - **The model bench could not find the varactor slices** in the drawn core (noise.py reads them by
   name, and the tailf deck probes xmt and the segments by name; Magic numbers its devices). Fix: the
   project's extraction names every device as the schematic does (layout/merge.py).
+- **The merged extraction wrote 26 of the 49 transistors source first** (xmt, xt0 - xt2, xmn1, xf1,
+  the bank switches xs1 and xs2, ...; xt3 drain first), and would have dropped without a word a
+  device of a kind it did not know (none in this extraction; design review RV-19). Cause:
+  layout/merge.py wrote each device in the order of the first finger Magic listed, and rewrote only
+  transistors, resistors and MIMs. The circuit was the same, but ngspice's [id] is the current into
+  the drain as written: tailf's sum of xmt's and the segments' [id] mixed signs once xt3 was on. Fix:
+  drain and source in the schematic's order (areas with them); a device of another kind, or outside
+  the vco cell, stops the merge; tests/test_merge.py. tailf's drawn-core figures predate the fix.
 - **The tail stepped 0.33 % when the bypass opened** (tailf at tt, row tail_filter_fast_fall, at
   most 0.2 %; 0.057 % on the schematic). Cause: FAST's met2 ran beside pf's and pb's to the same
   spine band (1.8 fF into pf, 10 fF into pb), which the bypass pair's charge balance did not hold.
@@ -474,3 +482,49 @@ Runs: `signoff sim signoff/eupsa.toml BENCH --corner CORNER`, one bench at one c
   A sweep of R, C1 and C2 on the fits then committed (`loop.bandwidth_peaking` at DR-5's forced
   VTs; a few lines not kept in the tree) read 1.30 dB with the least bandwidth 3.54 against
   3.57 MHz. The model runs with the unit bank and the wider slices read 1.37 dB and 3.69 MHz.
+
+## RV-19: the model bench within CI's budget (model bench, tt and ff 125 C)
+- **The fine curves' slice levels held through the tank's start.** VS1X and VS3X were held at their
+  operating point (1 uF behind a bench switch) for the first 4 ns, so that the curves could be read
+  early. Cause: at the window's ends (VT 0.40, 0.50 and 1.20 V) the oscillating level lies several
+  mV from rest, so after the release the frequency still settled from 1.5 - 2.2 MHz off at 4 - 8 ns
+  with the followers' 20 - 25 ns (tt, N = 30). Fix: no hold; the curves are read at 25 - 30 ns,
+  |K_v| within 1.1 % of the 55 - 60 ns reading (blocks.measure_bands).
+- **The held transfer at 25 steps a cycle** read the held slope 2.6 % (N = 30) and 1.3 % (N = 31)
+  steeper than at 50 (tt) and saved only 30 - 40 % of the deck's time: the sampler's edges set the
+  steps. Fix: 50 steps kept.
+- **The ISF from 12 kicks** (100 steps a cycle, dividers on buffer B) read the jitter 6.2 % (N = 30)
+  and 3.2 % (N = 31) lower and the ISF's rms 5.7 % lower: 12 phases up to 0.15 of a cycle apart
+  are too coarse for its linear interpolation. Fix: 20 kicks kept, at 100 steps a cycle with
+  buffer B into 30 fF (jitter within 0.8 %, tt).
+- **The pulser's run from near its settled point failed its own check at ss 125 C.** 50 periods
+  from VC = 0.76 V with the width asked to move at most 0.05 ps over the last 10: it moved 0.10 ps
+  (a slow tail, ~40 ns, 0.2 ps in size), though it read within 0.011 ps of the 0.8 us run from
+  VC = 0. Fix: 60 periods and at most 0.2 ps (0.03 % of tau).
+
+## RV-19: the osc deck's cost, and one deck for the band ends (benches/osc.sp)
+- **Two decks measured the band ends.** benches/vcocore.sp (signoff/vco.toml) was a copy of the osc
+  deck's hook-up, start and measure at VT 0.4 and 1.3 V, with an 8 ns wait where osc waits 10 ns. Fix:
+  vco.toml's bench vcocore runs benches/osc.sp; its [spice] init sets osc_band_edges, so the deck runs
+  only the 32 band ends there, and it prints margin_mhz in both; vcocore.sp removed.
+  benches/bandshift_table.py reads the osc deck's names (GHz, band ends named by VT).
+- **The osc deck's K_v points waited 80 ns each** (6 of its 54 transients, 46 % of the simulated
+  time). Fix: 50 ns, where |K_v| at 0.85 V lies within 0.3 MHz/V of the 80 ns reading at four corners
+  (docs/vco.md, "The osc deck's waits").
+- **The K_v points in one transient with VT stepped read the slices' levels' memory** (tried, not
+  kept): each 0.14 V step moves VS1X by about 12 mV, half of it still there 25 ns later; sweeping up
+  and down gave the mid secant +0.9 and -1.5 MHz/V off the separate starts at tt.
+- **A shorter wait for the band points flatters the tightest rows** (looked at, not kept): at 8 ns the
+  amplitude reads 0.05 - 0.2 % and a band's fine range 0.8 MHz (tt) above 10 ns's, which already read
+  0.05 - 0.5 % and 0.4 MHz above the 80 ns values. The deck now prints amp_creep_kv_pct.
+
+## RV-19: the loop's settling run (model/measure.py loop, benches/settle_pll.spice; tt, N = 31)
+- **Fewer time steps in the settling run.** With the oscillator and the dividers behavioural, the
+  step was tried at 16 and 12 a cycle to cut the run (development runs with the committed tt fit,
+  kept outside the tree). Cause: buffer A, the sampler and the pump are still transistors on a
+  4.8 GHz sine, and the hold's edge needs the steps: at 16 a cycle the model's step error read
+  16 % against 5.7 % at 25 and the settling 1.5 against 0.5 ps, for 17.9 against 20.3 CPU minutes;
+  at 12 the loop did not settle within 2 ps by T_PULL_MAX. Fix: 25 steps a cycle, as the whole run.
+- **The loop bench read the committed fit (RV-16).** A corner without model/fits/CORNER.json could
+  not run. Fix: the bench measures its own band table, fine curve, held transfer and the comparison's
+  blocks (model/blocks.py fit_model, its own N only) in the same run, and keeps them as fit.json.
