@@ -14,9 +14,12 @@ it passes the kit's KLayout rules, Magic's full rules and layout against schemat
 extraction (Magic's, with each device's fingers merged) is the vco in every bench and in the whole
 loop. The coil stays a pi model outside. Everything of Release 2 and the second review's repairs
 stays: every block run at the five corners of the locked limits, and once at six crossings of
-supply, temperature and passives (docs/crossings.md, on the schematic); the whole transistor loop
-at tt, ss 125 C and ff -40 C for both N, started from the sampler phases the chip can hand it
-(+-0.4 of an oscillator period); the logic with its tests; the z-domain model fitted at each
+supply, temperature and passives (docs/crossings.md; the oscillator's decks again on the drawn
+core); the closed loop at tt, ss 125 C and ff -40 C for both N, started from the sampler phases the
+chip can hand it (+-0.4 of an oscillator period): the whole transistor run at tt, N = 30, and the
+specification's two runs (a settling run with the oscillator and the dividers behavioural, ten
+reference cycles on transistors in lock) at the other five, with the whole run at all six as `make
+lock-corners`; the logic with its tests; the z-domain model fitted at each
 corner, with the noise estimate and the comparison against the transistor loop's step response;
 the detector's spur and static-phase-error benches; and a gate that keeps the fabric clock low
 until lock. Not built yet: the phase-error monitor, the logic's flow and the datasheet (Release 4).
@@ -88,17 +91,20 @@ it, and the resistor strings and bias MIMs above the columns.
 | area (um²) | printed | 55,111 (150.7 x 365.6 um), 9,964 of it MIM | the same |
 | wiring on TP / TN (fF, Magic) | printed | 270.0 / 271.6 (the schematic's estimate had been 15 a side) | `make layout` (build/magic/vco.spice) |
 | the planted layout fault (the bit-0 switch's gate bar left unstrapped) | caught | caught by layout against schematic | `signoff run signoff/vco.toml --only faults` |
-| vco_drawn_coverage: least of 4650 - fmin, fmax - 4880, least overlap - 20 (MHz), tt / ss 125 C / ff -40 C / ss -40 C / ff 125 C | >= 0 | 43.9 / 43.6 / 41.8 / 52.4 / 41.5 | `signoff run signoff/vco.toml` of this tree (its vcocore deck) |
+| vco_drawn_coverage: least of 4650 - fmin, fmax - 4880, least overlap - 20 (MHz), tt / ss 125 C / ff -40 C / ss -40 C / ff 125 C | >= 0 | 44.05 / 43.76 / 41.85 / 52.59 / 41.59 | `signoff run signoff/vco.toml` in CI b816e78 (vcocore: the osc deck at the band ends, 10 ns wait; 43.9 / 43.6 / 41.8 / 52.4 / 41.5 with the old vcocore deck's 8 ns) |
 
 The band shift, drawn against schematic (the same cell without the schematic's wire-load
 estimates), every band at VT 0.4 and 1.3 V at five corners: every band moved down, by 4.6 - 8.3 %
 (203 - 477 MHz; the highest bands most, ss -40 C most) (docs/bandshift.md, made by `python3
 benches/bandshift_table.py` from the vcocore runs with `--schematic` and the vcocore deck of
-`signoff run signoff/vco.toml`, both of this tree). The first extraction had moved
+`signoff run signoff/vco.toml`, both of the Release 3 landing's tree, when vcocore was a deck of its
+own with an 8 ns wait). The first extraction had moved
 every band down by 4 - 6 % and the coverage to -24 MHz at tt; the fixed MIMs, cut from 19.2 to
 15.8 um a side, put the bands back where the schematic with its estimate had them (the osc rows
-below). The vcocore deck is the osc deck's measure at the two ends of every band (an 8 ns wait
-after the kick), with the bias cell and buffers A and B on the tank.
+below). Since the third review (RV-19) signoff/vco.toml's bench vcocore runs the osc deck itself
+(benches/osc.sp with `osc_band_edges` set: only the 32 band ends, after the osc deck's 10 ns wait),
+so one deck measures the band ends for both sign-offs; at tt it reads the same coverage margin,
+44.05 MHz, as the osc deck (development runs of this tree).
 
 ### Whole loop on transistors (the loop bench; tt, ss 125 C, ff -40 C; N = 30 and 31)
 
@@ -145,15 +151,24 @@ after SSEN).
 
 | corner, N | run | locked | fabric clock error (ppm) | settling, last 300 ns (ps) | first hold: phase (ps), held (mV) | pull-in to 2 ps, model's (ns) | static error (ps) | model's step error (%) | divider's count | first corrections (mV) | power (mW) | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 31 | two runs | **1** | 1.74 | 0.49 | -83.4, -200 | 300, 293 | 2.52 | 6.1 | 31 | +7.03, +6.62, +6.23 | 30.07 | 32.5 |
-| ss 125 C, 30 | two runs | **1** | 3.79 | 0.55 | +84.0, +338 | 236, 281 | 0.50 | 19.2 | 30 | +5.91, +5.71, +5.54 | 24.54 | 29.2 |
-| ff -40 C, 31 | two runs | **1** | 1.54 | 0.82 | -83.3, -262 | 287, 191 | 0.83 | 5.2 | 31 | +9.34, +8.69, +7.93 | 37.41 | 34.6 |
+| tt, 30 | whole | **1** | 4.94 | 0.53 | +83.9, +348 | 306, 248 | 4.83 | 15.1 | 30 | +7.25, +6.84, +6.52 | 30.32 | 57.0 |
+| tt, 31 | two runs | **1** | 2.11 | 0.53 | -83.4, -200 | 300, 293 | 2.53 | 5.9 | 31 | +7.03, +6.62, +6.23 | 30.07 | 31.7 |
+| ss 125 C, 30 | two runs | **1** | 3.79 | 0.55 | +84.0, +338 | 236, 280 | 0.50 | 19.2 | 30 | +5.91, +5.71, +5.54 | 24.54 | 28.1 |
+| ss 125 C, 31 | two runs | **1** | 2.40 | 0.38 | -83.5, -113 | 396, 376 | 2.63 | 6.7 | 31 | +5.94, +5.62, +5.30 | 24.20 | 36.6 |
+| ff -40 C, 30 | two runs | **1** | 7.03 | 1.27 | +83.8, +340 | 204, 229 | -0.77 | 15.7 | 30 | +10.91, +10.06, +9.20 | 37.69 | 34.5 |
+| ff -40 C, 31 | two runs | **1** | 1.89 | 0.80 | -83.3, -262 | 287, 191 | 0.84 | 6.5 | 31 | +9.34, +8.70, +7.93 | 37.41 | 37.7 |
 
-Development runs of this tree (`signoff sim signoff/eupsa.toml loop --corner C --at ndiv=N`, three at
-once beside other runs on the 8 cores); the figures of the settling run but the last four columns,
-which are the ten cycles' (power: a tt row; ff -40 C reads 37.4 mW). CI runs all six (corner, N)
-again: its figures are in `build/signoff/eupsa/spec/table.md`. The settling run's static error is
-0.5 - 2.5 ps against 5 - 12.6 ps in the whole runs: its behavioural oscillator does not drift
+The CI run of b816e78 (`signoff run signoff/eupsa.toml` of `.ci/run`; the loop bench's six runs, up
+to eight processes on the 8 cores). In the two runs the figures are the settling run's but the last
+four columns, which are the ten cycles'; the whole run at tt, N = 30 gives all of them (the tr_
+figures from its own step). Rows loop_locks, loop_frequency, model_agreement, loop_divider_count
+and loop_first_corrections are met at all six, power at tt (36 mW at most; ff -40 C reads 37.4 - 37.7
+mW, a tt row). Development runs of this tree before its last edit to the fit read the same at ss
+125 C, N = 30 and a little apart at N = 31 (tt: 1.74 ppm, step error 6.1 %; ff -40 C: 1.54 ppm,
+5.2 %): their fit measured both N and took the pump's common mode and the varactor branch's band
+from N = 30's, where the CI run's fit takes them from its own N. The settling run's static error is
+0.5 - 2.6 ps against 4.8 ps in the whole run (5 - 12.6 in the whole runs of make lock-corners): its
+behavioural oscillator does not drift
 (finding `loop_static_error_gap`). Whole runs (`make lock-corners`, docs/lock-corners.md, six at
 once): all six lock, 0.66 - 5.59 ppm, the model's step error 6.2 - 15.1 % but **21.4 % at ss 125 C,
 N = 30**, over its 20 % (the settling run there reads 19.2 %; pending `model_agreement_margin`), 53.6
@@ -175,17 +190,17 @@ reads true only within the held transfer's linear range (about +-20 ps).
 
 | figure | limit | tt | ss 125 C | ff -40 C | ss -40 C | ff 125 C | run |
 |---|---|---|---|---|---|---|---|
-| closed-loop -3 dB, N = 30 / 31 (MHz) | 4 - 8 | 5.84 / 5.77 | 5.10 / 5.00 | 5.82 / 5.87 | 6.05 / 5.68 | 4.46 / 4.27 | model drawn-core runs |
-| peaking, N = 30 / 31 (dB) | <= 1.5 | 0.73 / 0.72 | 0.99 / 0.93 | 0.64 / 0.64 | 1.21 / 1.06 | 0.71 / 0.72 | model drawn-core runs |
-| -3 dB range and worst peaking, lock point forced to VT 0.45 / 0.85 / 1.25 V (DR-5) | 4 - 8, <= 1.5 | 5.71 - 6.04, 0.81 | 4.58 - 5.13, 1.01 | 5.91 - 6.17, 0.64 | 5.55 - 6.22, 1.37 | **3.69** - 4.48, 0.78 | model drawn-core runs |
-| fitted \|K_v\| at the lock VT, N = 30 / 31 (MHz/V) | printed | 126.4 / 139.8 | 143.7 / 157.2 | 112.5 / 126.8 | 143.6 / 145.8 | 125.4 / 135.5 | model drawn-core runs |
-| fitted pump g_m (uA/V) / held slope S, N = 30 (mV/ps) | printed | 153 / 14.4 | 123 / 11.9 | 178 / 16.1 | 148 / 13.0 | 136 / 13.5 | model drawn-core runs |
-| cold-start lock from power-up (C1 at 0 V), band search included, N = 30 / 31 (us) | <= 40 | 20.18 / 20.18 | 20.29 / 19.13 | 21.41 / 19.87 | 20.27 / 20.28 | 19.58 / 23.44 | model drawn-core runs (logic in Icarus on the fitted plant) |
-| out-of-band flag | 1 | 1 | 1 | 1 | 1 | 1 | model drawn-core runs |
-| jitter, 10 kHz - 78 MHz, N = 30 / 31 (ps rms, estimate) | <= 1.5 (1.2 stretch; the project's goal 0.6) | 0.266 / 0.283 | 0.201 / 0.220 | 0.395 / 0.401 | 0.163 / 0.202 | 0.256 / 0.290 | model drawn-core runs (model/noise.py) |
+| closed-loop -3 dB, N = 30 / 31 (MHz) | 4 - 8 | 5.84 / 5.77 | 5.10 / 5.00 | 5.81 / 5.93 | 6.11 / 5.69 | 4.50 / 4.31 | CI b816e78 |
+| peaking, N = 30 / 31 (dB) | <= 1.5 | 0.73 / 0.72 | 0.99 / 0.93 | 0.64 / 0.64 | 1.24 / 1.06 | 0.70 / 0.72 | CI b816e78 |
+| -3 dB range and worst peaking, lock point forced to VT 0.45 / 0.85 / 1.25 V (DR-5) | 4 - 8, <= 1.5 | 5.71 - 6.00, 0.80 | 4.57 - 5.14, 1.00 | 5.96 - 6.15, 0.64 | 5.58 - 6.19, 1.33 | **3.66** - 4.53, 0.79 | CI b816e78 |
+| fitted \|K_v\| at the lock VT, N = 30 / 31 (MHz/V) | printed | 126.4 / 139.8 | 143.3 / 157.2 | 112.4 / 128.1 | 145.3 / 146.0 | 126.4 / 136.7 | CI b816e78 |
+| fitted pump g_m (uA/V) / held slope S, N = 30 (mV/ps) | printed | 153 / 14.4 | 123 / 11.9 | 178 / 16.1 | 148 / 13.0 | 136 / 13.5 | model drawn-core runs of the previous landing (S: CI b816e78 reads the same to 0.1) |
+| cold-start lock from power-up (C1 at 0 V), band search included, N = 30 / 31 (us) | <= 40 | 20.18 / 20.17 | 20.29 / 19.13 | 21.40 / 19.87 | 20.26 / 20.28 | 19.56 / 23.44 | CI b816e78 (logic in Icarus on the fitted plant) |
+| out-of-band flag | 1 | 1 | 1 | 1 | 1 | 1 | CI b816e78 |
+| jitter, 10 kHz - 78 MHz, N = 30 / 31 (ps rms, estimate) | <= 1.5 (1.2 stretch; the project's goal 0.6) | 0.264 / 0.284 | 0.201 / 0.217 | 0.394 / 0.389 | 0.162 / 0.200 | 0.247 / 0.280 | CI b816e78 (model/noise.py: the ISF at 100 steps a cycle, buffer B into 30 fF) |
 | share of the jitter's power, N = 31: the tail's flicker / the tail filter's resistor (low-frequency thermal) / the tail devices' low-frequency thermal noise / the VT node (%) | printed | 54 / 19 / 16 / 5 | 38 / 16 / 13 / 19 | 62 / 20 / 15 / 1 | 53 / 20 / 11 / 9 | 47 / 17 / 20 / 8 | model drawn-core runs |
-| open-loop vco phase noise at 1 MHz, N = 30 (dBc/Hz) | printed | -102.6 | -108.2 | -97.8 | -107.8 | -104.5 | model drawn-core runs |
-| model run time (wall minutes, one thread, five at once) / fit drift against the fits committed before these runs (%) | 3 (drift) | 18.7 / 49.5 | 18.7 / 49.4 | 19.9 / 49.7 | 18.8 / 49.4 | 19.0 / 49.7 | model drawn-core runs (the drift is C2's halving); model/fits now holds these runs' fits |
+| open-loop vco phase noise at 1 MHz, N = 30 (dBc/Hz) | printed | -102.7 | -108.2 | -97.8 | -107.8 | -104.8 | CI b816e78 |
+| model run CPU minutes (all of it, up to eight runs at once) / fit drift against the committed fits (%) | 6 (RV-19) / 3 (drift) | **14.97** / 0.05 | **13.79** / 0.27 | **18.20** / 0.98 | **19.92** / 1.21 | **16.00** / 0.90 | CI b816e78 (the drift: the leaner decks against the fits of the previous landing's model runs, which model/fits holds) |
 | reference spur (dBc) | <= -40 (-45 stretch) | -69.9 | -69.8 | -70.6 | -69.7 | -71.2 | spur drawn-core runs |
 | static phase error, 30 mismatch samples: worst (samples over 5 ps) (ps) | <= 5 | 7.17 (5 of 30 over) | 9.02 (7) | 6.42 (3) | 7.47 (5) | 9.65 (11) | spe block runs of Release 2's tree (its cells unchanged since) |
 | static phase error at VT 0.45 / 1.25 V, no mismatch, magnitude (ps) | <= 5 | 5.8 / 7.9 | 8.7 / 14.3 | 4.8 / 6.3 | 6.0 / 6.5 | 11.7 / 15.8 | spe block runs |
@@ -195,12 +210,12 @@ reads true only within the held transfer's linear range (about +-20 ps).
 The model is the z-domain loop at f_ref (`model/loop.py`): held transfer, dead zone, both pumps,
 the filter with the varactor branch stepped exactly over a reference period, and the preset's
 first-order approach (the lpf deck's 70.2 ns at tt), fitted at each corner to the blocks measured in
-its own decks (`model/blocks.py`; a model run of the drawn core takes 19 - 20 minutes with five at
-once). The fitted plant also drives the logic's cold-start and band-edge tests. With the drawn core
+its own decks (`model/blocks.py`; a model run took 13.8 - 19.9 CPU minutes in CI b816e78). The fitted plant also drives the logic's cold-start and band-edge tests. With the drawn core
 every lock-point row is met. DR-5's worst peaking had read 1.53 dB at ss -40 C (1.46 on the
 schematic): the pole 1/(2 pi R (C2 + C_vt)) sat near the crossover, and the lpf's own C2, cut from
-1 to 0.5 pF, brings it to 1.37 dB. Its least bandwidth, at ff 125 C with the lock point forced to VT
-0.45 V, is 3.69 MHz (3.57 with C2 at 1 pF; pending `dr5_bandwidth`).
+1 to 0.5 pF, brings it to 1.37 dB (1.33 in CI b816e78, the leaner decks). Its least bandwidth, at ff
+125 C with the lock point forced to VT 0.45 V, is 3.69 MHz (3.66 in CI b816e78; 3.57 with C2 at 1 pF;
+pending `dr5_bandwidth`).
 The pump's g_m fitted in the model's deck (the held common mode of the real detector, 26 - 35 mV)
 reads 153 uA/V at tt against the sscp deck's 126: not resolved (pending `sscp_gm_two_figures`).
 Each model run compares its fit with the committed one (`model/fits`, generated by
@@ -235,10 +250,10 @@ docs/phase_noise.png: the estimate by source at tt, N = 30, from the tt model ru
 | least overlap of adjacent bands (MHz) | >= 20 | 64.1 | 63.8 | 61.9 | 72.6 | 61.6 |
 | least amplitude, any band and VT (V diff pk) | >= 1.0 | 1.133 | 1.008 | 1.189 | 1.022 | 1.248 |
 | least fine range of a band (MHz) | >= 90 | 100.8 | 99.3 | 99.3 | 112.8 | 91.1 |
-| \|K_v\| at VT 0.85 V in the lock band (MHz/V) | 117 - 143 | 127.3 | 142.5 | **116.0** | 130.7 | 125.4 |
-| \|K_v\| spread over VT 0.5 - 1.2 V (%) | <= 20 | 4.8 | 3.4 | 9.2 | 17.3 | 8.5 |
+| \|K_v\| at VT 0.85 V in the lock band (MHz/V) | 117 - 143 | 127.5 | 142.5 | **116.4** | 131.1 | 125.0 |
+| \|K_v\| spread over VT 0.5 - 1.2 V (%) | <= 20 | 5.1 | 3.2 | 9.3 | 17.5 | 7.7 |
 | vco power (mW) | <= 7.2 at tt | 7.10 | 6.03 | 8.85 | 4.89 | 10.63 |
-| worst bank switch stress (V) | <= 1.98 | 1.868 | 1.795 | 1.939 | 1.810 | 1.926 |
+| worst bank switch stress (V) | <= 1.98 | 1.868 | 1.795 | 1.938 | 1.810 | 1.925 |
 | R_b pole seen at VT (MHz) | >= 40 | 55.6 | 43.1 | 72.2 | 46.1 | 67.6 |
 | tail gate filter's pole (kHz) | <= 400 | 129 | 101 | 163 | 111 | 149 |
 | tail settled within 0.1 % from EN with the PRESET bypass (ns) | <= 1000 | 344 | 486 | 240 | 326 | 315 |
@@ -246,11 +261,13 @@ docs/phase_noise.png: the estimate by source at tt, N = 30, from the tt model ru
 | varactor levels VS1X / VS3X settled to 0.5 mV after the tank starts (ns) | <= 100 | 55 | 65 | 40 | 75 | 40 |
 | tail current with EN low (mA) | printed (finding `vco_power_down`) | 1.13 | 0.95 | 1.38 | 0.90 | 1.36 |
 
-osc, vtload and tailf drawn-core runs of this tree (`signoff sim signoff/eupsa.toml BENCH --corner
-C`, the vco extracted). On the drawn core the slice gates' wiring to ground (about 25 fF each)
+The CI run of b816e78 (the vco extracted; the osc deck with its K_v points read after 50 ns, where
+the previous landing's runs waited 80 ns: |K_v| moved by at most 0.4 MHz/V and its spread by 0.8
+points; vtload and tailf read as the previous landing's drawn-core runs to the printed digit, tailf
+after merge.py's drain and source order was mended). On the drawn core the slice gates' wiring to ground (about 25 fF each)
 shrank the slices' share of the tank: the fine range at ff 125 C read 88.2 MHz and |K_v| at ff -40 C
 113.3 MHz/V. Slices 1 and 3, 4 % wider, meet the fine range (91.1 MHz); |K_v| still misses at ff
--40 C (116.0, 117 at least) with ss 125 C at 142.5 (143 at most): the spread over the corners is as
+-40 C (116.0; 116.4 in CI b816e78; 117 at least) with ss 125 C at 142.5 (143 at most): the spread over the corners is as
 wide as the row's window (pending `osc_kv_mid`, with its attempts). The bank's bits are unit MIMs of
 4.6 um (2^k a bit), which hold the bank's total near that of the plates they replace. The
 bypass's step grew from 0.04 - 0.08 % to 0.09 - 0.15 % (FAST's wiring kept apart from pf and pb: it
@@ -264,7 +281,7 @@ The varactor levels' followers now run twelve and two units at the same current 
 each (RV-11): they settle in 35 - 75 ns where the 10 pF levels took about 0.7 us. Margins stay
 thin: K_v at ss 125 C is 1.6 MHz/V under its limit, at ff -40 C 2.7 over; the fine range at ff
 125 C 0.9 MHz over; the vco's power at tt 0.02 mW under. The osc deck waits 10 ns after the kick for
-the varactor gates, and 80 ns at each K_v point for the levels; it measures 8 cycles at 51 - 52 steps
+the varactor gates, and 50 ns at each K_v point for the levels (docs/vco.md); it measures 8 cycles at 51 - 52 steps
 a cycle. The crossing runs (docs/crossings.md) miss K_v, its spread and the bank's stress at ss -40 C
 1.89 V, the fine range at ff 125 C with res and cap high, and the lowest frequency (4.653 GHz) at
 ss -40 C 1.71 V with them low (pending `osc_crossings`). docs/tuning.png: every band at every
@@ -318,19 +335,59 @@ The crossing runs of the same blocks are in docs/crossings.md.
 
 ### Run time
 
-Drawn-core runs of this tree, on this machine's 8 cores shared by eight runs: a loop run 41.1 -
-51.3 CPU minutes (the lock deck 39 - 48 of it, 1.01 - 1.18 us at 25 steps a cycle), a model run 18.7
-- 19.9 wall minutes on one thread, the osc deck 11.9 - 13.8 CPU minutes a corner, the vcocore deck
-4.1 - 4.7 (tt, ff -40 C); the previous landing's drawn-core runs, with 8 - 12 runs at once, read
-58 - 61 for a loop run, and the CPU time of a run grows with the load; runs of eb325b7's tree (the
-vco's schematic): osc 5.5 - 8.0, an spe mismatch sample 11.7 - 12.4 s. The drawn core costs its
-benches more: its extraction keeps the 75 resistor segments and 604 wiring capacitors
-(docs/layout.md). With the rest, the sign-off's simulation is about 520 core-minutes against
-RV-7's 240, and a loop run alone is over its 10 minutes: not met (pending `loop_run_time`,
-`signoff_core_minutes`, `osc_deck_run_time`, `vcocore_run_time`, `spe_sample_time`). The CI run of
-3986519 (`.ci/run` on a clean clone, empty HOME, 8 cores) took 5326 s; that of 9e39544 took 6921 s,
-with other test runs beside it in its first half hour, near CI's 120 minutes. A CI machine with
-2 cores would need over 5 hours for this sign-off: over CI's 120 minutes.
+Each bench's CPU minutes (user + system) a corner in the CI run of b816e78 (`.ci/run` on a clean
+clone with an empty HOME, this machine's 8 cores; signoff runs up to eight simulations at once).
+Every deck prints its own ngspice process's CPU time at its end (`benches/cpu_minutes.sh`); the
+model bench prints its decks', its logic tests' and its own Python's (`cpu_total_minutes`), the loop
+bench its decks' (`cpu_minutes`, the fit's, the settling run's and the ten cycles' together). Table
+generated by `python3 benches/runtime_table.py build/signoff/eupsa build/signoff/vco` on that run
+(its first column's folder names shortened to the configuration or the fault);
+a loop cell sums the corner's two N. The logic bench (cocotb and Icarus, `logic`) prints no CPU figure
+and is not counted (listed under the table).
+
+| runs | bench | tt | ss 125 C | ff -40 C | ss -40 C | ff 125 C | all |
+|---|---|---|---|---|---|---|---|
+| eupsa.toml | bias | 0.06 | 0.03 | 0.05 | 0.03 | 0.05 | 0.2 |
+| eupsa.toml | bufa | 1.90 | 2.36 | 2.65 | 2.06 | 1.82 | 10.8 |
+| eupsa.toml | div | 1.78 | 1.50 | 1.41 | 1.08 | 2.13 | 7.9 |
+| eupsa.toml | fllcp | 1.26 | 1.11 | 1.17 | 1.39 | 0.87 | 5.8 |
+| eupsa.toml | loop | 88.73 | 64.68 | 72.17 | - | - | 225.6 |
+| eupsa.toml | lpf | 0.13 | 0.12 | 0.12 | 0.11 | 0.11 | 0.6 |
+| eupsa.toml | model | 14.97 | 13.79 | 18.20 | 19.92 | 16.00 | 82.9 |
+| eupsa.toml | osc | 9.87 | 9.72 | 12.61 | 10.77 | 10.68 | 53.7 |
+| eupsa.toml | outpath | 2.02 | 1.76 | 2.42 | 2.66 | 1.65 | 10.5 |
+| eupsa.toml | pfd | 1.21 | 1.86 | 1.95 | 1.33 | 1.37 | 7.7 |
+| eupsa.toml | pfdstop | 0.12 | 0.12 | 0.09 | 0.11 | 0.10 | 0.5 |
+| eupsa.toml | pulser | 1.29 | 1.27 | 1.44 | 1.35 | 1.35 | 6.7 |
+| eupsa.toml | refpath | 0.10 | 0.14 | 0.17 | 0.10 | 0.16 | 0.7 |
+| eupsa.toml | spe | 6.39 | 5.17 | 6.10 | 5.62 | 5.71 | 29.0 |
+| eupsa.toml | spur | 3.37 | 3.23 | 3.47 | 2.85 | 2.69 | 15.6 |
+| eupsa.toml | sscp | 1.68 | 2.05 | 3.07 | 1.62 | 1.80 | 10.2 |
+| eupsa.toml | tailf | 1.42 | 1.66 | 2.15 | 2.36 | 2.28 | 9.9 |
+| eupsa.toml | vtload | 0.03 | 0.04 | 0.14 | 0.03 | 0.03 | 0.3 |
+| fault bias_no_startup | bias | 0.03 | 0.04 | 0.03 | 0.03 | 0.03 | 0.2 |
+| fault dz_fed_by_up | pfd | 1.09 | 1.10 | 1.68 | 1.17 | 1.16 | 6.2 |
+| fault sscp_source_switched | sscp | 4.60 | 4.58 | 5.74 | 4.43 | 3.42 | 22.8 |
+| vco.toml | vcocore | 3.83 | 3.93 | 4.30 | 4.08 | 3.63 | 19.8 |
+
+All of it: 527.4 CPU minutes (core-minutes) over 22 benches and faults.
+
+Not printed (2 runs whose log holds no CPU figure, not counted):
+- build/signoff/eupsa/faults/count_by_clk_logic/run/spec/logic/tt_27C_1v80/command.log
+- build/signoff/eupsa/spec/logic/tt_27C_1v80/command.log
+
+CI took 78 minutes (make test 4699 s: the spec check 3627 s, the faults 750 s, the drawn core's own
+sign-off about 5 minutes): over the 60 asked (issue 20). Its long pole is the one whole transistor
+run (tt, N = 30: 57.0 CPU minutes, about an hour of wall time with its fit); the two-run loop benches
+took 28.1 - 37.7 CPU minutes, against 53.6 - 60.9 for whole runs of the same corners
+(docs/lock-corners.md, six at once). The sum, 527 core-minutes, is over RV-7's 240. These are CPU
+times with the 8 cores loaded: the same deck's CPU time grows with the machine's load (a whole loop
+run read about 20 CPU minutes alone in earlier sessions' runs, 41 - 61 with six to twelve at once),
+so a 2-core machine may spend fewer core-minutes; no run of this tree shows how many.
+Not met (pending `signoff_core_minutes`, `loop_run_time`, `model_bench_run_time`,
+`osc_deck_run_time`, `vcocore_run_time`, `spe_sample_time`): the model bench 13.8 - 19.9 CPU minutes
+a corner (6 asked), the osc deck 9.7 - 12.6 (4 asked), vcocore (the osc deck at the band ends)
+3.6 - 4.3, the whole loop run 57.0 (10 asked, alone).
 
 ## Blocks
 
@@ -386,6 +443,6 @@ pump's pulse gain and range at ss -40 C, the static phase error with mismatch an
 ends, DR-5's bandwidth at ff 125 C, the drawn oscillator's K_v at ff -40 C), the misses at the crossings that are not rows (the pump's
 injection, the oscillator's K_v, stress and fine range, the tt power rows with the kit's resistors
 low), the findings left open (the loop runs' static error against the spe deck's, the vco's tail
-current with EN low, the preset level's current), the run-time budgets, the second review's RV-12
-and RV-15, the monitor, the flow and the datasheet (Release 4). Of Release 3: the crossing runs
-have not been repeated on the drawn core.
+current with EN low, the preset level's current), the run-time budgets (RV-7, RV-19), the model's
+step-error margin at N = 30 (RV-18), the second review's RV-12 and RV-15, the monitor, the flow and
+the datasheet (Release 4).
