@@ -30,10 +30,8 @@ def run_cpu(log):
 
 
 def corner_of(name):
-    for c in sorted(CORNERS + ["other"], key=len, reverse=True):
-        if name.startswith(c):
-            return c
-    return "other"
+    """The corner a run folder's name starts with (CORNER, CORNER_ndiv_30, CORNER_sample_4)."""
+    return next((c for c in CORNERS if name.startswith(c)), "other")
 
 
 def collect(root):

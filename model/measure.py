@@ -118,8 +118,6 @@ STEPS_PER_CYCLE = 25        # largest time step = T_vco / 25 in every deck of th
                             # table, fine curve, lock run), so the preset is the loop's own; a run
                             # at 50 steps a cycle (--steps 50) is compared in the README. The run's
                             # cost is set by its points: about 7 - 17 ms a point (about 600 fets)
-BANDS = 16
-FINE_VT = (0.45, 0.65, 0.85, 1.05, 1.25)
 CELLS = ["bias", "vco", "coil", "cml_buf_a", "cml_buf_b", "sampler", "pulser", "sscp",
          "div23_cml", "div23_tspc", "cml2cmos", "cml2cmos_div", "div4_cml", "ref_buf", "tspc_div2",
          "pfd_dz", "fll_cp", "lpf", "fabric_gate", "vpre"]
@@ -601,6 +599,23 @@ def lock_control(run, vt0, kv, s_held, top="eupsa_pll", ph0=None, cycles=None):
     za = "v(xpll.ap)=v(xpll.an)"          # buffer A's zero crossing (the placement's)
     zt = "v(xpll.tp)=v(xpll.tn)"          # the tank's (its frequency, over whole reference periods)
     t_stop = T_STOP + 20 * T              # the bound, with room for the hand-off's re-arms
+
+    def step_at_tc(indent):
+        """The reference step at the first quarter period after REF's rise at or after tc."""
+        return "".join(f"{indent}{line}\n" for line in [
+            f"let kst = ceil((tc - r1 - {T / 4:.8e})/{T:.8e})",
+            f"let qtst = r1 + kst*{T:.8e} + {T / 4:.8e}",
+            "let tstn = qtst*1e9",
+            "alter vtst dc = tstn",
+            'echo "t_step = $&qtst" >> events.txt'])
+    step = step_at_tc("    ")
+    ten = ""
+    if cycles is not None:
+        # the ten-cycle run: no pull-in test; the step 2 periods after SSEN, the end cycles after
+        ten = (f"if st = 3\n  let tc = tss + {2 * T:.8e}\n  let endst = 1\n"
+               '  echo "t_check = $&tc" >> events.txt\n' + step_at_tc("  ")
+               + f"  let tend = tss + {cycles * T:.8e}\n  stop when time > $&tend\n  resume\n"
+               "  let st = 5\nend\n")
     return f"""
 .control
 set num_threads=1
@@ -729,21 +744,7 @@ echo "rearms = $&rearms" >> events.txt
 *      passed (3) or a failed measure (5) end the run with no step
 let endst = 0
 let tend = tnext
-if st = 3 & {int(cycles is not None)} = 1
-  let tc = tss + {2 * T:.8e}
-  let endst = 1
-  let kst = ceil((tc - r1 - {T / 4:.8e})/{T:.8e})
-  let qtst = r1 + kst*{T:.8e} + {T / 4:.8e}
-  let tstn = qtst*1e9
-  alter vtst dc = tstn
-  echo "t_check = $&tc" >> events.txt
-  echo "t_step = $&qtst" >> events.txt
-  let tend = tss + {(cycles or 0) * T:.8e}
-  stop when time > $&tend
-  resume
-  let st = 5
-end
-if st = 3
+{ten}if st = 3
   let tc = tss + {T_PRESTEP:.6e}
   let lim = {PRESTEP_PS * 1e-12 * s_held:.6e}
   while endst = 0
@@ -805,12 +806,7 @@ if st = 3
   if endst = 1
 *   ---- the step at the next quarter period after REF's rise (REF flat), then its response and
 *        the frequency window to the run's end
-    let kst = ceil((tc - r1 - {T / 4:.8e})/{T:.8e})
-    let qtst = r1 + kst*{T:.8e} + {T / 4:.8e}
-    let tstn = qtst*1e9
-    alter vtst dc = tstn
-    echo "t_step = $&qtst" >> events.txt
-    let tend = qtst + {T_AFTER + T_FREQ:.6e}
+{step}    let tend = qtst + {T_AFTER + T_FREQ:.6e}
     stop when time > $&tend
     resume
   end
@@ -1070,20 +1066,17 @@ def main():
     ap.add_argument("--steps", type=int, default=STEPS_PER_CYCLE,
                     help="largest time step as steps a cycle (the comparison run uses 50)")
     ap.add_argument("--plot", help="write the lock plot here as well")
-    ap.add_argument("--whole", action="store_true",
-                    help="the whole transistor run at this corner and N (make lock-corners)")
-    ap.add_argument("--two", action="store_true", help="the two runs, also at tt N = 30")
     args = ap.parse_args()
     start = time.time()
     run = Run(args.ndiv, args.steps)
     if args.what == "model":
         return model_bench(run, start)
-    # EUPSA_LOOP=whole or two (make lock-corners) chooses as --whole and --two do under signoff sim
+    # EUPSA_LOOP=whole (make lock-corners) or two chooses the runs at any corner and N, also
+    # under signoff sim; unset, the whole run at WHOLE and the two runs elsewhere
     mode = os.environ.get("EUPSA_LOOP", "")
     if mode not in ("", "whole", "two"):
         raise SystemExit(f"EUPSA_LOOP={mode}: whole or two")
-    whole = args.whole or mode == "whole" or (
-        (run.corner, args.ndiv) == WHOLE and not args.two and mode != "two")
+    whole = mode == "whole" or (mode == "" and (run.corner, args.ndiv) == WHOLE)
     f_target = args.ndiv * F_REF
     print(f"# loop bench, corner {run.corner}, N {args.ndiv}, folder {run.dir}")
     if whole:
