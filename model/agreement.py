@@ -6,7 +6,7 @@ the first hold +-0.4 T_vco from a zero crossing (RV-10), lets it pull in until t
 settled within 2 ps (its deck's test), delays REF's edges by 15 ps (at t_step) and writes the
 sampled phase error at each hold for T_RESP = 100 ns after it (step_response.txt):
 e_k = v_k / S, v_k the held SP - SN just after the k-th hold and S the held transfer's slope (the
-bench's held_slope_mvps, from the run's own held-transfer deck). Here the fitted z-domain model
+bench's held_slope_mvps, from the run's own detector deck). Here the fitted z-domain model
 (loop.Plant, values from the fit the loop bench made in the same run; from the command line, the
 run folder's fit.json or, without --fit, the committed fit model/fits/CORNER.json) runs the same
 schedule from the settled state before the step, one reference period a step, and
@@ -28,8 +28,8 @@ Where each value of the start and the lock point comes from:
     the pump's charge a cycle balances (its offset at the lock VT, leakage on VT and the
     oscillator's slow settling drift: a constant charge a cycle in the model).
   the fit (the blocks measured at the corner):
-    |K_v| at that VT (the lock band's fine curve), h(t_e), q(v), tau, PULSE's delay, the GM31
-    ratio, R, C1, C2, C_vt and R_b at that VT.
+    |K_v| at that VT (the lock band's fine curve), h(t_e) and q(v) from the detector deck at N's
+    lock point (GM31 in at N = 31), tau, PULSE's delay, R, C1, C2, C_vt and R_b at that VT.
 The model's K_v is the fit's, not one the loop run measures: taking the loop's would hide a
 disagreement in K_v between model and circuit.
 model_pull_in runs the same fitted model from the hand-off itself (the first hold's held value
@@ -57,16 +57,7 @@ STEP = 15e-12                   # the bench's reference phase step, s
 def rising_branch(held):
     """The held transfer's rising branch through its null: (t_e ascending, v ascending), from the
     table's minimum to its maximum (one oscillator period, wrapped)."""
-    t, v = np.asarray(held.table_t, float), np.asarray(held.table_v, float)
-    period = (t[-1] - t[0]) * len(t) / (len(t) - 1)
-    i_lo, i_hi = int(np.argmin(v)), int(np.argmax(v))
-    if i_hi < i_lo:
-        i_hi += len(t)
-    idx = np.arange(i_lo, i_hi + 1)
-    tt = t[idx % len(t)] + period * (idx // len(t))
-    vv = v[idx % len(t)]
-    keep = np.concatenate([[True], np.diff(vv) > 0])        # strictly rising points only
-    return tt[keep], vv[keep]
+    return blocks.rising_branch(held.table_t, held.table_v)
 
 
 def model_plant(fit, ndiv, vt_h, ppm_h, static_v):
@@ -77,16 +68,12 @@ def model_plant(fit, ndiv, vt_h, ppm_h, static_v):
     kv = abs(fine.kv_at(vt_h, 0.05))
     f_h = ndiv * F_REF * (1 + ppm_h * 1e-6)
     bands = loop.Bands(f_mid=np.array([f_h + kv * (vt_h - loop.VMID)]), kv=-kv)
-    h = fit["held"][ndiv]
-    sc = fit["sscp"]
     vl, lp = fit["vtload"], fit["lpf"]
+    q_static = blocks.sampler_pump(fit, ndiv).charge(static_v)
     plant = loop.Plant(
         bands=bands,
-        held=loop.HeldTransfer(slope=fit["slope"][ndiv], table_t=h["t_e"], table_v=h["v"]),
-        sampler=loop.SamplerPump(g_m=fit["g_m"], tau=fit["pulser"]["tau"],
-                                 delay=fit["pulser"]["delay"], gm31_ratio=sc["gm31_ratio"],
-                                 table_v=sc["v"],
-                                 table_q=sc["q"] - float(np.interp(static_v, sc["v"], sc["q"]))),
+        held=blocks.held_transfer(fit, ndiv),
+        sampler=blocks.sampler_pump(fit, ndiv, q_static),
         fll=loop.FllPump(fit["fll"]["i_up"], fit["fll"]["i_dn"], fit["pfd"]["dz"],
                          fit["pfd"]["t_outside"]),
         filt=loop.Filter(lp["r"], lp["c1"], lp["c2"], float(np.interp(vt_h, vl["vt"], vl["r_b"])),
@@ -212,7 +199,7 @@ def model_pull_in(fit, ndiv, slope_loop, vt_h, v_first, phase_first, ppm_h=0.0, 
     that the phase moved beyond the nearer null), the deck's settling time (measure.settled_at),
     the pull-in time to within SETTLE_PS of where it settled (measure.pull_in_time) and to within
     SETTLE_PS of its last sample (the slow tail of the loop's zero)."""
-    plant, kv = model_plant(fit, ndiv, vt_h, ppm_h, fit["v_null"])
+    plant, kv = model_plant(fit, ndiv, vt_h, ppm_h, fit["v_null"][ndiv])
     f = plant.bands.f(0, vt_h)
     t_e1 = first_hold_te(plant.held, f, v_first, phase_first)
     plant.theta = (t_e1 * f - f * T_REF / 2) % 1.0

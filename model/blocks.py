@@ -6,18 +6,22 @@ signoff, a tt header of its own outside), one ngspice thread, bias from the bias
 The decks measure whatever is in circuits/ when run: no block value is written here.
   bands    the oscillator (bias, coil, both buffers): f at VT = VMID in every band, and the fine
            curves f(VT) of the bands that N = 30 and 31 pick (K_v at the lock VT and DR-5's VTs)
-  held     buffer A + sampler + dummy driven by a sine at the oscillator's measured amplitude and
-           common mode, f = N f_ref + f_ref/M, so each hold lands 1/M of a period later: the held
-           transfer h(t_e) over one period at N = 30 and 31, its slope S where q(h) = 0
-  pulser   tau, PULSE's width after REF's fall, once the pulser's width loop has settled
-  sscp     charge into VT a cycle against the held voltage q(v) (PULSE of the measured tau), GM31 ratio
+  pulser   tau, PULSE's width after REF's fall, once the pulser's width loop has settled (REF
+           through ref_buf, PULSE into the sscp, as in the loop)
+  detector the sampled chain at each N's lock point (the oscillator in its band, its coil, bias and
+           buffer B, buffer A, the sampler and its dummy, the pulser and the sscp pulsing, VT held
+           at the lock VT, GM31 as N sets it), REF's period T_ref + T_vco / 29, so each hold lands
+           1/29 of an oscillator period later: the held transfer h(t_e) and the charge into VT a
+           cycle q(t_e) over one period; at q's null the charge gain G = dq/dt_e and S = dh/dt_e
   fllcp    I_up and I_dn from the charge of 1 and 2 ns UP and DN pulses
   pfd      pfd_dz with DZEN = 1 at REF-to-DIV delays dt: excess width against dt (DZ) and the dt
            where OUTSIDE sets
   vtload   AC admittance into the oscillator's VT at 0.45, 0.85 and 1.25 V: C_vt and R_b
   lpf      AC admittance of the lpf: R, C1, C2
 Then model_figures(run) fits model/loop.py and returns the figures:
-    K_d = g_m tau f_ref S / (2 pi f_vco),  with g_m tau = dq/dv at the lock's held voltage
+    K_d = g_m tau f_ref S / (2 pi f_vco) = G f_ref / (2 pi f_vco),  g_m = G / (S tau)
+The pump's g_m is the detector's in sampled operation at the lock point (held common mode, VT, the
+held value stepping in at each hold, the real pulse), not a DC deck's.
 Usage (outside signoff, tt): python3 model/blocks.py [--ndiv 30]
 """
 import argparse
@@ -32,22 +36,27 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import loop                                    # noqa: E402
 from measure import (F_REF, T_REF, VMID, Run, bits, choose_band, crossings,  # noqa: E402
-                     osc_frequencies, preset_vt, read_wrdata)
+                     frequency, osc_frequencies, preset_vt, read_wrdata)
 
 FINE_VT = (0.40, 0.50, 0.65, 0.80, 0.90, 1.05, 1.20, 1.30)   # pairs about 0.45, 0.85 and 1.25 V
 FINE_STOP, FINE_MEAS = 30e-9, 25e-9   # fine curves: each VT's run, read from (s)
 DR5_VT = (0.45, 0.85, 1.25)      # DR-5: the lock point forced to these VT
-HELD_M = 32                      # held transfer: samples over one oscillator period, 6.7 ps apart
-                                 # at N = 30 (at tt the fit is within 1.7 % of 64 samples', which
-                                 # cost twice the deck time)
+DET_M = 32                       # detector: holds read, each 1/DET_WALK of an oscillator period
+DET_WALK = 29                    # later than the one before (7.4 ps at N = 30): 32 holds cover 1.10
+                                 # periods, so a tank up to 300 ppm off N f_ref leaves no gap
+DET_SETTLE = 3                   # reference periods before the first hold read (the tank's start)
+DET_WIDTH_TOL = 0.02             # each hold's PULSE width within 2 % of the deck's last three
+DET_SPAN = 25e-12                # the lock point's slopes: a cubic through the holds within this
+                                 # (a line through +-12 ps read 2 - 3 % low on the sine-like curve
+                                 # and moved 5 % with where the holds fell; the cubic reads about
+                                 # 1 % low and moves under 1 %)
+DET_GAP = 12e-12                 # the largest gap allowed between neighbouring holds in t_e
 PULSER_CYCLES = 60               # pulser run: 0.38 us from VC and A near their settled levels (at
                                  # 0.31 us the width was within 0.011 ps of the 0.8 us run's from
                                  # VC = 0 at tt and ss 125 C; it moved 0.01 and 0.10 ps over the
                                  # last 10 periods there)
 PULSER_VC0 = 0.76                # V: VC's start (it settles at 0.70 - 0.83 V), A's at 7/64 VDD
 PULSER_SETTLED = 0.2e-12         # s: the last 3 widths' mean within this of the 3 ten periods before
-SSCP_CYCLES = 2                  # sscp cases: the charge of the last of these cycles
-SSCP_V = (-0.45, -0.35, -0.25, -0.15, -0.08, -0.04, 0.0, 0.04, 0.08, 0.15, 0.25, 0.35, 0.45)
 # (ps, UP 1 / DN -1): OUTSIDE's set point lies near DZ; the pump may pass only beyond a later trip
 PFD_COARSE = ((0, 1), (150, 1), (250, 1), (350, 1), (500, 1), (700, 1), (900, 1), (500, -1), (900, -1))
 PFD_FINE = 3                     # halvings of the coarse bracket of OUTSIDE's set point (to 1/8)
@@ -66,11 +75,6 @@ def bias_cell(used):
             lines.append(f"xdl_{p} nb_{p} nb_{p} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 "
                          "ad=0.58 as=0.58 pd=4.58 ps=4.58")
     return "\n".join(lines)
-
-
-def tran_step(f):
-    """Largest step: 50 a cycle of f (trap), rounded down to 0.01 ps."""
-    return math.floor(1 / (50 * f) * 1e14) / 1e14
 
 
 def integrate(t, i, t0, t1):
@@ -104,67 +108,106 @@ def measure_bands(run, ndivs=(30, 31)):
     return out
 
 
-def measure_held(run, ndiv, amp, cm):
-    """Held transfer: the tank as a sine at amplitude amp (diff pk) and common mode cm at
-    f = N f_ref + f_ref / M; hold edges at REF's measured falls (ref_buf on a square); the held SP - SN averaged over
-    [t_h + 0.1 ns, t_h + 0.6 ns] (inside the pump's pulse); t_e = t_h mod (1/f), wrapped."""
-    f = ndiv * F_REF + F_REF / HELD_M
-    # the first holds left out: each hold less the hold at its phase 32 periods on was 2 - 13 mV,
-    # <= 0.4, 0.12, 0.05 and 0.02 mV for the 1st - 5th holds (model runs at tt and ff 125 C); the
-    # run ends 1 ns after the last hold (its window ends 0.6 ns after it)
-    settle = 3
-    t_stop = (settle + HELD_M - 0.5) * T_REF + 1e-9
-    step = tran_step(f)
+def measure_detector(run, ndiv, band, vt, pulser):
+    """The detector at the lock point: the sampled chain as eupsa_pll wires it (the oscillator in the
+    band N picks with its coil, bias and buffer B, buffer A, the sampler and its dummy, ref_buf, the
+    pulser and the sscp pulsing, EN on, GM31 as N sets it), VT held by a source at the lock VT vt,
+    the sscp's VT port on a source of its own at vt, whose current is the pump's charge. REF's period
+    is T_ref + T_vco / DET_WALK, so each hold lands 1/DET_WALK of an oscillator period later on the
+    tank than the one before: DET_M holds after DET_SETTLE walk through a little more than one
+    period, and no two neighbours in t_e may lie more than DET_GAP apart. The pulser starts
+    from its own deck's settled VC and A (pulser). The deck runs at the bench's time step (the fine
+    curve's, so the tank runs at N f_ref at the lock VT and the walk is as planned; at ff 125 C the
+    charge gain over the held slope read within 0.3 % of a run at 50 steps a cycle). For each hold, at REF's measured fall t_h:
+      t_e  t_h less the tank's (TP - TN) last rising zero crossing, wrapped to one period
+      v    the held SP - SN over [t_h + 0.1 ns, t_h + 0.6 ns] (inside the pump's pulse), and cm
+      q    the charge into VT over [t_h - 0.2 ns, t_h + T - 0.2 ns]
+      w    PULSE's width after t_h, which must lie within DET_WIDTH_TOL of the deck's settled width
+           (its last three pulses)."""
+    f = ndiv * F_REF
+    t_ref = T_REF + 1 / (f * DET_WALK)
+    t_stop = (DET_SETTLE + DET_M + 1.5) * t_ref
+    step = run.t_step
+    b = bits(band, 4)
     body = f"""
 vdd vdd 0 {run.vdd}
-vtp tps 0 sin({cm} {amp / 2} {f})
-vtn tns 0 sin({cm} {-amp / 2} {f})
-rtp tps tp 10
-rtn tns tn 10
-* REF through ref_buf (as in the loop: REFB rises after REF falls, REFBE before it), high
-* (tracking) until about T/2; the hold instants are REF's measured falls
-vin refin 0 pulse({run.vdd} 0 {T_REF / 2} 50p 50p {T_REF / 2 - 50e-12} {T_REF})
+vb3 b3 0 {run.vdd * b[0]}
+vb2 b2 0 {run.vdd * b[1]}
+vb1 b1 0 {run.vdd * b[2]}
+vb0 b0 0 {run.vdd * b[3]}
+vvt vt 0 {vt:.5f}
+vvtp vtp 0 {vt:.5f}
+ven en 0 {run.vdd}
+vg31 gm31 0 {run.vdd if ndiv == 31 else 0}
+* REF through ref_buf, high (tracking) until t_ref/2; the hold instants are REF's measured falls
+vin refin 0 pulse({run.vdd} 0 {t_ref / 2:.6e} 50p 50p {t_ref / 2 - 50e-12:.6e} {t_ref:.6e})
 xrb vdd 0 refin ref refb refbe ref_buf
-{bias_cell({"ivr1": "iba", "igm1": "ibs"})}
+{bias_cell({"igm1": "ibs", "igm2": "ibp", "igm3": "ibv", "ivr1": "iba", "ivr2": "ibb"})}
+xvco vdd 0 tp tn vt b3 b2 b1 b0 ibv vs1 vs2 vs3 0 vco
+xcoil tp tn 0 coil
+* buffer B with the fine-curve deck's load (the lock VT is that deck's)
+xbb vdd 0 tp tn bp bn ibb cml_buf_b
+cwb bp bn 30f
 xba vdd 0 tp tn ap an iba cml_buf_a
 xs vdd 0 ap an ref refbe sp sn sampler
 xd vdd 0 ap an refb ref dsp dsn sampler
-* the held nodes' load as in the loop: the sscp itself (its degenerated input pair on SP/SN), EN on,
-* GM31 = 0, PULSE low (it steers only the output devices' drain), VT held at VMID; then the wire
-vvtl vtl 0 {VMID}
-xcp vdd 0 sp sn 0 vdd 0 vtl ibs sscp
-cwp sp 0 2f
-cwn sn 0 2f
+xp vdd 0 ref pulse ibp pulser
+xcp vdd 0 sp sn pulse en gm31 vtp ibs sscp
+ikick tp tn PULSE(0 2m 0 20p 20p 100p 1)
+.ic v(xp.vc)={pulser["vc"]:.5f} v(xp.a)={pulser["a"]:.5f}
+.save v(tp) v(tn) v(sp) v(sn) v(ref) v(pulse) i(vvtp)
 .options method=trap klu
 .control
 set num_threads=1
-tran {step} {t_stop} 0 {step}
-wrdata mb_held{ndiv}.txt v(sp)-v(sn) v(sp)+v(sn) v(ref)
+tran {step} {t_stop:.6e} 0 {step}
+wrdata mb_det{ndiv}.txt v(tp)-v(tn) v(sp)-v(sn) v(sp)+v(sn) v(ref) v(pulse) i(vvtp)
 .endc
 """
-    run.ngspice(f"mb_held{ndiv}", body)
-    t, (vd, vs, vr) = read_wrdata(run.dir / f"mb_held{ndiv}.txt")
-    falls = crossings(t, vr, run.vdd / 2, rising=False)
-    if len(falls) < settle + HELD_M:
-        raise RuntimeError("held transfer: too few REF falls")
-    t_e, v, vcm = [], [], []
-    for k in range(settle, settle + HELD_M):
+    run.ngspice(f"mb_det{ndiv}", body)
+    t, (vtank, vd, vs, vr, vp, i) = read_wrdata(run.dir / f"mb_det{ndiv}.txt")
+    half = run.vdd / 2
+    falls = crossings(t, vr, half, rising=False)
+    zc = crossings(t, vtank)
+    p_up, p_dn = crossings(t, vp, half), crossings(t, vp, half, rising=False)
+    if len(falls) < DET_SETTLE + DET_M:
+        raise RuntimeError("detector: too few REF falls")
+    rows = []
+    for k in range(DET_SETTLE, DET_SETTLE + DET_M):
         t_h = falls[k]
+        j = np.searchsorted(zc, t_h)
+        if j < 1 or j >= len(zc):
+            raise RuntimeError("detector: no tank crossing about a hold")
+        period = zc[j] - zc[j - 1]
+        te = t_h - zc[j - 1]
+        te = te - period if te > period / 2 else te
         w = (t >= t_h + 0.1e-9) & (t <= t_h + 0.6e-9)
         if w.sum() < 5:
-            raise RuntimeError("held transfer: too few points in a pulse window")
-        te = t_h % (1 / f)
-        t_e.append(te - 1 / f if te > 0.5 / f else te)
-        v.append(float(np.mean(vd[w])))
-        vcm.append(0.5 * float(np.mean(vs[w])))
-    order = np.argsort(t_e)
-    return {"t_e": np.array(t_e)[order], "v": np.array(v)[order], "cm": float(np.mean(vcm)),
-            "f": f}
+            raise RuntimeError("detector: too few points in a pulse window")
+        u = p_up[p_up > t_h]
+        if not len(u):
+            raise RuntimeError("detector: no PULSE after a hold")
+        d = p_dn[p_dn > u[0]]
+        if not len(d):
+            raise RuntimeError("detector: PULSE does not end")
+        rows.append((te, float(np.mean(vd[w])), 0.5 * float(np.mean(vs[w])),
+                     integrate(t, i, t_h - 0.2e-9, t_h + t_ref - 0.2e-9), d[0] - u[0]))
+    settled = float(np.mean([r[4] for r in rows[-3:]]))
+    rows.sort()
+    t_e, v, cm, q, width = (np.array(c) for c in zip(*rows))
+    gap = np.max(np.diff(np.concatenate([t_e, [t_e[0] + 1 / f]])))
+    if gap > DET_GAP:
+        raise RuntimeError(f"detector: the holds leave a gap of {gap * 1e12:.1f} ps in t_e")
+    off = np.abs(width / settled - 1)
+    if np.max(off) > DET_WIDTH_TOL:
+        raise RuntimeError(f"detector: a PULSE width {np.max(off) * 100:.1f} % off its settled width")
+    return {"t_e": t_e, "v": v, "cm": cm, "q": q, "width": width, "f": f, "band": band, "vt": vt,
+            "f_tank": float(frequency(zc[zc > falls[DET_SETTLE - 1]]))}
 
 
 def measure_pulser(run):
     """tau: PULSE's width at VDD/2 over the last 3 of PULSER_CYCLES REF falls, and its delay after
-    REF's fall. The pulser holds tau by a loop that settles in 0.17 - 0.43 us from VC = 0 (its
+    REF's fall; the detector deck's start for its loop: VC at the last pulse's rise (VC moves about
+    13 mV over a period) and A at the run's end, where REF rises. The pulser holds tau by a loop that settles in 0.17 - 0.43 us from VC = 0 (its
     header); here the loop starts near its settled point (.ic on VC and A, the operating point
     solved about them) and the width must have settled: the mean of the last 3 within
     PULSER_SETTLED of the mean of the 3 ten periods earlier, else the bench fails."""
@@ -176,16 +219,16 @@ vref ref 0 pulse({run.vdd} 0 {T_REF / 2} 50p 50p {T_REF / 2 - 50e-12} {T_REF})
 xp vdd 0 ref pulse ibp pulser
 cw pulse 0 5f
 .ic v(xp.vc)={PULSER_VC0} v(xp.a)={7 / 64 * run.vdd:.4f}
-.save v(pulse) v(ref)
+.save v(pulse) v(ref) v(xp.vc) v(xp.a)
 .options method=trap
 .control
 set num_threads=1
 tran 5p {t_stop} 0 5p
-wrdata mb_pulser.txt v(pulse) v(ref)
+wrdata mb_pulser.txt v(pulse) v(ref) v(xp.vc) v(xp.a)
 .endc
 """
     run.ngspice("mb_pulser", body)
-    t, (p, r) = read_wrdata(run.dir / "mb_pulser.txt")
+    t, (p, r, vc, a) = read_wrdata(run.dir / "mb_pulser.txt")
     half = run.vdd / 2
     up, down = crossings(t, p, half), crossings(t, p, half, rising=False)
     rf = crossings(t, r, half, rising=False)
@@ -204,43 +247,8 @@ wrdata mb_pulser.txt v(pulse) v(ref)
     if abs(np.mean(widths[3:]) - np.mean(widths[:3])) > PULSER_SETTLED:
         raise RuntimeError(f"pulser: the width moved {(np.mean(widths[3:]) - np.mean(widths[:3])) * 1e12:.3f}"
                            " ps over the last 10 periods: not settled")
-    return {"tau": float(np.mean(widths[3:])), "delay": float(np.mean(delays[3:]))}
-
-
-def measure_sscp(run, cm, vt, tau, delay):
-    """q(v): charge into VT in the 2nd cycle with SP - SN = v about the held common mode cm, VT
-    held at vt, PULSE a logic pulse of the pulser's measured width tau, delay after REF's fall
-    (the pulser's own loop takes 0.4 us to settle: it is measured apart); GM31 = 1 at +-0.08 V.
-    The 3rd cycle's charge differs from the 2nd's by at most 0.04 fC of 50 (model runs at tt and
-    ff 125 C that ran three cycles)."""
-    body = [f"""
-vdd vdd 0 {run.vdd}
-vpul pulse 0 pulse(0 {run.vdd} {T_REF / 2 + delay - 15e-12:.4e} 30p 30p {tau - 30e-12:.4e} {T_REF})
-{bias_cell({"igm1": "ibs"})}
-vcm cmn 0 {cm}
-vdp sp cmn 0
-esn sn cmn sp cmn -1
-ven en 0 {run.vdd}
-vg31 gm31 0 0
-vvt vt 0 {vt}
-xcp vdd 0 sp sn pulse en gm31 vt ibs sscp
-.options method=trap
-.control
-set num_threads=1"""]
-    cases = [(v, 0) for v in SSCP_V] + [(-0.08, 1), (0.08, 1)]
-    for k, (v, g31) in enumerate(cases):
-        body += [f"alter vdp dc = {v / 2}", f"alter vg31 dc = {run.vdd * g31}",
-                 f"tran 5p {SSCP_CYCLES * T_REF} 0 5p", f"wrdata mb_sscp_{k}.txt i(vvt)", "destroy all"]
-    body.append(".endc")
-    run.ngspice("mb_sscp", "\n".join(body))
-    q = []
-    for k in range(len(cases)):
-        t, (i,) = read_wrdata(run.dir / f"mb_sscp_{k}.txt")
-        q.append(integrate(t, i, (SSCP_CYCLES - 1) * T_REF, SSCP_CYCLES * T_REF))
-    n = len(SSCP_V)
-    q = np.array(q)
-    ratio = (q[SSCP_V.index(0.08)] - q[SSCP_V.index(-0.08)]) / (q[n + 1] - q[n])
-    return {"v": np.array(SSCP_V), "q": q[:n], "gm31_ratio": float(ratio)}
+    return {"tau": float(np.mean(widths[3:])), "delay": float(np.mean(delays[3:])),
+            "vc": float(np.interp(up[-1], t, vc)), "a": float(a[-1])}
 
 
 def measure_fllcp(run, vt):
@@ -434,21 +442,66 @@ wrdata mb_lpf.txt real(i(vvt)) imag(i(vvt))
 
 # ---------------------------------------------------------------- fit and figures
 
-def zero_slope(x, y, y0=0.0, span=12e-12):
-    """Where y crosses y0 (rising) and dy/dx there, by a line through the points within span."""
+def local_cubic(x, y, x0, span=DET_SPAN):
+    """The cubic through the points within span of x0 (at least 5 of them), in powers of x - x0."""
+    near = np.abs(x - x0) <= span
+    if near.sum() < 5:
+        raise RuntimeError(f"fewer than 5 points within {span * 1e12:.0f} ps of {x0 * 1e12:.1f} ps")
+    return np.polyfit(x[near] - x0, y[near], 3)
+
+
+def zero_slope(x, y, y0=0.0, span=DET_SPAN):
+    """Where y crosses y0 (rising) and dy/dx there, on the cubic through the points within span of
+    the first rising crossing between neighbours."""
     i = np.nonzero((y[:-1] < y0) & (y[1:] >= y0))[0]
     if not len(i):
-        raise RuntimeError("held transfer does not cross the pump's null")
+        raise RuntimeError("no rising crossing of the null")
     x0 = x[i[0]] + (y0 - y[i[0]]) * (x[i[0] + 1] - x[i[0]]) / (y[i[0] + 1] - y[i[0]])
-    near = np.abs(x - x0) <= span
-    slope = np.polyfit(x[near], y[near], 1)[0]
-    return float(x0), float(slope)
+    c = local_cubic(x, y - y0, x0, span)
+    d = np.polyder(c)
+    u = 0.0
+    for _ in range(20):                      # Newton from the crossing between neighbours
+        u -= np.polyval(c, u) / np.polyval(d, u)
+    return float(x0 + u), float(np.polyval(d, u))
+
+
+def fit_detector(det, tau):
+    """The lock point on the detector's table (measure_detector): t_lock where the charge a cycle
+    q(t_e) crosses 0 rising (the loop's null: past it the pump raises VT and slows the oscillator),
+    and on cubics through the holds within DET_SPAN of it the charge gain G = dq/dt_e and the held
+    slope S = dv/dt_e there. The pump's g_m as the loop sees it is g_m = G / (S tau) (GM31 in at N = 31),
+    so that K_d = g_m tau f_ref S / (2 pi f_vco) = G f_ref / (2 pi f_vco); v_null and cm are the held
+    voltage and its common mode there."""
+    t_e = det["t_e"]
+    t_lock, gain = zero_slope(t_e, det["q"], 0.0)
+    c = local_cubic(t_e, det["v"], t_lock)
+    slope = float(c[2])
+    return {"t_lock": t_lock, "gain": gain, "slope": slope, "g_m": gain / (slope * tau),
+            "v_null": float(c[3]), "cm": float(np.interp(t_lock, t_e, det["cm"]))}
+
+
+def rising_branch(t, v, *more):
+    """A table over one oscillator period (t ascending, wrapped) along its rising branch: from v's
+    least to its greatest, t unwrapped past the period's end where the branch crosses it, strictly
+    rising points of v only. Returns t, v and each of more on the branch."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    period = (t[-1] - t[0]) * len(t) / (len(t) - 1)
+    i_lo, i_hi = int(np.argmin(v)), int(np.argmax(v))
+    if i_hi < i_lo:
+        i_hi += len(t)
+    idx = np.arange(i_lo, i_hi + 1)
+    keep = np.concatenate([[True], np.diff(v[idx % len(t)]) > 0])
+    idx = idx[keep]
+    return (t[idx % len(t)] + period * (idx // len(t)), v[idx % len(t)],
+            *(np.asarray(m, float)[idx % len(t)] for m in more))
 
 
 def fit_model(run, ndivs=(30, 31)):
     """Every deck, then the model's values. Returns a dict of the measured and fitted values. ndivs:
-    the N whose fine curve and held transfer are measured (the model bench both, the loop bench its
-    own); the pump's common mode and vtload's band are the first's."""
+    the N whose fine curve and detector are measured (the model bench both, the loop bench its
+    own); vtload's band is the first's. The detector is measured at each N's lock point (the VT
+    preset on its fine curve), and fit_detector's values are kept by N: t_lock, slope (S), g_m,
+    v_null, and the detector's charge gain and common mode there (detector)."""
     t0 = time.time()
     fit = {"minutes": {}}
     def timed(key, fn, *args):
@@ -459,16 +512,16 @@ def fit_model(run, ndivs=(30, 31)):
     bands = timed("bands", measure_bands, run, ndivs)
     fit["bands"] = bands
     n0 = bands["fine"][ndivs[0]]
-    k_mid = FINE_VT.index(0.80)
-    fit["held"] = {}
+    fit["pulser"] = timed("pulser", measure_pulser, run)
+    fit["held"], fit["detector"] = {}, {}
     for n in ndivs:
         fine = bands["fine"][n]
-        amp = float(np.mean(fine["amp"][k_mid:k_mid + 2]))
-        cm = float(np.mean(fine["cm"][k_mid:k_mid + 2]))
-        fit["held"][n] = timed(f"held{n}", measure_held, run, n, amp, cm)
-    fit["pulser"] = timed("pulser", measure_pulser, run)
-    fit["sscp"] = timed("sscp", measure_sscp, run, fit["held"][ndivs[0]]["cm"], VMID,
-                        fit["pulser"]["tau"], fit["pulser"]["delay"])
+        vt, _ = preset_vt(FINE_VT, fine["f"], n * F_REF)
+        fit["held"][n] = timed(f"detector{n}", measure_detector, run, n, fine["band"], vt,
+                               fit["pulser"])
+        fit["detector"][n] = fit_detector(fit["held"][n], fit["pulser"]["tau"])
+    for key in ("t_lock", "slope", "g_m", "v_null"):
+        fit[key] = {n: fit["detector"][n][key] for n in ndivs}
     fit["fll"] = timed("fll", measure_fllcp, run, VMID)
     rows = timed("pfd", measure_pfd, run, "mb_pfd", PFD_COARSE)
     # OUTSIDE's set point: the coarse bracket halved PFD_FINE times, one case a run
@@ -480,15 +533,6 @@ def fit_model(run, ndivs=(30, 31)):
     fit["pfd"] = fit_pfd(rows)
     fit["vtload"] = timed("vtload", measure_vtload, run, n0["band"])
     fit["lpf"] = timed("lpf", measure_lpf, run)
-    # the pump's null (q = 0: its offset held voltage) and dq/dv there; the held transfer's
-    # time and slope at that held voltage
-    sc = fit["sscp"]
-    v_null, dqdv = zero_slope(sc["v"], sc["q"], 0.0, span=0.09)
-    fit["v_null"] = v_null
-    fit["g_m"] = dqdv / fit["pulser"]["tau"]
-    fit["t_lock"], fit["slope"] = {}, {}
-    for n in ndivs:
-        fit["t_lock"][n], fit["slope"][n] = zero_slope(fit["held"][n]["t_e"], fit["held"][n]["v"], v_null)
     fit["minutes"]["total"] = (time.time() - t0) / 60
     return fit
 
@@ -502,11 +546,13 @@ def fine_bands(fit, ndiv):
 
 
 def linear_loop(fit, ndiv, vt):
-    """The linear loop at N and a lock VT: |K_v| there from the fine curve, C_vt and R_b there."""
+    """The linear loop at N and a lock VT: |K_v| there from the fine curve, C_vt and R_b there; the
+    detector's g_m and S from its deck at N's own lock point (at DR-5's forced VTs too: the pump's
+    charge slope moved 6 % between VMID and the lock VT at ss 125 C, so this is an estimate there)."""
     bands = fine_bands(fit, ndiv)
     vl = fit["vtload"]
     lp = fit["lpf"]
-    g_m = fit["g_m"] / (fit["sscp"]["gm31_ratio"] if ndiv == 31 else 1.0)
+    g_m = fit["g_m"][ndiv]
     filt = loop.Filter(lp["r"], lp["c1"], lp["c2"], float(np.interp(vt, vl["vt"], vl["r_b"])),
                        float(np.interp(vt, vl["vt"], vl["c_vt"])))
     return loop.Loop(g_m=g_m, tau=fit["pulser"]["tau"], slope=fit["slope"][ndiv],
@@ -516,18 +562,31 @@ def linear_loop(fit, ndiv, vt):
 
 def plant(fit, ndiv=30):
     """The fitted Plant for the logic's tests (the lock band's fine-curve shape in every band)."""
-    h = fit["held"][ndiv]
-    sc = fit["sscp"]
     return loop.Plant(
         bands=fine_bands(fit, ndiv),
-        held=loop.HeldTransfer(slope=fit["slope"][ndiv], table_t=h["t_e"], table_v=h["v"]),
-        sampler=loop.SamplerPump(g_m=fit["g_m"], tau=fit["pulser"]["tau"], delay=fit["pulser"]["delay"],
-                                 gm31_ratio=sc["gm31_ratio"], table_v=sc["v"], table_q=sc["q"]),
+        held=held_transfer(fit, ndiv),
+        sampler=sampler_pump(fit, ndiv),
         fll=loop.FllPump(fit["fll"]["i_up"], fit["fll"]["i_dn"], fit["pfd"]["dz"],
                          fit["pfd"]["t_outside"]),
         filt=loop.Filter(fit["lpf"]["r"], fit["lpf"]["c1"], fit["lpf"]["c2"],
                          float(np.interp(VMID, fit["vtload"]["vt"], fit["vtload"]["r_b"])),
                          float(np.interp(VMID, fit["vtload"]["vt"], fit["vtload"]["c_vt"]))))
+
+
+def held_transfer(fit, ndiv):
+    """The detector deck's held transfer h(t_e) at N, with its slope S at the lock point."""
+    h = fit["held"][ndiv]
+    return loop.HeldTransfer(slope=fit["slope"][ndiv], table_t=h["t_e"], table_v=h["v"])
+
+
+def sampler_pump(fit, ndiv, q0=0.0):
+    """The detector deck's charge a cycle against the held voltage, q(v), along the held transfer's
+    rising branch, less q0. The deck ran with GM31 as N sets it, so the table holds GM31's scaling
+    and the pump's gm31_ratio is 1 (the logic raises GM31 only at N = 31)."""
+    h = fit["held"][ndiv]
+    _, v, q = rising_branch(h["t_e"], h["v"], h["q"])
+    return loop.SamplerPump(g_m=fit["g_m"][ndiv], tau=fit["pulser"]["tau"],
+                            delay=fit["pulser"]["delay"], gm31_ratio=1.0, table_v=v, table_q=q - q0)
 
 
 def step_response(fit, ndiv, step=15e-12, cycles=100):
@@ -579,18 +638,24 @@ def model_figures(run, fit=None):
     out["dr5_peaking_db"] = max(dpks)
     out.update({
         "n30_held_slope_mvps": fit["slope"][30] * 1e-9,
-        "n31_held_slope_mvps": fit["slope"][31] * 1e-9,
         "n30_held_peak_v": float(np.max(np.abs(fit["held"][30]["v"]))),
-        "n31_held_peak_v": float(np.max(np.abs(fit["held"][31]["v"]))),
-        "held_cm_v": fit["held"][30]["cm"],
+        "n30_charge_gain_fc_ps": fit["detector"][30]["gain"] * 1e3,
+        "n30_gm_lock_uav": fit["g_m"][30] * 1e6,
+        "n30_held_cm_lock_mv": fit["detector"][30]["cm"] * 1e3,
+        "n30_pump_null_mv": fit["v_null"][30] * 1e3,
         "n30_lock_te_ps": fit["t_lock"][30] * 1e12,
+        "n31_held_slope_mvps": fit["slope"][31] * 1e-9,
+        "n31_held_peak_v": float(np.max(np.abs(fit["held"][31]["v"]))),
+        "n31_charge_gain_fc_ps": fit["detector"][31]["gain"] * 1e3,
+        "n31_gm_lock_uav": fit["g_m"][31] * 1e6,
+        "n31_held_cm_lock_mv": fit["detector"][31]["cm"] * 1e3,
+        "n31_pump_null_mv": fit["v_null"][31] * 1e3,
+        "n31_lock_te_ps": fit["t_lock"][31] * 1e12,
+        "held_cm_mean_mv": float(np.mean(fit["held"][30]["cm"])) * 1e3,
+        "pump_offset_fc": float(sampler_pump(fit, 30).charge(0.0)) * 1e15,
         "tank_amp_v": float(np.mean(fit["bands"]["fine"][30]["amp"])),
         "tau_ns": fit["pulser"]["tau"] * 1e9,
         "pulse_delay_ns": fit["pulser"]["delay"] * 1e9,
-        "gm_uav": fit["g_m"] * 1e6,
-        "gm31_ratio": fit["sscp"]["gm31_ratio"],
-        "pump_null_mv": fit["v_null"] * 1e3,
-        "pump_offset_fc": float(np.interp(0.0, fit["sscp"]["v"], fit["sscp"]["q"])) * 1e15,
         "i_fll_up_ua": fit["fll"]["i_up"] * 1e6,
         "i_fll_dn_ua": fit["fll"]["i_dn"] * 1e6,
         "fll_idle_fc": fit["fll"]["q_idle"] * 1e15,

@@ -853,7 +853,7 @@ def settle_osc(fine_vt, fine_f, amp, cm, r_b, c_vt, ndiv, vdd):
         f(VG)    the lock band's fine curve (piecewise linear through the measured points, the end
                  segments carried on), VG the varactor branch's node behind R_b and C_vt (vtload)
         ph       the phase beyond f0 t in cycles: d ph / dt = f(VG) - f0, f0 = N f_ref
-        TP - TN  amp sin(2 pi (f0 t + ph)) about cm: the held deck's sine at the tank's amplitude
+        TP - TN  amp sin(2 pi (f0 t + ph)) about cm: a sine at the fine curve's amplitude
         DIV      VDD/2 (1 + tanh(K sin(2 pi (f0 t + ph) / N))): rises as the tank's phase passes a
                  whole multiple of N cycles (the /N chain with no delay), REF's 50 ps edges
         CLK      the same at N = 4 (the /4 output path), 30 ps edges."""

@@ -544,7 +544,7 @@ def noise_figures(run, fit, ndivs=(30, 31), ripple=True):
         vtn = measure_vt_noise(run, band, vt, tag)
         tank_cm = float(np.mean(fit["bands"]["fine"][n]["cm"]))
         smp = measure_sampler_noise(run, tank_cm, tag)
-        pmp = measure_pump_noise(run, fit["held"][n]["cm"], vt, n, tag)
+        pmp = measure_pump_noise(run, fit["detector"][n]["cm"], vt, n, tag)
         f, parts, lp = budget(fit, n, isf, osc, vtn, smp, pmp)
         total = sum(parts.values())
         j = integrate_ps(f, total)

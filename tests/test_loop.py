@@ -147,6 +147,28 @@ def test_zero_slope_and_pfd_fit():
     assert fit["t_outside"] == pytest.approx(262.5e-12)
 
 
+def test_detector_fit_reads_the_slopes_at_the_null():
+    """A detector table as the deck writes it (32 holds walking 1/29 of a period, wrapped to one
+    period, sorted): a flattened sine h(t_e) with slope S at t0 and a pump q = g_m tau (h - v0),
+    whose null lies where h = v0. fit_detector finds the null and S and G = g_m tau S there, and
+    g_m from their ratio exactly."""
+    f = 30 * loop.F_REF
+    held = loop.HeldTransfer(slope=14e9, a=0.5)
+    t0, v0, gm_tau = 5e-12, 0.02, 100e-6 * 0.8e-9
+    t = (-40e-12 + np.arange(32) / (29 * f)) % (1 / f)
+    t_e = np.sort(np.where(t > 0.5 / f, t - 1 / f, t))
+    v = np.array([held(x - t0, f) for x in t_e])
+    det = {"t_e": t_e, "v": v, "q": gm_tau * (v - v0), "cm": np.zeros_like(v)}
+    got = blocks.fit_detector(det, 0.8e-9)
+    t_null = t0 + math.asin(math.atanh(v0 / 0.5) * 0.5 * 2 * math.pi * f / 14e9) / (2 * math.pi * f)
+    s_null = 14e9 * math.cos(2 * math.pi * f * (t_null - t0)) * (1 - (v0 / 0.5) ** 2)
+    assert got["t_lock"] == pytest.approx(t_null, abs=0.1e-12)
+    assert got["slope"] == pytest.approx(s_null, rel=0.015)         # the cubic reads about 1 % low
+    assert got["gain"] == pytest.approx(gm_tau * s_null, rel=0.015)
+    assert got["g_m"] == pytest.approx(100e-6, rel=0.01)
+    assert got["v_null"] == pytest.approx(v0, abs=1e-3)
+
+
 def test_integrate_a_rectangle():
     t = np.linspace(0, 10e-9, 1001)
     i = np.where((t > 2e-9) & (t < 3e-9), 1e-3, 0.0)
@@ -165,7 +187,7 @@ def test_model_pulls_in_from_the_hand_off_phase(ndiv, frac):
     import measure
     fit = blocks.committed_fit("tt_27C_1v80")
     vt, _ = measure.preset_vt(blocks.FINE_VT, fit["bands"]["fine"][ndiv]["f"], ndiv * loop.F_REF)
-    plant, _ = agreement.model_plant(fit, ndiv, vt, 0.0, fit["v_null"])
+    plant, _ = agreement.model_plant(fit, ndiv, vt, 0.0, fit["v_null"][ndiv])
     f = plant.bands.f(0, vt)
     t_b, v_b = agreement.rising_branch(plant.held)
     t0 = float(np.interp(0.0, v_b, t_b))

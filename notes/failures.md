@@ -528,3 +528,34 @@ Runs: `signoff sim signoff/eupsa.toml BENCH --corner CORNER`, one bench at one c
 - **The loop bench read the committed fit (RV-16).** A corner without model/fits/CORNER.json could
   not run. Fix: the bench measures its own band table, fine curve, held transfer and the comparison's
   blocks (model/blocks.py fit_model, its own N only) in the same run, and keeps them as fit.json.
+
+## Issue 26: the loop's bandwidth at the lock point (model/blocks.py, the model bench)
+- **The model's detector gain was 6 - 27 % above the sampled chain's.** Cause: the model bench
+  fitted the pump's g_m in a deck of its own with DC inputs at the held common mode averaged over the
+  oscillator's cycle (20 - 31 mV) and VT at VMID, and the held slope S in a second deck with a sine
+  for the tank. At the lock point the hold lands near the tank's zero crossing, where the held common
+  mode is -10 to +7 mV (it runs from about 0 to 58 mV over the cycle), the pump's pair sits nearer the edge of
+  saturation, and the held value steps in at each hold edge: the charge gain G = dq/dt_e there read
+  0.79 - 0.94 of the old fit's g_m tau S (model runs of this tree, five corners, both N), and the filter,
+  sized on the old fit, gave 3.89 MHz at ff 125 C (N = 31; row bandwidth_low, at least 4).
+  The sscp deck's own DC g_m (126 uA/V at tt) and the lock point's (136 uA/V at tt, 115 at ff 125 C,
+  134 at ss -40 C) differ by corner in both directions: the DC figure stays the block's budget row
+  (sscp_gm), and only the lock point's reaches the model. Fix: one detector deck a N at the lock VT
+  (the extracted vco, coil, buffers, the sampler and its dummy, the pulser and the sscp pulsing,
+  GM31 as N sets it; REF's period T_ref + T_vco / 29, so each hold walks 7.4 ps over the tank),
+  giving h(t_e) and q(t_e) over a period; K_d = G f_ref / (2 pi f_vco) at q's null. It replaces the
+  sine-driven held deck and the DC pump deck. Row detector_charge_gain keeps G at tt within 8 % of
+  the gain the filter is sized for.
+- **The first detector runs read a line's slope through +-12 ps of the null** and moved 5 % (ff -40 C)
+  between two walks of the same tank: the curve is a flattened sine and the holds fall 3 or 4 within
+  the span. Fix: a cubic through the holds within +-25 ps (5 - 7 of them); two walks then agree
+  within 1 %.
+- **The walk left a 20 ps gap at the null at ss -40 C** when REF's period advanced each hold by
+  exactly 1/32 of an oscillator period: the tank ran 60 ppm slow of N f_ref at the fine curve's lock
+  VT, and 32 holds covered 0.94 of a period. Fix: 1/29 of a period a hold (32 holds cover 1.10
+  periods); a gap over 12 ps in t_e fails the deck.
+- **The pulser started 12 % wide in the detector deck.** Cause: VC moves 13 mV over a reference
+  period, and the pulser deck's last VC (at REF's rise) was the low end of that ripple, while the
+  pump's pulse sees the high end; the detector deck read widths of 792 ps settling to 706 over
+  60 ns. Fix: the detector deck starts VC at its value at the pulser deck's last pulse (widths
+  within 0.8 % from the first hold); each hold read must lie within 2 % of the deck's settled width.
