@@ -55,9 +55,9 @@ spe: static phase error; the detector and pump closed around an ideal oscillator
 .csparam vlk_ssm40_31={vlk_ssm40_31} vlk_ff125_30={vlk_ff125_30} vlk_ff125_31={vlk_ff125_31}
 * the pulser's start: its width loop (VC on a 0.4 pF integrator, A the 10 ns mean of PULSE) takes about
 * 0.3 us to settle from its operating point (VC = 0, pulses 3.2 ns long), far longer than this deck may
-* run, so VC starts at the value that gives tau = (7/64) tref (found in run 1) and A near its steady
+* run, so VC starts at the value that gives tau = tref / 8 (found in run 1) and A near its steady
 * value just before a pulse; tau then drifts by at most 4 % over the run (printed each cycle)
-.param vcic=0.8 aic={0.105*vdd}
+.param vcic=0.8 aic={0.12*vdd}
 .ic v(xpul.vc)={vcic} v(xpul.a)={aic}
 .param tfrz={t0+2*tref} tstop={t0+2*tref+1.8e-9}
 .csparam tref={tref} fvco={fvco} tstop={tstop} kt={kt} dh={dh} t0={t0} tstep={tstep} tfrz={tfrz}
@@ -149,7 +149,7 @@ end
 * buffer A's rising zero crossing comes dh after REF's fall; the next two by the held value 60 ps after
 * the fall over 14 mV/ps (each pass starts the sine at the new phase, as run 2 does; the last held
 * value, as time, is printed as ph_resid_ps). Each sets the pulser's VC by a secant on 1/width towards
-* tau = (7/64) tref; the width is the integral of PULSE over VDD, the mean that the pulser's loop holds.
+* tau = tref / 8; the width is the integral of PULSE over VDD, the mean that the pulser's loop holds.
 let tp1 = t0 + 1.5e-9
 let ph0 = 0
 let ph_resid_ps = 1e3
@@ -157,7 +157,7 @@ let vcs = vector(4)
 let ws = vector(4)
 let vcs[0] = 0.8
 let vcs[1] = 0.9
-let wt = 7/64*tref
+let wt = tref/8
 let pass = 0
 while pass < 3
   let vcp = vcs[pass]

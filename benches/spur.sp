@@ -40,8 +40,8 @@ spur: reference spur at the oscillator; the detector and pump locked around an i
 .param tfrz={t0+3*tref} tstop={t0+4*tref}
 .csparam tref={tref} fref={fref} fvco={fvco} tstop={tstop} kt={kt} dh={dh} t0={t0} tstep={tstep} tfrz={tfrz} twait={twait}
 * the pulser's width loop takes about 0.3 us to settle from its operating point: VC starts at the value
-* that gives tau = (7/64) tref (found in step 2) and A near its value just before a pulse
-.param vcic=0.8 aic={0.105*vdd}
+* that gives tau = tref / 8 (found in step 2) and A near its value just before a pulse
+.param vcic=0.8 aic={0.12*vdd}
 .ic v(xpul.vc)={vcic} v(xpul.a)={aic}
 
 * ---- sources
@@ -255,7 +255,7 @@ let vcs = vector(4)
 let ws = vector(4)
 let vcs[0] = 0.8
 let vcs[1] = 0.9
-let wt = 7/64*tref
+let wt = tref/8
 let pass = 0
 while pass < 3
   let vcp = vcs[pass]

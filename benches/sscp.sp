@@ -1,4 +1,4 @@
-sscp: g_m, GM31 ratio, offset, g_m at VT 0.4/1.3 V, leakage, power and g_m R_lpf by DC; charge into VT a cycle against the held SP - SN out to +-300 mV (real sampler on a 4.6875 GHz sine, PULSE 0.70 ns after each hold edge), its share inside the pulse, the linear range, and with SP = SN
+sscp: g_m, GM31 ratio, offset, g_m at VT 0.4/1.3 V, leakage, power and g_m R_lpf by DC; charge into VT a cycle against the held SP - SN out to +-300 mV (real sampler on a 4.6875 GHz sine, PULSE 0.80 ns after each hold edge), its share inside the pulse, the linear range, and with SP = SN
 * How. Copy 1 (DC): SP - SN swept +-60 mV about 0.2 V with PULSE high at VT = 0.85 V (g_m, offset,
 * power), with GM31 = 1 (ratio), at VT = 0.4 and 1.3 V (g_m range); PULSE low, VT 0.4 - 1.3 V (leakage
 * into VT, and vd_err_mv, the dummy node's largest distance from VT); a copy of the loop filter's R
@@ -6,7 +6,7 @@ sscp: g_m, GM31 ratio, offset, g_m at VT 0.4/1.3 V, leakage, power and g_m R_lpf
 * loop gain follows (kept in step with circuits/lpf.spice by hand). Copy 2 (transient): the sampler
 * tracks an ideal differential sine (common mode 0.2 V, 0.4 V differential peak, 4.6875 GHz = 30 f_ref:
 * the same phase at every hold edge) while REF is high and holds at its fall; PULSE is a source of the
-* pulser's locked width, (7/64) T_ref = 0.70 ns, 150 ps after REF's fall (the pulser's own delay at tt;
+* pulser's locked width, T_ref / 8 = 0.80 ns, 150 ps after REF's fall (the pulser's own delay at tt;
 * the pulser's width loop needs 0.2 - 0.4 us to settle from its start-up state, longer than this deck's
 * runs: the pulser deck judges its width, this deck the pump under the pulse the loop gives it); VT is held at 0.9 V by a source whose current is the charge into VT. One run per sine phase,
 * each integrated over its first reference cycle. The run with the sine's amplitude at 0 holds SP = SN:
@@ -61,7 +61,7 @@ xdut VDD 0 SP SN PULSE EN GM31 VT IB sscp
 xb2 VDDB2 0 EN go2 ip2 g3b g4b r1b r2b r3b r4b r5b r6b r7b vmb s1b s2b s3b bias
 vib2 go2 IB2 0
 xsmp VDD2 0 INP INN REF REFB SP2 SN2 sampler
-vpul2 PULSE2 0 pulse(0 {vdd} {tref/2+150p} 30p 30p 670p {tref})
+vpul2 PULSE2 0 pulse(0 {vdd} {tref/2+150p} 30p 30p 770p {tref})
 xdut2 VDD2 0 SP2 SN2 PULSE2 EN GM31 VT2 IB2 sscp
 * the bias cells' unused outputs end in 30 kohm (25 uA at a diode's level)
 rt1 g2a 0 30k

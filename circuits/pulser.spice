@@ -1,9 +1,10 @@
 * pulser: the sscp's charge window. PULSE rises just after REF's fall (the sampler's hold edge) and
-* stays high for tau = 0.70 ns +-8 %, a fixed fraction of the reference period: tau = (7/64) T_ref.
+* stays high for tau = 0.80 ns +-8 %, a fixed fraction of the reference period: tau = T_ref / 8.
 * Ports: VDD VSS REF PULSE IB (IB: the bias's constant-gm IGM2, 16.4 - 40.7 uA sourced in).
 * Sizes from the loop's balance: the mean of PULSE (a rail-to-rail logic output, VDD while high) is
-* VDD tau / T_ref, and the loop holds it at T = VDD R_u / (R_u + 57 R_u / 7) = (7/64) VDD, so
-* tau = (7/64) T_ref = 0.700 ns at 156.25 MHz: a resistor ratio and the reference's period.
+* VDD tau / T_ref, and the loop holds it at T = VDD R_u / (R_u + 7 R_u) = VDD / 8, so
+* tau = T_ref / 8 = 0.800 ns at 156.25 MHz: a resistor ratio and the reference's period. tau sets the
+* detector's charge gain G = g_m tau S, for which the loop filter is sized (README, model section).
 * Note: why a loop. A width set by a current into a capacitor (C dV / I) follows the current: on
 * IGM2 it spanned 452 - 1170 ps over the five corners. The only time in the chip that holds is the
 * reference period, so the width is locked to it. The core is a ramp as before: while REF is high
@@ -15,11 +16,11 @@
 * The logic's delays, the detector's threshold and the ramp capacitance are all inside the loop,
 * and A and T are both fractions of the same VDD, so neither the corner nor the supply moves tau;
 * what is left is the OTA's offset (systematic: its gain against VC's range) and the pulse edges'
-* shape (the mean of a trapezoid is its width at half height): 706 - 712 ps at the five corners.
+* shape (the mean of a trapezoid is its width at half height): 806 - 813 ps at the five corners.
 * Start-up: from VC = 0 (the first pulses last until REF rises, 2.5 - 2.8 ns) the loop settles
-* within 1 % in 0.17 - 0.43 us (the pulser bench's settle_ns; slowest at ss/-40 C on 16 uA): the
+* within 1 % in 0.20 - 0.49 us (the pulser bench's settle_ns; slowest at ss/-40 C on 16 uA): the
 * logic's BIAS state (1 us) covers it, a bench that starts the pump 32 ns after the bias does not.
-* VC settles at 0.70 - 0.83 V. Power-down: with IB = 0 the OTA's tail is off and VC is left to
+* VC settles at 0.68 - 0.82 V. Power-down: with IB = 0 the OTA's tail is off and VC is left to
 * leakage, so the width is undefined; the sscp's EN gates the pump.
 .subckt pulser VDD VSS REF PULSE IB
 * bias: IB into a diode; the detector's sink and the OTA's tail from it
@@ -36,22 +37,20 @@ xcc VC VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; C_c = 0.4 pF: the integrator, 
 * mean of PULSE and the reference fraction
 xrf PULSE A VSS sky130_fd_pr__res_high_po w=0.35 l=107 ; R_f = 100 kOhm: 18 uA peak from PULSE, a light load
 xcf A VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; C_f = 100 fF: R_f C_f = 10 ns, ripple on A about VDD tau / 10 ns
-xrd0 T VSS VSS sky130_fd_pr__res_high_po w=0.35 l=42 ; R_u = 43 kOhm, the bottom leg: T = (7/64) VDD
-xrd1 VDD n1 VSS sky130_fd_pr__res_high_po w=0.35 l=42 ; top leg unit 1 of 8 (units identical, heads included, so the ratio is exact)
-xrd2 n1 n2 VSS sky130_fd_pr__res_high_po w=0.35 l=42 ; top leg unit 2 of 8
-xrd3 n2 n3 VSS sky130_fd_pr__res_high_po w=0.35 l=42 ; top leg unit 3 of 8
-xrd4 n3 n4 VSS sky130_fd_pr__res_high_po w=0.35 l=42 ; top leg unit 4 of 8
-xrd5 n4 n5 VSS sky130_fd_pr__res_high_po w=0.35 l=42 ; top leg unit 5 of 8
-xrd6 n5 n6 VSS sky130_fd_pr__res_high_po w=0.35 l=42 ; top leg unit 6 of 8
-xrd7 n6 n7 VSS sky130_fd_pr__res_high_po w=0.35 l=42 ; top leg unit 7 of 8
-xrd8 n7 n8 VSS sky130_fd_pr__res_high_po w=0.35 l=42 ; top leg unit 8 of 8
-xrd9 n8 T VSS sky130_fd_pr__res_high_po w=0.35 l=42 m=7 ; 7 units in parallel: R_u / 7, so the top is 57/7 R_u; divider 4.6 uA
+xrd0 T VSS VSS sky130_fd_pr__res_high_po w=0.35 l=42 ; R_u = 43 kOhm, the bottom leg: T = VDD / 8
+xrd1 VDD n1 VSS sky130_fd_pr__res_high_po w=0.35 l=42 ; top leg unit 1 of 7 (units identical, heads included, so the ratio is exact)
+xrd2 n1 n2 VSS sky130_fd_pr__res_high_po w=0.35 l=42 ; top leg unit 2 of 7
+xrd3 n2 n3 VSS sky130_fd_pr__res_high_po w=0.35 l=42 ; top leg unit 3 of 7
+xrd4 n3 n4 VSS sky130_fd_pr__res_high_po w=0.35 l=42 ; top leg unit 4 of 7
+xrd5 n4 n5 VSS sky130_fd_pr__res_high_po w=0.35 l=42 ; top leg unit 5 of 7
+xrd6 n5 n6 VSS sky130_fd_pr__res_high_po w=0.35 l=42 ; top leg unit 6 of 7
+xrd7 n6 T VSS sky130_fd_pr__res_high_po w=0.35 l=42 ; top leg unit 7 of 7: the top is 7 R_u, T = VDD / 8; divider 5.2 uA
 xct T VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF: T's pole (5 MHz) matches A's filtering of VDD's ripple
 * ramp: REF inverted precharges R; VC sets the sink
 xi1p refb REF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inverter, light load
 xi1n refb REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; inverter, light load
 xpp R refb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; precharge: resets R to VDD within 0.5 ns (REF high 3.2 ns)
-xms R VC VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; ramp sink: its current is what the loop asks; VC 0.70 - 0.83 V over the corners, inside the OTA's range
+xms R VC VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; ramp sink: its current is what the loop asks; VC 0.68 - 0.82 V over the corners, inside the OTA's range
 xcr VSS R VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 14 fF of gate oxide on R: a slower ramp, so the detector's delay is a small part of tau
 * detector: pfet common source against an IB sink
 xdp D R VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; trips when VDD - R reaches its V_SG

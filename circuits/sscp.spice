@@ -9,7 +9,7 @@
 * the five corners (sscp deck; g_m 104 - 149 uA/V) where the undegenerated lvt pair gave 0.431 - 0.618. The largest
 * signal current g_m 0.3 V = 39 uA stays under the side's 2 IB except at ss/-40 C (33 uA), where the
 * + side compresses: the charge a cycle stays within 10 % of g_m v w to +-300 mV at four corners and
-* to +140 / -289 mV at ss/-40 C. The cost: twice the standing current for the same g_m, so a
+* to +181 / -289 mV at ss/-40 C (0.80 ns pulse). The cost: twice the standing current for the same g_m, so a
 * mirror's relative mismatch refers to twice the input offset: the down device carries 4 IB, so 1 %
 * of error in the down mirror is 5 (ss/-40 C) to 11 mV (ff/125 C) of held offset. Mismatch (spe
 * bench, one device's V_th moved at a time, ff/125 C and ss/-40 C): the down mirror xna : xdo : xdx

@@ -55,7 +55,7 @@ PULSER_CYCLES = 60               # pulser run: 0.38 us from VC and A near their 
                                  # 0.31 us the width was within 0.011 ps of the 0.8 us run's from
                                  # VC = 0 at tt and ss 125 C; it moved 0.01 and 0.10 ps over the
                                  # last 10 periods there)
-PULSER_VC0 = 0.76                # V: VC's start (it settles at 0.70 - 0.83 V), A's at 7/64 VDD
+PULSER_VC0 = 0.76                # V: VC's start (it settles at 0.68 - 0.82 V), A's at VDD / 8
 PULSER_SETTLED = 0.2e-12         # s: the last 3 widths' mean within this of the 3 ten periods before
 # (ps, UP 1 / DN -1): OUTSIDE's set point lies near DZ; the pump may pass only beyond a later trip
 PFD_COARSE = ((0, 1), (150, 1), (250, 1), (350, 1), (500, 1), (700, 1), (900, 1), (500, -1), (900, -1))
@@ -218,7 +218,7 @@ vref ref 0 pulse({run.vdd} 0 {T_REF / 2} 50p 50p {T_REF / 2 - 50e-12} {T_REF})
 {bias_cell({"igm2": "ibp"})}
 xp vdd 0 ref pulse ibp pulser
 cw pulse 0 5f
-.ic v(xp.vc)={PULSER_VC0} v(xp.a)={7 / 64 * run.vdd:.4f}
+.ic v(xp.vc)={PULSER_VC0} v(xp.a)={run.vdd / 8:.4f}
 .save v(pulse) v(ref) v(xp.vc) v(xp.a)
 .options method=trap
 .control
@@ -621,6 +621,14 @@ def model_figures(run, fit=None):
         out[f"n{n}_kd_uarad"] = loop.k_d(lp) * 1e6
         out[f"n{n}_bw_mhz"] = bw / 1e6
         out[f"n{n}_peaking_db"] = pk
+        det = fit["detector"][n]
+        out[f"n{n}_held_slope_mvps"] = fit["slope"][n] * 1e-9
+        out[f"n{n}_held_peak_v"] = float(np.max(np.abs(fit["held"][n]["v"])))
+        out[f"n{n}_charge_gain_fc_ps"] = det["gain"] * 1e3
+        out[f"n{n}_gm_lock_uav"] = fit["g_m"][n] * 1e6
+        out[f"n{n}_held_cm_lock_mv"] = det["cm"] * 1e3
+        out[f"n{n}_pump_null_mv"] = fit["v_null"][n] * 1e3
+        out[f"n{n}_lock_te_ps"] = fit["t_lock"][n] * 1e12
         for vt in DR5_VT:
             lp = linear_loop(fit, n, vt)
             bw, pk = loop.bandwidth_peaking(lp)
@@ -637,20 +645,6 @@ def model_figures(run, fit=None):
     out["dr5_bw_max_mhz"] = max(dbws) / 1e6
     out["dr5_peaking_db"] = max(dpks)
     out.update({
-        "n30_held_slope_mvps": fit["slope"][30] * 1e-9,
-        "n30_held_peak_v": float(np.max(np.abs(fit["held"][30]["v"]))),
-        "n30_charge_gain_fc_ps": fit["detector"][30]["gain"] * 1e3,
-        "n30_gm_lock_uav": fit["g_m"][30] * 1e6,
-        "n30_held_cm_lock_mv": fit["detector"][30]["cm"] * 1e3,
-        "n30_pump_null_mv": fit["v_null"][30] * 1e3,
-        "n30_lock_te_ps": fit["t_lock"][30] * 1e12,
-        "n31_held_slope_mvps": fit["slope"][31] * 1e-9,
-        "n31_held_peak_v": float(np.max(np.abs(fit["held"][31]["v"]))),
-        "n31_charge_gain_fc_ps": fit["detector"][31]["gain"] * 1e3,
-        "n31_gm_lock_uav": fit["g_m"][31] * 1e6,
-        "n31_held_cm_lock_mv": fit["detector"][31]["cm"] * 1e3,
-        "n31_pump_null_mv": fit["v_null"][31] * 1e3,
-        "n31_lock_te_ps": fit["t_lock"][31] * 1e12,
         "held_cm_mean_mv": float(np.mean(fit["held"][30]["cm"])) * 1e3,
         "pump_offset_fc": float(sampler_pump(fit, 30).charge(0.0)) * 1e15,
         "tank_amp_v": float(np.mean(fit["bands"]["fine"][30]["amp"])),

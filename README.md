@@ -30,7 +30,7 @@ until lock. Not built yet: the phase-error monitor, the logic's flow and the dat
  REF ─ ref_buf ─┬─ REF (rclk) ──────────── sampler ─ SP/SN ─ sscp ──────────┐
                 ├─ REFB (after REF falls) ─ dummy sampler     │ PULSE        │
                 ├─ REFBE (before REF falls): the sampler's charge dummies    │
-                ├─ pulser (tau = 7/64 T_ref, locked to REF) ──┘              ├─ VT ─ lpf (R, C1, C2)
+                ├─ pulser (tau = T_ref / 8, locked to REF) ──┘              ├─ VT ─ lpf (R, C1, C2)
                 ├─ tspc_div2 ─ CLK_LOGIC ─ eupsa_ctrl ─ BAND, P, FLLEN, DZEN, SSEN, GM31, PRESET, CLR
                 └─ pfd_dz ◄─ DIV   OUTSIDE ─► eupsa_ctrl        ▲ DIV2                │
                    UP/DN ─ fll_cp ─────────────────────────────┼─────────────────────┤
@@ -60,11 +60,13 @@ PRESET is high, through BIAS and SEARCH (RV-13; design notes in docs/vco.md).
 
 Figures from transistor-level runs. Since Release 3 the vco in every bench is its drawn layout,
 extracted (`build/extracted/vco_merged.spice`, made by `make layout`); the other blocks are their
-schematics. Runs, named in each table: "drawn-core run" is `signoff sim signoff/eupsa.toml BENCH
---corner C [--at ndiv=N]` of this tree, for the benches that hold the vco (loop, model, osc, tailf,
-vtload, spur; and lpf, whose C2 this tree changed), with the machine's 8 cores shared by eight runs
-at once; "vcocore run" is
-`signoff sim signoff/vco.toml vcocore --corner C [--schematic]` of this tree; "loop run", "model
+schematics. Runs, named in each table: "model runs", "loop runs" and "block runs of this tree" are
+`signoff sim signoff/eupsa.toml BENCH --corner C [--at ndiv=N]` of this tree (the detector deck in
+the model bench, the pulse at T_ref / 8), five to eleven simulations at once on the 8 cores;
+"drawn-core run" is the same command of the Release 3 landing's tree, for the benches that hold the
+vco (loop, model, osc, tailf, vtload, spur; and lpf, whose C2 that tree changed), with the
+machine's 8 cores shared by eight runs at once; "vcocore run" is
+`signoff sim signoff/vco.toml vcocore --corner C [--schematic]` of that tree; "loop run", "model
 run" and "block run" of commit eb325b7's tree are Release 2's repaired circuits with the vco's
 schematic, and stand for the blocks that do not hold the vco (their cells and decks unchanged
 since); "CI 699df22" is `signoff run signoff/eupsa.toml` of `.ci/run` at an earlier landing, for
@@ -111,8 +113,8 @@ so one deck measures the band ends for both sign-offs; at tt it reads the same c
 The specification's closed loop, with its two runs where a whole transistor run would take over 30
 minutes a corner. The loop bench (`model/measure.py loop`) first measures its own blocks at the
 corner (RV-16: it reads no result of another run): the band table, the lock band's fine curve, the
-held transfer and its slope, the pulser, the pump, the FLL pump, the PFD's set point, the varactor
-branch and the lpf (`model/blocks.py`, the model bench's decks, for this N only; kept as fit.json in
+pulser, the detector at the lock point (its held transfer and slope, its charge a cycle), the FLL
+pump, the PFD's set point, the varactor branch and the lpf (`model/blocks.py`, the model bench's decks, for this N only; kept as fit.json in
 the run folder). Then:
 - **tt, N = 30: the whole transistor run** (the main job, `make lock`): `eupsa_pll` from the preset
   state to lock, the step and the frequency window, as described below.
@@ -151,73 +153,86 @@ after SSEN).
 
 | corner, N | run | locked | fabric clock error (ppm) | settling, last 300 ns (ps) | first hold: phase (ps), held (mV) | pull-in to 2 ps, model's (ns) | static error (ps) | model's step error (%) | divider's count | first corrections (mV) | power (mW) | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 30 | whole | **1** | 4.94 | 0.53 | +83.9, +348 | 306, 248 | 4.83 | 15.1 | 30 | +7.25, +6.84, +6.52 | 30.32 | 57.0 |
-| tt, 31 | two runs | **1** | 2.11 | 0.53 | -83.4, -200 | 300, 293 | 2.53 | 5.9 | 31 | +7.03, +6.62, +6.23 | 30.07 | 31.7 |
-| ss 125 C, 30 | two runs | **1** | 3.79 | 0.55 | +84.0, +338 | 236, 280 | 0.50 | 19.2 | 30 | +5.91, +5.71, +5.54 | 24.54 | 28.1 |
-| ss 125 C, 31 | two runs | **1** | 2.40 | 0.38 | -83.5, -113 | 396, 376 | 2.63 | 6.7 | 31 | +5.94, +5.62, +5.30 | 24.20 | 36.6 |
-| ff -40 C, 30 | two runs | **1** | 7.03 | 1.27 | +83.8, +340 | 204, 229 | -0.77 | 15.7 | 30 | +10.91, +10.06, +9.20 | 37.69 | 34.5 |
-| ff -40 C, 31 | two runs | **1** | 1.89 | 0.80 | -83.3, -262 | 287, 191 | 0.84 | 6.5 | 31 | +9.34, +8.70, +7.93 | 37.41 | 37.7 |
+| tt, 30 | whole | **1** | 5.60 | 0.53 | +83.9, +348 | 280, 248 | 4.38 | 10.7 | 30 | +8.30, +7.82, +7.36 | 30.31 | 29.5 |
+| tt, 31 | two runs | **1** | 0.75 | 0.46 | -83.4, -200 | 293, 287 | 2.36 | 3.9 | 31 | +7.80, +7.35, +6.89 | 30.06 | 16.5 |
+| ss 125 C, 30 | two runs | **1** | 4.83 | 0.43 | +84.0, +338 | 300, 300 | 1.13 | 6.4 | 30 | +6.76, +6.49, +6.24 | 24.53 | 15.9 |
+| ss 125 C, 31 | two runs | **1** | 0.47 | 0.38 | -83.5, -113 | 370, 370 | 2.60 | 3.8 | 31 | +5.92, +5.54, +5.15 | 24.19 | 16.6 |
+| ff -40 C, 30 | two runs | **1** | 6.77 | 1.21 | +83.8, +340 | 184, 229 | -0.33 | 7.6 | 30 | +11.30, +10.36, +10.14 | 37.68 | 16.2 |
+| ff -40 C, 31 | two runs | **1** | 1.85 | 0.70 | -83.3, -262 | 261, 248 | 0.92 | 9.3 | 31 | +10.70, +9.77, +8.70 | 37.40 | 17.0 |
 
-The CI run of b816e78 (`signoff run signoff/eupsa.toml` of `.ci/run`; the loop bench's six runs, up
-to eight processes on the 8 cores). In the two runs the figures are the settling run's but the last
-four columns, which are the ten cycles'; the whole run at tt, N = 30 gives all of them (the tr_
-figures from its own step). Rows loop_locks, loop_frequency, model_agreement, loop_divider_count
-and loop_first_corrections are met at all six, power at tt (36 mW at most; ff -40 C reads 37.4 - 37.7
-mW, a tt row). Development runs of this tree before its last edit to the fit read the same at ss
-125 C, N = 30 and a little apart at N = 31 (tt: 1.74 ppm, step error 6.1 %; ff -40 C: 1.54 ppm,
-5.2 %): their fit measured both N and took the pump's common mode and the varactor branch's band
-from N = 30's, where the CI run's fit takes them from its own N. The settling run's static error is
-0.5 - 2.6 ps against 4.8 ps in the whole run (5 - 12.6 in the whole runs of make lock-corners): its
-behavioural oscillator does not drift
-(finding `loop_static_error_gap`). Whole runs (`make lock-corners`, docs/lock-corners.md, six at
-once): all six lock, 0.66 - 5.59 ppm, the model's step error 6.2 - 15.1 % but **21.4 % at ss 125 C,
-N = 30**, over its 20 % (the settling run there reads 19.2 %; pending `model_agreement_margin`), 53.6
-- 60.9 CPU minutes each. Their ff -40 C, N = 30 run printed a divider count of 29: DIV's rises lay
-within 1.3 ps of a tank crossing, where counting crossings between two rises read 29 and 31 in turn;
-that run's DIV period is 29.992 tank periods, and the bench now rounds that ratio (the table is as
-the runs printed it). RV-7's 10 minutes alone for a whole run is still not met (pending
-`loop_run_time`).
+Loop runs of this tree (`signoff sim signoff/eupsa.toml loop --corner tt_27C_1v80,ss_125C_1v71,
+ff_n40C_1v89 --at ndiv=30,31`, the six at once beside other runs on the 8 cores). In the two runs
+the figures are the settling run's but the last four columns, which are the ten cycles'; the whole
+run at tt, N = 30 gives all of them (the tr_ figures from its own step). Rows loop_locks,
+loop_frequency, model_agreement, loop_divider_count and loop_first_corrections are met at all six,
+power at tt (36 mW at most; ff -40 C reads 37.4 - 37.7 mW, a tt row). The model's step error is
+3.8 - 10.7 % (5.9 - 19.2 % in the CI run of b816e78, with the old fit's detector gain 6 - 27 % above
+the chain's: its model settled faster than the transistors). The whole transistor run at ss 125 C,
+N = 30 (`EUPSA_LOOP=whole`, a loop run of this tree), where the previous landing's whole run had
+read 21.4 %: locked, 6.85 ppm, step error 10.6 %, pull-in to 2 ps 325 ns (the model's 293), static
+error 7.2 ps, 21.7 CPU minutes. At the crossings of RV-18 (`signoff sim signoff/crossings.toml loop
+--corner X --at ndiv=N`, the two runs): ss -40 C 1.89 V, N = 30 locked, 4.65 ppm, step error 9.8 %
+(19.9 % in the reviewer's run, 13.7 % in the previous landing's); ff 125 C 1.71 V, N = 31 locked,
+8.47 ppm, step error 4.8 % (9.9 % in the reviewer's run).
+The settling run's static error is 0.3 - 2.6 ps against 4.4 ps in the whole run: its behavioural
+oscillator does not drift (finding `loop_static_error_gap`). `make lock-corners` (the whole run at
+all six, docs/lock-corners.md) has not been run on this tree: its table is of the Release 3
+landing's tree, with the old fit (all six locked, 0.66 - 5.59 ppm, step error 6.2 - 21.4 %). RV-7's
+10 minutes alone for a whole run is still not met (pending `loop_run_time`).
 
 ![lock run at tt, N = 30](docs/lock.png)
 
-docs/lock.png: the tt, N = 30 whole transistor run of `make lock-corners` (docs/lock-corners.md;
-`make lock` writes the same plot): VT through the bench's two moves and the release, then the
+docs/lock.png: the tt, N = 30 whole transistor run of the loop runs of this tree (`make lock`
+writes the same plot): VT through the bench's two moves and the release, then the
 sampled voltage from the hand-off (first hold +348 mV at +83.9 ps), the pull-in, the 15 ps step at
-0.488 us and the settled loop. The phase panel is the held voltage over the held slope, so it
+0.449 us and the settled loop. The phase panel is the held voltage over the held slope, so it
 reads true only within the held transfer's linear range (about +-20 ps).
 
 ### Model, detector and logic (five corners)
 
 | figure | limit | tt | ss 125 C | ff -40 C | ss -40 C | ff 125 C | run |
 |---|---|---|---|---|---|---|---|
-| closed-loop -3 dB, N = 30 / 31 (MHz) | 4 - 8 | 5.84 / 5.77 | 5.10 / 5.00 | 5.81 / 5.93 | 6.11 / 5.69 | 4.50 / 4.31 | CI b816e78 |
-| peaking, N = 30 / 31 (dB) | <= 1.5 | 0.73 / 0.72 | 0.99 / 0.93 | 0.64 / 0.64 | 1.24 / 1.06 | 0.70 / 0.72 | CI b816e78 |
-| -3 dB range and worst peaking, lock point forced to VT 0.45 / 0.85 / 1.25 V (DR-5) | 4 - 8, <= 1.5 | 5.71 - 6.00, 0.80 | 4.57 - 5.14, 1.00 | 5.96 - 6.15, 0.64 | 5.58 - 6.19, 1.33 | **3.66** - 4.53, 0.79 | CI b816e78 |
-| fitted \|K_v\| at the lock VT, N = 30 / 31 (MHz/V) | printed | 126.4 / 139.8 | 143.3 / 157.2 | 112.4 / 128.1 | 145.3 / 146.0 | 126.4 / 136.7 | CI b816e78 |
-| fitted pump g_m (uA/V) / held slope S, N = 30 (mV/ps) | printed | 153 / 14.4 | 123 / 11.9 | 178 / 16.1 | 148 / 13.0 | 136 / 13.5 | model drawn-core runs of the previous landing (S: CI b816e78 reads the same to 0.1) |
-| cold-start lock from power-up (C1 at 0 V), band search included, N = 30 / 31 (us) | <= 40 | 20.18 / 20.17 | 20.29 / 19.13 | 21.40 / 19.87 | 20.26 / 20.28 | 19.56 / 23.44 | CI b816e78 (logic in Icarus on the fitted plant) |
-| out-of-band flag | 1 | 1 | 1 | 1 | 1 | 1 | CI b816e78 |
-| jitter, 10 kHz - 78 MHz, N = 30 / 31 (ps rms, estimate) | <= 1.5 (1.2 stretch; the project's goal 0.6) | 0.264 / 0.284 | 0.201 / 0.217 | 0.394 / 0.389 | 0.162 / 0.200 | 0.247 / 0.280 | CI b816e78 (model/noise.py: the ISF at 100 steps a cycle, buffer B into 30 fF) |
-| share of the jitter's power, N = 31: the tail's flicker / the tail filter's resistor (low-frequency thermal) / the tail devices' low-frequency thermal noise / the VT node (%) | printed | 54 / 19 / 16 / 5 | 38 / 16 / 13 / 19 | 62 / 20 / 15 / 1 | 53 / 20 / 11 / 9 | 47 / 17 / 20 / 8 | model drawn-core runs |
-| open-loop vco phase noise at 1 MHz, N = 30 (dBc/Hz) | printed | -102.7 | -108.2 | -97.8 | -107.8 | -104.8 | CI b816e78 |
-| model run CPU minutes (all of it, up to eight runs at once) / fit drift against the committed fits (%) | 6 (RV-19) / 3 (drift) | **14.97** / 0.05 | **13.79** / 0.27 | **18.20** / 0.98 | **19.92** / 1.21 | **16.00** / 0.90 | CI b816e78 (the drift: the leaner decks against the fits of the previous landing's model runs, which model/fits holds) |
-| reference spur (dBc) | <= -40 (-45 stretch) | -69.9 | -69.8 | -70.6 | -69.7 | -71.2 | spur drawn-core runs |
-| static phase error, 30 mismatch samples: worst (samples over 5 ps) (ps) | <= 5 | 7.17 (5 of 30 over) | 9.02 (7) | 6.42 (3) | 7.47 (5) | 9.65 (11) | spe block runs of Release 2's tree (its cells unchanged since) |
-| static phase error at VT 0.45 / 1.25 V, no mismatch, magnitude (ps) | <= 5 | 5.8 / 7.9 | 8.7 / 14.3 | 4.8 / 6.3 | 6.0 / 6.5 | 11.7 / 15.8 | spe block runs |
-| static phase error at N = 31 with GM31, at the loop runs' lock VT, no mismatch (ps) | <= 5 | -1.18 | +0.80 | -1.11 | -0.18 | -0.42 | the CI run of 5f5ef60 (spe at lockvt = 1) |
+| closed-loop -3 dB, N = 30 / 31 (MHz) | 4 - 8 | 6.03 / 6.06 | 4.66 / 4.96 | 6.00 / 6.16 | 6.23 / 5.48 | 4.52 / 4.44 | model runs of this tree |
+| peaking, N = 30 / 31 (dB) | <= 1.5 | 0.79 / 0.80 | 0.80 / 0.92 | 0.64 / 0.63 | 1.31 / 0.97 | 0.70 / 0.71 | model runs of this tree |
+| -3 dB range and worst peaking, lock point forced to VT 0.45 / 0.85 / 1.25 V (DR-5) | 4 - 8, <= 1.5 | 6.00 - 6.20, 0.87 | 4.29 - 4.97, 0.92 | 6.20 - 6.34, 0.63 | 5.51 - 6.30, 1.41 | **3.76** - 4.55, 0.78 | model runs of this tree |
+| fitted \|K_v\| at the lock VT, N = 30 / 31 (MHz/V) | printed | 126.4 / 139.8 | 143.3 / 157.2 | 112.4 / 128.1 | 145.3 / 146.0 | 126.4 / 136.7 | model runs of this tree |
+| detector at the lock point, N = 30 / 31: charge gain G (fC/ps) | 1.49 - 1.75 at tt, N = 30 | 1.623 / 1.524 | 0.932 / 0.947 | 2.095 / 1.955 | 1.401 / 1.227 | 1.295 / 1.217 | model runs of this tree |
+| the same: g_m as the loop sees it, G / (S tau) (uA/V); held slope S (mV/ps); held common mode (mV) | printed | 135 / 123; 14.9 / 15.4; -5.3 / -4.7 | 99 / 96; 11.7 / 12.2; +6.9 / +7.3 | 162 / 147; 16.1 / 16.5; -5.6 / -0.5 | 132 / 115; 13.1 / 13.1; -8.4 / -9.5 | 114 / 104; 14.1 / 14.5; -0.8 / +1.0 | model runs of this tree |
+| cold-start lock from power-up (C1 at 0 V), band search included, N = 30 / 31 (us) | <= 40 | 20.18 / 20.17 | 20.29 / 19.13 | 21.40 / 19.87 | 20.26 / 20.28 | 19.55 / 23.44 | model runs of this tree (logic in Icarus on the fitted plant) |
+| out-of-band flag | 1 | 1 | 1 | 1 | 1 | 1 | model runs of this tree |
+| jitter, 10 kHz - 78 MHz, N = 30 / 31 (ps rms, estimate) | <= 1.5 (1.2 stretch; the project's goal 0.6) | 0.255 / 0.269 | 0.221 / 0.220 | 0.383 / 0.374 | 0.159 / 0.210 | 0.247 / 0.274 | model runs of this tree (model/noise.py: the ISF at 100 steps a cycle, buffer B into 30 fF) |
+| share of the jitter's power, N = 31: the tail's flicker / the tail filter's resistor (low-frequency thermal) / the tail devices' low-frequency thermal noise / the VT node (%) | printed | 54 / 19 / 16 / 5 | 37 / 15 / 13 / 19 | 61 / 20 / 15 / 2 | 53 / 20 / 11 / 8 | 45 / 17 / 20 / 9 | model runs of this tree |
+| open-loop vco phase noise at 1 MHz, N = 30 (dBc/Hz) | printed | -102.7 | -108.2 | -97.8 | -107.8 | -104.8 | model runs of this tree |
+| model run CPU minutes (all of it) | 6 (RV-19) | **6.09** | 5.97 | **6.69** | **6.14** | 6.00 | model runs of this tree (five at once beside a loop run on the 8 cores) |
+| reference spur (dBc) | <= -40 (-45 stretch) | -69.0 | -68.7 | -69.7 | -68.7 | -70.2 | spur block runs of this tree |
+| static phase error, 30 mismatch samples: worst (samples over 5 ps) (ps) | <= 5 | 5.82 (2 of 30 over) | 8.36 (8) | 5.03 (1) | 10.15 (7) | 8.34 (13) | spe block runs of this tree (a new draw of the samples: the pulser has two resistors fewer) |
+| static phase error at VT 0.45 / 1.25 V, no mismatch, magnitude (ps) | <= 5 | 5.6 / 7.9 | 9.7 / 14.5 | 4.7 / 6.4 | 7.5 / 6.5 | 11.3 / 16.1 | spe block runs of this tree |
+| static phase error at N = 31 with GM31, at the lock VT of the spe deck's table, no mismatch (ps) | <= 5 | -1.03 | +0.97 | -0.99 | -0.45 | -0.06 | spe block runs of this tree (lockvt = 1) |
 | logic: tests run / failed; lint warnings; sky130hd cells | 0 failed, 0 warnings | 13 / 0; 0; 886 | | | | | `python3 logic/run_tests.py` |
 
-The model is the z-domain loop at f_ref (`model/loop.py`): held transfer, dead zone, both pumps,
-the filter with the varactor branch stepped exactly over a reference period, and the preset's
-first-order approach (the lpf deck's 70.2 ns at tt), fitted at each corner to the blocks measured in
-its own decks (`model/blocks.py`; a model run took 13.8 - 19.9 CPU minutes in CI b816e78). The fitted plant also drives the logic's cold-start and band-edge tests. With the drawn core
-every lock-point row is met. DR-5's worst peaking had read 1.53 dB at ss -40 C (1.46 on the
-schematic): the pole 1/(2 pi R (C2 + C_vt)) sat near the crossover, and the lpf's own C2, cut from
-1 to 0.5 pF, brings it to 1.37 dB (1.33 in CI b816e78, the leaner decks). Its least bandwidth, at ff
-125 C with the lock point forced to VT 0.45 V, is 3.69 MHz (3.66 in CI b816e78; 3.57 with C2 at 1 pF;
-pending `dr5_bandwidth`).
-The pump's g_m fitted in the model's deck (the held common mode of the real detector, 26 - 35 mV)
-reads 153 uA/V at tt against the sscp deck's 126: not resolved (pending `sscp_gm_two_figures`).
+Model runs of this tree: `signoff sim signoff/eupsa.toml model --corner C` at the five corners, five
+at once beside a loop run on the 8 cores; the committed fits are theirs. The model is the z-domain loop at f_ref (`model/loop.py`): held transfer,
+dead zone, both pumps, the filter with the varactor branch stepped exactly over a reference period,
+and the preset's first-order approach (the lpf deck's 70.2 ns at tt), fitted at each corner to the
+blocks measured in its own decks (`model/blocks.py`). The fitted plant also drives the logic's
+cold-start and band-edge tests. The detector is measured as the loop runs it: a deck a N holds VT at
+the lock VT and runs the extracted oscillator, buffer A, the sampler and its dummy, the pulser and
+the sscp pulsing, with REF's period walking each hold 1/29 of an oscillator period over the tank;
+its charge into VT a cycle against the tank's phase at the hold edge gives the charge gain G at the
+null, K_d = G f_ref / (2 pi f_vco), and the same run's held transfer gives S. At the lock point the
+held common mode is -10 to +7 mV (20 - 31 mV averaged over the oscillator's cycle), and G there is
+what the loop has: a deck with DC inputs at the averaged common mode and VT at VMID had read 6 - 27 %
+more, and the sscp deck's DC g_m (126 uA/V at tt) differs from the lock point's by corner both ways.
+The pulse is T_ref / 8 = 0.80 ns (the architecture's 0.70 ns gave the lock-point bandwidth 3.89 -
+5.70 MHz, under 4 at ff 125 C): every lock-point row is met at the five corners and both N, 4.44 -
+6.23 MHz with peaking at most 1.31 dB. Margins are thin both ways: scaling the whole loop gain, the
+lock-point rows hold from 0.91 to 1.07 times it, and DR-5's peaking (1.41 dB at ss -40 C, VT 1.25 V)
+to 1.03 times; the loop gain G |K_v| R / N spreads 1.5 : 1 over the lock points (DR-5's finding) and the pole
+1/(2 pi R (C2 + C_vt)) lies near the crossover at ss -40 C. DR-5's least bandwidth, at ff 125 C with
+the lock point forced to VT 0.45 V, is 3.76 MHz (pending `dr5_bandwidth`). At the six crossings of
+docs/crossings.md (model runs of this tree on signoff/crossings.toml) the loop gain spreads 2.1 : 1:
+3.80 MHz at ff 125 C 1.71 V and 1.80 dB of peaking at ss -40 C 1.89 V miss the bandwidth row there,
+with buffer A's swing (the held slope) following the supply (pending `loop_gain_crossings`).
 Each model run compares its fit with the committed one (`model/fits`, generated by
 `model/fits/update.py`): `model.fit_drift_pct`, row `model_fit_current`.
 
@@ -292,10 +307,11 @@ notes: docs/vco.md.
 
 ### Blocks (each block's own deck, fed by the bias cell; five corners)
 
-Runs: CI 699df22 for bias, pulser, pfd, fllcp and refpath (cells and decks unchanged since); block
-runs of Release 2's tree for bufa and sscp (unchanged since; bench column marked *); block runs of
-eb325b7's tree for tailf, div and outpath (marked +), whose cells or decks the second review's
-repairs changed; lpf block runs of this tree (marked #: C2 0.5 pF).
+Runs: CI 699df22 for bias, pfd, fllcp and refpath (cells and decks unchanged since); block runs of
+this tree for pulser and sscp (marked =: the pulse at T_ref / 8); block runs of Release 2's tree for
+bufa (unchanged since; marked *); block runs of eb325b7's tree for tailf, div and outpath (marked
++), whose cells or decks the second review's repairs changed; lpf block runs of Release 3's tree
+(marked #: C2 0.5 pF).
 The crossing runs of the same blocks are in docs/crossings.md.
 
 | figure | limit | worst (corner) | range | bench |
@@ -305,14 +321,14 @@ The crossing runs of the same blocks are in docs/crossings.md.
 | bias off current (uA); power at tt (mW) | <= 1; <= 0.75 | 0.015 (ff 125 C); 0.70 | | bias |
 | buffer A -3 dB with sampler, dummy and the sscp on the held nodes (GHz) | >= 9.76 | **8.29** (ss 125 C), **9.17** (ss -40 C) | 8.29 - 14.41 | bufa * |
 | held amplitude, 4.6875 / 4.84375 GHz (V), from the held transfer's interpolation | 0.38 - 0.42 | **0.442** / **0.442** (ff -40 C) | 0.397 - 0.442 (over at tt, ff -40 C, ss -40 C) | bufa * |
-| held slope at the zero crossing (mV/ps), N = 30 | printed | 14.4 at tt | 12.0 - 16.2 | model runs |
+| held slope at the pump's null (mV/ps), N = 30, the detector deck | printed | 14.9 at tt | 11.7 - 16.1 | model runs of this tree |
 | sampler R_on x held-node C (ps) | <= 5 | 4.77 (ss 125 C) | 1.88 - 4.77 | bufa * |
-| pulse width (ps); loop settling (ns) | 644 - 756; <= 1000 | 712 (ss -40 C); 429 | 706 - 712 | pulser |
-| pump charge a cycle with SP = SN (fC) | <= 2.1 | 1.97 (tt) | 0.71 - 1.97 | sscp * |
-| charge inside the window / g_m v w at +-80 mV | >= 0.95 | **0.930** / **0.945** (ss -40 C) | 0.930 - 1.027 | sscp * |
-| pump linear to (charge within 10 % of g_m v w), + / - (mV) | >= 200 | **140** / 289 (ss -40 C) | 140 - 318 | sscp * |
-| g_m times a copy of the filter's R | 0.46 - 0.53 | 0.473 - 0.502 | | sscp * |
-| pump g_m at tt (uA/V); GM31 ratio | 115 - 141; 0.90 - 0.92 | 126.3 (104 - 149 over the corners); 0.904 - 0.916 | | sscp * |
+| pulse width (ps); loop settling (ns) | 736 - 864; <= 1000 | 813 (ss -40 C); 486 | 806 - 813 | pulser = |
+| pump charge a cycle with SP = SN (fC) | <= 2.1 | 1.92 (ss -40 C) | 0.20 - 1.92 | sscp = |
+| charge inside the window / g_m v w at +-80 mV | >= 0.95 | **0.938** / 0.950 (ss -40 C) | 0.938 - 1.026 | sscp = |
+| pump linear to (charge within 10 % of g_m v w), + / - (mV) | >= 200 | **181** / 289 (ss -40 C) | 181 - 318 | sscp = |
+| g_m times a copy of the filter's R | 0.46 - 0.53 | 0.473 - 0.502 | | sscp = |
+| pump g_m by DC at tt (uA/V); GM31 ratio | 115 - 141; 0.90 - 0.92 | 126.3 (104 - 149 over the corners); 0.904 - 0.916 | | sscp = |
 | chain divides at the corner's top + 5 %, N = 30 / 31 | +-0.01 | 29.9977 (tt) / 31.0008 (ss -40 C) | | div + |
 | the same at ff 125 C 1.71 V (rows div_n30_ff125_1v71, div_n31_ff125_1v71: the crossing where /31 had failed) | +-0.01 | 29.9991 / 31.0004 | | div + |
 | chain / buffer B power at tt (mW) | <= 7.4 / 4.0 | 7.15 / 3.88 (the first div23_cml's mode gate now 0.15 mA) | | div + |
@@ -387,7 +403,10 @@ so a 2-core machine may spend fewer core-minutes; no run of this tree shows how 
 Not met (pending `signoff_core_minutes`, `loop_run_time`, `model_bench_run_time`,
 `osc_deck_run_time`, `vcocore_run_time`, `spe_sample_time`): the model bench 13.8 - 19.9 CPU minutes
 a corner (6 asked), the osc deck 9.7 - 12.6 (4 asked), vcocore (the osc deck at the band ends)
-3.6 - 4.3, the whole loop run 57.0 (10 asked, alone).
+3.6 - 4.3, the whole loop run 57.0 (10 asked, alone). This tree's development runs, with five to
+eleven simulations on the 8 cores: the model bench 5.97 - 6.69 CPU minutes a corner (its detector
+decks 1.1 a N; they replaced the held transfer's and the pump's decks), the two-run loop benches
+15.9 - 17.0, the whole run at tt, N = 30 29.5 (the table above).
 
 ## Blocks
 
@@ -398,7 +417,7 @@ a corner (6 asked), the osc deck 9.7 - 12.6 (4 asked), vcocore (the osc deck at 
 | coil | pi model, L_diff 1 nH, Q = 10 at 4.77 GHz | circuits/coil.spice | osc |
 | cml_buf_a | buffer A, pfet pair, to the sampler | circuits/cml_buf_a.spice | bufa |
 | sampler | lvt nfet sampler with half-size charge dummies, Cs 25 fF a side; its dummy is the same cell on REFB | circuits/sampler.spice | bufa |
-| pulser | PULSE after REF's fall, width (7/64) T_ref = 0.70 ns held by a loop on its mean | circuits/pulser.spice | pulser |
+| pulser | PULSE after REF's fall, width T_ref / 8 = 0.80 ns held by a loop on its mean (the width sets the detector's charge gain with the sscp) | circuits/pulser.spice | pulser |
 | sscp | pulsed g_m pump: a standard-pfet input pair degenerated by R_s of the loop filter's resistor type (g_m follows 1/R), output devices always on, their drain steered between VT and a buffered dummy node; GM31 scales g_m by 1/1.10 | circuits/sscp.spice | sscp |
 | cml_buf_b | buffer B, to the dividers and the /4 | circuits/cml_buf_b.spice | div |
 | div23_cml | Vaucher /2/3 cell in CML (two in the chain) | circuits/div23_cml.spice | div |
@@ -439,10 +458,10 @@ synthesis and cocotb tests alone; `make layout-plot` writes docs/layout.png.
 
 Everything not met or not built is listed, with its figure or reason, in `signoff/pending`, which CI
 prints: the block rows still missed at some corners (buffer A's bandwidth and held amplitude, the
-pump's pulse gain and range at ss -40 C, the static phase error with mismatch and at the window's
+pump's + pulse gain and range at ss -40 C, the static phase error with mismatch and at the window's
 ends, DR-5's bandwidth at ff 125 C, the drawn oscillator's K_v at ff -40 C), the misses at the crossings that are not rows (the pump's
 injection, the oscillator's K_v, stress and fine range, the tt power rows with the kit's resistors
 low), the findings left open (the loop runs' static error against the spe deck's, the vco's tail
-current with EN low, the preset level's current), the run-time budgets (RV-7, RV-19), the model's
-step-error margin at N = 30 (RV-18), the second review's RV-12 and RV-15, the monitor, the flow and
-the datasheet (Release 4).
+current with EN low, the preset level's current, the loop gain's spread at the crossings), the
+run-time budgets (RV-7, RV-19), the second review's RV-12 and RV-15, the monitor, the flow and the
+datasheet (Release 4).

@@ -9,6 +9,12 @@ loop and model benches, run through `signoff sim ... loop|model --corner C --at 
 `logic/run_tests.py` (the logic bench). Corners in the order tt / ss 125 C / ff -40 C /
 ss -40 C / ff 125 C. "The sign-off run" is `signoff run signoff/eupsa.toml` of CI.
 
+## Issue 26: the loop's bandwidth at the lock point
+
+| finding | what was done | run | result |
+|---|---|---|---|
+| model's detector gain 6 - 27 % high, fitted off the lock point | detector deck at each lock point; pulse T_ref / 8 | model, loop, block runs of this tree | -3 dB 4.44 - 6.23 MHz, peaking <= 1.31 dB; step error 3.8 - 10.7 % |
+
 ## Third review of the built design (RV-16 to RV-19)
 
 Runs of this tree: development runs `signoff sim signoff/eupsa.toml loop --corner C --at ndiv=N`
@@ -22,7 +28,7 @@ pytest; and the CI run named in the README's run-time section.
 |---|---|---|---|
 | RV-16 the loop bench reads another run's result (the committed fit's held slope) | the bench measures its own band table, fine curve, held transfer and the comparison's blocks in the same run (`model/blocks.py` fit_model for its own N; kept as fit.json in the run folder); the committed fits are only the model bench's drift row's reference | the three two-run development runs and the crossing loop run (ss -40 C 1.89 V: a corner with no committed fit) | every run measured its own fit and none read model/fits: the two runs locked at all five (corner, N) of the CI run of b816e78 (fabric clock 1.89 - 7.03 ppm, model's step error 5.9 - 19.2 %; README), and the crossing run at ss -40 C 1.89 V ran with no committed fit for its corner |
 | RV-17 the crossing runs simulate the schematic vco | they did not: signoff's "on the schematic" names the benches' other cells (bias, coil, buffers A and B), and each run's cells.spice holds the vco "extracted by the project"; osc, vtload and tailf rerun at the six crossings on this tree | crossing runs of osc, vtload, tailf | vtload and tailf met at all six; osc misses the lowest frequency (4.652 GHz) and \|K_v\| (148.7) at ss -40 C 1.71 V low, \|K_v\| (114.3), its spread (33.4 %) and the bank stress (1.988 V) at ss -40 C 1.89 V, the fine range (84.1 MHz) at ff 125 C 1.89 V high: listed, not mended (pending `osc_crossings`) |
-| RV-18 the loop at the crossings; the model comparison at its limit | the settling pair (settling run and ten cycles) at ss -40 C 1.89 V, N = 30 recorded in docs/crossings.md; the model's step response against the settling run's read sample by sample (model/agreement.py --fit on the run's fit.json) | crossing loop run; the ss 125 C, N = 30 development run | see docs/crossings.md for the pair; the model's step error at N = 30 stays near its limit: 19.2 % (ss 125 C settling run), 21.4 % in the whole run of `make lock-corners` at ss 125 C N = 30 (a miss of model_agreement, which CI judges on the settling run there); sample by sample the model falls faster than the transistors from 30 ns after the step; not mended (pending `model_agreement_margin`) |
+| RV-18 the loop at the crossings; the model comparison at its limit | the settling pair (settling run and ten cycles) at ss -40 C 1.89 V, N = 30 recorded in docs/crossings.md; the model's step response against the settling run's read sample by sample (model/agreement.py --fit on the run's fit.json) | crossing loop run; the ss 125 C, N = 30 development run | see docs/crossings.md for the pair; the model's step error at N = 30 stays near its limit: 19.2 % (ss 125 C settling run), 21.4 % in the whole run of `make lock-corners` at ss 125 C N = 30 (a miss of model_agreement, which CI judges on the settling run there); sample by sample the model falls faster than the transistors from 30 ns after the step; closed by issue 26's detector gain at the lock point (3.8 - 10.7 % at the loop corners, 9.8 % at ss -40 C 1.89 V) |
 | RV-19 the sign-off's cost | the loop's two runs at every corner but tt N = 30 (the settling run with the oscillator and the dividers behavioural, fitted to this run's own decks, `benches/settle_pll.spice`; ten reference cycles on transistors started in lock, with the divider's count and the first three corrections' signs as rows `loop_divider_count` and `loop_first_corrections`); the whole run elsewhere as `make lock-corners`; the model bench leaner (fine curves read at 25 - 30 ns, the first holds and pump and pfd cycles fewer, OUTSIDE's set point by halving, the ISF at 100 steps a cycle: notes/failures.md); one deck (benches/osc.sp) for osc and vcocore, its K_v points at 50 ns; every deck prints its CPU minutes (benches/cpu_minutes.sh) and benches/runtime_table.py sums a run's; layout/merge.py's tests (tests/test_merge.py: a known merge, an unknown device kind and a device outside the vco fail, a finger drawn the other way round keeps the schematic's drain and source) | the CI run of the README's run-time section; pytest | the two-run loop bench 29.2 - 34.6 CPU minutes (fit 6 - 9, settling run 14.5 - 16.8, ten cycles 4.3 - 5.5) against 53.6 - 60.9 for a whole run (make lock-corners, six at once); the model bench 12.9 CPU minutes at tt (6 asked), the osc deck 10.1 - 12.6 at the crossings (4 asked), with six to ten runs on the 8 cores; the CI run of b816e78: 78 minutes, 527 core-minutes by the README's run-time table (the model bench 13.8 - 19.9 a corner, osc 9.7 - 12.6, vcocore 3.6 - 4.3), over the 60 minutes and 240 core-minutes asked (pending `signoff_core_minutes`, `loop_run_time`, `model_bench_run_time`, `osc_deck_run_time`, `vcocore_run_time`); every loop row met at its six (corner, N); the ff -40 C N = 30 whole run printed a divider count of 29 (DIV's rise within 1.3 ps of a tank crossing: the count between two rises read 29 and 31 in turn; its wave's period ratio is 29.992): the bench now rounds DIV's period over the tank's; merge.py's 4 tests pass |
 
 ## Release 3: the oscillator core drawn

@@ -559,3 +559,19 @@ Runs: `signoff sim signoff/eupsa.toml BENCH --corner CORNER`, one bench at one c
   pump's pulse sees the high end; the detector deck read widths of 792 ps settling to 706 over
   60 ns. Fix: the detector deck starts VC at its value at the pulser deck's last pulse (widths
   within 0.8 % from the first hold); each hold read must lie within 2 % of the deck's settled width.
+- **With the chain's gain the lock-point bandwidth was 3.89 MHz at ff 125 C** (N = 31; 3.97 at N = 30).
+  Cause: R, C1 and C2 were sized on the old fit's gain. Fix: the pulse at T_ref / 8 = 0.80 ns (the
+  pulser's divider: the top leg 7 R_u, T = VDD / 8), which raised G 12.6 - 13.6 % at every corner
+  (detector decks): 4.44 - 6.23 MHz, peaking at most 1.31 dB (model runs of this tree). Tried first in
+  the sscp deck: R_s 9.5 -> 6.9 kOhm (g_m x 1.24) cut the + range at ss -40 C from 140 to 72 mV and
+  its pulse gain to 0.907; a quarter more standing current with R_s 8 kOhm put the injection at
+  2.78 fC at ss -40 C (at most 2.1). The longer pulse instead raised the pulse gain at ss -40 C
+  (0.930 -> 0.938 and 0.945 -> 0.950) and the range there (140 -> 181 mV), and the injection fell
+  (1.97 -> 1.75 fC at tt): the mirror's settling after the hold edge is a smaller share of the
+  pulse. The filter's R 19 % up (C1 down as much) peaked 1.65 dB at ss -40 C in the model (the old
+  fits with the chain's gain). T_ref / 7 (0.91 ns) was not taken: DR-5's peaking at ss -40 C reaches
+  1.5 dB at 1.03 times the gain of T_ref / 8.
+- **The spe and spur decks started the pulser's A at 0.105 VDD**, its level before a pulse of
+  (7/64) T_ref; at T_ref / 8 it sits near 0.12 VDD, and A's start pulled VC through each short run.
+  Fix: 0.12 VDD. The spe deck's mismatch draws moved with the pulser's device count (two resistors
+  fewer in its divider), so its 30 samples a corner are a new draw.
