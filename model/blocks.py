@@ -6,8 +6,7 @@ signoff, a tt header of its own outside), one ngspice thread, bias from the bias
 The decks measure whatever is in circuits/ when run: no block value is written here.
   bands    the oscillator (bias, coil, both buffers): f at VT = VMID in every band, and the fine
            curves f(VT) of the bands that N = 30 and 31 pick (K_v at the lock VT and DR-5's VTs)
-  pulser   tau, PULSE's width after REF's fall, once the pulser's width loop has settled (REF
-           through ref_buf, PULSE into the sscp, as in the loop)
+  pulser   tau, PULSE's width after REF's fall, once the pulser's width loop has settled
   detector the sampled chain at each N's lock point (the oscillator in its band, its coil, bias and
            buffer B, buffer A, the sampler and its dummy, the pulser and the sscp pulsing, VT held
            at the lock VT, GM31 as N sets it), REF's period T_ref + T_vco / 29, so each hold lands
@@ -118,12 +117,14 @@ def measure_detector(run, ndiv, band, vt, pulser):
     period, and no two neighbours in t_e may lie more than DET_GAP apart. The pulser starts
     from its own deck's settled VC and A (pulser). The deck runs at the bench's time step (the fine
     curve's, so the tank runs at N f_ref at the lock VT and the walk is as planned; at ff 125 C the
-    charge gain over the held slope read within 0.3 % of a run at 50 steps a cycle). For each hold, at REF's measured fall t_h:
+    charge gain over the held slope read within 0.3 % of a run at 50 steps a cycle). For each hold,
+    at REF's measured fall t_h:
       t_e  t_h less the tank's (TP - TN) last rising zero crossing, wrapped to one period
       v    the held SP - SN over [t_h + 0.1 ns, t_h + 0.6 ns] (inside the pump's pulse), and cm
       q    the charge into VT over [t_h - 0.2 ns, t_h + T - 0.2 ns]
       w    PULSE's width after t_h, which must lie within DET_WIDTH_TOL of the deck's settled width
-           (its last three pulses)."""
+           (its last three pulses)
+    and f_tank, the tank's mean frequency over the holds read."""
     f = ndiv * F_REF
     t_ref = T_REF + 1 / (f * DET_WALK)
     t_stop = (DET_SETTLE + DET_M + 1.5) * t_ref
@@ -207,10 +208,11 @@ wrdata mb_det{ndiv}.txt v(tp)-v(tn) v(sp)-v(sn) v(sp)+v(sn) v(ref) v(pulse) i(vv
 def measure_pulser(run):
     """tau: PULSE's width at VDD/2 over the last 3 of PULSER_CYCLES REF falls, and its delay after
     REF's fall; the detector deck's start for its loop: VC at the last pulse's rise (VC moves about
-    13 mV over a period) and A at the run's end, where REF rises. The pulser holds tau by a loop that settles in 0.17 - 0.43 us from VC = 0 (its
-    header); here the loop starts near its settled point (.ic on VC and A, the operating point
-    solved about them) and the width must have settled: the mean of the last 3 within
-    PULSER_SETTLED of the mean of the 3 ten periods earlier, else the bench fails."""
+    13 mV over a period) and A at the run's end, where REF rises. The pulser holds tau by a loop
+    that settles in 0.20 - 0.49 us from VC = 0 (its header); here the loop starts near its settled
+    point (.ic on VC and A, the operating point solved about them) and the width must have settled:
+    the mean of the last 3 within PULSER_SETTLED of the mean of the 3 ten periods earlier, else the
+    bench fails."""
     t_stop = PULSER_CYCLES * T_REF
     body = f"""
 vdd vdd 0 {run.vdd}
@@ -469,8 +471,8 @@ def fit_detector(det, tau):
     """The lock point on the detector's table (measure_detector): t_lock where the charge a cycle
     q(t_e) crosses 0 rising (the loop's null: past it the pump raises VT and slows the oscillator),
     and on cubics through the holds within DET_SPAN of it the charge gain G = dq/dt_e and the held
-    slope S = dv/dt_e there. The pump's g_m as the loop sees it is g_m = G / (S tau) (GM31 in at N = 31),
-    so that K_d = g_m tau f_ref S / (2 pi f_vco) = G f_ref / (2 pi f_vco); v_null and cm are the held
+    slope S = dv/dt_e there. The pump's g_m as the loop sees it is g_m = G / (S tau) (GM31 in at
+    N = 31), so that K_d = g_m tau f_ref S / (2 pi f_vco) = G f_ref / (2 pi f_vco); v_null and cm are the held
     voltage and its common mode there."""
     t_e = det["t_e"]
     t_lock, gain = zero_slope(t_e, det["q"], 0.0)

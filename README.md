@@ -211,9 +211,9 @@ reads true only within the held transfer's linear range (about +-20 ps).
 | logic: tests run / failed; lint warnings; sky130hd cells | 0 failed, 0 warnings | 13 / 0; 0; 886 | | | | | `python3 logic/run_tests.py` |
 
 Model runs of this tree: `signoff sim signoff/eupsa.toml model --corner C` at the five corners, five
-at once beside a loop run on the 8 cores; the committed fits are theirs. The model is the z-domain loop at f_ref (`model/loop.py`): held transfer,
-dead zone, both pumps, the filter with the varactor branch stepped exactly over a reference period,
-and the preset's first-order approach (the lpf deck's 70.2 ns at tt), fitted at each corner to the
+at once beside a loop run on the 8 cores; the committed fits are theirs. The model is the z-domain
+loop at f_ref (`model/loop.py`): held transfer, dead zone, both pumps, the filter with the varactor
+branch stepped exactly over a reference period, and the preset's first-order approach (the lpf deck's 70.2 ns at tt), fitted at each corner to the
 blocks measured in its own decks (`model/blocks.py`). The fitted plant also drives the logic's
 cold-start and band-edge tests. The detector is measured as the loop runs it: a deck a N holds VT at
 the lock VT and runs the extracted oscillator, buffer A, the sampler and its dummy, the pulser and
@@ -227,8 +227,8 @@ The pulse is T_ref / 8 = 0.80 ns (the architecture's 0.70 ns gave the lock-point
 5.70 MHz, under 4 at ff 125 C): every lock-point row is met at the five corners and both N, 4.44 -
 6.23 MHz with peaking at most 1.31 dB. Margins are thin both ways: scaling the whole loop gain, the
 lock-point rows hold from 0.91 to 1.07 times it, and DR-5's peaking (1.41 dB at ss -40 C, VT 1.25 V)
-to 1.03 times; the loop gain G |K_v| R / N spreads 1.5 : 1 over the lock points (DR-5's finding) and the pole
-1/(2 pi R (C2 + C_vt)) lies near the crossover at ss -40 C. DR-5's least bandwidth, at ff 125 C with
+to 1.03 times; the loop gain G |K_v| R / N spreads 1.5 : 1 over the lock points (DR-5's finding)
+and the pole 1/(2 pi R (C2 + C_vt)) lies near the crossover at ss -40 C. DR-5's least bandwidth, at ff 125 C with
 the lock point forced to VT 0.45 V, is 3.76 MHz (pending `dr5_bandwidth`). At the six crossings of
 docs/crossings.md (model runs of this tree on signoff/crossings.toml) the loop gain spreads 2.1 : 1:
 3.80 MHz at ff 125 C 1.71 V and 1.80 dB of peaking at ss -40 C 1.89 V miss the bandwidth row there,
