@@ -47,8 +47,8 @@ output path's own noise (div4_cml, cml2cmos) is not in the estimate.
    holding dummy: the held node's total noise  v_n^2 = int S_(SP-SN) df  (.noise 1 kHz - 100 GHz:
    kT/C and buffer A's noise as the hold freezes them), as timing v_n / S once a reference cycle:
        S_theta,in(f) = 2 (v_n / S)^2 / f_ref  over 0 - f_ref/2,  through |H|^2.
-5. Pump (pump_noise deck): the sscp with SP = SN at the lock point's held common mode (the detector
-   deck's, -10 to +7 mV in the model runs of this tree), PULSE and EN high, VT held at the lock VT:
+5. Pump (pump_noise deck): the sscp with SP = SN at the detector deck's held common mode at the lock
+   point, PULSE and EN high, VT held at the lock VT:
    its output noise current S_i(f) into VT, flowing for the pulse only (d = tau f_ref):
        white S_w:  S_theta,in = S_w / (d (g_m S)^2),   flicker:  S_fl(f) / (g_m S)^2,  through |H|^2.
 The reference is noiseless: its transfer H (-3 dB, peaking) is reported. H is the z-domain phase
